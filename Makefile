@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# Makefile   Build, test and sign-off of laostep-pll
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+BUILD    := build
+RTL      := $(sort $(wildcard rtl/*.sv))
+VVP      := $(BUILD)/rtl/pll_logic.vvp
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOOPRUN  := $(BUILD)/signoff/pll.sim.loop/spec/loop/tt
+
+export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
+
+.PHONY: setup tools rtl test signoff check lock standins clean
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup: tools
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+tools:
+	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s pll_logic $(RTL)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: rtl
+	$(PYTHON) -m pytest -q
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: setup test signoff
+
+# ----------------------------------------------------------------------------
+# Typical lock run and its plot
+# ----------------------------------------------------------------------------
+
+lock: setup rtl
+	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
+	$(PYTHON) benches/loop_plot.py --ratio 16 --data $(LOOPRUN)/loop.dat \
+	  --output doc/plots/lock_transient.png
+
+# ----------------------------------------------------------------------------
+# Loop on behavioural stand-ins
+# ----------------------------------------------------------------------------
+
+standins: setup rtl
+	$(PYTHON) model/standin_config.py $(BUILD)/standins/pll.toml --transistors "$(TRANSISTORS)"
+	$(SIGNOFF) sim $(BUILD)/standins/pll.toml loop --corner tt
+
+clean:
+	rm -rf $(BUILD)
