@@ -1,0 +1,319 @@
+// ----------------------------------------------------------------------------
+// pll_logic.sv   Reference-rate control logic of laostep-pll
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module pll_logic (
+  input  logic        clk,
+  input  logic        enable,
+  input  logic [4:0]  ratio,
+  input  logic        reg_we,
+  input  logic [2:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        sign,
+  input  logic        early,
+  input  logic        late,
+  input  logic [10:0] count,
+  input  logic        divout,
+  input  logic        loss,
+  input  logic        gate_ack,
+
+  output logic [7:0]  reg_rdata,
+  output logic        lock,
+  output logic        ref_loss,
+  output logic        cal_fail,
+  output logic        bias_en,
+  output logic [2:0]  band,
+  output logic [6:0]  therm,
+  output logic [3:0]  bin,
+  output logic        acq,
+  output logic        mode,
+  output logic        prop_en,
+  output logic [3:0]  trim,
+  output logic        div_en,
+  output logic        div_restart,
+  output logic        div_gate,
+  output logic [4:0]  div_ratio,
+  output logic        loss_clear,
+  output logic        gate_en
+);
+
+  // ==========================================================================
+  // Input capture
+  // ==========================================================================
+
+  logic enable_sync;
+  logic ack_sync;
+  logic loss_sync;
+
+  pll_sync u_enable_sync (.clk(clk), .d(enable),   .q(enable_sync));
+  pll_sync u_ack_sync    (.clk(clk), .d(gate_ack), .q(ack_sync));
+  pll_sync u_loss_sync   (.clk(clk), .d(loss),     .q(loss_sync));
+
+  // The sampling path updates sign, early and late at the sampling instant,
+  // which coincides with clk rising. They are taken on clk falling instead,
+  // in the middle of their valid time.
+  logic sign_fall;
+  logic early_fall;
+  logic late_fall;
+
+  always_ff @(negedge clk) begin
+    sign_fall  <= sign;
+    early_fall <= early;
+    late_fall  <= late;
+  end
+
+  logic up;
+  logic in_window;
+
+  assign up     = early_fall || (!late_fall && !sign_fall);
+  assign in_window = !early_fall && !late_fall;
+
+  // ==========================================================================
+  // Ratio
+  // ==========================================================================
+
+  logic run;
+  logic ratio_valid;
+  logic ratio_changed;
+
+  pll_ratio u_ratio (
+    .clk          (clk),
+    .run          (run),
+    .ratio        (ratio),
+    .ratio_active (div_ratio),
+    .valid        (ratio_valid),
+    .changed      (ratio_changed)
+  );
+
+  // ==========================================================================
+  // Registers
+  // ==========================================================================
+
+  logic       writes_open;
+  logic       clear_force;
+  logic [7:0] status;
+  logic [6:0] code;
+  logic       manual;
+  logic       force_enable;
+  logic       force_mode;
+  logic [7:0] start_wait;
+  logic [2:0] reg_band;
+  logic [3:0] reg_trim;
+  logic [6:0] reg_preset;
+  logic [7:0] reg_step_acquire;
+  logic [7:0] reg_step_lock;
+  logic [15:0] acc;
+  logic [15:0] acc_next;
+
+  pll_regs u_regs (
+    .clk          (clk),
+    .run          (run),
+    .write_enable (reg_we && writes_open),
+    .address      (reg_addr),
+    .write_data   (reg_wdata),
+    .clear_force  (clear_force),
+    .status       (status),
+    .band_active  (band),
+    .trim_active  (trim),
+    .code_active  (acc[15:9]),
+    .read_data    (reg_rdata),
+    .manual       (manual),
+    .force_enable (force_enable),
+    .force_mode   (force_mode),
+    .start_wait   (start_wait),
+    .band         (reg_band),
+    .trim         (reg_trim),
+    .preset       (reg_preset),
+    .step_acquire (reg_step_acquire),
+    .step_lock    (reg_step_lock)
+  );
+
+  // ==========================================================================
+  // Sequencer
+  // ==========================================================================
+
+  logic       freeze;
+  logic [2:0] state;
+  logic [2:0] state_report;
+  logic       integrate;
+  logic       use_lock_step;
+  logic       load;
+  logic       detect_clear;
+  logic       fll_active;
+  logic       cal_active;
+  logic       lock_found;
+  logic       lock_lost;
+  logic       miscount;
+  logic       fll_divider_on;
+  logic       fll_wake;
+  logic       cal_done;
+  logic       cal_failed;
+
+  pll_seq u_seq (
+    .clk            (clk),
+    .enable_sync    (enable_sync),
+    .ack_sync       (ack_sync),
+    .loss_sync      (loss_sync),
+    .ratio_valid    (ratio_valid),
+    .ratio_changed  (ratio_changed),
+    .manual         (manual),
+    .force_enable   (force_enable),
+    .force_mode     (force_mode),
+    .start_wait     (start_wait),
+    .lock_found     (lock_found),
+    .lock_lost      (lock_lost),
+    .miscount       (miscount),
+    .fll_divider_on (fll_divider_on),
+    .fll_wake       (fll_wake),
+    .cal_done       (cal_done),
+    .cal_failed     (cal_failed),
+    .run            (run),
+    .freeze         (freeze),
+    .writes_open    (writes_open),
+    .state          (state),
+    .state_report   (state_report),
+    .lock           (lock),
+    .acq            (acq),
+    .mode           (mode),
+    .prop_en        (prop_en),
+    .div_en         (div_en),
+    .div_restart    (div_restart),
+    .gate_en        (gate_en),
+    .bias_en        (bias_en),
+    .cal_fail       (cal_fail),
+    .ref_loss       (ref_loss),
+    .loss_clear     (loss_clear),
+    .integrate      (integrate),
+    .use_lock_step  (use_lock_step),
+    .load           (load),
+    .detect_clear   (detect_clear),
+    .fll_active     (fll_active),
+    .cal_active     (cal_active),
+    .clear_force    (clear_force)
+  );
+
+  assign status = {acq, state_report, mode, cal_fail, ref_loss, lock};
+
+  // ==========================================================================
+  // Calibration
+  // ==========================================================================
+
+  logic [2:0] cal_band;
+  logic [6:0] cal_code;
+  logic [3:0] cal_trim;
+
+  pll_cal u_cal (
+    .clk    (clk),
+    .active (cal_active),
+    .ratio  (div_ratio),
+    .count  (count),
+    .band   (cal_band),
+    .code   (cal_code),
+    .trim   (cal_trim),
+    .gate   (div_gate),
+    .done   (cal_done),
+    .failed (cal_failed)
+  );
+
+  // ==========================================================================
+  // Band, trim and integral steps in use
+  // ==========================================================================
+
+  localparam logic [2:0] S_START    = 3'd1;
+  localparam logic [2:0] BAND_RESET = 3'd4;
+  localparam logic [3:0] TRIM_RESET = 4'd8;
+
+  logic       scaled;
+  logic [7:0] step_register;
+  logic [7:0] step;
+
+  always_ff @(posedge clk) begin
+    if (!run) begin
+      band   <= BAND_RESET;
+      trim   <= TRIM_RESET;
+      scaled <= 1'b0;
+    end else if (!freeze) begin
+      if (state == S_START) begin
+        band   <= reg_band;
+        trim   <= reg_trim;
+        scaled <= !manual;
+      end else if (cal_active) begin
+        band <= cal_band;
+        if (cal_done)
+          trim <= cal_trim;
+      end
+    end
+  end
+
+  // Calibrated steps follow the Gm scale, (15 + 2 * trim) / 30, taken as
+  // (15 + 2 * trim) * 17 / 512.
+  function automatic logic [7:0] scale_step(input logic [7:0] value, input logic [3:0] t);
+    logic [17:0] product;
+    product = 18'(value) * 18'(15 + 2 * int'(t)) * 18'd17 + 18'd256;
+    return (product[17:9] > 9'd255) ? 8'd255 : product[16:9];
+  endfunction
+
+  assign step_register = use_lock_step ? reg_step_lock : reg_step_acquire;
+  assign step          = scaled ? scale_step(step_register, trim) : step_register;
+
+  // ==========================================================================
+  // Integral path
+  // ==========================================================================
+
+  logic at_limit;
+
+  pll_integrator u_integrator (
+    .clk       (clk),
+    .run       (run),
+    .hold      (freeze),
+    .load      (load),
+    .load_code (cal_active ? cal_code : reg_preset),
+    .integrate (integrate),
+    .up        (up),
+    .step      (step),
+    .acc       (acc),
+    .acc_next  (acc_next),
+    .at_limit  (at_limit)
+  );
+
+  pll_dsm u_dsm (
+    .clk   (clk),
+    .run   (run),
+    .hold  (freeze),
+    .acc   (acc_next),
+    .code  (code),
+    .therm (therm),
+    .bin   (bin)
+  );
+
+  // ==========================================================================
+  // Lock detection and FLL
+  // ==========================================================================
+
+  pll_lockdet u_lockdet (
+    .clk        (clk),
+    .clear      (detect_clear),
+    .hold       (freeze),
+    .up         (up),
+    .in_window  (in_window),
+    .at_limit   (at_limit),
+    .lock_found (lock_found),
+    .lock_lost  (lock_lost)
+  );
+
+  logic [5:0] fll_edges;
+
+  pll_fll u_fll (
+    .clk        (clk),
+    .run        (run),
+    .divout     (divout),
+    .active     (fll_active),
+    .divider_on (fll_divider_on),
+    .wake       (fll_wake),
+    .miscount   (miscount),
+    .edges      (fll_edges)
+  );
+
+endmodule
