@@ -83,9 +83,13 @@ aflags [d_lock] [lock] fromlogic
 * Logic output drivers, one kit buffer each
 * ----------------------------------------------------------------------------
 
+* Each output also carries the routed logic's clock-to-output delay at the
+* slow corner, 2 ns, so that no block relies on the logic's timing.
 .subckt logic_driver d_in out vdd
+.model routed d_buffer(rise_delay=2n fall_delay=2n)
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
-adrive [d_in] [pin] fromlogic
+aroute d_in d_late routed
+adrive [d_late] [pin] fromlogic
 xbuffer pin 0 0 vdd vdd out sky130_fd_sc_hd__buf_1
 .ends logic_driver
 

@@ -1,0 +1,115 @@
+* ----------------------------------------------------------------------------
+* gm.sp   Gated transconductor for the proportional path
+* ----------------------------------------------------------------------------
+
+.subckt gm vdd vss vs vmid early late pulse en loss trim3 trim2 trim1 trim0 vctl
+
+* ----------------------------------------------------------------------------
+* Gate logic
+* ----------------------------------------------------------------------------
+
+* input inverters
+xlin  lossb  loss   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xlip  lossb  loss   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xein  earlyb early  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xeip  earlyb early  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xnin  lateb  late   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xnip  lateb  late   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+
+* three-input nand, on low
+xgn1  onb    pulse  g1    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xgn2  g1     en     g2    vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xgn3  g2     lossb  vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xgp1  onb    pulse  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xgp2  onb    en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xgp3  onb    lossb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+
+* on driver
+xonn  on     onb    vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xonp  on     onb    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.52 ps=4.52
+
+* ----------------------------------------------------------------------------
+* Tail bias
+* ----------------------------------------------------------------------------
+* rbias alone sets the full scale. I_fs is half of I(rbias), about 3.9 uA
+* at tt, and scales with 1/l.
+
+xrb   vdd    nbias  vss sky130_fd_pr__res_xhigh_po w=0.35 l=19
+* two units in the diode, one in each tail, 1 um for matching
+xbd   nbias  nbias  vss   vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.580 as=0.580 pd=5.16 ps=5.16 m=2
+xta   sa     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.580 as=0.580 pd=5.16 ps=5.16
+xtb   sb     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.580 as=0.580 pd=5.16 ps=5.16
+
+* Half a tail bleeds from each diode, so neither mirror turns off when the
+* sample sits at a rail. The two bleeds cancel at the output.
+xea   da     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xeb   db     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.290 as=0.290 pd=3.16 ps=3.16
+
+* ----------------------------------------------------------------------------
+* Input pair and degeneration
+* ----------------------------------------------------------------------------
+
+* lvt for source headroom at mid-rail input, narrow so the sources slew fast
+xma   pa     vmid   sa    vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.580 as=0.580 pd=5.16 ps=5.16
+xmb   pb     vs     sb    vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.580 as=0.580 pd=5.16 ps=5.16
+
+* Degeneration. xrh alone gives trim 0, and each bit adds a binary-weighted
+* conductance. The values allow for about 45 kOhm of pair and switch
+* resistance in series, which compresses the top of the range.
+xrh   sa     sb     vss sky130_fd_pr__res_xhigh_po w=0.35 l=32.7
+xr3   sa     k3     vss sky130_fd_pr__res_xhigh_po w=0.35 l=23.5
+xr2   sa     k2     vss sky130_fd_pr__res_xhigh_po w=0.35 l=47.1
+xr1   sa     k1     vss sky130_fd_pr__res_xhigh_po w=0.35 l=94.1
+xr0   sa     k0     vss sky130_fd_pr__res_xhigh_po w=0.35 l=188
+* trim switches, under 2 % of their path
+xk3   k3     trim3  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xk2   k2     trim2  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xk1   k1     trim1  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xk0   k0     trim0  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+
+* ----------------------------------------------------------------------------
+* Full-scale forcing
+* ----------------------------------------------------------------------------
+* early opens the B drain, shorts the degeneration and bypasses A, so both
+* tails flow from the A diode whatever vs and vmid are. late does the same the
+* other way.
+
+* forcing switches, Lmin
+xfe   sa     early  sb    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xfl   sa     late   sb    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xye   pa     early  sa    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xyl   pb     late   sb    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xcb   db     earlyb pb    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xca   da     lateb  pa    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
+
+* ----------------------------------------------------------------------------
+* Output mirrors
+* ----------------------------------------------------------------------------
+* The mirrors run all the time and only the sources of the two output devices
+* are switched. Between pulses each output source is tied to its own gate, so
+* the device is off at zero Vgs and its source charge goes back to the diode
+* rather than to vctl. Each output is half its diode to shrink the dip that
+* the source step couples onto the diode node at every edge.
+
+* source path 2:1, standard Vt so the off output leaks little when hot
+xpa   da     da     vdd   vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.290 as=0.290 pd=3.16 ps=3.16 m=2
+xpao  vctl   da     ps    vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.290 as=0.290 pd=3.16 ps=3.16
+
+* sink path 1:1 in lvt for headroom, then 2:1
+xpb   db     db     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xpbo  nd     db     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xnd   nd     nd     vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=2
+xndo  vctl   nd     ns    vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=2.16 ps=2.16
+
+* source switches, a few hundred ohms against the mirror
+xswp  ps     onb    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xswn  ns     on     vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
+* source-to-gate ties, minimum
+xtp   ps     on     da    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xtn   ns     onb    nd    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+
+* estimate: 30 um of route on the output, 10 um elsewhere
+cwo   vctl   vss    3f
+cwa   da     vss    1f
+cwb   db     vss    1f
+.ends gm
