@@ -171,6 +171,17 @@ module pll_seq (
   // Next outputs
   // ==========================================================================
 
+  // Sub-sampling follows lock only after the mirror filter has settled.
+  // Releasing the bypass leaves the filter holding the modulator's last
+  // instantaneous code, up to two LSB off its mean, and that step must decay
+  // in the mode that brackets the locked edge.
+  localparam logic [4:0] SETTLE_CYCLES = 5'd16;
+
+  logic [4:0] settle_count;
+  logic       settled;
+
+  assign settled = (state == S_LOCK) && (settle_count == SETTLE_CYCLES);
+
   logic forced;
   logic mode_next;
   logic div_en_next;
@@ -181,7 +192,7 @@ module pll_seq (
 
   always_comb begin
     if (running_next)
-      mode_next = forced ? force_mode : (state_next == S_LOCK);
+      mode_next = forced ? force_mode : (state_next == S_LOCK && (settled || mode));
     else if (state_next == S_LOSS)
       mode_next = mode;
     else
@@ -204,6 +215,7 @@ module pll_seq (
   always_ff @(posedge clk) begin
     if (!run) begin
       state         <= S_OFF;
+      settle_count  <= '0;
       wait_count    <= '0;
       loss_count    <= '0;
       loss_to_start <= 1'b0;
@@ -227,6 +239,12 @@ module pll_seq (
       loss_clear  <= 1'b0;
     end else begin
       state <= state_next;
+      if (state == S_LOCK && state_next == S_LOCK) begin
+        if (settle_count != SETTLE_CYCLES)
+          settle_count <= settle_count + 5'd1;
+      end else begin
+        settle_count <= '0;
+      end
 
       // Start wait
       if (state == S_START && wait_count != 8'hff)

@@ -181,10 +181,16 @@ async def cycles_until(dut, condition, limit):
     return None
 
 
+# Lock to sub-sampling, reference cycles of mirror settling
+SETTLE_CYCLES = 16
+
+
 async def lock_up(dut, **registers):
     """Manual start and toggling decisions until lock is asserted."""
     await manual_start(dut, **registers)
     toggler = cocotb.start_soon(toggling_lock(dut, 100000))
     n = await cycles_until(dut, lambda d: bit(d.lock), 200)
     assert n is not None, "no lock with toggling signs"
+    n = await cycles_until(dut, lambda d: bit(d.mode), SETTLE_CYCLES + 4)
+    assert n is not None, "no sub-sampling after the filter settling time"
     return toggler

@@ -27,7 +27,10 @@ async def lock_after_64_toggling(dut):
     cocotb.start_soon(toggling_lock(dut, 200))
     n = await cycles_until(dut, lambda d: bit(d.lock), 120)
     assert n is not None and 64 <= n <= 70, f"lock after {n} cycles"
-    assert bit(dut.acq) == 0 and bit(dut.gate_en) == 1 and bit(dut.mode) == 1
+    assert bit(dut.acq) == 0 and bit(dut.gate_en) == 1 and bit(dut.mode) == 0
+    n = await cycles_until(dut, lambda d: bit(d.mode), 30)
+    assert n is not None and 16 <= n <= 18, f"sub-sampling {n} cycles after lock"
+    assert bit(dut.div_en) == 0
     assert bit(dut.div_en) == 0 and bit(dut.prop_en) == 1
     assert state(dut) == S_LOCK
 

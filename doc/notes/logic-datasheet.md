@@ -70,7 +70,7 @@ Two parameters of pll_cal come from the ring and DAC benches and must be confirm
 
 ### 3.3 Acquisition and lock
 
-Acquisition (state ACQ) runs in sampling mode with the divider on, acq high and the acquisition step. Lock is declared after 64 consecutive cycles that are neither early nor late, in which no run of equal signs exceeds 16. A bang-bang integral behind a proportional path with a time constant of about five reference cycles settles into runs of up to about 12 equal signs, so 8 would hold off lock in a healthy loop. Lock then raises lock and gate_en, lowers acq, drops the integral step to the lock step, sets mode and turns the divider off.
+Acquisition (state ACQ) runs in sampling mode with the divider on, acq high and the acquisition step. Lock is declared after 64 consecutive cycles that are neither early nor late, in which no run of equal signs exceeds 16. A bang-bang integral behind a proportional path with a time constant of about five reference cycles settles into runs of up to about 12 equal signs, so 8 would hold off lock in a healthy loop. Lock then raises lock and gate_en, lowers acq and drops the integral step to the lock step. Sixteen cycles later, once the mirror filter has settled from the modulator's last unfiltered code, it sets mode and turns the divider off.
 
 Lock is lost on any of the following, and each returns the loop to acquisition in sampling mode with a divider restart:
 
