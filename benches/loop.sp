@@ -150,6 +150,10 @@ cin_gate_ack gate_ack 0 2f
 
 .control
 set num_threads=1
+* Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole
+* circuit, which multiplies the steps. The bridges and the logic are
+* event-driven, so the analog default is kept.
+set xtrtol=7
 run
 wrdata loop.dat v(ref) v(xcore.taps) v(mode) v(lock) v(clk_out) v(xcore.vctl) i(vcore)
 rusage totcputime

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt ctrl vdd vss iint acq vctl
-.param gdiode=1m cctl=3p vthr=0.6 tfilter=160n
+.param gdiode=1m cctl=3.26p vthr=0.6 tfilter=162n mirror=2.85
 
 * input current sensed at vdd
 vsense vdd iint 0
@@ -13,10 +13,10 @@ bin current vss v = 1e3 * i(vsense)
 rfilter current filtered 1k
 cfilter filtered vss {tfilter / 1k}
 sbypass current filtered acq vss bypass
-.model bypass sw vt=0.9 vh=0.05 ron=1 roff=1g
+.model bypass sw vt=0.9 vh=0.05 ron=37 roff=1g
 
 * diode and C_ctl
-bmirror vss vctl i = 1e-3 * v(filtered)
+bmirror vss vctl i = {mirror} * 1e-3 * v(filtered)
 gdiode vctl vss cur = {gdiode} * (v(vctl) - {vthr})
 cctl vctl vss {cctl}
 .ends ctrl

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt dac vdd vss ibias therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin3 bin2 bin1 bin0 iout
-.param ioffset=80u ilsb=0.16u
+.param ioffset=49.8u ilsb=0.639u
 
 rbias ibias vss 100k
 bcode code vss v = 16 * ((v(therm6) > 0.9) + (v(therm5) > 0.9) + (v(therm4) > 0.9) + (v(therm3) > 0.9)

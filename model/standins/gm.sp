@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt gm vdd vss vs vmid early late pulse en loss trim3 trim2 trim1 trim0 vctl
-.param gm=1.1u ifs=1.0u
+.param gm=5.8u ifs=3.2u
 
 btrim scale vss v = 0.5 + (8 * (v(trim3) > 0.9) + 4 * (v(trim2) > 0.9) + 2 * (v(trim1) > 0.9) + (v(trim0) > 0.9)) / 15
 bgate gate vss v = (v(pulse) > 0.9) * (v(en) > 0.9) * (v(loss) < 0.9)
