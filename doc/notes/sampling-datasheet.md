@@ -1,0 +1,157 @@
+# Sampling path
+
+## 1 Design
+
+The sampling path holds the voltage of the sampled ring tap at the sampling
+instant, compares it with vmid and qualifies the result with a window around
+the target edge. The sampling instant is refs rising plus the matched delay D.
+The static phase error is designed to be zero by building D from copies of the
+stages that the ring edge passes in tapbuf.
+
+**Sampler.** A transmission gate of nfet_01v8_lvt (W = 6 um) and
+pfet_01v8_lvt (W = 6 um, L = 0.35 um) tracks taps onto a 20 fF MIM capacitor
+while ckn is high and holds it from the falling edge of ckn until refs falls
+again. The p half opens one inverter delay after the n half. vmid is sampled
+from a resistor divider (two res_xhigh_po, 0.35 um by 20 um, with 390 fF of
+MIM decoupling) by a twin gate onto a twin capacitor at the same instant, so
+the pedestals of vs and vmid cancel to first order. Both held nodes drop by
+about 0.1 V at the aperture and sit near 0.77 V at tt. vs, vmid and the replica
+node carry equal gate loads.
+
+**Matched delay.** refs passes one n2/p4 inverter (the copy of the first chain
+stage in tapbuf) and a copy of the taps driver (n2/p4). The copy drives a copy
+of the sampler, gate tied on, into the same capacitor, gm input and route
+estimate as vs. A three-stage taper (n2/p4, n1.3/p2.6, n6/p12) watches this
+replica node and drives ckn. The four double-width inverters in the sampled
+tap path of tapbuf stand for this taper. The early window edge A1 is picked
+off the replica driver output through two inverters. ck, the inverse of ckn,
+clocks the qualifier flops, and two stages later B1 and the comparator clock
+ckc rise.
+
+**Comparator.** A StrongARM latch with an nfet_01v8_lvt input pair (W = 4 um,
+L = 0.2 um) evaluates on ckc, two stages after the switches open, so its
+kickback stays out of the aperture. A NAND latch holds sign through the reset
+phase until the next decision.
+
+**Window.** Two TSPC flops retime divout on clkr0 (A0) and A0 on clkr1 (B0).
+mode is retimed by a TSPC flop on refs falling. Two transmission-gate muxes
+select A0 and B0 (mode = 0) or A1 and B1 (mode = 1), and two TSPC flops on ck
+sample them at the sampling instant. early is the inverse of the A flop and
+late is the B flop.
+
+## 2 Ports
+
+The ports are listed in the next table in subcircuit order.
+
+| Port   | Dir    | Function                                                  |
+|--------|--------|-----------------------------------------------------------|
+| vdd    | supply | 1.8 V                                                     |
+| vss    | supply | ground                                                    |
+| refs   | in     | sampling reference from refbuf                            |
+| taps   | in     | sampled tap from tapbuf                                   |
+| clkr1  | in     | window clock, about T/3 after taps                        |
+| clkr0  | in     | window clock, about T/3 before taps                       |
+| divout | in     | divider output, rises one ring cycle before the target    |
+| mode   | in     | 0 sampling, 1 sub-sampling, retimed on refs falling       |
+| vmid   | out    | held comparator reference                                 |
+| vs     | out    | held tap voltage                                          |
+| sign   | out    | 1 when vs > vmid (ring leads)                             |
+| early  | out    | 1 when A was low at the sampling instant (ring lags)      |
+| late   | out    | 1 when B was high at the sampling instant (ring leads)    |
+
+## 3 Timing
+
+The matched delay D, from refs rising to ckn falling through 0.9 V, is
+327 ps at tt (one-off transient of the window deck at 800 MHz). The next
+table gives the timing from the window bench, taken from ckn falling through
+0.9 V.
+
+| Item                                          | tt      | ss      | ff      |
+|-----------------------------------------------|---------|---------|---------|
+| A1 (sub-sampling) rises before ckn, ps        | 87      | 120     | 62      |
+| B1 (sub-sampling) rises after ckn, ps         | 117     | 153     | 90      |
+| slope S of taps at its crossing, mV/ps        | 12.5    | 9.6     | 12.7    |
+
+sign, early and late are read 0.6 ns after ckn in every run of the window
+bench, and every reading there matched the expected state.
+
+The sampling-mode window seen by the qualifier, with the margins of the
+design review's false-lock case, is given in the next table (window bench). A
+is the time from the effective rise of A to the target edge, B from the target
+edge to the effective rise of B. Both falling crossings of the sampled tap lie
+T/2 from the target edge.
+
+| Item                                         | tt 0.6 GHz | tt 1.0 GHz | ss 1.0 GHz | ff 1.0 GHz | Limit        |
+|----------------------------------------------|------------|------------|------------|------------|--------------|
+| A before the target edge, ps                 | 532        | 310        | 269        | 313        | about T/3    |
+| B after the target edge, ps                  | 575        | 353        | 392        | 349        | at least 100 |
+| A after the falling crossing before it, ps   | 301        | 190        | 231        | 187        | at least 100 |
+| B before the next falling crossing, ps       | 259        | 147        | 108        | 151        | at least 100 |
+
+At ss and 1.0 GHz the window sits 60 ps late, and B keeps only 8 ps over the
+100 ps margin. At 0.6 GHz every margin is above 219 ps at all three corners.
+
+Over 1.5 ring periods in 1/8-period steps the bench reads late, then inside,
+then early in sampling mode, and inside everywhere in sub-sampling mode, at
+both frequencies and all three corners.
+
+## 4 Static phase error
+
+The phase bench drives ref through a kit sky130_fd_sc_hd__clkbuf_4 and the
+three taps with 800 MHz ring-like waveforms (0.4 ns ramps through 500 Ohm,
+4.5 mV/ps at the crossing). It moves the tap phase by bisection to 0.2 ps
+until sign flips and prints offset_ps, the time from the ref crossing to the
+tap0 crossing at that balance point. A run is one mismatch sample. No measure
+of the search is expected to fail.
+
+The nominal results are given in the next table (schematic).
+
+| Corner  | offset_ps |
+|---------|-----------|
+| tt      | -8.6      |
+| ss      | +11.2     |
+| ff      | -22.4     |
+| ss_cold | +19.5     |
+| ff_hot  | +8.8      |
+
+The spread over corners comes from the head of the tap path. The contract tap
+load sees the slow ring edge and the receiver sees the fast reference edge, and
+the difference, about 45 ps, stays nearly constant over corners, while the
+sampling clock taper that balances it scales with gate delay. This uses more
+than the 15 ps budget line for trip and path skew.
+
+The mismatch results are in the next table (10 samples a corner, fixed seeds,
+schematic, sample standard deviation). The specification holds mean +- 3 sigma
+within +-40 ps at tt, ss and ff.
+
+| Corner | mean, ps | sigma, ps | mean - 3 sigma, ps | mean + 3 sigma, ps |
+|--------|----------|-----------|--------------------|--------------------|
+| tt     | -12.4    | 7.2       | -33.9              | +9.1               |
+| ss     | +9.3     | 7.9       | -14.5              | +33.1              |
+| ff     | -22.7    | 5.0       | -37.6              | -7.8               |
+
+The row is met with 2.4 ps to spare at ff. The spread of the means over the
+three corners (32 ps) and the mismatch leave little room for centring, and a
+30-sample run can land either side of the limit. The same samples are the
+extreme ones at every corner.
+
+Exploratory runs at tt changed one suspect at a time and compared the spread
+over the same 10 samples, on earlier versions of this netlist (7 to 8 ps).
+Making the contract tap load and its refbuf copy eight times wider took 1.5 ps
+off, so that pair accounts for about 4 ps. A comparator input pair four times
+larger, ideal divider resistors, a taps driver and replica four times wider, or
+sampler gates four times wider each moved it by less than 0.5 ps. Doubling the
+first chain stage on both paths took it from 8.0 to 7.2 ps, so the rest is
+spread over the small stages of both paths.
+
+## 5 Size and power
+
+The sampling path holds 123 transistors, 55 of them in the five TSPC flops.
+Its supply power at 800 MHz in sampling mode is given in the next table
+(window bench).
+
+| Corner | Power, mW |
+|--------|-----------|
+| tt     | 0.092     |
+| ss     | 0.087     |
+| ff     | 0.100     |
