@@ -10,6 +10,7 @@ module pll_integrator (
   input  logic        hold,
   input  logic        load,
   input  logic [6:0]  load_code,
+  input  logic [7:0]  load_fraction,
   input  logic        integrate,
   input  logic        up,
   input  logic [7:0]  step,
@@ -32,7 +33,7 @@ module pll_integrator (
     if (hold)
       acc_next = acc;
     else if (load)
-      acc_next = {load_code, 9'd0};
+      acc_next = {load_code, load_fraction, 1'b0};
     else if (integrate && up)
       acc_next = sum[16]        ? 16'hffff : sum[15:0];
     else if (integrate)

@@ -102,6 +102,7 @@ module pll_logic (
   logic [2:0] reg_band;
   logic [3:0] reg_trim;
   logic [6:0] reg_preset;
+  logic [7:0] reg_preset_fraction;
   logic [7:0] reg_step_acquire;
   logic [7:0] reg_step_lock;
   logic [15:0] acc;
@@ -126,6 +127,7 @@ module pll_logic (
     .band         (reg_band),
     .trim         (reg_trim),
     .preset       (reg_preset),
+    .preset_fraction (reg_preset_fraction),
     .step_acquire (reg_step_acquire),
     .step_lock    (reg_step_lock)
   );
@@ -270,6 +272,7 @@ module pll_logic (
     .hold      (freeze),
     .load      (load),
     .load_code (cal_active ? cal_code : reg_preset),
+    .load_fraction (cal_active ? 8'd0 : reg_preset_fraction),
     .integrate (integrate),
     .up        (up),
     .step      (step),

@@ -23,6 +23,7 @@ module pll_regs (
   output logic [2:0] band,
   output logic [3:0] trim,
   output logic [6:0] preset,
+  output logic [7:0] preset_fraction,
   output logic [7:0] step_acquire,
   output logic [7:0] step_lock
 );
@@ -60,6 +61,7 @@ module pll_regs (
       band         <= BAND_RESET;
       trim         <= TRIM_RESET;
       preset       <= PRESET_RESET;
+      preset_fraction <= '0;
       step_acquire <= STEP_ACQ_RESET;
       step_lock    <= STEP_LCK_RESET;
     end else begin
@@ -71,6 +73,7 @@ module pll_regs (
           ADDR_PRESET:   preset       <= write_data[6:0];
           ADDR_STEP_ACQ: step_acquire <= write_data;
           ADDR_STEP_LCK: step_lock    <= write_data;
+          ADDR_CODE:     preset_fraction <= write_data;
           default: ;
         endcase
       end

@@ -79,7 +79,7 @@ async def read(dut, address):
 
 
 async def manual_start(dut, band=3, trim=8, preset=64, step_acq=128,
-                       step_lock=16, control=MANUAL):
+                       step_lock=16, control=MANUAL, fraction=None):
     """Enable with register values and a short start wait, into acquisition."""
     await FallingEdge(dut.clk)
     dut.enable.value = 1
@@ -87,6 +87,8 @@ async def manual_start(dut, band=3, trim=8, preset=64, step_acq=128,
     await write(dut, CONTROL, control)
     await write(dut, BAND, (band << 4) | trim)
     await write(dut, PRESET, preset)
+    if fraction is not None:
+        await write(dut, CODE, fraction)
     await write(dut, STEP_ACQ, step_acq)
     await write(dut, STEP_LOCK, step_lock)
     await write(dut, WAIT, 0)

@@ -170,3 +170,11 @@ async def register_read_back(dut):
     assert status == 0x80 | (S_ACQ << 4), f"status {status:#x} in acquisition"
     code = await read(dut, CODE)
     assert code == acc(dut) >> 9 == 0x55, f"code reads {code:#x}"
+
+
+@cocotb.test()
+async def preset_fraction_loads_below_the_code(dut):
+    await start(dut)
+    await manual_start(dut, preset=0x55, fraction=0xa7, step_acq=0, control=MANUAL)
+    assert acc(dut) == (0x55 << 9) | (0xa7 << 1), f"accumulator {acc(dut):#x} after the preset"
+    assert await read(dut, CODE) == 0x55, "a fraction write changed the code read-back"

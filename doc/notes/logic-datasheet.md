@@ -121,7 +121,7 @@ The register map is given in the next table. Every register resets while enable 
 | 4 | STEP_ACQ | rw | acquisition step in 1/512 DAC LSB | 128 |
 | 5 | STEP_LOCK | rw | lock step in 1/512 DAC LSB | 16 |
 | 6 | STATUS | r | [0] lock, [1] ref_loss, [2] cal_fail, [3] mode, [6:4] state, [7] acq | |
-| 7 | CODE | r | [6:0] accumulator code | |
+| 7 | CODE | r, w | read: [6:0] accumulator code. write: preset fraction, loaded below PRESET into accumulator bits [8:1] | 0 |
 
 The state field is coded as in the next table.
 
