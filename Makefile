@@ -12,7 +12,7 @@ LOOPRUN  := $(BUILD)/signoff/pll.sim.loop/spec/loop/tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: setup tools rtl test signoff check lock standins clean
+.PHONY: setup tools rtl test signoff check lock standins design clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -66,6 +66,21 @@ lock: setup rtl
 standins: setup rtl
 	$(PYTHON) model/standin_config.py $(BUILD)/standins/pll.toml --transistors "$(TRANSISTORS)"
 	$(SIGNOFF) sim $(BUILD)/standins/pll.toml loop --corner tt
+
+# ----------------------------------------------------------------------------
+# Design benches of the blocks, outside sign-off
+# ----------------------------------------------------------------------------
+
+BLOCKS         := ring ctrl dac bias refbuf tapbuf sampling_path gm pulsegen refloss divider clockgate
+DESIGN_BENCHES ?= oscgain window gm divider
+CORNER         ?= tt
+
+design: setup
+	$(PYTHON) model/standin_config.py $(BUILD)/design/pll.toml \
+	  --transistors "$(BLOCKS)" --benches "$(DESIGN_BENCHES)"
+	@for bench in $(DESIGN_BENCHES); do \
+	  $(SIGNOFF) sim $(BUILD)/design/pll.toml $$bench --corner $(CORNER) \
+	    --out $(BUILD)/design/$$bench-$(CORNER) || exit 1; done
 
 clean:
 	rm -rf $(BUILD)
