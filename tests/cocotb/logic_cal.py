@@ -77,11 +77,11 @@ async def search_and_preset(dut):
         f"trim {int(dut.trim.value)} against {ideal:.2f}"
     assert bit(dut.cal_fail) == 0 and bit(dut.gate_en) == 0
 
-    # Acquisition step scaled like Gm, 128 * 19 / 30
+    # Acquisition step scaled like Gm, 4 * 19 / 30 rounded
     await FallingEdge(dut.clk)
     before = acc(dut)
     await FallingEdge(dut.clk)
-    assert acc(dut) - before == 81, f"acquisition step {acc(dut) - before}"
+    assert acc(dut) - before == 3, f"acquisition step {acc(dut) - before}"
 
 
 @cocotb.test()

@@ -141,7 +141,7 @@ async def register_read_back(dut):
     await ClockCycles(dut.clk, 3)
 
     # Defaults
-    expected = {CONTROL: 0, WAIT: 50, BAND: 0x48, PRESET: 64, STEP_ACQ: 128, STEP_LOCK: 16}
+    expected = {CONTROL: 0, WAIT: 50, BAND: 0x48, PRESET: 64, STEP_ACQ: 4, STEP_LOCK: 1}
     for address, value in expected.items():
         got = await read(dut, address)
         assert got == value, f"register {address} reads {got:#x}, default {value:#x}"

@@ -118,8 +118,8 @@ The register map is given in the next table. Every register resets while enable 
 | 1 | WAIT | rw | start wait in reference cycles | 50 |
 | 2 | BAND | rw | [6:4] band, [3:0] trim, read back as the values in use | 0x48 |
 | 3 | PRESET | rw | [6:0] DAC preset code | 64 |
-| 4 | STEP_ACQ | rw | acquisition step in 1/512 DAC LSB | 128 |
-| 5 | STEP_LOCK | rw | lock step in 1/512 DAC LSB | 16 |
+| 4 | STEP_ACQ | rw | acquisition step in 1/512 DAC LSB | 4 |
+| 5 | STEP_LOCK | rw | lock step in 1/512 DAC LSB | 1 |
 | 6 | STATUS | r | [0] lock, [1] ref_loss, [2] cal_fail, [3] mode, [6:4] state, [7] acq | |
 | 7 | CODE | r, w | read: [6:0] accumulator code. write: preset fraction, loaded below PRESET into accumulator bits [8:1] | 0 |
 

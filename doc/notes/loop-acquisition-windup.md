@@ -14,3 +14,11 @@ The modulator now takes the accumulator's next value, so a decision reaches
 the DAC one cycle after it is taken. The bench presets the code that the ring
 bench gives for 800 MHz, within half an LSB, as a calibration would, and writes
 an acquisition step of 1/16 LSB.
+
+The transistor oscillator then came out with a DAC LSB of 2.9 MHz, about
+73 ps of phase per reference cycle at 800 MHz, and gm's kick limits the
+proportional path to about 8 ps a cycle inside the window. The register
+defaults are now an acquisition step of 4 (1/128 LSB) and a lock step of 1
+(1/512 LSB), and a write to the code register presets the accumulator's
+fraction, so a calibration or a bench can preset the frequency to well
+under one LSB.
