@@ -145,8 +145,8 @@ cin_gate_ack gate_ack 0 2f
 * Run
 * ----------------------------------------------------------------------------
 
-.option method=trap
-.tran 25p 3.4u
+.option method=trap klu
+.tran 25p 3.82u
 
 .control
 set num_threads=1
@@ -155,7 +155,7 @@ set num_threads=1
 * event-driven, so the analog default is kept.
 set xtrtol=7
 run
-wrdata loop.dat v(ref) v(xcore.taps) v(mode) v(lock) v(clk_out) v(xcore.vctl) i(vcore)
+wrdata loop.dat v(ref) v(xcore.taps) v(mode) v(lock) v(prop_en) v(clk_out) v(xcore.vctl) i(vcore)
 rusage totcputime
 .endc
 

@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-COLUMNS = ("ref", "taps", "mode", "lock", "clk_out", "vctl", "ivdd")
+COLUMNS = ("ref", "taps", "mode", "lock", "prop_en", "clk_out", "vctl", "ivdd")
 
 
 class LoopDataError(Exception):
@@ -159,7 +159,11 @@ def loop_figures(time, waves, vdd, ratio, settle_cycles=10):
         settled = errors[-settle_cycles:]
         figures["lock_error_ps"] = 1e12 * float(np.max(np.abs(settled - settled.mean())))
 
-    figures["initial_error_ps"] = 1e12 * float(errors[1])
+    start = crossings(time, waves["prop_en"], half, rising=True)
+    if len(start):
+        first = np.searchsorted(ref_edges, start[0])
+        if first < len(errors):
+            figures["start_error_ps"] = 1e12 * float(errors[first])
 
     to_sub, to_sampling = [], []
     for switch in crossings(time, waves["mode"], half, rising=True):

@@ -34,7 +34,7 @@ xonp  on     onb    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=
 * rbias alone sets the full scale. I_fs is half of I(rbias), about 3.9 uA
 * at tt, and scales with 1/l.
 
-xrb   vdd    nbias  vss sky130_fd_pr__res_xhigh_po w=0.35 l=19
+xrb   vdd    nbias  vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 * two units in the diode, one in each tail, 1 um for matching
 xbd   nbias  nbias  vss   vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.580 as=0.580 pd=5.16 ps=5.16 m=2
 xta   sa     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.580 as=0.580 pd=5.16 ps=5.16

@@ -49,6 +49,7 @@ def build(cycles=60, ring_period=TRING, phase=None, mode=None, clock=None,
         "taps": square(ring_rises, ring_period / 2, stop),
         "mode": level(mode if mode is not None else [(TREF / 2, True)], stop),
         "lock": level([(5 * TREF, True)], stop),
+        "prop_en": level([(3.5 * TREF, True)], stop),
         "clk_out": clock if clock is not None else square(ring_rises, ring_period / 2, stop),
     }
     grid = np.unique(np.concatenate([w[:, 0] for w in waves.values()]))
@@ -139,6 +140,11 @@ def test_min_pulse_high_and_low_in_both_orders():
     low_short = figures(clock=clock_with_runt(0.35, 0.30))
     assert high_short["min_pulse_pct"] == pytest.approx(30.0, abs=1.0)
     assert low_short["min_pulse_pct"] == pytest.approx(30.0, abs=1.0)
+
+
+def test_start_error_at_the_first_closed_cycle():
+    result = figures(phase=lambda k: 200e-12 if k <= 3 else 0.0)
+    assert result["start_error_ps"] == pytest.approx(200.0, abs=0.5)
 
 
 def test_power_known_answer():
