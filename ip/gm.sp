@@ -31,8 +31,9 @@ xonp  on     onb    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=
 * ----------------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------------
-* rbias alone sets the full scale. I_fs is half of I(rbias), about 3.9 uA
-* at tt, and scales with 1/l.
+* rbias alone sets the full scale. I_fs is half of I(rbias), about 7.4 uA
+* at tt, and scales with 1/l. l = 10 gives a forced kick of about 12 ps
+* with the ring's 2.2 ps/fC.
 
 xrb   vdd    nbias  vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 * two units in the diode, one in each tail, 1 um for matching
