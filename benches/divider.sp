@@ -46,11 +46,12 @@ ven    ensrc 0 {en_level*vdd}
 xenb   ensrc 0 0 vsup vsup en sky130_fd_sc_hd__buf_2
 vrst   rstsrc 0 pulse(0 {vdd} {25n+logic_delay} 100p 100p 19.8n 1)
 xrstb  rstsrc 0 0 vsup vsup restart sky130_fd_sc_hd__buf_2
-* a 64-cycle window, then a 4-cycle window that must clear the first count
+* A 64-cycle window, then a 4-cycle window that must clear the first count.
+* The gap of 280 ns between them tests the hold of the dynamic count.
 vgate  gatesrc 0 pwl(0 0 {65n+logic_delay} 0 {65.1n+logic_delay} {gate_on*vdd}
 +                    {1345n+logic_delay} {gate_on*vdd} {1345.1n+logic_delay} 0
-+                    {1425n+logic_delay} 0 {1425.1n+logic_delay} {gate_on*vdd}
-+                    {1505n+logic_delay} {gate_on*vdd} {1505.1n+logic_delay} 0)
++                    {1625n+logic_delay} 0 {1625.1n+logic_delay} {gate_on*vdd}
++                    {1705n+logic_delay} {gate_on*vdd} {1705.1n+logic_delay} 0)
 xgateb gatesrc 0 0 vsup vsup gate sky130_fd_sc_hd__buf_2
 
 vr4    r4src 0 {r4*vdd}
@@ -217,16 +218,18 @@ end
 * ----------------------------------------------------------------------------
 
 * Windows of 64 and 4 reference cycles. The count is read one reference
-* cycle after each window closes and again later to show that it holds.
+* cycle after each window closes, and the first count again 254 ns after
+* its window closed to show that it holds.
 let tper = 1e-9 / 1.1
 let tstep = tper / 50
 alterparam period = $&tper
 alterparam en_level = 1
 alterparam gate_on = 1
 reset
-tran $&tstep 1560n 0 $&tstep
+tran $&tstep 1760n 0 $&tstep
 let tper = 1e-9 / 1.1
-foreach tread 1370e-9 1420e-9 1530e-9
+let held = -1
+foreach tread 1370e-9 1600e-9 1730e-9
   let value = 0
   let weight = 1
   let bad = 0
@@ -249,6 +252,23 @@ foreach tread 1370e-9 1420e-9 1530e-9
     let failures = failures + 1
   else
     echo "count_at_{$tread} = $&value"
+  end
+  if $tread = 1370e-9
+    let count_first = value
+  end
+  if ($tread = 1600e-9) & (bad = 0)
+    let held = value
+  end
+end
+if held < 0
+  echo "error: the held count was not read"
+  let failures = failures + 1
+else
+  if held = count_first
+    echo "count_held_ns = 254"
+  else
+    echo "error: the count changed after the window closed"
+    let failures = failures + 1
   end
 end
 let count_expected_64 = 1280e-9 / tper

@@ -146,6 +146,7 @@ cin_gate_ack gate_ack 0 2f
 * ----------------------------------------------------------------------------
 
 .option method=trap klu
+.save v(ref) v(xcore.taps) v(mode) v(lock) v(prop_en) v(clk_out) v(xcore.vctl) i(vcore)
 .tran 25p 3.82u
 
 .control

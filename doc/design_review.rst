@@ -29,20 +29,20 @@ stands on the pending list (signoff/pending).
      - serious
      - A and B are retimed on two ring taps one stage apart (clkr0, clkr1),
        a window of about +-T/3.
-     - R1_COVER
+     - benches/window.sp (``make design``) gives the margins at 0.6 and 1.0 GHz at tt, ss and ff; the loop bench (row lock_typical) locks through the window at tt. The model's lock time over start phases and the recorded acquisition runs at ss and ff are pending (model, acquisition_runs).
    * - R2
      - Coarse divider counts leave 156 ps of drift per cycle after the
        preset, and acquisition takes about 26 us.
      - serious
      - Ring-cycle counts in a gated window, mirror bypassed and a high
        integral gain in acquisition, presets kept within codes 8 to 119.
-     - R2_COVER
+     - Ring-cycle count in ip/divider.sp (divider bench); cocotb cases search_and_preset and preset_out_of_range_moves_band in tests/test_logic_cal.py. The model rows lock_time and relock_time are pending (model).
    * - R3
      - Bandwidth and peaking after trim move with the loop gain over corners.
      - serious
      - The counted gain scales the transconductor and the integral step,
        Gm and I_LSB share one resistor type, T_p is made of tap-buffer gates.
-     - R3_COVER
+     - Trim from the counted gain in tests/test_logic_cal.py; Gm, I_LSB and the refloss charge all use res_xhigh_po. The model rows bandwidth and peaking are pending (model).
    * - R4
      - A Schmitt receiver in the sampling-clock path moves the static phase
        error by +-56 ps over corners.
@@ -50,47 +50,47 @@ stands on the pending list (signoff/pending).
      - The sampling clock comes from a receiver without hysteresis whose
        replica heads the tap path. The Schmitt feeds only the logic clock,
        pulsegen and refloss.
-     - R4_COVER
+     - Row static_phase_error (phase bench, 30 samples at tt, ss and ff). The recorded runs with 300 ps and 1 ns edges are pending (phase_edge_runs).
    * - R5
      - A constant-gm charge current gives 17 ns hot and 68 ns cold.
      - serious
      - Charge from V/R and trip at k*V with the same resistor type.
-     - R5_COVER
+     - Rows loss_flag_delay and loss_no_false_flag (refloss bench) at tt, ss, ff, ss_cold and ff_hot, and the planted fault refloss_ramp_cap_doubled. ngspice applies no temperature coefficient to res_xhigh_po, which the note refloss-resistor-tempco records.
    * - R6
      - The first returning edge clears the loss flag, and a runt then gives
        a full-scale kick without a reference.
      - serious
      - ref_loss is a set-reset latch cleared only by the logic after 8 clean
        cycles, and it gates the transconductor.
-     - R6_COVER
+     - Row prop_without_ref (refloss bench, with a runt returning edge); cocotb cases in tests/test_logic_loss.py. The logic bench cases on the model are pending (logic).
    * - R7
      - A gate request at a fixed ring phase lands in the latch aperture at
        some temperature.
      - serious
      - Two flops on the falling edge of the output clock retime the request.
-     - R7_COVER
+     - Row min_pulse_gate (clockgate bench, enable swept in 5 ps steps) at all five corners.
    * - R8
      - Three transistor loop runs a corner exceed the 30-minute aim.
      - serious
      - One loop run a corner covers lock, hold and both forced switches.
-     - R8_COVER
+     - One loop run a corner covers lock, hold and both forced switches; .ci/run prints its wall time and the datasheet records the loop run's CPU time.
    * - R9
      - The jitter budget assumed a 4 mW ring and a first-order modulator.
      - minor
      - Ring budget 6 mW, second-order modulator.
-     - R9_COVER
+     - Second-order modulator checked by tests/test_logic_dsm.py. Row jitter is pending (model).
    * - R10
      - The divider restart edge was not pinned.
      - minor
      - The restart loads on the first ring falling edge after the sampling
        instant.
-     - R10_COVER
+     - Restart latency in the divider bench; row switch_to_sampling (loop bench).
    * - R11
      - The ratio input was not synchronised.
      - minor
      - Two flops, act after two equal samples, divider driven from the
        registered copy.
-     - R11_COVER
+     - tests/test_logic_ratio.py (skewed_bits_never_taken) changes the ratio with skewed bits.
 
 2 Findings of the second review
 -------------------------------
@@ -110,29 +110,29 @@ A second review of the plan found the cases below.
      - Ring noise correlates successive signs, so a run of 16 equal signs
        occurs every few microseconds in a healthy lock and drops it.
      - serious
-     - S1_FIX
-     - S1_COVER
+     - A run of 512 equal decisions ends lock, not 16.
+     - tests/test_logic_lock.py (run_of_512_loses_lock). The model run with the budgeted jitter is pending (jitter_lock_model_run).
    * - S2
      - The divider restart waits on the logic's output delay (0.7 to 2 ns
        when routed), so the window can bracket the wrong ring edge.
      - serious
-     - S2_FIX
-     - S2_COVER
+     - The divider takes refs, arms the restart on the reference's falling edge and loads on the first ring falling edge after the next rising edge.
+     - Divider bench, with and without 2 ns of logic delay; the loop bench drives every logic output with 2 ns of routed delay (row switch_to_sampling).
    * - S3
      - Supply or temperature drift after calibration can run the DAC to its
        end code.
      - serious
-     - S3_FIX
-     - S3_COVER
+     - Each band spans 34 to 68 % of its frequency over the DAC codes, with at least 14.7 % overlap at every corner, so presets keep reserve for drift.
+     - Rows range_low, range_high and band_overlap (ring bench, five corners). The model run calibrated at one extreme and locked at the other is pending (drift_model_run).
    * - S4
      - With the DAC at its end code the loop slips cycles while lock stays
        high and the FLL count still reads 16.
      - serious
-     - S4_FIX
-     - S4_COVER
+     - A DAC code held at 0 or 127 for 16 cycles ends lock and returns the loop to sampling mode.
+     - tests/test_logic_lock.py (limit_hold_loses_lock). The logic bench case on the model is pending (logic).
    * - S5
      - Disabling resets band and DAC codes while the output gate is still
        open, which can cut a pulse to 37.5 %.
      - serious
-     - S5_FIX
-     - S5_COVER
+     - When enable falls the logic closes the gate first and holds band, DAC and bias until the gate's ack, through two flops, shows it closed.
+     - tests/test_logic_enable.py (gate_closes_before_reset). The ring-and-gate bench with a disable from the slowest band is pending (ring_gate_bench).

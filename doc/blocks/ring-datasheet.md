@@ -88,8 +88,7 @@ the filter resistor and leaves the static currents unchanged. Each of the 16
 runs measures four tap0 periods after 5 ns. benches/ring_post.py reads the 16
 frequencies and fails on any missing or failed point.
 
-The figures below are from `signoff sim build/dev/osc/corners.toml ring
---corner CORNER`, schematic with estimated wire loads, with the CPU time of
+The figures below are from `signoff sim signoff/pll.toml ring --corner CORNER`, schematic with estimated wire loads, with the CPU time of
 each run. The specification's limits are fmin_ghz at most 0.6, fmax_ghz at
 least 1.0 and overlap_pct at least 5.
 
@@ -111,8 +110,7 @@ the time at which that advance reaches 63 % of its final value. The mirror
 figures come from a second bias, dac and ctrl without a ring whose code steps
 from 64 to 80.
 
-The figures below are from `signoff sim build/dev/osc/pll.toml oscgain
---corner tt`, schematic.
+The figures below are from `make design DESIGN_BENCHES=oscgain CORNER=tt`, schematic.
 
 | Figure                                 | Name                 | Value       |
 |----------------------------------------|----------------------|-------------|

@@ -83,8 +83,7 @@ a kit clkbuf_4, and restart, gate, en and ratio from kit buf_2 cells. divout
 drives a kit inverter and 10 fF, and each count bit drives a kit inverter.
 The restart is set 0.7 ns after a reference edge and, in a second run, 2 ns
 after it, the delays of the routed logic at the fast and the slow corner.
-Figures are from `signoff sim build/dev/divgate/pll.toml divider --corner
-CORNER`, schematic with estimated wire loads.
+Figures are from `make design DESIGN_BENCHES=divider CORNER=CORNER`, schematic with estimated wire loads.
 
 The next table gives the results. restart_edges is the number of clkd rising
 edges from the load edge up to and including the edge that launches the first
@@ -98,7 +97,7 @@ divout rising edge, and must be N - 1.
 | restart_edges, N = 16, logic delay 2 ns | 15          | 15          |
 | divout high time, ring cycles           | 2.0         | 2.0         |
 | count, 64-cycle window at 1.1 GHz       | 1408        | 1408        |
-| count held 50 ns later                  | 1408        | 1408        |
+| count held 254 ns later                 | 1408        | 1408        |
 | count, following 4-cycle window         | 88          | 88          |
 | power, en = 1, 800 MHz, N = 16          | 0.25 mW     | 0.22 mW     |
 | power, en = 0                           | 9.5 uW      | 1.5 uW      |

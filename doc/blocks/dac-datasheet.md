@@ -54,7 +54,7 @@ The ports are listed in the next table in subcircuit order.
 ## 3 Results
 
 The next table gives the dac currents at the typical corner from the oscgain
-bench (`signoff sim build/dev/osc/pll.toml oscgain --corner tt`), with iout
+bench (`make design DESIGN_BENCHES=oscgain CORNER=tt`), with iout
 loaded by ctrl.
 
 | Figure                      | Value     |

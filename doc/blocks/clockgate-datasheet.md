@@ -67,8 +67,7 @@ and pulses are measured at mid-rail on clk_out. The post script fails the
 run when any request gives no output burst, when ack does not rise and fall
 once for each request, or when the output runs on after ack falls.
 
-The figures below are from `signoff sim build/dev/divgate/pll.toml clockgate
---corner CORNER`, schematic with estimated wire loads. The specification's
+The figures below are from `signoff sim signoff/pll.toml clockgate --corner CORNER`, schematic with estimated wire loads. The specification's
 limit on min_pulse_pct is 40 %.
 
 | Corner  | min_pulse_pct | Shortest high | Shortest low | Power while open |

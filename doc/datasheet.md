@@ -1,0 +1,53 @@
+# laostep-pll datasheet
+
+## 1 Description
+
+laostep-pll multiplies a 50 MHz reference to a 0.6 to 1.0 GHz core clock (N = 12 to 20) on SKY130 from one 1.8 V supply (+-5 %), -40 to 125 C. A three-stage current-starved ring with a 3-bit MIM band bank is locked by a sampling loop. The reference edge samples a buffered ring tap onto a capacitor. A gated transconductor turns the held error into a charge on the ring's control node (the proportional path), and a comparator's sign drives a 16-bit accumulator, a second-order delta-sigma modulator and a segmented 7-bit current DAC (the integral path).
+
+At start-up and after any frequency error the loop runs in sampling mode, in which a window from the divider, retimed on two ring taps one stage apart, selects the ring edge to be locked. Once lock is detected the window comes from a matched delay of the reference, the divider stops, and the sampling instant stays where it was, so the change of mode is seamless. A duty-cycled frequency check wakes the divider every 64 reference cycles.
+
+## 2 Ports
+
+The IP's ports are listed in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | in | 50 MHz reference, 1.8 V CMOS from an on-chip clock buffer |
+| enable | in | starts the sequence; low closes the output gate and then resets the logic |
+| ratio[4:0] | in | divide ratio, 12 to 20 |
+| reg_we, reg_addr[2:0], reg_wdata[7:0] | in | register write, taken on the reference's rising edge |
+| reg_rdata[7:0] | out | register read-back |
+| clk_out | out | core clock, for one sky130_fd_sc_hd__clkbuf_16 input and 50 fF of wire |
+| lock, ref_loss, cal_fail | out | flags |
+| vdd, vss | supply | 1.8 V +-5 % |
+
+## 3 Registers
+
+The register block holds eight 8-bit registers, reset while enable is low. Writes are taken from the fourth reference edge after enable rises.
+
+| Address | Name | Access | Content | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | [0] manual calibration, [1] force a mode, [2] forced mode (1 = sub-sampling) | 0x00 |
+| 1 | WAIT | rw | start wait for bias and ring, reference cycles (at least 4) | 50 |
+| 2 | BAND | rw | [6:4] band, [3:0] transconductor trim; reads back the values in use | 0x48 |
+| 3 | PRESET | rw | [6:0] DAC preset code | 64 |
+| 4 | STEP_ACQ | rw | integral step in acquisition, 1/512 DAC LSB | 4 |
+| 5 | STEP_LOCK | rw | integral step in lock, 1/512 DAC LSB | 1 |
+| 6 | STATUS | r | [0] lock, [1] ref_loss, [2] cal_fail, [3] mode, [6:4] state, [7] acquisition | |
+| 7 | CODE | r, w | read: [6:0] DAC code in use. write: preset fraction, loaded below PRESET | 0x00 |
+
+With CONTROL[0] set, the band search and gain count are skipped and acquisition starts from BAND, PRESET and the written fraction. The logic's design is described in doc/blocks/logic-datasheet.md.
+
+## 4 Blocks
+
+The analog blocks are hand-written subcircuits in ip/, one a file, instantiated by ip/pll_core.sp. The transistor counts are those of the schematics, and the power figures come from each block's own bench at typical and 800 MHz, as given in its datasheet in doc/blocks/.
+
+BLOCK_TABLE
+
+## 5 Performance
+
+RESULTS
+
+## 6 Loop run
+
+LOOP_RUN
