@@ -16,14 +16,19 @@ bratio ratio vss v = v(band) < 0.5 ? 1.623 : v(band) < 1.5 ? 1.342 : v(band) < 2
 bcode code vss v = max(((v(vctl) - {vthr}) * {gdiode} / {mirror} - {ioffset}) / {ilsb}, -40)
 
 * frequency in GHz
-bfreq freq vss v = 1e-3 * v(ratio) * (625 + 4.375 * v(code) - 0.01319 * v(code) * v(code))
+bfreq freq vss v = 1e-3 * v(ratio) * (627.0 + 4.389 * v(code) - 0.01323 * v(code) * v(code))
 
 * phase in cycles
 aphase freq phase integrate
 .model integrate int(gain=1e9 out_lower_limit=-1e9 out_upper_limit=1e9 out_ic=0)
 
 * taps one third of a cycle apart, tap2 rising after tap0
-btap0 tap0 vss v = v(vdd) / 2 * (1 + tanh(4 * sin(6.283185307 * v(phase))))
-btap1 tap1 vss v = v(vdd) / 2 * (1 + tanh(4 * sin(6.283185307 * (v(phase) + 1 / 3))))
-btap2 tap2 vss v = v(vdd) / 2 * (1 + tanh(4 * sin(6.283185307 * (v(phase) - 1 / 3))))
+btap0 drive0 vss v = v(vdd) / 2 * (1 + tanh(4 * sin(6.283185307 * v(phase))))
+btap1 drive1 vss v = v(vdd) / 2 * (1 + tanh(4 * sin(6.283185307 * (v(phase) + 1 / 3))))
+btap2 drive2 vss v = v(vdd) / 2 * (1 + tanh(4 * sin(6.283185307 * (v(phase) - 1 / 3))))
+
+* output resistance, which also gives the deck's .ic a matrix element
+rtap0 drive0 tap0 100
+rtap1 drive1 tap1 100
+rtap2 drive2 tap2 100
 .ends ring

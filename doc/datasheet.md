@@ -42,7 +42,21 @@ With CONTROL[0] set, the band search and gain count are skipped and acquisition 
 
 The analog blocks are hand-written subcircuits in ip/, one a file, instantiated by ip/pll_core.sp. The transistor counts are those of the schematics, and the power figures come from each block's own bench at typical and 800 MHz, as given in its datasheet in doc/blocks/.
 
-BLOCK_TABLE
+| Block | Transistors | Power | Bench, run at typical |
+|---|---|---|---|
+| ring and ctrl | 27 | 5.71 mW, with the DAC's current | oscgain (`make design DESIGN_BENCHES=oscgain`) |
+| dac | 37 | about 0.15 mW, inside the ring's figure | oscgain |
+| bias | 11 | 0.13 mW | oscgain |
+| refbuf | 12, and one kit clkbuf_4 | 0.017 mW | window (`make design DESIGN_BENCHES=window`) |
+| tapbuf | 64 | 1.13 mW | window |
+| sampling_path | 123 | 0.092 mW | window |
+| gm | 41 | 0.041 mW, before its full scale was doubled | refloss (`signoff sim signoff/pll.toml refloss --corner tt`) |
+| pulsegen | 26 | 0.035 mW | refloss |
+| refloss | 37 | 0.056 mW | refloss |
+| divider | 383 | 0.246 mW on, 9.5 uW off | divider (`make design DESIGN_BENCHES=divider`) |
+| clockgate | 50 | 0.35 mW open, at 1.0 GHz | clockgate (`signoff sim signoff/pll.toml clockgate --corner tt`) |
+
+The supply power of the whole core in the locked loop is the loop bench's figure in Section 5. The logic is not in it, because it runs as RTL.
 
 ## 5 Performance
 
