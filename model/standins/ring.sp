@@ -2,8 +2,9 @@
 * ring.sp   Behavioural stand-in of the ring oscillator
 * ----------------------------------------------------------------------------
 
-* Fitted to the transistor ring at typical: band 3 runs 625, 851 and 968 MHz
-* at codes 0, 64 and 127, and the other bands scale as at code 64.
+* Fitted to the transistor ring at typical: band 3 runs 627, 853 and 971 MHz
+* at codes 0, 64 and 127, about 800 MHz at code 45.7 as in the loop deck,
+* and the other bands scale as at code 64.
 .subckt ring vdd vss vctl band2 band1 band0 tap2 tap1 tap0
 .param vthr=0.6 gdiode=1m mirror=2.85 ioffset=49.8u ilsb=0.639u
 
