@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import crossings  # noqa: E402
+
 COLUMNS = ["v(clk_out)", "v(ack)", "v(en)", "v(clko)", "i(vdut)"]
 
 
@@ -32,15 +35,9 @@ def load(path):
     return {name: table[:, k] for k, name in enumerate(header)}
 
 
-def crossings(time, value, level):
-    """Rising and falling crossing times of level, linearly interpolated."""
-    above = value > level
-    change = np.nonzero(above[1:] != above[:-1])[0]
-    t0, t1 = time[change], time[change + 1]
-    v0, v1 = value[change], value[change + 1]
-    when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    rising = above[change + 1]
-    return when[rising], when[~rising]
+def edges(time, value, level):
+    """Rising and falling crossing times of level."""
+    return crossings(time, value, level, True), crossings(time, value, level, False)
 
 
 def pulses(rises, falls):
@@ -59,19 +56,19 @@ def analyse(data, vdd):
     time = data["time"]
     mid = vdd / 2
 
-    clock_rises, _ = crossings(time, data["v(clko)"], mid)
+    clock_rises, _ = edges(time, data["v(clko)"], mid)
     if len(clock_rises) < 10:
         raise BenchError("clko does not run")
     period = float(np.median(np.diff(clock_rises)))
 
-    out_rises, out_falls = crossings(time, data["v(clk_out)"], mid)
+    out_rises, out_falls = edges(time, data["v(clk_out)"], mid)
     high, low = pulses(out_rises, out_falls)
     if len(high) == 0 or len(low) == 0:
         raise BenchError("clk_out never toggles")
 
     # one burst of output pulses, and one ack pulse, for every request
-    en_rises, en_falls = crossings(time, data["v(en)"], mid)
-    ack_rises, ack_falls = crossings(time, data["v(ack)"], mid)
+    en_rises, en_falls = edges(time, data["v(en)"], mid)
+    ack_rises, ack_falls = edges(time, data["v(ack)"], mid)
     requests = [(r, f) for r in en_rises for f in en_falls[en_falls > r][:1]]
     requests = [(r, f) for r, f in requests if f + 4 * period < time[-1]]
     if not requests:

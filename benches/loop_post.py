@@ -14,6 +14,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import crossings  # noqa: E402
+
 COLUMNS = ("ref", "taps", "mode", "lock", "prop_en", "clk_out", "vctl", "ivdd")
 
 
@@ -40,18 +43,6 @@ def read_wrdata(path, names=COLUMNS):
     if not np.all(np.diff(time) >= 0):
         raise LoopDataError(f"{path}: time is not monotonic")
     return time, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
-
-
-def crossings(time, value, level, rising=True):
-    """Interpolated times at which value crosses level in one direction."""
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def level_at(time, value, when):

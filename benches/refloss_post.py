@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import crossings  # noqa: E402
+
 PERIOD = 20e-9
 GAP = 1.5 * PERIOD
 KICK_BEFORE = 2e-9
@@ -43,16 +46,6 @@ def read_table(path):
 # ----------------------------------------------------------------------------
 # Signal helpers
 # ----------------------------------------------------------------------------
-
-def crossings(time, value, level, rising):
-    above = value > level
-    if rising:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    step = value[index + 1] - value[index]
-    return time[index] + (level - value[index]) / step * (time[index + 1] - time[index])
-
 
 def charge(time, current, start, stop):
     if start < time[0] or stop > time[-1]:
