@@ -73,7 +73,7 @@ stands on the pending list (signoff/pending).
      - Three transistor loop runs a corner exceed the 30-minute aim.
      - serious
      - One loop run a corner covers lock, hold and both forced switches.
-     - One loop run a corner covers lock, hold and both forced switches; .ci/run prints its wall time and the datasheet records the loop run's CPU time.
+     - One loop run a corner covers lock, hold and both forced switches, and .ci/run prints its wall time. That run has not finished within its 60-minute limit yet (loop_cpu_time on the pending list), so the finding is still open.
    * - R9
      - The jitter budget assumed a 4 mW ring and a first-order modulator.
      - minor

@@ -17,7 +17,26 @@ The analog top is `ip/pll_core.sp`, one subcircuit a block in `ip/`. The logic i
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads. A row on the pending list is open, and its reason stands in `signoff/pending`. The loop model, the logic bench, the flow and the drawn sampling path are not built yet, so their rows are open.
+
+| Row | Limit | Result | Corners | Source |
+|---|---|---|---|---|
+| range_low, lowest frequency | at most 0.6 GHz | 0.30 to 0.56 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
+| range_high, highest frequency | at least 1.0 GHz | 1.10 to 2.16 GHz | all five | ring bench, transistors |
+| band_overlap | at least 5 % | 14.7 to 33.8 % | all five | ring bench, transistors |
+| static_phase_error, mean and 3 sigma of 30 samples | -40 to 40 ps | -31.7 to 13.1 (tt), -12.4 to 38.6 (ss), -38.6 to -2.0 (ff) | tt, ss, ff | phase bench, transistors |
+| loss_flag_delay | at most 60 ns | 27.2 to 47.4 ns | all five | refloss bench, transistors |
+| loss_no_false_flag | 0 | 0 | all five | refloss bench, transistors |
+| prop_without_ref | at most 1 % | at most 0.0021 % | all five | refloss bench, transistors |
+| min_pulse_gate | at least 40 % | 46.8 to 48.6 % | all five | clockgate bench, transistors |
+| lock_typical, settled edge error in sub-sampling | at most 20 ps | open: the run did not finish within 60 minutes | tt | loop bench, transistors |
+| lock_corners, switch_to_subsampling, switch_to_sampling, min_pulse_loop | | open: as above | tt, ss, ff | loop bench, transistors |
+| power | at most 14 mW | open: as above | tt | loop bench, transistors |
+| logic_reset, unknown outputs after reset | 0 | 0 | none (Icarus) | reset bench, RTL |
+| lock_time, relock_time, bandwidth, peaking, jitter, model_agreement | | open | | loop model, not built |
+| logic_bench, miscount_recovery | | open | | logic bench, not built |
+| flow slacks and routing | | open | | OpenROAD flow, not built |
+
 
 ## 3 Tools
 

@@ -60,8 +60,12 @@ The supply power of the whole core in the locked loop is the loop bench's figure
 
 ## 5 Performance
 
-RESULTS
+The table in README.md gives every row of the specification with its limit, result, corners and source. Rows that are open stand with their reasons in signoff/pending.
 
 ## 6 Loop run
 
-LOOP_RUN
+The loop bench (benches/loop.sp) runs the whole core on transistors at N = 16 with the logic in Icarus through d_cosim. The reference comes from a sky130_fd_sc_hd__clkbuf_4 fed through 100 ohm from a source with 200 ps edges, every logic output reaches the core through its own sky130_fd_sc_hd__buf_1 after 2 ns of routed delay, and clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 50 fF. The register writes of benches/loop_stimulus.txt select manual calibration, band 3, trim 8, the DAC preset 45 with a fraction of 179/256, a lock step of 4/512 LSB and the shortest start wait. The preset puts the ring at 800 MHz at the typical corner. The run then goes through the logic's own lock and switch into sub-sampling, a register-forced switch to sampling mode at 2.92 us and a forced return to sub-sampling at 3.42 us, and ends at 3.82 us.
+
+The run did not finish within the bench's limit of 60 minutes at typical (`signoff sim signoff/pll.toml loop --corner tt`, 58.6 CPU minutes when it was stopped), so it has given no lock figure yet, and no lock-transient plot exists. The deck holds about 1000 MOSFETs and ngspice spends about 3.6 ms of device evaluation on each Newton iteration. The same bench on the behavioural stand-ins of model/ (`make standins`) ran in 8 to 11 CPU minutes.
+
+`make lock` runs the same bench and writes doc/plots/lock_transient.png, the edge error at every reference edge, the control voltage and the mode and lock flags, once the run completes.
