@@ -48,7 +48,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make lock` | runs the typical transistor loop (`signoff sim signoff/pll.toml loop --corner tt`) and writes `doc/plots/lock_transient.png` |
+| `make lock` | runs the typical transistor loop (`signoff sim signoff/pll.toml loop --corner tt`) and writes `doc/plots/lock_transient.png`; the run does not finish yet within the bench's 60-minute limit, so no plot is committed |
 | `make check` | installs the Python packages, builds the logic, runs the tests (pytest and cocotb) and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command that `.ci/run` calls. `make standins TRANSISTORS="ring ctrl"` runs the same loop bench with the behavioural stand-ins of `model/standins/` for every block not named.
