@@ -12,7 +12,7 @@ LOOPRUN  := $(BUILD)/lock/spec/loop/tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: setup tools rtl test signoff check lock design clean
+.PHONY: setup tools rtl test signoff check lock lock-full design clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -59,11 +59,16 @@ lock: setup rtl
 	$(PYTHON) benches/loop_plot.py --ratio 16 --data $(LOOPRUN)/settle/settle.dat \
 	  --output doc/plots/lock_transient.png
 
+# The whole loop on transistors at typical from the preset, about 100 CPU minutes
+lock-full: setup rtl
+	$(PYTHON) benches/design_config.py $(BUILD)/full/pll.toml --loop-full
+	$(SIGNOFF) sim $(BUILD)/full/pll.toml lock_full --corner tt --out $(BUILD)/lock-full
+
 # ----------------------------------------------------------------------------
 # Design benches of the blocks, outside sign-off
 # ----------------------------------------------------------------------------
 
-DESIGN_BENCHES ?= oscgain window gm divider
+DESIGN_BENCHES ?= oscgain window gm ctrl divider
 CORNER         ?= tt
 
 design: setup

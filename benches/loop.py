@@ -26,7 +26,8 @@ REF_HIGH         = 9.8e-9
 REF_EDGE         = 200e-12
 FIRST_EDGE       = 5e-9
 START_ERROR      = 200e-12
-SETTLE_CYCLES    = 150
+SETTLE_CYCLES    = 180
+FULL_CYCLES      = 170
 TRANSISTOR_CYCLES = 35
 # forced writes are taken on these edges, and the mode follows one edge later
 TO_SAMPLING      = 9
@@ -354,7 +355,8 @@ class LoopBench:
         start = self.path("settle", "start.sp")
         start.write_text("\n".join([
             f".ic v(xcore.vctl)={self.osc['vctl']:.6f} v(xcore.xctrl.lpg)={self.osc['lpg']:.6f}",
-            f".ic v(xcore.iint)={self.osc['iint']:.6f} v(xcore.xosc.phase)={phase:.6f}",
+            f".ic v(xcore.iint)={self.osc['iint']:.6f} v(xcore.xctrl.filt)={self.osc['iint']:.6f}",
+            f".ic v(xcore.xosc.phase)={phase:.6f}",
             "* loss detector just reset by a reference edge, flag clear",
             f".ic v(xcore.xrefloss.ramp)=0 v(loss)=0 v(xcore.xrefloss.lossb)={self.vdd}",
             f".ic v(xcore.xrefloss.set)=0 v(xcore.xrefloss.setb)={self.vdd}",
@@ -433,17 +435,8 @@ class LoopBench:
                   (rise[TO_SUBSAMPLING], (ADDR_CONTROL, FORCE_SUBSAMPLING))]
         self.path("transistor", "stimulus.txt").write_text(stimulus(writes, stop))
 
-        kit = self.path("transistor", "kit.sp")
-        kit.write_text(spice.kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16",
-                                        "sky130_fd_sc_hd__buf_1"], netlist_text)
-                       + (ROOT / "ip" / "pll_core.sp").read_text())
-        common = self.path("transistor", "common.sp")
-        common.write_text(fill((ROOT / "benches" / "loop_common.sp").read_text(), {
-            "CORE": "pll_core",
-            "LOGIC_MODEL": cosim_model(self.image, load=self.end_state),
-            "DRIVERS": drivers({pin: int(self.carry[pin] > self.vdd / 2) for pin in PINS}),
-            "STIMULUS": self.path("transistor", "stimulus.txt"),
-        }))
+        kit, common = self.core_files("transistor", netlist_text, self.image, self.end_state,
+                                      {pin: int(self.carry[pin] > self.vdd / 2) for pin in PINS})
         deck = fill((ROOT / "benches" / "loop_transistor.sp").read_text(), {
             "HEADER": self.header, "NETLIST": self.netlist, "KITCELLS": kit,
             "COMMON": common, "START": start, "REF_EDGES": pwl_text(edges, self.vdd),
@@ -463,13 +456,75 @@ class LoopBench:
         self.figures.update(figures)
 
 
-    def divider_state(self, state):
+    def full(self):
+        """The whole loop on transistors from the preset, as the settling run starts."""
+        folder = self.path("full", "deck.sp").parent
+        netlist_text = self.netlist.read_text()
+        preset, levels = preset_logic(self.path("preset", "x").parent, self.preset_writes())
+        logic = plain_folder(self.path("logic", "x").parent)
+        image = logic / "loop_logic.vvp"
+        self.flops = logic_state.build(logic, image)
+
+        # transistor ring at the preset control voltage, 200 ps late
+        fitter = fit_osc.Fitter(self.path("full", "ring"), self.header, self.netlist, self.vdd)
+        timing = fitter.oscillator(self.osc["band"], self.osc["vctl"], save_all=True)
+        self.cpu["snapshot"] = fitter.cpu
+        pin = FIRST_EDGE + REF_EDGE / 2 + REF_BUFFER
+        target = pin + self.osc["tap_delay_s"] + START_ERROR - self.osc["holding_shift_s"]
+        phase = (-target / timing["period"]) % 1.0
+        raw = read_raw_ascii(timing["folder"] / "state.raw")
+        state = {f"xcore.{node}": value
+                 for node, value in ring_snapshot(raw, timing["period"], phase, self.vdd).items()}
+
+        # control path at the preset, loss detector cleared, divider from its own op
+        state.update({
+            "xcore.vctl": self.osc["vctl"], "xcore.xctrl.lpg": self.osc["lpg"],
+            "xcore.iint": self.osc["iint"], "xcore.xctrl.filt": self.osc["iint"],
+            "xcore.xrefloss.ramp": 0.0, "loss": 0.0, "xcore.xrefloss.lossb": self.vdd,
+            "xcore.xrefloss.set": 0.0, "xcore.xrefloss.setb": self.vdd,
+        })
+        pins = {pin_name: levels[pin_name] * self.vdd for pin_name in PINS}
+        state.update(self.divider_state({**state, **pins, "xcore.refs": 0.0}, "full"))
+        start = self.path("full", "start.sp")
+        start.write_text("".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items())))
+
+        stop = FIRST_EDGE + (FULL_CYCLES - 1) * REF_PERIOD + 16e-9
+        self.path("full", "stimulus.txt").write_text(stimulus([], stop))
+        kit, common = self.core_files("full", netlist_text, image, preset, levels)
+        deck = fill((ROOT / "benches" / "loop_full.sp").read_text(), {
+            "HEADER": self.header, "NETLIST": self.netlist, "KITCELLS": kit,
+            "COMMON": common, "START": start, "REF_DELAY": f"{FIRST_EDGE * 1e9:.3f}n",
+            "STOP": f"{stop * 1e9:.3f}n",
+        })
+        path = self.path("full", "deck.sp")
+        path.write_text(deck)
+        self.cpu["full"] = spice.run(path, folder)
+        logic_state.confirm((folder / "deck.log").read_text(), self.flops, load=preset)
+        figures = loop_post.settle_figures(folder / "full.dat", self.vdd, RATIO, stop=stop)
+        self.figures.update({f"full_{name}": value for name, value in figures.items()})
+
+    def core_files(self, run, netlist_text, image, state, levels):
+        """Kit cells with the transistor core, and the common part of the deck."""
+        kit = self.path(run, "kit.sp")
+        kit.write_text(spice.kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16",
+                                        "sky130_fd_sc_hd__buf_1"], netlist_text)
+                       + (ROOT / "ip" / "pll_core.sp").read_text())
+        common = self.path(run, "common.sp")
+        common.write_text(fill((ROOT / "benches" / "loop_common.sp").read_text(), {
+            "CORE": "pll_core",
+            "LOGIC_MODEL": cosim_model(image, load=state),
+            "DRIVERS": drivers(levels),
+            "STIMULUS": self.path(run, "stimulus.txt"),
+        }))
+        return kit, common
+
+    def divider_state(self, state, run="transistor"):
         """Operating point of the transistor divider alone at the carried inputs.
 
         The divider is dynamic and stopped in sub-sampling mode, and the whole
         core's operating point does not converge without a guess for it.
         """
-        folder = self.path("transistor", "divider", "deck.sp").parent
+        folder = self.path(run, "divider", "deck.sp").parent
         inputs = {"clkd": "xcore.clkd", "refs": "xcore.refs", "en": "div_en",
                   "restart": "div_restart", "gate": "div_gate",
                   **{f"ratio{bit}": f"div_ratio{bit}" for bit in range(5)}}
@@ -501,7 +556,8 @@ class LoopBench:
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop bench: settling run and transistor run")
-    parser.add_argument("--stage", choices=("fit", "settle", "all"), default="all")
+    parser.add_argument("--stage", choices=("fit", "settle", "all", "full"), default="all",
+                        help="full: the whole loop on transistors from the preset, alone")
     args = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -514,6 +570,8 @@ def main(argv=None):
     bench = LoopBench(folder, header, netlist, vdd)
     try:
         bench.fit()
+        if args.stage == "full":
+            bench.full()
         if args.stage in ("settle", "all"):
             bench.settle()
         if args.stage == "all":

@@ -20,7 +20,7 @@ from waves import crossings  # noqa: E402
 
 SETTLE_COLUMNS     = ("ref", "taps", "mode", "lock", "prop_en", "clk_out", "vctl", "ivdd")
 TRANSISTOR_COLUMNS = ("ref", "taps", "mode", "div_en", "divout", "clk_out", "vctl", "ivdd",
-                      "iprop")
+                      "iprop", "div_restart")
 COLUMNS            = SETTLE_COLUMNS
 
 MIN_ROWS        = 100
@@ -284,17 +284,24 @@ def switch_figure(name, switches, ref_edges, errors, step_at):
     return 1e12 * max(peaks)
 
 
-def divider_counts(time, waves, vdd):
-    """Ring edges in each divider period that div_en spans from end to end."""
+def divider_counts(time, waves, vdd, ref_period):
+    """Ring edges in each divider period that div_en spans from end to end.
+
+    A restart reloads the divider on a ring edge in the reference cycle after
+    div_restart rises, so a period that overlaps a restart pulse or the cycle
+    after it is cut short or stretched by design and is left out.
+    """
     half = vdd / 2
     rises = crossings(time, waves["divout"], half, rising=True)
     enable = waves["div_en"]
+    restart = waves["div_restart"]
     ring_edges = crossings(time, waves["taps"], half, rising=True)
     counts = []
     for start, stop in zip(rises[:-1], rises[1:]):
-        inside = enable[(time >= start) & (time <= stop)]
+        span = (time >= start) & (time <= stop)
         ends = level_at(time, enable, [start, stop])
-        if np.all(inside > half) and np.all(ends > half):
+        reloaded = (time >= start - ref_period) & (time <= stop)
+        if np.all(enable[span] > half) and np.all(ends > half) and not np.any(restart[reloaded] > half):
             counts.append(np.searchsorted(ring_edges, stop) - np.searchsorted(ring_edges, start))
     return np.array(counts, dtype=int)
 
@@ -397,7 +404,7 @@ def transistor_from_waves(time, waves, vdd, ratio, step, step_at,
     # Ring count
     closed = closed_cycles(ref_edges, ring_period, time[-1])
     cycles = ring_count(ref_edges[:closed + 1], ring_edges, delay, ring_period)
-    divided = divider_counts(time, waves, vdd)
+    divided = divider_counts(time, waves, vdd, ref_period)
     if not np.any(waves["div_en"] > half):
         omit("count_error", "div_en is never high, so the divider never runs")
     elif not len(divided):

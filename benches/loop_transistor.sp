@@ -43,7 +43,7 @@ xbuffer pin 0 0 vdd vdd out sky130_fd_sc_hd__buf_1
 
 .option method=trap klu
 .save v(ref) v(xcore.taps) v(mode) v(div_en) v(divout) v(clk_out) v(xcore.vctl) i(vcore)
-+ @PROP_CURRENTS@
++ @PROP_CURRENTS@ v(div_restart)
 .tran 25p @STOP@
 
 .control
@@ -52,6 +52,7 @@ set xtrtol=7
 run
 let iprop = @PROP_EXPRESSION@
 wrdata transistor.dat v(ref) v(xcore.taps) v(mode) v(div_en) v(divout) v(clk_out) v(xcore.vctl) i(vcore) iprop
++ v(div_restart)
 rusage totcputime
 .endc
 

@@ -160,7 +160,7 @@ list under the part named.
      - serious
      - Two runs a corner: a settling run on the fitted oscillator and
        divider, and 35 cycles on transistors started from its end.
-     - The loop bench (benches/loop.py) at tt, ss and ff, rows lock_typical, lock_corners, lock_count, lock_correction, switch_to_sampling, switch_to_subsampling, min_pulse_loop and power. The recorded whole run at typical (lock-full) is not built (lock_full_run).
+     - The loop bench (benches/loop.py) at tt, ss and ff, rows lock_typical, lock_corners, lock_count, lock_correction, switch_to_sampling, switch_to_subsampling, min_pulse_loop and power. The whole run at typical is ``make lock-full``, with its result and CPU time in the datasheet, Section 6.
    * - R13
      - The ring and divider stand-ins stop with "timestep too small" beside
        transistor blocks.
@@ -186,14 +186,14 @@ list under the part named.
      - serious
      - res_high_po or a cancelling pair wherever a figure rests on an
        absolute resistance.
-     - Not built (circuit_repairs). The note refloss-resistor-tempco records the blind spot.
+     - The mirror pole's resistor in ip/ctrl.sp is res_high_po; the ctrl design bench (``make design DESIGN_BENCHES=ctrl``) gives its time constant at tt, ss and ff. The loss detector, bias and gm full scale are not built (circuit_repairs). The note refloss-resistor-tempco records the blind spot.
    * - R17, R26
      - gm and refloss are characterised away from the loop's vmid and
        V_ctl, from an ideal source.
      - serious
      - Held common mode that keeps the tails saturated, benches loaded by
        the ctrl block.
-     - Not built (circuit_repairs). In the loop bench gm works into the ctrl block at the loop's own operating point.
+     - Not built (circuit_repairs). In the loop bench gm works into the ctrl block at the loop's own operating point, where its output sits near its clip at the lock point; the transistor run at ss shows the cost (design note "Transistor run at ss: edge drifts after the hand-over", rows switch_to_sampling and switch_to_subsampling).
    * - R18
      - S times T_p does not track over corners.
      - moderate
@@ -243,7 +243,7 @@ list under the part named.
      - The loop's path depended on the solver.
      - moderate
      - Find the start that is this sensitive and make it robust.
-     - The settling run starts from an operating point with every logic pin at its loaded level and the loss latch cleared, and the transistor run from carried node voltages with the divider's own operating point (design notes "Loop runs: logic outputs read 0 at the start" and "Transistor run: operating point took 4 CPU minutes"). The recorded whole run is not built (lock_full_run).
+     - The settling run starts from an operating point with every logic pin at its loaded level and the loss latch cleared, and the transistor run from carried node voltages with the divider's own operating point (design notes "Loop runs: logic outputs read 0 at the start" and "Transistor run: operating point took 4 CPU minutes"). ``make lock-full`` starts the whole transistor loop the same way, with the ring set from a transistor ring at the preset V_ctl.
    * - R29
      - The static phase error budget had no term for the output range.
      - serious
@@ -261,3 +261,38 @@ list under the part named.
      - serious
      - Ten cycles after each switch, from the mean of the three before it.
      - Rows switch_to_sampling and switch_to_subsampling (loop bench, transistor run).
+
+4 Findings of the loop runs
+---------------------------
+
+The settling runs of the loop bench showed two faults of the first circuits
+that no review had named. The table gives each with its fix and the runs that
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The proportional path gave a loop gain of about 0.07 a cycle where
+       the plan centres 0.2, so acquisition overshot and lock came late or
+       not at all.
+     - serious
+     - gm at three times its current with a third of the resistance
+       (design note "gm: proportional gain a third of the plan").
+     - gm design bench (``make design DESIGN_BENCHES=gm``); rows lock_typical and lock_corners (loop bench, settling run). The bandwidth after trim is pending with the model.
+   * - L2
+     - Releasing the mirror bypass at lock left the filter capacitor at the
+       modulator's last code, up to two LSB off its mean, and moved the
+       edge by hundreds of ps.
+     - serious
+     - The filter node tracks the diode in every state and acq moves the
+       output gate from the diode to it (design note "Ctrl: filter node
+       held the last code at release").
+     - ctrl design bench (``make design DESIGN_BENCHES=ctrl``, step at release at tt, ss and ff); rows lock_typical and lock_corners.
+

@@ -31,20 +31,21 @@ xonp  on     onb    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=
 * ----------------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------------
-* rbias alone sets the full scale. I_fs is half of I(rbias), about 7.4 uA
-* at tt, and scales with 1/l. l = 10 gives a forced kick of about 12 ps
-* with the ring's 2.2 ps/fC.
+* rbias alone sets the full scale. I_fs is half of I(rbias), about 22 uA
+* at tt, and scales with 1/l. The proportional path must carry about a
+* fifth of the phase error a cycle at the loop's 1.7 MHz, and the first
+* cut at l = 10 gave a third of that.
 
-xrb   vdd    nbias  vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
+xrb   vdd    nbias  vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.33
 * two units in the diode, one in each tail, 1 um for matching
-xbd   nbias  nbias  vss   vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.580 as=0.580 pd=5.16 ps=5.16 m=2
-xta   sa     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.580 as=0.580 pd=5.16 ps=5.16
-xtb   sb     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.580 as=0.580 pd=5.16 ps=5.16
+xbd   nbias  nbias  vss   vss sky130_fd_pr__nfet_01v8 w=6.0 l=1.0 ad=1.740 as=1.740 pd=13.16 ps=13.16 m=2
+xta   sa     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=6.0 l=1.0 ad=1.740 as=1.740 pd=13.16 ps=13.16
+xtb   sb     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=6.0 l=1.0 ad=1.740 as=1.740 pd=13.16 ps=13.16
 
 * Half a tail bleeds from each diode, so neither mirror turns off when the
 * sample sits at a rail. The two bleeds cancel at the output.
-xea   da     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xeb   db     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xea   da     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xeb   db     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Input pair and degeneration
@@ -55,18 +56,18 @@ xma   pa     vmid   sa    vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.580 a
 xmb   pb     vs     sb    vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.580 as=0.580 pd=5.16 ps=5.16
 
 * Degeneration. xrh alone gives trim 0, and each bit adds a binary-weighted
-* conductance. The values allow for about 45 kOhm of pair and switch
+* conductance. The values allow for about 15 kOhm of pair and switch
 * resistance in series, which compresses the top of the range.
-xrh   sa     sb     vss sky130_fd_pr__res_xhigh_po w=0.35 l=32.7
-xr3   sa     k3     vss sky130_fd_pr__res_xhigh_po w=0.35 l=23.5
-xr2   sa     k2     vss sky130_fd_pr__res_xhigh_po w=0.35 l=47.1
-xr1   sa     k1     vss sky130_fd_pr__res_xhigh_po w=0.35 l=94.1
-xr0   sa     k0     vss sky130_fd_pr__res_xhigh_po w=0.35 l=188
+xrh   sa     sb     vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.9
+xr3   sa     k3     vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.83
+xr2   sa     k2     vss sky130_fd_pr__res_xhigh_po w=0.35 l=15.7
+xr1   sa     k1     vss sky130_fd_pr__res_xhigh_po w=0.35 l=31.4
+xr0   sa     k0     vss sky130_fd_pr__res_xhigh_po w=0.35 l=62.7
 * trim switches, under 2 % of their path
-xk3   k3     trim3  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
-xk2   k2     trim2  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
-xk1   k1     trim1  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
-xk0   k0     trim0  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xk3   k3     trim3  sb    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.52 ps=3.52
+xk2   k2     trim2  sb    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.52 ps=3.52
+xk1   k1     trim1  sb    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.52 ps=3.52
+xk0   k0     trim0  sb    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.52 ps=3.52
 
 * ----------------------------------------------------------------------------
 * Full-scale forcing
@@ -76,12 +77,12 @@ xk0   k0     trim0  sb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * other way.
 
 * forcing switches, Lmin
-xfe   sa     early  sb    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xfl   sa     late   sb    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xye   pa     early  sa    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xyl   pb     late   sb    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xcb   db     earlyb pb    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xca   da     lateb  pa    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xfe   sa     early  sb    vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xfl   sa     late   sb    vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xye   pa     early  sa    vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xyl   pb     late   sb    vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xcb   db     earlyb pb    vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xca   da     lateb  pa    vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Output mirrors
@@ -93,18 +94,18 @@ xca   da     lateb  pa    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0
 * the source step couples onto the diode node at every edge.
 
 * source path 2:1, standard Vt so the off output leaks little when hot
-xpa   da     da     vdd   vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.290 as=0.290 pd=3.16 ps=3.16 m=2
-xpao  vctl   da     ps    vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.290 as=0.290 pd=3.16 ps=3.16
+xpa   da     da     vdd   vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.5 ad=0.870 as=0.870 pd=6.58 ps=6.58 m=2
+xpao  vctl   da     ps    vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.5 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
 * sink path 1:1 in lvt for headroom, then 2:1
-xpb   db     db     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xpbo  nd     db     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xnd   nd     nd     vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=2.16 ps=2.16 m=2
-xndo  vctl   nd     ns    vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=2.16 ps=2.16
+xpb   db     db     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.5 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xpbo  nd     db     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.5 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xnd   nd     nd     vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+xndo  vctl   nd     ns    vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * source switches, a few hundred ohms against the mirror
-xswp  ps     onb    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=3.16 ps=3.16
-xswn  ns     on     vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
+xswp  ps     onb    vdd   vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xswn  ns     on     vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * source-to-gate ties, minimum
 xtp   ps     on     da    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
 xtn   ns     onb    nd    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00

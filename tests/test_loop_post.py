@@ -195,7 +195,8 @@ CHARGES       = {k: 40e-15 for k in range(20, 26)}
 
 
 def transistor_waves(phase=None, mode=None, step_ps=50.0, charge=None, extra=(),
-                     missing=(), divider=None, div_en=None, clock=None, current=None):
+                     missing=(), divider=None, div_en=None, clock=None, current=None,
+                     restart=()):
     stop = (CYCLES + 1) * TREF
     ref = np.arange(1, CYCLES + 1) * TREF
     ref = ref + np.where(ref > STEP_AT, step_ps * 1e-12, 0.0)
@@ -216,6 +217,7 @@ def transistor_waves(phase=None, mode=None, step_ps=50.0, charge=None, extra=(),
         "taps": square(ring, TRING / 2, stop),
         "mode": level(mode, stop, high=True),
         "div_en": level(div_en, stop),
+        "div_restart": level(list(restart), stop),
         "divout": square(divout, TRING / 2, stop),
         "clk_out": clock if clock is not None else square(clean, TRING / 2, stop),
         "iprop": pulses(ref + 0.4e-9, charges, stop),
@@ -334,6 +336,16 @@ def test_count_error_ignores_the_stopped_divider():
     divider = ([(k + 1) * RATIO for k in range(10, 20)]
                + [(k + 1) * RATIO for k in range(24, 26)] + [27 * RATIO + 3])
     assert transistor(divider=divider)["count_error"] == 0
+
+
+def test_count_error_leaves_out_a_period_cut_by_a_restart():
+    # divout periods 12 and 13 (edges 13 to 15) are cut by a restart pulse in
+    # cycle 12, and period 17 miscounts by 2
+    divider = ([(k + 1) * RATIO for k in range(10, 13)] + [14 * RATIO + 4]
+               + [(k + 1) * RATIO + 4 for k in range(14, 17)] + [18 * RATIO + 6, 19 * RATIO + 4])
+    restart = [(12.2 * TREF, True), (13.2 * TREF, False)]
+    assert transistor(divider=divider, restart=restart)["count_error"] == 2
+    assert transistor(divider=divider)["count_error"] == 4
 
 
 def test_count_error_missing_without_a_divider_period(capsys):
@@ -500,7 +512,7 @@ def settle_file(path):
 def test_wrong_column_count_fails(tmp_path):
     path = tmp_path / "settle.dat"
     settle_file(path)
-    with pytest.raises(loop_post.LoopDataError, match="18 columns"):
+    with pytest.raises(loop_post.LoopDataError, match="20 columns"):
         loop_post.read_wrdata(str(path), loop_post.TRANSISTOR_COLUMNS)
 
 

@@ -19,7 +19,7 @@ The closed loop is signed off at tt, ss and ff by two runs of one bench (`benche
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads. The loop bench's figures of this table come from `signoff sim signoff/pll.toml loop` at each corner on 20 December, the same command bench that CI runs (datasheet, Section 6). A row on the pending list is open, and its reason stands in `signoff/pending`. The loop model, the logic bench, the flow and the drawn sampling path are not built yet, so their rows are open.
+The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads. The loop bench's figures of this table come from `signoff sim signoff/pll.toml loop` at each corner on 20 December, the same command bench that CI runs (datasheet, Section 6). A row on the pending list is open, and its reason stands in `signoff/pending`. The whole loop on transistors at typical (`make lock-full`) locks from the same start, and the datasheet, Section 6, gives its run. The loop model, the logic bench, the flow and the drawn sampling path are not built yet, so their rows are open.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
@@ -30,14 +30,14 @@ The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make c
 | static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open: the phase bench is not yet driven by the ring at fout | tt, ss, ff | phase bench, transistors |
 | loss_flag_delay | at most 60 ns | 27.2 to 47.4 ns | all five | refloss bench, transistors |
 | loss_no_false_flag | 0 | 0 | all five | refloss bench, transistors |
-| prop_without_ref | at most 1 % | at most 0.0021 % | all five | refloss bench, transistors |
+| prop_without_ref | at most 1 % | at most 0.001 % | all five | refloss bench, transistors |
 | min_pulse_gate | at least 40 % | 46.8 to 48.6 % | all five | clockgate bench, transistors |
-| lock_typical, settled edge error in sub-sampling | at most 20 ps | open: lock declared at 2.89 us, no switch to sub-sampling within 150 cycles | tt | loop bench, settling run (fitted oscillator and divider, other blocks transistors) |
-| lock_corners | at most 20 ps | open: tt as above, ss no lock within 150 cycles, ff 37.3 ps | tt, ss, ff | loop bench, settling run |
-| lock_count, lock_correction | 0, 0 | open: 0 and 0 at ff; no transistor run at tt and ss | tt, ss, ff | loop bench, transistor run |
-| switch_to_sampling, switch_to_subsampling | at most 50 ps | open: 20.7 and 7.4 ps at ff; no transistor run at tt and ss | tt, ss, ff | loop bench, transistor run |
-| min_pulse_loop | at least 40 % | open: 45.1 % at ff; no transistor run at tt and ss | tt, ss, ff | loop bench, transistor run |
-| power | at most 14 mW | open: no transistor run at tt (10.8 mW at ff) | tt | loop bench, transistor run |
+| lock_typical, settled edge error in sub-sampling | at most 20 ps | 2.41 ps | tt | loop bench, settling run (fitted oscillator and divider, other blocks transistors) |
+| lock_corners | at most 20 ps | 2.41 (tt), 2.30 (ss), 2.55 ps (ff) | tt, ss, ff | loop bench, settling run |
+| lock_count, lock_correction | 0, 0 | 0, 0 at ss and ff; 4, 0 at tt with the divider period cut by a restart counted, which the bench now leaves out (datasheet, Section 6) | tt, ss, ff | loop bench, transistor run |
+| switch_to_sampling, switch_to_subsampling | at most 50 ps | 22.8 and 3.2 ps (tt), 20.6 and 12.7 ps (ff); open at ss, 93.5 and 103.5 ps | tt, ss, ff | loop bench, transistor run |
+| min_pulse_loop | at least 40 % | 45.2 to 49.3 % | tt, ss, ff | loop bench, transistor run |
+| power | at most 14 mW | 8.69 mW | tt | loop bench, transistor run |
 | logic_reset, unknown outputs after reset | 0 | 0 | none (Icarus) | reset bench, RTL |
 | lock_time, relock_time, bandwidth, peaking, jitter, model_agreement | | open | | loop model, not built |
 | logic_bench, miscount_recovery | | open | | logic bench, not built |
@@ -50,14 +50,15 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilat
 
 ## 4 Use
 
-Two commands do all the set-up on a fresh machine:
+These commands do all the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
 | `make lock` | runs the loop bench at typical (`signoff sim signoff/pll.toml loop --corner tt`) and writes `doc/plots/lock_transient.png` from its settling run |
+| `make lock-full` | runs the whole loop on transistors at typical from the preset error, about 100 CPU minutes (datasheet, Section 6) |
 | `make check` | installs the Python packages, builds the logic, runs the tests (pytest and cocotb) and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make check` is the test command that `.ci/run` calls. `make design DESIGN_BENCHES="oscgain window gm divider"` runs the blocks' design benches outside sign-off.
+`make check` is the test command that `.ci/run` calls. `make design DESIGN_BENCHES="oscgain window gm ctrl divider"` runs the blocks' design benches outside sign-off.
 
 ## 5 Layout of the repository
 

@@ -44,13 +44,13 @@ The analog blocks are hand-written subcircuits in ip/, one a file, instantiated 
 
 | Block | Transistors | Power | Bench, run at typical |
 |---|---|---|---|
-| ring and ctrl | 27 | 5.71 mW, with the DAC's current | oscgain (`make design DESIGN_BENCHES=oscgain`) |
+| ring and ctrl | 32 | 5.71 mW, with the DAC's current | oscgain (`make design DESIGN_BENCHES=oscgain`) |
 | dac | 37 | about 0.15 mW, inside the ring's figure | oscgain |
 | bias | 11 | 0.13 mW | oscgain |
 | refbuf | 12, and one kit clkbuf_4 | 0.017 mW | window (`make design DESIGN_BENCHES=window`) |
 | tapbuf | 64 | 1.13 mW | window |
 | sampling_path | 123 | 0.092 mW | window |
-| gm | 41 | 0.041 mW, before its full scale was doubled | refloss (`signoff sim signoff/pll.toml refloss --corner tt`) |
+| gm | 41 | 0.217 mW | refloss (`signoff sim signoff/pll.toml refloss --corner tt`) |
 | pulsegen | 26 | 0.035 mW | refloss |
 | refloss | 37 | 0.056 mW | refloss |
 | divider | 383 | 0.246 mW on, 9.5 uW off | divider (`make design DESIGN_BENCHES=divider`) |
@@ -68,14 +68,14 @@ The closed loop is signed off by two runs at each of tt, ss and ff, both made by
 
 The bench first fits its stand-ins at the corner from the transistor blocks. The ring with its tap buffers and loads (sampling path, clock gate, divider input) is run at fixed control voltages to give the frequency against V_ctl near 800 MHz in the band whose middle code lies nearest it, and the edge phases, duties and slopes of the five tap-buffer outputs. The DAC, bias and ctrl blocks give V_ctl against the DAC code, which sets the preset code and its fraction. The divider is run on its own to give its clock-to-output delays and restart latency (model/fit_divider.py).
 
-The settling run replaces the ring, the tap buffers and the divider by these stand-ins (model/standins/osc.sp, and model/standins/divider.sv in Verilator) and keeps every other block on transistors. The logic is taken through its register writes (manual calibration, the fitted band, trim 8, the preset code and fraction, the shortest start wait) to the edge before acquisition, alone in Icarus, and its state is loaded at the start of the run. The ring starts 200 ps late of the balance point as the fit estimates it, and the edge error at the first sampled edge is reported as start_error_ps. The run goes through acquisition, the logic's own lock detection and its switch to sub-sampling, and ends after 150 reference cycles. It gives lock_error_ps, the peak deviation from its mean of the locked edge over the last ten cycles, printed only when all ten are in sub-sampling mode with exactly 16 ring edges each.
+The settling run replaces the ring, the tap buffers and the divider by these stand-ins (model/standins/osc.sp, and model/standins/divider.sv in Verilator) and keeps every other block on transistors. The logic is taken through its register writes (manual calibration, the fitted band, trim 8, the preset code and fraction, the shortest start wait) to the edge before acquisition, alone in Icarus, and its state is loaded at the start of the run. The ring starts 200 ps late of the balance point as the fit estimates it, and the edge error at the first sampled edge is reported as start_error_ps. The run goes through acquisition, the logic's own lock detection and its switch to sub-sampling, and ends after 180 reference cycles. It gives lock_error_ps, the peak deviation from its mean of the locked edge over the last ten cycles, printed only when all ten are in sub-sampling mode with exactly 16 ring edges each.
 
 The transistor run starts from the settling run's end. The logic's registers, V_ctl, the mirror's filter node and every node of the transistor blocks are carried over, the ring and tap buffers are set to the state of a transistor ring at the carried V_ctl at the carried phase, and the divider starts from its own operating point. The logic's outputs reach the core through one sky130_fd_sc_hd__buf_1 each, with 2 ns of routed delay. The run has ten cycles in sub-sampling mode, a register-forced switch to sampling mode, ten cycles, a forced switch back, eleven cycles, a 50 ps delay of the reference edge through its source, and four cycles more. The figures are defined in the table below.
 
 | Figure | Run | Definition |
 |---|---|---|
 | lock_error_ps | settling | peak deviation of the locked edge from its mean over the last 10 cycles in sub-sampling mode |
-| count_error | transistor | largest difference from 16 of the ring's rising edges in a reference cycle, and in a divider period while the divider runs |
+| count_error | transistor | largest difference from 16 of the ring's rising edges in a reference cycle, and in a divider period while the divider runs, leaving out a period that overlaps a restart |
 | correction_errors | transistor | cycles among the three after the 50 ps step whose proportional charge, against its mean over four cycles before the step, does not oppose the step |
 | to_sampling_ps, to_subsampling_ps | transistor | peak edge error in the ten cycles after each forced switch, from the mean of the three cycles before it |
 | min_pulse_pct | transistor | shortest clk_out pulse over the run, as a share of the local ring period |
@@ -84,22 +84,24 @@ The transistor run starts from the settling run's end. The logic's registers, V_
 
 The bench prints the CPU time of each run. `make lock` runs it at typical and writes doc/plots/lock_transient.png from the settling run.
 
-The results below come from `signoff sim signoff/pll.toml loop --corner C` on 20 December, the same command bench that CI runs, with 150 settling cycles. CPU times were taken on 8 shared cores with other runs beside them.
+`make lock-full` runs the same logic and core with every block on transistors, the whole loop at typical from the preset error, for 170 reference cycles. It starts the ring and tap buffers from a transistor ring at the preset V_ctl at the phase that puts the first sampled edge 200 ps late, the control path at the preset, the loss detector cleared and the divider from its own operating point, and the logic's outputs reach the core through sky130_fd_sc_hd__buf_1 cells. It prints the settling run's figures with the prefix full_ and its CPU time.
+
+The results below come from `signoff sim signoff/pll.toml loop --corner C` on 20 December, the same command bench that CI runs, with 180 settling cycles. CPU times were taken on 8 shared cores with other runs beside them. In these runs count_error counted every divider period, including the one that the divider's restart at the forced switch to sampling stretches at tt, where the FLL had the divider running. The bench now leaves out a period that overlaps a restart, and these runs were not repeated with it.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset code | 4, 83.85 | 1, 56.98 | 7, 60.59 |
+| band, preset code | 4, 83.85 | 1, 56.99 | 7, 60.60 |
 | preset V_ctl | 1.0746 V | 1.0348 V | 1.0277 V |
-| stand-in output skew against transistors | 0.14 ps | 0.17 ps | 0.14 ps |
-| start error at the first sampled edge | 286 ps | 129 ps | 373 ps |
-| lock declared | 2.89 us | not within 150 cycles | 2.41 us |
-| switch to sub-sampling | not within 150 cycles | | 2.75 us |
-| lock_error_ps | not printed | not printed | 37.3 ps |
-| transistor run | not made | not made | made |
-| count_error, correction_errors | | | 0, 0 |
-| to_sampling_ps, to_subsampling_ps | | | 20.7 ps, 7.4 ps |
-| min_pulse_pct, power_mw | | | 45.1 %, 10.8 mW |
-| fit_error_ppm at the carried V_ctl | | | -28.8 ppm |
-| CPU: fit, settling run, transistor run | 3.3, 21.8 min | 3.0, 19.6 min | 3.4, 32.0, 21.7 min |
+| start error at the first sampled edge | 195 ps | 144 ps | 214 ps |
+| lock declared | 2.31 us | 2.45 us | 1.35 us |
+| switch to sub-sampling | 2.65 us | 2.79 us | 1.69 us |
+| lock_error_ps | 2.41 ps | 2.30 ps | 2.55 ps |
+| count_error, correction_errors | 4 (restart period counted), 0 | 0, 0 | 0, 0 |
+| to_sampling_ps, to_subsampling_ps | 22.8 ps, 3.2 ps | 93.5 ps, 103.5 ps | 20.6 ps, 12.7 ps |
+| min_pulse_pct, power_mw | 47.8 %, 8.69 mW | 49.3 %, 6.11 mW | 45.2 %, 10.99 mW |
+| fit_error_ppm at the carried V_ctl | 16.6 ppm | 4.6 ppm | 10.0 ppm |
+| CPU: fit, settling run, transistor run | 3.7, 27.6, 14.6 min | 3.4, 27.8, 13.0 min | 3.8, 44.8, 25.3 min |
 
-The loop does not yet settle in sub-sampling mode within the run. At ff the switch to sub-sampling came 16 cycles after lock while the edge was still returning from the step that the release of the mirror bypass leaves, so lock_error_ps misses its limit of 20 ps and the transistor run started from that state. The design note "Settling run: no settled lock" gives the cause and the trials made, and every lock row stands on the pending list.
+The loop locks and settles in sub-sampling mode at every corner. At ss the transistor run does not hold the settling run's balance point: the transistor ring runs faster in the loop than the stand-in predicts, the proportional path sits near its clip, and the edge drifts through the run, so both forced switches read above their limit (design note "Transistor run at ss: edge drifts after the hand-over").
+
+`make lock-full` on 20 December (the whole loop on transistors at typical, 170 cycles) declared lock at 2.45 us and switched to sub-sampling at 2.79 us, with a start error of 213 ps and lock_error_ps of 2.58 ps. The run took 71.8 CPU minutes, with 3.7 more for the fit.

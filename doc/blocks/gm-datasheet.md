@@ -28,13 +28,15 @@ While the output is on, the current into vctl is positive for vs below vmid.
 
 ## 3 Setting the gain
 
-I(rbias) is set by the single resistor xrb (l = 10 um, about 15 uA at tt). The full-scale output current is half of it (7.4 uA at tt), and it scales as 1/l of xrb. The kick per pulse corresponds to a lower current (I_fs in Section 4) because the output needs part of the pulse to turn on. The trim adds conductance between the pair sources in binary steps on top of xrh, which alone gives code 0. Because about 45 kOhm of pair and switch resistance sits in series with the network, the top of the range is compressed.
+I(rbias) is set by the single resistor xrb (l = 3.33 um, 43 uA at tt in an operating point at vs = vmid = 0.9 V). The full-scale output current is half of it (about 22 uA), and it scales as 1/l of xrb. The kick per pulse corresponds to a lower current (I_fs in Section 4) because the output needs part of the pulse to turn on. The trim adds conductance between the pair sources in binary steps on top of xrh, which alone gives code 0. Because about 15 kOhm of pair and switch resistance sits in series with the network, the top of the range is compressed.
+
+The block was scaled to three times its first current for the loop's gain (design note "gm: proportional gain a third of the plan"): rbias and the degeneration network are a third as long, and every device that carries signal current is three times as wide, except the input pair, whose gate load the sampler sees. At trim 8 `make design DESIGN_BENCHES=gm CORNER=tt` gives 3.61 fC at vs - vmid = -0.15 V, -3.23 fC at +0.15 V, -0.49 fC at 0 V, and clips at 9.3 fC below vmid and -11.7 fC above it.
 
 ## 4 Results
 
 The gm bench runs one 20 ns transient per case, each from its own operating point, with pulsegen driven from a kit buffer and vctl held at 0.75 V through 100 Ohm. The charge is the integral of the vctl source current over the whole 20 ns. The effective Gm is the charge difference between vs - vmid = -0.15 V and +0.15 V divided by 0.3 V and by the measured pulse width, so it includes the turn-on and turn-off of the output. The following table gives the results of `signoff sim` with the gm bench at each corner.
 
-The table below was measured with xrb at l = 19 um, before the full scale was raised for the loop. At l = 10 um `make design DESIGN_BENCHES=gm` at tt gives an early kick of 5.45 fC and a late kick of -5.84 fC, and at trim 8 the linear path clips at 3.33 fC below vmid and -4.00 fC above it.
+The table below was measured with xrb at l = 19 um, before the full scale was raised for the loop and before the block was scaled threefold (Section 3), and has not been repeated since. At l = 10 um `make design DESIGN_BENCHES=gm` at tt gives an early kick of 5.45 fC and a late kick of -5.84 fC, and at trim 8 the linear path clips at 3.33 fC below vmid and -4.00 fC above it.
 
 | Corner | Gm trim 0 (uA/V) | Gm trim 8 (uA/V) | Gm trim 15 (uA/V) | I_fs (uA) | early (fC) | late (fC) | q at -0.9 V (fC) | q at +0.9 V (fC) | q at 0 V (fC) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -60,7 +62,7 @@ The next table compares a sample that arrives from a rail 1 ns before the pulse 
 
 ## 5 Size and power
 
-The block has 41 MOSFET instances (43 devices with the two m = 2 instances) and 6 res_xhigh_po resistors. Its supply power in the refloss bench with the reference running and early held is 40.8 uW at tt, 33.1 uW at ss, 52.5 uW at ff, 28.1 uW at ss_cold and 46.8 uW at ff_hot.
+The block has 41 MOSFET instances (43 devices with the two m = 2 instances) and 6 res_xhigh_po resistors. Its supply power in the refloss bench with the reference running and early held is 217 uW at tt (`signoff sim signoff/pll.toml refloss --corner tt`). The first cut drew 40.8 uW at tt, 33.1 uW at ss, 52.5 uW at ff, 28.1 uW at ss_cold and 46.8 uW at ff_hot.
 
 ## 6 Limits
 

@@ -32,15 +32,15 @@ The block has 37 MOSFET instances, of which 6 are gate loads in the reset delay.
 
 ## 4 Results
 
-The refloss bench drives the reference from a sky130_fd_sc_hd__clkbuf_4 into refbuf and takes refl from refbuf. It runs 23 cycles at 50 MHz with a clear pulse after the third edge, stops the reference, sends a 0.5 ns runt at 540 ns and three full cycles from 580 ns without clear. gm and pulsegen are wired as in the loop with early held high. flag_delay_ns is measured from the last refl rising edge to loss, both at vdd/2. false_flags counts loss assertions from the end of clear to one period after the last edge. prop_leak_pct is the worst charge into vctl in a 20 ns window after the flag or around each returning edge, as a share of the mean full-scale kick while the reference runs. The following table gives the results of `signoff sim` with the bench at each corner.
+The refloss bench drives the reference from a sky130_fd_sc_hd__clkbuf_4 into refbuf and takes refl from refbuf. It runs 23 cycles at 50 MHz with a clear pulse after the third edge, stops the reference, sends a 0.5 ns runt at 540 ns and three full cycles from 580 ns without clear. gm and pulsegen are wired as in the loop with early held high. flag_delay_ns is measured from the last refl rising edge to loss, both at vdd/2. false_flags counts loss assertions from the end of clear to one period after the last edge. prop_leak_pct is the worst charge into vctl in a 20 ns window after the flag or around each returning edge, as a share of the mean full-scale kick while the reference runs. The following table gives the results of `signoff sim` with the bench at each corner, with gm at its present threefold size (gm datasheet, Section 3).
 
 | Corner | flag_delay_ns | false_flags | prop_leak_pct | Kick (fC) | refloss power (uW) |
 |---|---|---|---|---|---|
-| tt | 36.25 | 0 | 0.0002 | 3.23 | 56.2 |
-| ss | 47.25 | 0 | 0.0029 | 3.73 | 47.7 |
-| ff | 27.17 | 0 | 0.0003 | 3.09 | 67.8 |
-| ss_cold | 47.41 | 0 | 0.0002 | 3.30 | 45.4 |
-| ff_hot | 27.73 | 0 | 0.0034 | 3.08 | 58.7 |
+| tt | 36.25 | 0 | 0 | 16.75 | 56.2 |
+| ss | 47.25 | 0 | 0.0008 | 19.47 | 47.7 |
+| ff | 27.17 | 0 | 0 | 15.45 | 67.8 |
+| ss_cold | 47.41 | 0 | 0.0001 | 16.94 | 45.4 |
+| ff_hot | 27.73 | 0 | 0.0010 | 16.09 | 58.7 |
 
 The delay lies between 25 and 50 ns at every corner and at both crossings, as Architecture, Section 4 requires. Power includes the reset delay chain, which switches at 50 MHz, and the ramp charge.
 

@@ -23,14 +23,19 @@ ctrl holds the master of the starving mirror. vctl is the gate and drain of a
 nfet_01v8_lvt diode of the starving devices' length (2.6/0.3 um, 1/17.7 of one
 stage) with C_ctl, a 1.4 pF MIM capacitor, so charge placed on vctl moves the
 ring's phase and decays within a few ns. The dac current enters a pfet diode
-on iint. Its gate reaches the output pfet, 2.6 times wider, through a 62 kohm
-sky130_fd_pr__res_xhigh_po resistor (w = 0.35 um) with a 2 pF MIM capacitor to
-vdd, a pole at 0.98 MHz. While acq = 1 a 12 um nfet shorts the resistor.
+on iint, which drives the filter node through a 31 um sky130_fd_pr__res_high_po
+resistor (w = 0.35 um) with a 4.5 pF MIM capacitor to vdd in every state. The
+gate of the output pfet, 2.6 times wider than the diode, is switched by two
+transmission gates. While acq = 1 it sits on the diode and follows the dac
+within about 1.5 ns, and while acq = 0 it sits on the filter node, a pole near
+1 MHz. Because the filter node tracks the mean all the time, the move at the
+end of acquisition leaves only the gate's own charge to share (design note
+"Ctrl: filter node held the last code at release").
 
 The taps are the three stage outputs. Rising edges follow in the order tap0,
 tap2, tap1, T/3 apart.
 
-The ring has 23 transistors and ctrl has 4.
+The ring has 23 transistors and ctrl has 9.
 
 ## 2 Ports
 
@@ -44,7 +49,7 @@ The ports are listed in the next table in subcircuit order.
 | ring  | tap2..tap0  | out    | stage outputs, one tap-buffer inverter each         |
 | ctrl  | vdd, vss    | supply | 1.8 V, ground                                       |
 | ctrl  | iint        | in     | dac current, sunk by the dac                        |
-| ctrl  | acq         | in     | 1 bypasses the integral low-pass                    |
+| ctrl  | acq         | in     | 1 puts the output gate on the diode, 0 on the filter |
 | ctrl  | vctl        | out    | control node with C_ctl and the master diode        |
 
 ## 3 Frequency plan
@@ -83,8 +88,8 @@ ratio.
 The ring bench runs bias, dac, ctrl and ring with every logic input driven
 through a sky130_fd_sc_hd__buf_2, each tap loaded by one tap-buffer inverter
 (nfet 1.0 um, pfet 2.0 um) driving a like inverter and 5 fF of wire. acq is
-held at 1 so that each run settles in a few ns, because the bypass only shorts
-the filter resistor and leaves the static currents unchanged. Each of the 16
+held at 1 so that each run settles in a few ns, because acq only selects
+which node drives the output gate and leaves the static currents unchanged. Each of the 16
 runs measures four tap0 periods after 5 ns. benches/ring_post.py reads the 16
 frequencies and fails on any missing or failed point.
 
@@ -115,15 +120,15 @@ The figures below are from `make design DESIGN_BENCHES=oscgain CORNER=tt`, schem
 | Figure                                 | Name                 | Value       |
 |----------------------------------------|----------------------|-------------|
 | Frequency at band 3, code 48           | f_code48_mhz         | 808.5 MHz   |
-| Phase gain, positive charge            | k_plus_ps_per_fc     | 2.18 ps/fC  |
+| Phase gain, positive charge            | k_plus_ps_per_fc     | 2.19 ps/fC  |
 | Phase gain, negative charge            | k_minus_ps_per_fc    | 2.20 ps/fC  |
-| vctl time constant                     | vctl_tau_ns          | 3.26 ns     |
+| vctl time constant                     | vctl_tau_ns          | 3.28 ns     |
 | Frequency step per LSB, codes 40-56    | lsb_step_mhz         | 2.92 MHz    |
 | Step from code 63 to 64                | step_63_64_mhz       | 1.88 MHz    |
-| Mirror time constant, acq = 0          | mirror_tau_acq0_ns   | 162 ns      |
-| Mirror 10-90 % rise, acq = 0           | mirror_rise_acq0_ns  | 356 ns      |
-| Mirror time constant, acq = 1          | mirror_tau_acq1_ns   | 6.1 ns      |
-| Mirror 10-90 % rise, acq = 1           | mirror_rise_acq1_ns  | 9.5 ns      |
+| Mirror time constant, acq = 0          | mirror_tau_acq0_ns   | 171 ns      |
+| Mirror 10-90 % rise, acq = 0           | mirror_rise_acq0_ns  | 372 ns      |
+| Mirror time constant, acq = 1          | mirror_tau_acq1_ns   | 3.7 ns      |
+| Mirror 10-90 % rise, acq = 1           | mirror_rise_acq1_ns  | 4.9 ns      |
 | Ring and ctrl power at band 3, code 48 | p_osc_mw             | 5.71 mW     |
 
 K is the same for both signs of charge, so the kick response is linear at this

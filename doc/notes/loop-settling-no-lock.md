@@ -55,3 +55,17 @@ opens. The lock rows stay open until these are repaired and set from the
 sampled loop model. The bench makes its transistor run only from a settling
 run that ended locked in sub-sampling mode, because that run's figures assume
 a start in lock.
+
+## Repair
+
+Two circuit changes followed from these runs. The transconductor now carries
+three times its current with a third of the resistance, which brings the
+proportional path to the plan's gain (design note "gm: proportional gain a
+third of the plan"), and the filter node of the integral mirror tracks the
+mean in every state, so that the end of acquisition only moves the output
+gate onto it (design note "Ctrl: filter node held the last code at
+release"). With both, the settling run locks and switches to sub-sampling at
+tt, ss and ff. At ss the switch came 17 cycles after lock and 10 cycles
+before the end of a 150-cycle run, one cycle short of the ten that
+lock_error_ps needs, so the settling run is now 180 cycles long. The
+datasheet, Section 6, gives the figures.
