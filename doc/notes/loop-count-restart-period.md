@@ -3,7 +3,7 @@
 At tt the transistor run of the loop bench (`signoff sim signoff/pll.toml
 loop --corner tt`, 20 December) printed count_error = 4 while every reference
 cycle held exactly 16 ring edges. The run started inside an FLL window, with
-the divider running half a reference period out of phase, and the forced
+the divider running on the FLL's own phase, and the forced
 switch to sampling restarted it as designed. The divider period across that
 restart held 20 ring edges, and the figure took it as a divider period.
 
