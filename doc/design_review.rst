@@ -193,7 +193,7 @@ list under the part named.
      - serious
      - Held common mode that keeps the tails saturated, benches loaded by
        the ctrl block.
-     - Not built (circuit_repairs). In the loop bench gm works into the ctrl block at the loop's own operating point, where its output sits near its clip at the lock point; the transistor run at ss shows the cost (design note "Transistor run at ss: edge drifts after the hand-over", rows switch_to_sampling and switch_to_subsampling).
+     - Not built (circuit_repairs). In the loop bench gm works into the ctrl block at the loop's own operating point; in the transistor run at ss its proportional charge reaches its clip against a drift (design note "Transistor run at ss: edge drifts after the hand-over", rows switch_to_sampling and switch_to_subsampling).
    * - R18
      - S times T_p does not track over corners.
      - moderate

@@ -102,6 +102,6 @@ The results below come from `signoff sim signoff/pll.toml loop --corner C` on 20
 | fit_error_ppm at the carried V_ctl | 16.6 ppm | 4.6 ppm | 10.0 ppm |
 | CPU: fit, settling run, transistor run | 3.7, 27.6, 14.6 min | 3.4, 27.8, 13.0 min | 3.8, 44.8, 25.3 min |
 
-The loop locks and settles in sub-sampling mode at every corner. At ss the transistor run does not hold the settling run's balance point: the transistor ring runs faster in the loop than the stand-in predicts, the proportional path sits near its clip, and the edge drifts through the run, so both forced switches read above their limit (design note "Transistor run at ss: edge drifts after the hand-over").
+The loop locks and settles in sub-sampling mode at every corner. At ss the transistor run does not hold the settling run's balance point: the transistor ring runs faster in the loop than the stand-in predicts, the proportional path reaches its clip against it, and the edge drifts through the run, so both forced switches read above their limit (design note "Transistor run at ss: edge drifts after the hand-over").
 
 `make lock-full` on 20 December (the whole loop on transistors at typical, 170 cycles) declared lock at 2.45 us and switched to sub-sampling at 2.79 us, with a start error of 213 ps and lock_error_ps of 2.58 ps. The run took 71.8 CPU minutes, with 3.7 more for the fit.
