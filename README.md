@@ -34,7 +34,7 @@ The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make c
 | min_pulse_gate | at least 40 % | 46.8 to 48.6 % | all five | clockgate bench, transistors |
 | lock_typical, settled edge error in sub-sampling | at most 20 ps | 2.41 ps | tt | loop bench, settling run (fitted oscillator and divider, other blocks transistors) |
 | lock_corners | at most 20 ps | 2.41 (tt), 2.30 (ss), 2.55 ps (ff) | tt, ss, ff | loop bench, settling run |
-| lock_count, lock_correction | 0, 0 | 0, 0 at ss and ff; 4, 0 at tt with the divider period cut by a restart counted, which the bench now leaves out (datasheet, Section 6) | tt, ss, ff | loop bench, transistor run |
+| lock_count, lock_correction | 0, 0 | 0, 0 | tt, ss, ff | loop bench, transistor run |
 | switch_to_sampling, switch_to_subsampling | at most 50 ps | 22.8 and 3.2 ps (tt), 20.6 and 12.7 ps (ff); open at ss, 93.5 and 103.5 ps | tt, ss, ff | loop bench, transistor run |
 | min_pulse_loop | at least 40 % | 45.2 to 49.3 % | tt, ss, ff | loop bench, transistor run |
 | power | at most 14 mW | 8.69 mW | tt | loop bench, transistor run |

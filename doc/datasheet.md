@@ -86,7 +86,7 @@ The bench prints the CPU time of each run. `make lock` runs it at typical and wr
 
 `make lock-full` runs the same logic and core with every block on transistors, the whole loop at typical from the preset error, for 170 reference cycles. It starts the ring and tap buffers from a transistor ring at the preset V_ctl at the phase that puts the first sampled edge 200 ps late, the control path at the preset, the loss detector cleared and the divider from its own operating point, and the logic's outputs reach the core through sky130_fd_sc_hd__buf_1 cells. It prints the settling run's figures with the prefix full_ and its CPU time.
 
-The results below come from `signoff sim signoff/pll.toml loop --corner C` on 20 December, the same command bench that CI runs, with 180 settling cycles. CPU times were taken on 8 shared cores with other runs beside them. In these runs count_error counted every divider period, including the one that the divider's restart at the forced switch to sampling stretches at tt, where the FLL had the divider running. The bench now leaves out a period that overlaps a restart, and these runs were not repeated with it.
+The results below come from `signoff sim signoff/pll.toml loop --corner C` on 20 December, the same command bench that CI runs, with 180 settling cycles. CPU times were taken on 8 shared cores with other runs beside them. In these runs count_error counted every divider period, including the one that the divider's restart at the forced switch to sampling stretches at tt, where the FLL had the divider running. The bench now leaves out a period that overlaps a restart, and in CI's run of the same version (`.ci/run` on a fresh clone, 20 December) count_error is 0 at tt, ss and ff, with every other figure of the table unchanged. CI's CPU times were 3.6, 29.7 and 10.7 minutes at tt, 3.4, 28.6 and 9.8 at ss, and 4.2, 40.5 and 16.6 at ff, and the whole run took 70 minutes of wall time.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
