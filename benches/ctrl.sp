@@ -14,7 +14,8 @@ vdd      vdd    0  {vdd}
 * Code 84 (unary 0 to 4 on, binary 0100) with bin0 toggling every reference
 * cycle, a mean of 84.5 LSB whose instantaneous code is half an LSB off.
 * acq falls at 1402 ns, 2 ns after a code change, as the logic drives it,
-* when the filter has settled from the start. At 2 us the code steps to 100 (binary 0100 to unary 5 and binary 0100).
+* when the filter has settled from the start. At 2 us the code steps to 100
+* (binary 0100 to unary 5 and binary 0100).
 * The bias is enabled at 10 ns, as the sequencer does after reset.
 ven      en_in    0  pwl(0 0 10n 0 10.2n {vdd})
 vacq     acq_in   0  pwl(0 {vdd} 1402n {vdd} 1402.1n 0)
@@ -65,30 +66,58 @@ xctrl    vdd 0 iint acq vctl                                      ctrl
 set num_threads=1
 tran 20p 2.8u 0 0.2n
 
+* A failed meas leaves its vector as it was, so each starts at a sentinel
+* and any sentinel left makes the run print measure_failures above 0.
+let failures = 0
+let g84 = 9e99
+let g85 = 9e99
+let t_half = 9e99
+let f_before = 9e99
+let g_after = 9e99
+let g_start = 9e99
+let g_end = 9e99
+let t_tau = 9e99
+
 * LSB of the gate voltage from the toggle in acquisition
 meas tran g84 find v(xctrl.lpg) at=1379n
 meas tran g85 find v(xctrl.lpg) at=1399n
+if (g84 > 10) or (g85 > 10)
+  let failures = failures + 1
+end
 let lsb_mv = abs(g84 - g85)*1e3
 echo "lsb_mv = $&lsb_mv"
 
 * settling of the gate to a code change in acquisition
 let target = (g84 + g85)/2
 meas tran t_half when v(xctrl.lpg)=$&target cross=1 td=1380n
+if t_half > 1
+  let failures = failures + 1
+end
 let settle_ns = (t_half - 1380e-9)*1e9
 echo "acq_half_settle_ns = $&settle_ns"
 
 * step at release
 meas tran f_before find v(xctrl.filt) at=1401n
 meas tran g_after find v(xctrl.lpg) at=1420n
+if (f_before > 10) or (g_after > 10)
+  let failures = failures + 1
+end
 let release_lsb = (g_after - f_before)*1e3/lsb_mv
 echo "release_step_lsb = $&release_lsb"
 
 * mirror pole from the 84.5 to 100 step
 meas tran g_start avg v(xctrl.lpg) from=1960n to=2000n
 meas tran g_end find v(xctrl.lpg) at=2790n
+if (g_start > 10) or (g_end > 10)
+  let failures = failures + 1
+end
 let g_tau = g_start + (g_end - g_start)*0.632
 meas tran t_tau when v(xctrl.lpg)=$&g_tau cross=1 td=2000n
+if t_tau > 1
+  let failures = failures + 1
+end
 let tau_ns = (t_tau - 2000e-9)*1e9
 echo "pole_tau_ns = $&tau_ns"
+echo "measure_failures = $&failures"
 .endc
 .end

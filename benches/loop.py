@@ -439,6 +439,7 @@ class LoopBench:
                                       {pin: int(self.carry[pin] > self.vdd / 2) for pin in PINS})
         deck = fill((ROOT / "benches" / "loop_transistor.sp").read_text(), {
             "HEADER": self.header, "NETLIST": self.netlist, "KITCELLS": kit,
+            "BUFFERED_DRIVER": ROOT / "benches" / "loop_driver_buffered.sp",
             "COMMON": common, "START": start, "REF_EDGES": pwl_text(edges, self.vdd),
             "STOP": f"{stop * 1e9:.3f}n",
             "PROP_CURRENTS": f"{PROP_SOURCE} {PROP_SINK}",
@@ -493,6 +494,7 @@ class LoopBench:
         kit, common = self.core_files("full", netlist_text, image, preset, levels)
         deck = fill((ROOT / "benches" / "loop_full.sp").read_text(), {
             "HEADER": self.header, "NETLIST": self.netlist, "KITCELLS": kit,
+            "BUFFERED_DRIVER": ROOT / "benches" / "loop_driver_buffered.sp",
             "COMMON": common, "START": start, "REF_DELAY": f"{FIRST_EDGE * 1e9:.3f}n",
             "STOP": f"{stop * 1e9:.3f}n",
         })

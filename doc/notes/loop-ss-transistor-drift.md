@@ -9,7 +9,8 @@ switches, measured against the three cycles before each, therefore read 94 ps
 
 Two things combine. First, in the loop the transistor ring ran 500 to 1200 ppm
 faster than the stand-in gives for the same mean V_ctl over each reference
-cycle (taps edges of the run against the fitted f(V_ctl)), although at a fixed
+cycle (taps edges of the run against the fitted f(V_ctl), an analysis of the
+run's saved waves that no make target repeats), although at a fixed
 V_ctl the two agree within 5 ppm (fit_error_ppm 4.6). The stand-in is fitted
 at a steady V_ctl, while in the loop V_ctl carries the proportional kick every
 cycle. At tt the same comparison gives 300 to 700 ppm slow, and the edge there
