@@ -11,6 +11,8 @@ clockgate bench: shortest output pulse as the request edge sweeps a period
 .param half      = {4*period}
 .param step_edge = 5p
 .param start     = 10n
+.param bias_start  = 5n
+.param clock_start = 6n
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -20,12 +22,15 @@ vdut   vdut  0 {vdd}
 vsup   vsup  0 {vdd}
 
 * ----------------------------------------------------------------------------
-* clko from a tap-buffer output stage
+* clko through two kit clock buffers
 * ----------------------------------------------------------------------------
 
-vck    cksrc 0 pulse(0 {vdd} 0 60p 60p {period/2-60p} {period})
-xckn   clko  cksrc 0    0    sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xckp   clko  cksrc vsup vsup sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* clkbuf_4 is close to the tap buffer's output stage in strength, and the
+* clkbuf_1 before it gives that stage a real input edge. clko starts after
+* the bias enable, as the ring does.
+vck    cksrc 0 pulse(0 {vdd} {clock_start} 60p 60p {period/2-60p} {period})
+xck1   cksrc 0 0 vsup vsup ckmid sky130_fd_sc_hd__clkbuf_1
+xck4   ckmid 0 0 vsup vsup clko  sky130_fd_sc_hd__clkbuf_4
 * estimate: clko route from the tap buffer, as in the core
 cclko  clko  0 10f
 
@@ -39,10 +44,19 @@ xenb   ensrc 0 0 vsup vsup en sky130_fd_sc_hd__buf_2
 cen    en    0 10f
 
 * ----------------------------------------------------------------------------
+* Bias enable from the logic through a kit buffer
+* ----------------------------------------------------------------------------
+
+* Low at the start, so the gate comes up in its reset state with clko
+* stopped, then on for the rest of the run
+vben   bensrc 0 pulse(0 {vdd} {bias_start} 100p 100p 1 2)
+xbiasb bensrc 0 0 vsup vsup bias_en sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
 * Gate and core-clock load
 * ----------------------------------------------------------------------------
 
-xdut   vdut  0 clko en clk_out ack  clockgate
+xdut   vdut  0 clko en clk_out ack bias_en  clockgate
 
 * specified load: one clkbuf_16 input and 50 fF of wire
 xload  clk_out 0 0 vsup vsup coreclk sky130_fd_sc_hd__clkbuf_16

@@ -73,6 +73,12 @@ def analyse(data, vdd):
     requests = [(r, f) for r, f in requests if f + 4 * period < time[-1]]
     if not requests:
         raise BenchError("no whole request in the run")
+
+    # closed from the start of the run until the first request
+    if data["v(ack)"][0] > mid or data["v(clk_out)"][0] > mid:
+        raise BenchError("the gate starts open")
+    if np.any(out_rises < en_rises[0]) or np.any(ack_rises < en_rises[0]):
+        raise BenchError("output or ack before the first request")
     for rise, fall in requests:
         inside = out_rises[(out_rises > rise) & (out_rises < fall + 4 * period)]
         if len(inside) == 0:

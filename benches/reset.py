@@ -12,22 +12,32 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT_BITS = 43
+CASES = 8
 
+COUNTED = re.compile(r"^reset_tb cases (\d+)$")
 CHECKED = re.compile(r"^reset_tb checked (\d+)$")
 UNKNOWN = re.compile(r"^reset_tb unknown_bits (\d+)$")
+LISTED = re.compile(r"^reset_tb unknown case (\d+) [a-z_]+\[\d+\]$")
 
 
 def parse(text):
     """Unknown output bits from the testbench's log; raises on anything odd."""
-    checked = [int(m.group(1)) for m in map(CHECKED.match, text.splitlines()) if m]
-    unknown = [int(m.group(1)) for m in map(UNKNOWN.match, text.splitlines()) if m]
-    if len(checked) != 1 or len(unknown) != 1:
-        raise ValueError("expected one checked line and one unknown_bits line")
-    if checked[0] != OUTPUT_BITS:
-        raise ValueError(f"checked {checked[0]} output bits, not {OUTPUT_BITS}")
-    listed = sum(1 for line in text.splitlines() if line.startswith("reset_tb unknown "))
-    if listed != unknown[0]:
-        raise ValueError(f"{listed} unknown bits listed against a total of {unknown[0]}")
+    lines = text.splitlines()
+    cases = [int(m.group(1)) for m in map(COUNTED.match, lines) if m]
+    checked = [int(m.group(1)) for m in map(CHECKED.match, lines) if m]
+    unknown = [int(m.group(1)) for m in map(UNKNOWN.match, lines) if m]
+    if len(cases) != 1 or len(checked) != 1 or len(unknown) != 1:
+        raise ValueError("expected one cases, one checked and one unknown_bits line")
+    if cases[0] != CASES:
+        raise ValueError(f"{cases[0]} input cases, not {CASES}")
+    if checked[0] != OUTPUT_BITS * CASES:
+        raise ValueError(f"checked {checked[0]} output bits, not {OUTPUT_BITS * CASES}")
+    listed = [line for line in lines if line.startswith("reset_tb unknown ")]
+    if any(not LISTED.match(line) or int(LISTED.match(line).group(1)) >= CASES
+           for line in listed):
+        raise ValueError("an unknown bit listed in a form not understood")
+    if len(listed) != unknown[0]:
+        raise ValueError(f"{len(listed)} unknown bits listed against a total of {unknown[0]}")
     return unknown[0]
 
 

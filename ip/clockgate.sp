@@ -2,7 +2,7 @@
 * clockgate.sp   Glitch-free output clock gate and core-clock driver
 * ----------------------------------------------------------------------------
 
-.subckt clockgate vdd vss clko en clk_out ack
+.subckt clockgate vdd vss clko en clk_out ack bias_en
 
 * ----------------------------------------------------------------------------
 * Clock phase
@@ -45,6 +45,20 @@ xli    lb    g     vdd   vss            clockgate_inv wn=1.0 wp=2.0
 xlk    g     lb    vdd   vss            clockgate_keep
 * own inverter for ack, so the logic's load stays off the gate path
 xai    lb    ack   vdd   vss            clockgate_inv
+
+* ----------------------------------------------------------------------------
+* Reset while the ring's bias is off
+* ----------------------------------------------------------------------------
+* No clko edge comes while the ring is stopped, so each storage node is
+* forced to the closed state and the gate is closed at power-up. Every force
+* agrees with what en low gives a running gate, so it only overcomes the
+* keepers, and minimum devices do.
+xrsi   bias_en rst   vdd   vss            clockgate_inv
+xrm1   m1    bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xrq1   q1    rst   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xrm2   m2    bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xrq2   q2    rst   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
+xrl    lb    bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2.00 ps=2.00
 
 * ----------------------------------------------------------------------------
 * Gate and core-clock driver

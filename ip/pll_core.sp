@@ -47,7 +47,7 @@ xdivider  vdd vss clkd refs div_en div_restart
 +         div_ratio4 div_ratio3 div_ratio2 div_ratio1 div_ratio0 div_gate divout
 +         count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 +                                                                 divider
-xgate     vdd vss clko gate_en clk_out gate_ack                   clockgate
+xgate     vdd vss clko gate_en clk_out gate_ack bias_en           clockgate
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks
@@ -69,5 +69,19 @@ cw_divout divout vss 10f
 * estimate: clkd and clko run about 80 um each
 cw_clkd   clkd   vss 8f
 cw_clko   clko   vss 8f
+* estimate: ibias runs about 100 um from bias to the dac, iint as far to ctrl
+cw_ibias  ibias  vss 10f
+cw_iint   iint   vss 10f
+* estimate: loss runs about 150 um to gm and the logic at the core's edge
+cw_loss   loss   vss 15f
+* estimate: early and late run about 120 um to gm and the logic
+cw_early  early  vss 12f
+cw_late   late   vss 12f
+* estimate: prop_en and trim run about 100 um from the core's edge to gm
+cw_propen prop_en vss 10f
+cw_trim3  trim3  vss 10f
+cw_trim2  trim2  vss 10f
+cw_trim1  trim1  vss 10f
+cw_trim0  trim0  vss 10f
 
 .ends pll_core

@@ -17,7 +17,8 @@ module pll_lockdet #(
   input  logic in_window,
   input  logic at_limit,
   output logic lock_found,
-  output logic lock_lost
+  output logic lock_lost,
+  output logic limit_held
 );
 
   logic        up_last;
@@ -64,6 +65,7 @@ module pll_lockdet #(
   end
 
   assign lock_found = (inside_count == 7'(LOCK_CYCLES));
-  assign lock_lost  = (run_length == 10'(LOSS_RUN)) || (limit_count == 5'(LIMIT_HOLD));
+  assign limit_held = (limit_count == 5'(LIMIT_HOLD));
+  assign lock_lost  = (run_length == 10'(LOSS_RUN)) || limit_held;
 
 endmodule

@@ -58,10 +58,16 @@ module pll_logic (
   logic early_fall;
   logic late_fall;
 
+  // The loss latch is set while the reference is missing, so the falling
+  // edge after the first returning edge sees it settled. It masks that
+  // edge's decision two cycles before loss_sync can.
+  logic loss_fall;
+
   always_ff @(negedge clk) begin
     sign_fall  <= sign;
     early_fall <= early;
     late_fall  <= late;
+    loss_fall  <= loss;
   end
 
   logic up;
@@ -137,16 +143,23 @@ module pll_logic (
   // ==========================================================================
 
   logic       freeze;
+  logic       gate_request;
   logic [2:0] state;
   logic [2:0] state_report;
   logic       integrate;
   logic       use_lock_step;
   logic       load;
   logic       detect_clear;
+  logic       detect_hold;
   logic       fll_active;
+  logic       cal_restart;
   logic       cal_active;
+  logic       check_active;
+  logic       check_done;
+  logic       check_outside;
   logic       lock_found;
   logic       lock_lost;
+  logic       limit_held;
   logic       miscount;
   logic       fll_divider_on;
   logic       fll_wake;
@@ -158,6 +171,7 @@ module pll_logic (
     .enable_sync    (enable_sync),
     .ack_sync       (ack_sync),
     .loss_sync      (loss_sync),
+    .loss_fall      (loss_fall),
     .ratio_valid    (ratio_valid),
     .ratio_changed  (ratio_changed),
     .manual         (manual),
@@ -166,11 +180,14 @@ module pll_logic (
     .start_wait     (start_wait),
     .lock_found     (lock_found),
     .lock_lost      (lock_lost),
+    .limit_held     (limit_held),
     .miscount       (miscount),
     .fll_divider_on (fll_divider_on),
     .fll_wake       (fll_wake),
     .cal_done       (cal_done),
     .cal_failed     (cal_failed),
+    .check_done     (check_done),
+    .check_outside  (check_outside),
     .run            (run),
     .freeze         (freeze),
     .writes_open    (writes_open),
@@ -182,7 +199,7 @@ module pll_logic (
     .prop_en        (prop_en),
     .div_en         (div_en),
     .div_restart    (div_restart),
-    .gate_en        (gate_en),
+    .gate_request   (gate_request),
     .bias_en        (bias_en),
     .cal_fail       (cal_fail),
     .ref_loss       (ref_loss),
@@ -191,12 +208,38 @@ module pll_logic (
     .use_lock_step  (use_lock_step),
     .load           (load),
     .detect_clear   (detect_clear),
+    .detect_hold    (detect_hold),
     .fll_active     (fll_active),
+    .cal_restart    (cal_restart),
     .cal_active     (cal_active),
+    .check_active   (check_active),
     .clear_force    (clear_force)
   );
 
   assign status = {acq, state_report, mode, cal_fail, ref_loss, lock};
+
+  // Enable low takes the request away at once, without a clock. It comes
+  // back only after the pin has been high for two edges while the
+  // sequencer runs, so a short dip cannot reopen the gate while the logic
+  // resets. Band, DAC and bias hold until the sequencer has seen the gate
+  // close.
+  logic allow_meta;
+  logic allow_sync;
+  logic gate_allowed;
+
+  always_ff @(posedge clk or negedge enable) begin
+    if (!enable) begin
+      allow_meta   <= 1'b0;
+      allow_sync   <= 1'b0;
+      gate_allowed <= 1'b0;
+    end else begin
+      allow_meta   <= 1'b1;
+      allow_sync   <= allow_meta;
+      gate_allowed <= allow_sync && writes_open;
+    end
+  end
+
+  assign gate_en = gate_request && gate_allowed && enable;
 
   // ==========================================================================
   // Calibration
@@ -205,19 +248,36 @@ module pll_logic (
   logic [2:0] cal_band;
   logic [6:0] cal_code;
   logic [3:0] cal_trim;
+  logic       cal_gate;
+  logic       check_gate;
 
   pll_cal u_cal (
-    .clk    (clk),
-    .active (cal_active),
-    .ratio  (div_ratio),
-    .count  (count),
-    .band   (cal_band),
-    .code   (cal_code),
-    .trim   (cal_trim),
-    .gate   (div_gate),
-    .done   (cal_done),
-    .failed (cal_failed)
+    .clk     (clk),
+    .restart (cal_restart),
+    .active  (cal_active),
+    .ratio   (div_ratio),
+    .count   (count),
+    .band    (cal_band),
+    .code    (cal_code),
+    .trim    (cal_trim),
+    .gate    (cal_gate),
+    .done    (cal_done),
+    .failed  (cal_failed)
   );
+
+  // Band check at an end code in acquisition
+  pll_check u_check (
+    .clk     (clk),
+    .active  (check_active),
+    .top     (acc[15]),
+    .ratio   (div_ratio),
+    .count   (count),
+    .gate    (check_gate),
+    .done    (check_done),
+    .outside (check_outside)
+  );
+
+  assign div_gate = cal_gate || check_gate;
 
   // ==========================================================================
   // Band, trim and integral steps in use
@@ -228,6 +288,7 @@ module pll_logic (
   localparam logic [3:0] TRIM_RESET = 4'd8;
 
   logic       scaled;
+  logic [8:0] trim_scale;
   logic [7:0] step_register;
   logic [7:0] step;
 
@@ -249,16 +310,26 @@ module pll_logic (
     end
   end
 
-  // Calibrated steps follow the Gm scale, (15 + 2 * trim) / 30, taken as
-  // (15 + 2 * trim) * 17 / 512.
-  function automatic logic [7:0] scale_step(input logic [7:0] value, input logic [3:0] t);
-    logic [17:0] product;
-    product = 18'(value) * 18'(15 + 2 * int'(t)) * 18'd17 + 18'd256;
-    return (product[17:9] > 9'd255) ? 8'd255 : product[16:9];
+  // Calibrated steps follow the measured Gm against trim, relative to
+  // trim 8. A scaled step is never below one, so the integral path acts at
+  // every trim.
+  pll_trim_law u_law (.trim(trim), .scale(trim_scale));
+
+  function automatic logic [7:0] scale_step(input logic [7:0] value, input logic [8:0] scale);
+    logic [16:0] product;
+    product = 17'(value) * 17'(scale) + 17'd128;
+    if (value == 8'd0)
+      return 8'd0;
+    else if (product[16])
+      return 8'd255;
+    else if (product[15:8] == 8'd0)
+      return 8'd1;
+    else
+      return product[15:8];
   endfunction
 
   assign step_register = use_lock_step ? reg_step_lock : reg_step_acquire;
-  assign step          = scaled ? scale_step(step_register, trim) : step_register;
+  assign step          = scaled ? scale_step(step_register, trim_scale) : step_register;
 
   // ==========================================================================
   // Integral path
@@ -298,12 +369,13 @@ module pll_logic (
   pll_lockdet u_lockdet (
     .clk        (clk),
     .clear      (detect_clear),
-    .hold       (freeze),
+    .hold       (detect_hold),
     .up         (up),
     .in_window  (in_window),
     .at_limit   (at_limit),
     .lock_found (lock_found),
-    .lock_lost  (lock_lost)
+    .lock_lost  (lock_lost),
+    .limit_held (limit_held)
   );
 
   logic [5:0] fll_edges;

@@ -45,12 +45,16 @@ module pll_regs (
   localparam logic [2:0] BAND_RESET     = 3'd4;
   localparam logic [3:0] TRIM_RESET     = 4'd8;
   localparam logic [6:0] PRESET_RESET   = 7'd64;
-  localparam logic [7:0] STEP_ACQ_RESET = 8'd4;
+  localparam logic [7:0] STEP_ACQ_RESET = 8'd16;
   localparam logic [7:0] STEP_LCK_RESET = 8'd1;
 
   // ==========================================================================
   // Writes
   // ==========================================================================
+
+  logic control_write;
+
+  assign control_write = write_enable && (address == ADDR_CONTROL);
 
   always_ff @(posedge clk) begin
     if (!run) begin
@@ -78,8 +82,10 @@ module pll_regs (
         endcase
       end
 
-      // A miscount or a loss of lock ends a forced sub-sampling mode
-      if (clear_force && force_mode && !(write_enable && address == ADDR_CONTROL))
+      // A miscount or a loss of lock ends a forced sub-sampling mode. It
+      // takes priority over a CONTROL write in the same cycle, which would
+      // otherwise put the loop back into sub-sampling at a wrong frequency.
+      if (clear_force && (control_write ? write_data[2] : force_mode))
         force_enable <= 1'b0;
     end
   end

@@ -9,6 +9,7 @@ module pll_seq (
   input  logic       enable_sync,
   input  logic       ack_sync,
   input  logic       loss_sync,
+  input  logic       loss_fall,
 
   input  logic       ratio_valid,
   input  logic       ratio_changed,
@@ -19,11 +20,14 @@ module pll_seq (
 
   input  logic       lock_found,
   input  logic       lock_lost,
+  input  logic       limit_held,
   input  logic       miscount,
   input  logic       fll_divider_on,
   input  logic       fll_wake,
   input  logic       cal_done,
   input  logic       cal_failed,
+  input  logic       check_done,
+  input  logic       check_outside,
 
   output logic       run,
   output logic       freeze,
@@ -36,7 +40,7 @@ module pll_seq (
   output logic       prop_en,
   output logic       div_en,
   output logic       div_restart,
-  output logic       gate_en,
+  output logic       gate_request,
   output logic       bias_en,
   output logic       cal_fail,
   output logic       ref_loss,
@@ -45,8 +49,11 @@ module pll_seq (
   output logic       use_lock_step,
   output logic       load,
   output logic       detect_clear,
+  output logic       detect_hold,
   output logic       fll_active,
+  output logic       cal_restart,
   output logic       cal_active,
+  output logic       check_active,
   output logic       clear_force
 );
 
@@ -66,24 +73,39 @@ module pll_seq (
   localparam logic [7:0] START_MIN     = 8'd4;
   localparam logic [3:0] LOSS_CLEAR_AT = 4'd7;
   localparam logic [3:0] LOSS_CHECK_AT = 4'd11;
-  localparam logic [4:0] CLOSE_LIMIT   = 5'd31;
 
   // ==========================================================================
-  // Enable and output-gate shutdown
+  // Output gate closing
+  // ==========================================================================
+
+  // closed_for is a history of the request as seen here, so it needs no
+  // reset: four cycles after enable is seen low it reads all ones, whatever
+  // the power-up state and whatever gate_ack does. Enable low has already
+  // taken gate_en down at the pin two cycles before enable_sync, so ack_sync
+  // can be trusted at once. A request dropped by the sequencer waits two
+  // cycles for ack_sync to catch up.
+  logic [3:0] closed_for;
+  logic       gate_quiet;
+  logic       released;
+
+  always_ff @(posedge clk)
+    closed_for <= {closed_for[2:0], !(gate_request && enable_sync)};
+
+  assign gate_quiet = !ack_sync || (&closed_for);
+  assign released   = (&closed_for[1:0]) && gate_quiet;
+
+  // ==========================================================================
+  // Enable
   // ==========================================================================
 
   // Once enable falls the logic freezes with the gate request low, and is
-  // reset only when the gate reports closed. The time-out covers a ring that
-  // is not running, whose gate can never acknowledge and cannot glitch.
-  logic       closing;
-  logic [4:0] close_count;
-  logic       close_done;
+  // reset when the gate has closed. A short dip still resets.
+  logic closing;
 
-  assign close_done = (!ack_sync) || (close_count == CLOSE_LIMIT);
-  assign freeze     = run && (closing || !enable_sync);
+  assign freeze = run && (closing || !enable_sync);
 
   always_ff @(posedge clk) begin
-    if ((closing || !enable_sync) && close_done)
+    if ((closing || !enable_sync) && gate_quiet)
       run <= 1'b0;
     else if (enable_sync && !closing)
       run <= 1'b1;
@@ -92,11 +114,6 @@ module pll_seq (
       closing <= 1'b0;
     else if (!enable_sync)
       closing <= 1'b1;
-
-    if (freeze && ack_sync && close_count != CLOSE_LIMIT)
-      close_count <= close_count + 5'd1;
-    else if (!freeze)
-      close_count <= '0;
   end
 
   assign writes_open = run && enable_sync && !closing;
@@ -108,14 +125,22 @@ module pll_seq (
   logic [2:0] state_next;
   logic [7:0] wait_count;
   logic [3:0] loss_count;
-  logic       loss_to_start;
+  logic [2:0] loss_return;
+  logic       loss_restart;
   logic       loss_recovered;
   logic       lock_end;
+  logic       checking;
+  logic       check_end;
+  logic       band_restart;
+  logic       restarted;
+  logic       close_to_fail;
 
   // The detector clears one cycle after a state change, so its flags are
   // ignored while detect_clear is high.
   assign loss_recovered = (loss_count == LOSS_CHECK_AT) && !loss_sync;
   assign lock_end       = (state == S_LOCK) && ((lock_lost && !detect_clear) || miscount);
+  assign check_end      = checking && check_done;
+  assign band_restart   = check_end && check_outside;
 
   always_comb begin
     state_next = state;
@@ -131,7 +156,7 @@ module pll_seq (
         if (loss_sync)
           state_next = S_LOSS;
         else if (ratio_changed)
-          state_next = S_START;
+          state_next = S_CLOSE;
         else if (cal_failed)
           state_next = S_FAIL;
         else if (cal_done)
@@ -139,23 +164,28 @@ module pll_seq (
       S_ACQ:
         if (loss_sync)
           state_next = S_LOSS;
-        else if (ratio_changed)
-          state_next = S_START;
-        else if (lock_found && !detect_clear && !miscount)
+        else if (ratio_changed || band_restart)
+          state_next = S_CLOSE;
+        else if (lock_found && !checking && !detect_clear && !miscount)
           state_next = S_LOCK;
       S_LOCK:
         if (loss_sync)
           state_next = S_LOSS;
         else if (ratio_changed)
-          state_next = S_START;
+          state_next = S_CLOSE;
         else if (lock_end)
           state_next = S_ACQ;
       S_LOSS:
         if (loss_recovered)
-          state_next = (loss_to_start || ratio_changed) ? S_START : S_ACQ;
+          state_next = (loss_restart || ratio_changed) ? S_CLOSE : loss_return;
       S_FAIL:
-        if (ratio_changed && ratio_valid)
-          state_next = S_START;
+        if (loss_sync)
+          state_next = S_LOSS;
+        else if (ratio_changed && ratio_valid)
+          state_next = S_CLOSE;
+      S_CLOSE:
+        if (released)
+          state_next = close_to_fail ? S_FAIL : S_START;
       default:
         state_next = S_OFF;
     endcase
@@ -186,9 +216,12 @@ module pll_seq (
   logic mode_next;
   logic div_en_next;
   logic running_next;
+  logic checking_next;
 
-  assign forced       = force_enable && !(clear_force && force_mode);
-  assign running_next = (state_next == S_ACQ) || (state_next == S_LOCK);
+  assign forced        = force_enable && !(clear_force && force_mode);
+  assign running_next  = (state_next == S_ACQ) || (state_next == S_LOCK);
+  assign checking_next = (state == S_ACQ) && (state_next == S_ACQ) &&
+                         (checking ? !check_done : (limit_held && !detect_clear));
 
   always_comb begin
     if (running_next)
@@ -198,12 +231,15 @@ module pll_seq (
     else
       mode_next = 1'b0;
 
-    if (running_next)
+    // The end-code check counts on the divider, so it runs in any mode
+    if (checking_next)
+      div_en_next = 1'b1;
+    else if (running_next)
       div_en_next = !mode_next || fll_divider_on;
     else if (state_next == S_CAL)
       div_en_next = 1'b1;
     else if (state_next == S_LOSS)
-      div_en_next = !mode_next;
+      div_en_next = div_en && !mode_next;
     else
       div_en_next = 1'b0;
   end
@@ -218,14 +254,18 @@ module pll_seq (
       settle_count  <= '0;
       wait_count    <= '0;
       loss_count    <= '0;
-      loss_to_start <= 1'b0;
+      loss_return   <= S_START;
+      loss_restart  <= 1'b0;
+      checking      <= 1'b0;
+      restarted     <= 1'b0;
+      close_to_fail <= 1'b0;
       lock          <= 1'b0;
       acq           <= 1'b1;
       mode          <= 1'b0;
       prop_en       <= 1'b0;
       div_en        <= 1'b0;
       div_restart   <= 1'b0;
-      gate_en       <= 1'b0;
+      gate_request  <= 1'b0;
       bias_en       <= 1'b0;
       cal_fail      <= 1'b0;
       ref_loss      <= 1'b0;
@@ -234,11 +274,12 @@ module pll_seq (
       loss_clear    <= 1'b1;
       detect_clear  <= 1'b1;
     end else if (freeze) begin
-      gate_en     <= 1'b0;
-      div_restart <= 1'b0;
-      loss_clear  <= 1'b0;
+      gate_request <= 1'b0;
+      div_restart  <= 1'b0;
+      loss_clear   <= 1'b0;
     end else begin
-      state <= state_next;
+      state    <= state_next;
+      checking <= checking_next;
       if (state == S_LOCK && state_next == S_LOCK) begin
         if (settle_count != SETTLE_CYCLES)
           settle_count <= settle_count + 5'd1;
@@ -252,39 +293,49 @@ module pll_seq (
       else if (state != S_START)
         wait_count <= '0;
 
-      // Reference loss recovery
+      // Reference loss, and the state to resume after it
       if (state == S_LOSS) begin
         if (loss_count == LOSS_CHECK_AT)
           loss_count <= '0;
         else
           loss_count <= loss_count + 4'd1;
         if (ratio_changed)
-          loss_to_start <= 1'b1;
+          loss_restart <= 1'b1;
       end else begin
-        loss_count    <= '0;
-        loss_to_start <= (state == S_START) || (state == S_CAL) || ratio_changed;
+        loss_count   <= '0;
+        loss_restart <= ratio_changed;
+        loss_return  <= (state == S_LOCK) ? S_ACQ : state;
       end
       loss_clear <= (state == S_LOSS) && (loss_count == LOSS_CLEAR_AT);
+
+      // End-code restarts, the second without a lock between fails
+      if (state_next == S_LOCK || ratio_changed)
+        restarted <= 1'b0;
+      else if (band_restart)
+        restarted <= 1'b1;
+      if (state_next == S_CLOSE && state != S_CLOSE)
+        close_to_fail <= band_restart && restarted && !ratio_changed;
 
       // Loop outputs
       lock        <= (state_next == S_LOCK);
       acq         <= (state_next == S_LOSS) ? acq : (state_next != S_LOCK);
       mode        <= mode_next;
-      prop_en     <= running_next;
+      prop_en     <= running_next && !checking_next;
       div_en      <= div_en_next;
       div_restart <= div_en_next && (!div_en || (mode && !mode_next) || fll_wake ||
                                      (state_next == S_ACQ && state != S_ACQ));
       bias_en     <= 1'b1;
-      cal_fail    <= (state_next == S_FAIL);
+      cal_fail    <= (state_next == S_FAIL) || (cal_fail && state_next == S_LOSS);
       ref_loss    <= loss_sync;
 
       // Output gate
-      if (state_next == S_START || state_next == S_FAIL || state_next == S_CAL)
-        gate_en <= 1'b0;
+      if (state_next == S_START || state_next == S_FAIL || state_next == S_CAL ||
+          state_next == S_CLOSE)
+        gate_request <= 1'b0;
       else if (state_next == S_LOCK)
-        gate_en <= 1'b1;
+        gate_request <= 1'b1;
 
-      detect_clear <= !running_next || (state_next != state);
+      detect_clear <= !running_next || (state_next != state) || check_end;
     end
   end
 
@@ -292,11 +343,18 @@ module pll_seq (
   // Datapath controls
   // ==========================================================================
 
-  assign integrate     = (state == S_ACQ || state == S_LOCK) && !loss_sync;
+  // Decisions stop from the first reference edge after a dropout, which
+  // loss_fall has seen, until loss_sync takes the loop out of its state.
+  assign integrate     = (state == S_ACQ || state == S_LOCK) && !loss_sync && !loss_fall &&
+                         !checking;
   assign use_lock_step = (state == S_LOCK);
-  assign load          = (state == S_START) || (state == S_CAL);
-  assign fll_active    = (state == S_ACQ || state == S_LOCK) && mode && !freeze;
-  assign cal_active    = (state == S_CAL) && !loss_sync && !freeze;
+  assign cal_restart   = !run || (state == S_START);
+  assign cal_active    = run && (state == S_CAL) && !loss_sync && !loss_fall && !freeze;
+  assign load          = (state == S_START) || cal_active;
+  assign check_active  = run && checking && !freeze;
+  assign detect_hold   = freeze || checking || loss_sync || loss_fall;
+  assign fll_active    = (state == S_ACQ || state == S_LOCK) && mode && !freeze &&
+                         !loss_sync && !loss_fall;
   assign state_report  = freeze ? S_CLOSE : state;
 
 endmodule

@@ -151,3 +151,23 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "min_pulse_pct = 50" in out
     assert "min_pulse_pct_1g0 = 50" in out
+
+
+@pytest.mark.parametrize("signal, edges", [
+    ("v(clk_out)", [(0.5e-9, True), (1.0e-9, False)]),
+    ("v(ack)", [(0.5e-9, True), (1.5e-9, False)]),
+])
+def test_output_before_the_first_request_fails(signal, edges):
+    data = sweep()
+    _, early = wave(edges, data["time"][-1] + STEP)
+    data[signal] = np.maximum(data[signal], early[:len(data["time"])])
+    with pytest.raises(clockgate_post.BenchError, match="before the first request"):
+        clockgate_post.analyse(data, VDD)
+
+
+def test_gate_open_at_the_start_fails():
+    data = sweep()
+    data["v(ack)"] = np.where(data["time"] < 0.5e-9, VDD, data["v(ack)"])
+    with pytest.raises(clockgate_post.BenchError, match="starts open"):
+        clockgate_post.analyse(data, VDD)
+

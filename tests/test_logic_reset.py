@@ -11,13 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import reset  # noqa: E402
 
-CLEAN = "reset_tb checked 43\nreset_tb unknown_bits 0\n"
-THREE = ("reset_tb unknown band[0] = x\n"
-         "reset_tb unknown band[1] = x\n"
-         "reset_tb unknown gate_en[0] = z\n"
-         "reset_tb checked 43\n"
+CLEAN = "reset_tb cases 8\nreset_tb checked 344\nreset_tb unknown_bits 0\n"
+THREE = ("reset_tb unknown case 2 band[0]\n"
+         "reset_tb unknown case 2 band[1]\n"
+         "reset_tb unknown case 7 gate_en[0]\n"
+         "reset_tb cases 8\n"
+         "reset_tb checked 344\n"
          "reset_tb unknown_bits 3\n"
-         "reset_tb.sv:88: $finish called at 200000 (1ps)\n")
+         "reset_tb.sv:171: $finish called at 620000 (1ps)\n")
 
 
 def test_known_answers():
@@ -27,13 +28,18 @@ def test_known_answers():
 
 @pytest.mark.parametrize("text", [
     "",
-    "reset_tb checked 43\n",
-    "reset_tb unknown_bits 0\n",
-    "reset_tb checked 43\nreset_tb unknown_bits zero\n",
-    "reset_tb checked 42\nreset_tb unknown_bits 0\n",
-    "reset_tb checked 43\nreset_tb unknown_bits 1\n",
+    "reset_tb cases 8\nreset_tb checked 344\n",
+    "reset_tb cases 8\nreset_tb unknown_bits 0\n",
+    "reset_tb checked 344\nreset_tb unknown_bits 0\n",
+    "reset_tb cases 8\nreset_tb checked 344\nreset_tb unknown_bits zero\n",
+    "reset_tb cases 8\nreset_tb checked 343\nreset_tb unknown_bits 0\n",
+    "reset_tb cases 8\nreset_tb checked 43\nreset_tb unknown_bits 0\n",
+    "reset_tb cases 1\nreset_tb checked 43\nreset_tb unknown_bits 0\n",
+    "reset_tb cases 8\nreset_tb checked 344\nreset_tb unknown_bits 1\n",
     CLEAN + CLEAN,
     THREE.replace("unknown_bits 3", "unknown_bits 2"),
+    THREE.replace("case 7 gate_en[0]", "case 8 gate_en[0]"),
+    THREE.replace("case 2 band[1]", "band[1] = x"),
     "garbage\x00\x7f",
 ])
 def test_garbled_logs_fail(text):

@@ -4,7 +4,7 @@
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, Edge, FallingEdge, RisingEdge, Timer
 
 REF_NS = 20.0
 
@@ -196,3 +196,19 @@ async def lock_up(dut, **registers):
     n = await cycles_until(dut, lambda d: bit(d.mode), SETTLE_CYCLES + 4)
     assert n is not None, "no sub-sampling after the filter settling time"
     return toggler
+
+
+# ============================================================================
+# Clock gate stand-in
+# ============================================================================
+
+async def clock_gate(dut, close_cycles):
+    """gate_ack follows gate_en, closing close_cycles reference cycles late."""
+    while True:
+        await Edge(dut.gate_en)
+        if bit(dut.gate_en):
+            await Timer(3, unit="ns")
+            dut.gate_ack.value = 1
+        else:
+            await Timer(int(close_cycles * REF_NS + 3), unit="ns")
+            dut.gate_ack.value = 0

@@ -77,6 +77,9 @@ async def second_order_shaping(dut):
 @cocotb.test()
 async def thermometer_decode(dut):
     await start(dut)
+    # A ring that reaches the target at either end code, so the end-code
+    # check resumes the ramp instead of restarting the sequence
+    dut.count.value = 16 * 32
     await manual_start(dut, preset=0, step_acq=255)
     seen = set()
     for n in range(700):
@@ -91,7 +94,7 @@ async def thermometer_decode(dut):
         assert segments == code >> 4, f"therm {therm:07b} for code {code}"
         assert int(dut.bin.value) == code & 15, f"bin for code {code}"
         seen.add(code)
-    assert seen == set(range(128)), f"{128 - len(seen)} codes never reached"
+    assert seen == set(range(128)), f"{sorted(set(range(128)) - seen)} never reached"
 
 
 @cocotb.test()

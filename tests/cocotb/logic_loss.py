@@ -6,8 +6,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Edge, FallingEdge, Timer
 
-from harness import (REF_NS, S_ACQ, S_CAL, S_LOSS, S_START, Divider, acc,
-                     bit, cycles_until, lock_up, start, state)
+from harness import (REF_NS, S_ACQ, S_CAL, S_FAIL, S_LOSS, Divider, acc, bit,
+                     cycles_until, lock_up, start, state)
 
 
 async def loss_latch(dut):
@@ -87,7 +87,7 @@ async def loss_set_again_waits(dut):
 
 
 @cocotb.test()
-async def dropout_in_calibration_restarts(dut):
+async def dropout_in_calibration_resumes(dut):
     clock = await start(dut)
     cocotb.start_soon(loss_latch(dut))
     await FallingEdge(dut.clk)
@@ -100,4 +100,43 @@ async def dropout_in_calibration_restarts(dut):
     assert n is not None, "loss not taken in calibration"
     assert bit(dut.div_gate) == 0, "count window kept open through the loss"
     n = await cycles_until(dut, lambda d: state(d) != S_LOSS, 20)
-    assert n is not None and state(dut) == S_START, f"state {state(dut)} after the loss"
+    assert n is not None and state(dut) == S_CAL, f"state {state(dut)} after the loss"
+
+
+@cocotb.test()
+async def returning_decisions_masked(dut):
+    clock = await start(dut)
+    Divider(dut)
+    cocotb.start_soon(loss_latch(dut))
+    toggler = await lock_up(dut)
+    await FallingEdge(dut.clk)
+    toggler.cancel()
+    dut.sign.value = 0
+    await dropout(dut, clock, 1)
+
+    # The first returning edge may still take the last decision from before
+    # the dropout. From the next edge on the accumulator must hold.
+    await FallingEdge(dut.clk)
+    held = acc(dut)
+    for _ in range(12):
+        await FallingEdge(dut.clk)
+        assert acc(dut) == held, f"accumulator moved by {acc(dut) - held} after the dropout"
+    assert state(dut) == S_LOSS
+
+
+@cocotb.test()
+async def loss_cleared_in_failure(dut):
+    clock = await start(dut, ratio=21)
+    cocotb.start_soon(loss_latch(dut))
+    await FallingEdge(dut.clk)
+    dut.enable.value = 1
+    n = await cycles_until(dut, lambda d: state(d) == S_FAIL, 100)
+    assert n is not None, "an illegal ratio did not fail"
+    await dropout(dut, clock, 1)
+
+    n = await cycles_until(dut, lambda d: bit(d.loss_clear), 20)
+    assert n is not None, "loss latch never cleared in the failure state"
+    n = await cycles_until(dut, lambda d: not bit(d.ref_loss), 10)
+    assert n is not None, "ref_loss kept after the latch cleared"
+    await FallingEdge(dut.clk)
+    assert state(dut) == S_FAIL and bit(dut.cal_fail) == 1 and bit(dut.gate_en) == 0

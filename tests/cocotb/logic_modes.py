@@ -134,6 +134,37 @@ async def miscount_ends_forced_subsampling(dut):
 
 
 @cocotb.test()
+async def miscount_beats_control_write(dut):
+    await start(dut)
+    divider = Divider(dut)
+    await lock_up(dut)
+    control = MANUAL | FORCE_ENABLE | FORCE_MODE
+    await write(dut, CONTROL, control)
+    await ClockCycles(dut.clk, 70)
+    assert bit(dut.mode) == 1 and bit(dut.lock) == 1
+
+    # CONTROL rewritten with the same value in the cycle of the miscount
+    divider.factor = 17 / 16
+    for _ in range(100):
+        await FallingEdge(dut.clk)
+        if bit(dut.u_fll.miscount):
+            break
+    else:
+        assert False, "no miscount with the ring at 17/16"
+    dut.reg_we.value = 1
+    dut.reg_addr.value = CONTROL
+    dut.reg_wdata.value = control
+    await FallingEdge(dut.clk)
+    dut.reg_we.value = 0
+
+    # Sampling mode until a new lock could be found
+    for _ in range(60):
+        assert bit(dut.mode) == 0, "forced sub-sampling came back after a miscount"
+        await FallingEdge(dut.clk)
+    assert await read(dut, CONTROL) == MANUAL | FORCE_MODE, "force bit not cleared"
+
+
+@cocotb.test()
 async def register_read_back(dut):
     await start(dut)
     await FallingEdge(dut.clk)
@@ -141,7 +172,7 @@ async def register_read_back(dut):
     await ClockCycles(dut.clk, 3)
 
     # Defaults
-    expected = {CONTROL: 0, WAIT: 50, BAND: 0x48, PRESET: 64, STEP_ACQ: 4, STEP_LOCK: 1}
+    expected = {CONTROL: 0, WAIT: 50, BAND: 0x48, PRESET: 64, STEP_ACQ: 16, STEP_LOCK: 1}
     for address, value in expected.items():
         got = await read(dut, address)
         assert got == value, f"register {address} reads {got:#x}, default {value:#x}"

@@ -5,8 +5,8 @@
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
-from harness import (S_FAIL, S_START, Divider, bit, cycles_until, lock_up,
-                     manual_start, start, state)
+from harness import (S_CLOSE, S_FAIL, S_START, Divider, acc, bit, clock_gate,
+                     cycles_until, lock_up, manual_start, start, state)
 
 
 async def skewed_change(dut, old, new, first_mask):
@@ -72,10 +72,25 @@ async def illegal_ratio_fails_and_gates(dut):
 async def new_ratio_gates_and_restarts(dut):
     await start(dut)
     Divider(dut)
-    await lock_up(dut)
+    cocotb.start_soon(clock_gate(dut, close_cycles=2))
+    await lock_up(dut, preset=90)
+    await ClockCycles(dut.clk, 4)
+    assert bit(dut.gate_ack) == 1
     await FallingEdge(dut.clk)
     dut.ratio.value = 18
     n = await cycles_until(dut, lambda d: not bit(d.gate_en), 10)
     assert n is not None, "gate kept open on a new ratio"
-    assert state(dut) == S_START and bit(dut.lock) == 0
-    assert int(dut.div_ratio.value) == 18
+    assert bit(dut.lock) == 0 and int(dut.div_ratio.value) == 18
+
+    # Band, DAC and bias hold until the gate reports closed
+    held = (int(dut.band.value), acc(dut), bit(dut.bias_en))
+    cycles = 0
+    while bit(dut.gate_ack):
+        assert state(dut) == S_CLOSE, f"state {state(dut)} with the gate still open"
+        assert (int(dut.band.value), acc(dut), bit(dut.bias_en)) == held, \
+            "band, DAC or bias moved before the gate closed"
+        await FallingEdge(dut.clk)
+        cycles += 1
+    assert cycles >= 2, f"gate closed after {cycles} cycles"
+    n = await cycles_until(dut, lambda d: state(d) == S_START, 6)
+    assert n is not None, "no restart after the gate closed"
