@@ -16,11 +16,12 @@ vref  refin 0     pulse(0 {vdd} 4n 0.2n 0.2n 9.8n 20n)
 xbr   refin 0 0 vdd vdd refl sky130_fd_sc_hd__buf_2
 xpg   vdd 0 refl pulse pulsegen
 
-* held sample and comparator reference, through a source impedance. vs can
-* step at 4.3 ns, where the sampler would go from track to hold.
-vvs   vssrc 0     pulse(0.9 0.9 4.3n 50p 50p 100n 200n)
+* held sample and comparator reference at the loop's held common mode,
+* through a source impedance. vs can step at 4.3 ns, where the sampler would
+* go from track to hold.
+vvs   vssrc 0     pulse(0.75 0.75 4.3n 50p 50p 100n 200n)
 rvs   vssrc vs    1k
-vvm   vmsrc 0     dc 0.9
+vvm   vmsrc 0     dc 0.75
 rvm   vmsrc vmid  1k
 
 * logic inputs through kit buffers, as from the logic
@@ -41,15 +42,30 @@ xb2   t2a   0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xb1   t1a   0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xb0   t0a   0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 
-* control node held at mid-range, the source current is the kick
-vctl  vcs   0     dc 0.75
-rctl  vcs   vctl  100
+* ----------------------------------------------------------------------------
+* Control node
+* ----------------------------------------------------------------------------
+* ctrl in lock, output gate on its filter. The sink stands for the dac's
+* mean current at code 64 and holds vctl near 1.0 V at tt, inside the loop's
+* 0.9 to 1.25 V.
+
+idac  iint  0     90u
+vacq  acqs  0     dc 0
+xbacq acqs  0 0 vdd vdd acq sky130_fd_sc_hd__buf_2
+xctrl vdd 0 iint acq vctl ctrl
+
+* estimate: pll_core route of vctl
+cwvctl vctl 0     8f
+* gate copies of the ring's three starving nfets
+xrload vctl 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=46 l=0.3 ad=13.34 as=13.34 pd=93.16 ps=93.16 m=3
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
 
-xdut  vdd 0 vs vmid early late pulse en loss trim3 trim2 trim1 trim0 vctl gm
+* the meter's current is the kick into vctl
+xdut  vdd 0 vs vmid early late pulse en loss trim3 trim2 trim1 trim0 gmout gm
+vkick gmout vctl  0
 
 * ----------------------------------------------------------------------------
 * Sweeps
@@ -67,6 +83,8 @@ set failed = 0
 op
 let supply = v(vdd)
 set high = $&supply
+let vctl_op = v(vctl)
+echo "vctl_v = $&vctl_op"
 
 * pulse width, once
 tran 5p 20n
@@ -98,12 +116,12 @@ foreach code 0 8 15
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
-  foreach mv -900 -750 -600 -450 -300 -150 0 150 300 450 600 750 900
-    let vsv = 0.9 + $mv/1000
+  foreach mv -750 -600 -450 -300 -150 0 150 300 450 600 750
+    let vsv = 0.75 + $mv/1000
     alter @vvs[pulse] = [ $&vsv $&vsv 4.3n 50p 50p 100n 200n ]
     tran 5p 20n 0 20p
     let charge = 9e99
-    meas tran charge integ i(vctl) from=0 to=20n
+    meas tran charge integ i(vkick) from=0 to=20n
     if charge > 1
       set failed = 1
     end
@@ -122,7 +140,7 @@ alter vt3 dc = $high
 alter vt2 dc = 0
 alter vt1 dc = 0
 alter vt0 dc = 0
-alter @vvs[pulse] = [ 0.45 0.45 4.3n 50p 50p 100n 200n ]
+alter @vvs[pulse] = [ 0.3 0.3 4.3n 50p 50p 100n 200n ]
 
 alter vea dc = $high
 alter vla dc = 0
@@ -130,7 +148,7 @@ alter vlsa dc = 0
 alter vena dc = $high
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end
@@ -143,7 +161,7 @@ alter vlsa dc = 0
 alter vena dc = $high
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end
@@ -156,7 +174,7 @@ alter vlsa dc = $high
 alter vena dc = $high
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end
@@ -169,7 +187,7 @@ alter vlsa dc = $high
 alter vena dc = $high
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end
@@ -182,7 +200,7 @@ alter vlsa dc = $high
 alter vena dc = $high
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end
@@ -195,7 +213,7 @@ alter vlsa dc = 0
 alter vena dc = 0
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end
@@ -208,7 +226,7 @@ alter vlsa dc = 0
 alter vena dc = 0
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end
@@ -220,20 +238,20 @@ alter vea dc = 0
 alter vla dc = 0
 alter vlsa dc = 0
 alter vena dc = $high
-alter @vvs[pulse] = [ 1.8 0.75 4.3n 50p 50p 100n 200n ]
+alter @vvs[pulse] = [ 1.8 0.6 4.3n 50p 50p 100n 200n ]
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end
 let qfc = charge*1e15
 echo "q_step_fall = $&qfc"
 
-alter @vvs[pulse] = [ 0 1.05 4.3n 50p 50p 100n 200n ]
+alter @vvs[pulse] = [ 0 0.9 4.3n 50p 50p 100n 200n ]
 tran 5p 20n 0 20p
 let charge = 9e99
-meas tran charge integ i(vctl) from=0 to=20n
+meas tran charge integ i(vkick) from=0 to=20n
 if charge > 1
   set failed = 1
 end

@@ -74,8 +74,8 @@ xbt2  tza   0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xbt1  tza   0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xbt0  tza   0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 
-* estimate: logic buffer input and about 10 um of route on loss
-closs loss  0     2f
+* estimate: pll_core route of loss to gm and the logic
+closs loss  0     15f
 
 * ----------------------------------------------------------------------------
 * Proportional path
@@ -90,17 +90,34 @@ xpg   vpg 0 refl pulse pulsegen
 * estimate: pulse runs about 60 um to gm
 cpul  pulse 0     6f
 
-* held sample and comparator reference, at mid-rail through a source impedance
-vvs   vssrc 0     dc 0.9
+* held sample and comparator reference at the loop's held common mode,
+* through a source impedance
+vvs   vssrc 0     dc 0.75
 rvs   vssrc vs    1k
-vvm   vmsrc 0     dc 0.9
+vvm   vmsrc 0     dc 0.75
 rvm   vmsrc vmid  1k
 
-xgm   vgm 0 vs vmid early late pulse en loss trim3 trim2 trim1 trim0 vctl gm
+xgm   vgm 0 vs vmid early late pulse en loss trim3 trim2 trim1 trim0 gmout gm
 
-* vctl held at mid-range, its source current is the charge into vctl
-vctl  vcs   0     dc 0.75
-rctl  vcs   vctl  100
+* gm drives the ctrl block's node through a meter, whose current is the kick
+vkick gmout vctl  0
+
+* ----------------------------------------------------------------------------
+* Control node
+* ----------------------------------------------------------------------------
+* ctrl in lock, output gate on its filter. The sink stands for the dac's
+* mean current at code 64 and holds vctl near 1.0 V at tt, inside the loop's
+* 0.9 to 1.25 V.
+
+idac  iint  0     90u
+vacq  acqs  0     dc 0
+xbacq acqs  0 0 vdd vdd acq sky130_fd_sc_hd__buf_2
+xctrl vdd 0 iint acq vctl ctrl
+
+* estimate: pll_core route of vctl
+cwvctl vctl 0     8f
+* gate copies of the ring's three starving nfets
+xrload vctl 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=46 l=0.3 ad=13.34 as=13.34 pd=93.16 ps=93.16 m=3
 
 * ----------------------------------------------------------------------------
 * Device under test
@@ -118,7 +135,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 10p 660n 0 50p
-wrdata refloss.txt v(vdd) v(refl) v(clear) v(loss) i(vctl)
+wrdata refloss.txt v(vdd) v(refl) v(clear) v(loss) i(vkick)
 
 * supply power over 15 running cycles, skipped if a measure fails
 let supply = v(vdd)[0]
@@ -128,6 +145,11 @@ let current_refloss = 9e99
 meas tran current_pulsegen avg i(vipg) from=104n to=404n
 meas tran current_gm avg i(vigm) from=104n to=404n
 meas tran current_refloss avg i(virl) from=104n to=404n
+let vctl_mean = 9e99
+meas tran vctl_mean avg v(vctl) from=104n to=404n
+if vctl_mean < 9
+  echo "vctl_v = $&vctl_mean"
+end
 if (current_pulsegen < 1) and (current_gm < 1) and (current_refloss < 1)
   let power_pulsegen = current_pulsegen*supply*1e6
   let power_gm = current_gm*supply*1e6

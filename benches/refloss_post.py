@@ -16,7 +16,7 @@ GAP = 1.5 * PERIOD
 KICK_BEFORE = 2e-9
 WINDOW = 20e-9
 FLAG_SETTLE = 2e-9
-COLUMNS = ("v(vdd)", "v(refl)", "v(clear)", "v(loss)", "i(vctl)")
+COLUMNS = ("v(vdd)", "v(refl)", "v(clear)", "v(loss)", "i(vkick)")
 
 
 class BenchError(Exception):
@@ -90,16 +90,16 @@ def figures(data):
     false_flags = int(np.count_nonzero(window)) + int(still_set)
 
     # full-scale kick, mean over the running edges after the first
-    kicks = [charge(time, data["i(vctl)"], edge - KICK_BEFORE, edge - KICK_BEFORE + WINDOW)
+    kicks = [charge(time, data["i(vkick)"], edge - KICK_BEFORE, edge - KICK_BEFORE + WINDOW)
              for edge in running[1:]]
     full_scale = float(np.mean(kicks))
     if full_scale <= 0:
         raise BenchError(f"full-scale kick {full_scale:.3e} C is not positive")
 
     # leak without reference, after the flag and around each returning edge
-    leaks = [charge(time, data["i(vctl)"], flag + FLAG_SETTLE, flag + FLAG_SETTLE + WINDOW)]
+    leaks = [charge(time, data["i(vkick)"], flag + FLAG_SETTLE, flag + FLAG_SETTLE + WINDOW)]
     for edge in returning:
-        leaks.append(charge(time, data["i(vctl)"], edge - KICK_BEFORE, edge - KICK_BEFORE + WINDOW))
+        leaks.append(charge(time, data["i(vkick)"], edge - KICK_BEFORE, edge - KICK_BEFORE + WINDOW))
     if len(returning) == 0:
         raise BenchError("no returning edge after the dropout")
     worst = max(abs(value) for value in leaks)

@@ -78,6 +78,9 @@ xgmvm   0  vmid  0  0  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.5 ad=0.29 as=0.29 
 cdivk   clkd   0  10f
 cgate   clko   0  5f
 crefl   refl   0  10f
+* estimate: pll_core routes of early and late
+cwearly early  0  12f
+cwlate  late   0  12f
 xearly  early  0  0  vdd  vdd  earlyb  sky130_fd_sc_hd__inv_1
 xlate   late   0  0  vdd  vdd  lateb   sky130_fd_sc_hd__inv_1
 xsign   sign   0  0  vdd  vdd  signb   sky130_fd_sc_hd__inv_1
@@ -117,11 +120,15 @@ foreach fname 600 1000
   let bal = ($lo + $hi)/2
   set balv = "$&bal"
 
-  * clock taps against taps, at the balance point
+  * Clock taps against the sampled taps edge at the balance point, the first
+  * one later than half a period before the sampling instant. A fixed edge
+  * count lands a period early at 1 GHz, where more edges precede it.
   alterparam tdel = $balv
   reset
   tran 5p 5.05n 0 10p
-  meas tran t_taps when v(taps)=0.9 rise=3
+  meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
+  let tw = t_ckn - $period/2
+  meas tran t_taps when v(taps)=0.9 rise=1 td=$&tw
   let tw = t_taps - 0.6*$period
   meas tran t_r0 when v(clkr0)=0.9 rise=1 td=$&tw
   meas tran t_r1 when v(clkr1)=0.9 rise=1 td=$&t_taps
@@ -135,7 +142,6 @@ foreach fname 600 1000
   echo "clkd_dev_{$fname}_ps = $&clkd_dev"
 
   * sub-sampling window edges against the sampling instant
-  meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
   meas tran t_wa when v(xsp.wa)=0.9 rise=1
   meas tran t_wb when v(xsp.wb)=0.9 rise=1
   let sub_a = (t_ckn - t_wa)*1e12

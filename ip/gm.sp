@@ -31,10 +31,11 @@ xonp  on     onb    vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=
 * ----------------------------------------------------------------------------
 * Tail bias
 * ----------------------------------------------------------------------------
-* rbias alone sets the full scale. I_fs is half of I(rbias), about 22 uA
-* at tt, and scales with 1/l. The proportional path must carry about a
-* fifth of the phase error a cycle at the loop's 1.7 MHz, and the first
-* cut at l = 10 gave a third of that.
+* rbias alone sets the full scale, and each tail takes half of I(rbias). It
+* is sized so that the proportional path carries about a fifth of the phase
+* error a cycle at the loop's 1.7 MHz. A forced kick at trim 8 into the ctrl
+* node is 16.4 fC at tt, 18.5 fC at ss and 15.3 fC at ff, about 16, 13 and
+* 20 uA over the pulse.
 
 xrb   vdd    nbias  vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.33
 * two units in the diode, one in each tail, 1 um for matching
@@ -51,7 +52,8 @@ xeb   db     nbias  vss   vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.870 as=0.
 * Input pair and degeneration
 * ----------------------------------------------------------------------------
 
-* lvt for source headroom at mid-rail input, narrow so the sources slew fast
+* lvt for source headroom at the held common mode near 0.75 V, narrow so the
+* sources slew fast
 xma   pa     vmid   sa    vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.580 as=0.580 pd=5.16 ps=5.16
 xmb   pb     vs     sb    vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.580 as=0.580 pd=5.16 ps=5.16
 

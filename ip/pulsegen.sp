@@ -5,8 +5,10 @@
 * ----------------------------------------------------------------------------
 * Delay stage
 * ----------------------------------------------------------------------------
-* Inverter of the tap-buffer kind with a gate-oxide load, so the stage delay
-* follows the same device speed as the sampled tap slope.
+* Inverter of the tap-buffer kind with a gate-oxide load. The stage delay
+* follows gate delay over the corners, while the held slope at the sampler
+* is an RC edge into C_s that moves much less, so the pulse width does not
+* track the slope.
 
 .subckt pulsegen_stage vdd vss a y lc=1.5
 * inverter, Lmin as in tapbuf
@@ -23,11 +25,12 @@ xcp  vdd y   vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l={lc} ad=0.580 as=0.580 pd=
 
 .subckt pulsegen vdd vss refl pulse
 
-* start delay, about 0.8 ns at tt
+* start delay, 0.93 ns at tt, 1.30 ns at ss and 0.71 ns at ff
 x1   vdd vss refl  d1    pulsegen_stage lc=2.12
 x2   vdd vss d1    start pulsegen_stage lc=2.12
 
-* width delay, about 1 ns at tt, odd count for the inverted copy
+* width delay, odd count for the inverted copy. The pulse is 1.02 ns wide at
+* tt, 1.41 ns at ss and 0.78 ns at ff.
 x3   vdd vss start w1    pulsegen_stage lc=1.2
 x4   vdd vss w1    w2    pulsegen_stage lc=1.2
 x5   vdd vss w2    stopb pulsegen_stage lc=1.2

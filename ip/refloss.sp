@@ -39,10 +39,14 @@ xrp2  rst   r4    rp   vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.870 as=0.8
 * ----------------------------------------------------------------------------
 * Ramp
 * ----------------------------------------------------------------------------
-* The ramp charges through rch from vdd and trips at vdd/2 from a divider of
-* the same resistor, so the delay is ln(2)*R*C and free of vdd and devices.
+* The ramp charges through rch from vdd and trips at vdd/2 from an equal
+* divider, so the delay is ln(2)*R*C and free of vdd and devices. rch is
+* high_po, whose temperature coefficient the simulator applies. It moves by
+* about +6 % at 125 C and -3 % at -40 C, where xhigh_po would move by about
+* -22 % and +17 % without the simulator showing it.
 
-xrch  vdd   ramp  vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.7
+* about 105 kOhm, centres the delay between 25 and 50 ns over the corners
+xrch  vdd   ramp  vss sky130_fd_pr__res_high_po w=0.35 l=104.5
 xcr   ramp  vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * discharge, 0.2 ns against the 0.4 pF ramp
 xdis  ramp  rst   vss  vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=7.16 ps=7.16

@@ -15,7 +15,7 @@ SPEC.loader.exec_module(post)
 
 VDD = 1.8
 STEP = 10e-12
-HEADER = "time v(vdd) v(refl) v(clear) v(loss) i(vctl)"
+HEADER = "time v(vdd) v(refl) v(clear) v(loss) i(vkick)"
 
 
 # ----------------------------------------------------------------------------

@@ -11,7 +11,10 @@ If the silicon follows the model card, R rises by about 18 % at -40 C and
 falls by about 20 % at 125 C. The delay would then span about 22 ns at ff_hot
 to 56 ns at ss_cold, outside the 25 to 50 ns that Architecture, Section 4
 asks for, though still inside the 60 ns of the specification and above the
-20 ns reference period. A series piece of res_high_po, whose coefficient is positive, in
-the charge resistor would cancel most of the slope. That change is not made,
-because the schematic cannot show it and the simulated delay already meets
-the range.
+20 ns reference period. The charge resistor rch is now res_high_po (w = 0.35 um, l = 104.5 um,
+about 105 kOhm), whose coefficient ngspice applies. The refloss bench
+(`signoff sim signoff/pll.toml refloss --corner C`, 21 December) gives 35.5,
+46.9, 26.8, 43.5 and 29.5 ns at tt, ss, ff, ss_cold and ff_hot. The trip
+divider is a ratio of two xhigh_po pieces, so their coefficient cancels. The
+comparator's bias resistor is still xhigh_po, so its speed over temperature
+is not simulated.
