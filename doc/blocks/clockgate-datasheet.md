@@ -18,7 +18,12 @@ request cannot drift into the latch and pass a pulse of arbitrary width. ack
 is the latch state through its own inverter, so the load of the logic does
 not slow the gate path.
 
-The cell has 50 transistors.
+While bias_en is low the ring is stopped and no clko edge comes, so five
+minimum devices force both flops and the latch to the closed state, the state
+that en low gives a running gate. The gate is therefore closed at power-up
+before the ring starts, and the forces only overcome the keepers.
+
+The cell has 57 transistors.
 
 ## 2 Ports
 
@@ -32,6 +37,7 @@ The ports are listed in the next table in subcircuit order.
 | en      | in     | gate request from the logic, any phase               |
 | clk_out | out    | core clock, one clkbuf_16 input and 50 fF of wire    |
 | ack     | out    | latch state, high while the gate is open             |
+| bias_en | in     | the ring's bias enable; low holds the gate closed    |
 
 The clko input presents about 14 um of gate width (clock inverter, five
 clocked stages and the NAND input), roughly 20 fF.
@@ -58,30 +64,16 @@ closing edge, which is the slower one, at 1.0 GHz.
 
 ## 4 Results
 
-The clockgate bench drives clko at 1.0 GHz through a tap-buffer output
-inverter and en from a kit sky130_fd_sc_hd__buf_2. The request toggles every
-four periods and each edge lands 5 ps later in the clko period than the one
-before, so one transient of 200 request pulses sweeps both the opening and
-the closing edge across a whole period. clk_out drives a clkbuf_16 and 50 fF,
-and pulses are measured at mid-rail on clk_out. The post script fails the
-run when any request gives no output burst, when ack does not rise and fall
-once for each request, or when the output runs on after ack falls.
+The clockgate bench drives clko at 1.0 GHz through a kit sky130_fd_sc_hd__clkbuf_1 and clkbuf_4 pair, so its edges are real ones, and en from a kit sky130_fd_sc_hd__buf_2. It starts with bias_en low and clko stopped, then raises bias_en and starts clko. The request toggles every four periods and each edge lands 5 ps later in the clko period than the one before, so one transient of 200 request pulses sweeps both the opening and the closing edge across a whole period. clk_out drives a clkbuf_16 and 50 fF, and pulses are measured at mid-rail on clk_out. The post script fails the run when any output or ack comes before the first request, when any request gives no output burst, when ack does not rise and fall once for each request, or when the output runs on after ack falls.
 
-The figures below are from `signoff sim signoff/pll.toml clockgate --corner CORNER`, schematic with estimated wire loads. The specification's
-limit on min_pulse_pct is 40 %.
+The figures below are from `signoff sim signoff/pll.toml clockgate --corner CORNER` on 21 December, schematic with estimated wire loads. The specification's limit on min_pulse_pct is 40 %.
 
-| Corner  | min_pulse_pct | Shortest high | Shortest low | Power while open |
-|---------|---------------|---------------|--------------|------------------|
-| tt      | 48.3 %        | 51.3 %        | 48.3 %       | 0.35 mW          |
-| ss      | 48.3 %        | 51.2 %        | 48.3 %       | 0.32 mW          |
-| ff      | 46.8 %        | 52.8 %        | 46.8 %       | 0.39 mW          |
-| ss_cold | 48.6 %        | 50.9 %        | 48.6 %       | 0.31 mW          |
-| ff_hot  | 47.6 %        | 52.0 %        | 47.6 %       | 0.33 mW          |
+| Corner  | min_pulse_pct |
+|---------|---------------|
+| tt      | 45.6 %        |
+| ss      | 46.3 %        |
+| ff      | 44.2 %        |
+| ss_cold | 44.1 %        |
+| ff_hot  | 45.9 %        |
 
-At every corner the shortest high pulse and the shortest low pulse add up to
-within 6 ps of the period, so no request phase shortens a pulse by more than
-that. The duty cycle itself comes from the clko driver in the bench.
-
-The same bench with the period set to 1.667 ns (0.6 GHz, 334 request pulses
-in 5 ps steps) was run at tt only. It gave min_pulse_pct = 49.0 % (shortest high
-50.7 %, shortest low 49.0 %) and 0.21 mW while open.
+The shortest pulses are 2 to 4 points lower than with the ideal clko source that the bench used before, whose duty cycle was exactly half. Without the reset, the same bench at ss and ff_hot opened the gate at power-up, and one output pulse passed with en low (design note "Clock gate open at power-up").
