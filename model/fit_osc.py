@@ -111,6 +111,26 @@ wrdata dac.dat v(vctl) v(xctrl.lpg) v(iint)
 """
 
 
+# clock gate nodes in the ring decks: closed, with the ring's bias on
+GATE_NODES = {"vdd": "vdd", "vss": "0", "clko": "clko", "en": "gate_en", "clk_out": "clk_out",
+              "ack": "gate_ack", "bias_en": "vdd"}
+
+
+def gate_instance(netlist):
+    """Clock gate instance line, by the port names of the netlist's clockgate."""
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such netlist")
+    circuits = spice.subcircuits(path.read_text())
+    if "clockgate" not in circuits:
+        raise SpiceError(f"{path}: no subcircuit clockgate")
+    ports = circuits["clockgate"][0]
+    unknown = [port for port in ports if port.lower() not in GATE_NODES]
+    if unknown:
+        raise SpiceError(f"clockgate port {unknown[0]} has no node in the ring deck")
+    return "xgate " + " ".join(GATE_NODES[port.lower()] for port in ports) + " clockgate"
+
+
 def ring_deck(header, netlist, vdd, band, vctl, loaded, standin=None, save_all=False,
               sampler_open=False):
     """The oscillator at a fixed control voltage, with or without its loads.
@@ -137,7 +157,7 @@ vmode mode 0 {vdd}
 vdivout divout 0 0
 vgate gate_en 0 0
 xsampling vdd 0 refs taps clkr1 clkr0 divout mode vmid vs sign early late sampling_path
-xgate vdd 0 clko gate_en clk_out gate_ack clockgate
+{gate_instance(netlist)}
 * estimate: wire loads as in the core, and the divider's clock input
 cw_clkd clkd 0 8f
 cw_clko clko 0 8f

@@ -1,0 +1,336 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py   Tests of the model bench's measures
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import model_bench as bench
+from benches.model_bench import MeasureError
+from model import parameters as table
+
+VDD = 1.8
+
+
+def square_wave(hz, stop, delay=0.0, points_per_cycle=200, rise=50e-12):
+    """Trapezoid clock from 0 to VDD with linear edges."""
+    time = np.linspace(0.0, stop, int(stop * hz * points_per_cycle) + 1)
+    phase = ((time - delay) * hz) % 1.0
+    period = 1.0 / hz
+    share = rise / period
+    value = np.where(phase < share, phase / share,
+                     np.where(phase < 0.5, 1.0,
+                              np.where(phase < 0.5 + share, 1.0 - (phase - 0.5) / share, 0.0)))
+    return time, VDD * value
+
+
+# ============================================================================
+# Edges and frequency
+# ============================================================================
+
+def test_frequency_of_a_known_clock():
+    time, value = square_wave(812.5e6, 20e-9)
+    assert bench.frequency(time, value, VDD / 2, 2e-9) == pytest.approx(812.5e6, rel=1e-6)
+
+
+def test_frequency_needs_enough_edges():
+    time, value = square_wave(100e6, 30e-9)
+    with pytest.raises(MeasureError):
+        bench.frequency(time, value, VDD / 2, 0.0)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 2.0, 0.0, 2.0])
+    assert bench.crossings(time, value, 1.0, rising=True) == pytest.approx([0.5, 2.5])
+    assert bench.crossings(time, value, 1.0, rising=False) == pytest.approx([1.5])
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(MeasureError):
+        bench.crossings(np.arange(5.0), np.arange(4.0), 1.0)
+    time, value = square_wave(800e6, 10e-9)
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        bench.frequency(time, value, VDD / 2, 0.0)
+
+
+def test_rising_slope_of_a_ramp():
+    # 50 ps edges of 1.8 V are 36 mV/ps, and the falling edges must not count
+    time, value = square_wave(800e6, 10e-9, rise=50e-12)
+    assert bench.rising_slope(time, value, VDD / 2, 1e-9) == pytest.approx(VDD / 50e-12, rel=1e-3)
+
+
+# ============================================================================
+# Charge, time constants and settling
+# ============================================================================
+
+def test_integral_of_a_known_pulse():
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = np.where((time > 2e-9) & (time < 4e-9), 5e-6, 0.0)
+    assert bench.integral(time, current, 1e-9, 9e-9) == pytest.approx(10e-15, rel=1e-2)
+    assert bench.integral(time, -current, 1e-9, 9e-9) == pytest.approx(-10e-15, rel=1e-2)
+
+
+def test_integral_outside_the_run_fails():
+    time = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        bench.integral(time, time, 5e-9, 20e-9)
+
+
+@pytest.mark.parametrize("initial, final", [(0.9, 1.1), (1.1, 0.9)])
+def test_time_constant_of_an_exponential_both_ways(initial, final):
+    time = np.linspace(0.0, 200e-9, 20001)
+    edge, tau = 20e-9, 30e-9
+    value = np.where(time < edge, initial, final + (initial - final) * np.exp(-(time - edge) / tau))
+    assert bench.time_constant(time, value, edge, initial, final) == pytest.approx(tau, rel=1e-3)
+
+
+def test_step_response_finds_levels_and_tau():
+    time = np.linspace(0.0, 1.2e-6, 12001)
+    edge, tau = 20e-9, 150e-9
+    value = np.where(time < edge, 1.0, 1.2 - 0.2 * np.exp(-(time - edge) / tau))
+    result = bench.step_response(time, value, edge, 1.1e-6)
+    assert result["initial"] == pytest.approx(1.0)
+    assert result["final"] == pytest.approx(1.2, abs=1e-3)
+    assert result["tau_s"] == pytest.approx(tau, rel=0.01)
+
+
+def test_step_response_not_settled_fails():
+    time = np.linspace(0.0, 1.2e-6, 12001)
+    value = np.where(time < 20e-9, 1.0, 1.2 - 0.2 * np.exp(-(time - 20e-9) / 600e-9))
+    with pytest.raises(MeasureError):
+        bench.step_response(time, value, 20e-9, 1.1e-6)
+
+
+def test_settle_time_after_the_last_excursion():
+    time = np.linspace(0.0, 100e-9, 1001)
+    value = np.where(time < 40e-9, 0.0, 1.0)
+    assert bench.settle_time(time, value, 10e-9, 1.0, 0.02) == pytest.approx(30e-9, abs=0.2e-9)
+    with pytest.raises(MeasureError):
+        bench.settle_time(time, value, 10e-9, 2.0, 0.02)
+
+
+# ============================================================================
+# Block measures
+# ============================================================================
+
+def kicked_run(advance, tau, charge, hz=800e6, stop=30e-9, kick=8e-9):
+    """Taps edges that gain `advance` with time constant tau after a kick at `kick`,
+    and a meter current carrying `charge` in the 1 ns after it."""
+    time = np.linspace(0.0, stop, 60001)
+    ideal = time + np.where(time > kick, advance * (1 - np.exp(-(time - kick) / tau)), 0.0)
+    phase = (ideal * hz) % 1.0
+    taps = VDD * np.clip(np.where(phase < 0.5, phase, 1.0 - phase) * 8 - 1.5, 0.0, 1.0)
+    prop = np.where((time > kick - 0.5e-9) & (time < kick + 0.5e-9), charge / 1e-9, 0.0)
+    pulse = np.where((time > kick - 0.5e-9) & (time < kick + 0.5e-9), VDD, 0.0)
+    return time, {"tap0": taps, "prop": prop, "pulse": pulse}
+
+
+def test_kick_response_known_gain_and_tau():
+    runs = {"none": kicked_run(0.0, 3e-9, 0.0),
+            "early": kicked_run(-20e-12, 3e-9, -10e-15),
+            "late": kicked_run(24e-12, 3e-9, 12e-15)}
+    result = bench.kick_response(runs, VDD, 7e-9, 30e-9)
+    assert result["kick_s_per_c"] == pytest.approx(2e3, rel=0.02)
+    assert result["vctl_tau_s"] == pytest.approx(3e-9, rel=0.15)
+    assert result["full_scale_c"] == pytest.approx(11e-15, rel=0.02)
+    assert result["early_c"] < 0 < result["late_c"]
+
+
+def test_kick_response_same_direction_fails():
+    runs = {"none": kicked_run(0.0, 3e-9, 0.0),
+            "early": kicked_run(20e-12, 3e-9, -10e-15),
+            "late": kicked_run(24e-12, 3e-9, 12e-15)}
+    with pytest.raises(MeasureError):
+        bench.kick_response(runs, VDD, 7e-9, 30e-9)
+
+
+def test_kick_response_unsettled_fails():
+    runs = {"none": kicked_run(0.0, 3e-9, 0.0),
+            "early": kicked_run(-20e-12, 15e-9, -10e-15),
+            "late": kicked_run(24e-12, 3e-9, 12e-15)}
+    with pytest.raises(MeasureError):
+        bench.kick_response(runs, VDD, 7e-9, 30e-9)
+
+
+def gm_run(vs, vmid, charge, early=0.0):
+    time = np.linspace(0.0, 12e-9, 12001)
+    ckn = np.where(time < 5.3e-9, VDD, 0.0)
+    pulse = np.where((time > 6.2e-9) & (time < 7.2e-9), VDD, 0.0)
+    prop = np.where((time > 6.2e-9) & (time < 7.2e-9), charge / 1e-9, 0.0)
+    flat = np.ones_like(time)
+    return time, {"vs": vs * flat, "vmid": vmid * flat, "ckn": ckn, "pulse": pulse,
+                  "prop": prop, "early": early * flat, "late": 0.0 * flat}
+
+
+def test_gm_point_error_charge_and_pulse():
+    time, waves = gm_run(0.80, 0.77, -3e-15)
+    point = bench.gm_point(time, waves, VDD, 5e-9, 12e-9)
+    assert point["error_v"] == pytest.approx(0.03)
+    assert point["charge_c"] == pytest.approx(-3e-15, rel=0.01)
+    assert point["vmid_v"] == pytest.approx(0.77)
+    assert point["pulse_start_s"] == pytest.approx(0.9e-9, abs=5e-12)
+    assert point["pulse_width_s"] == pytest.approx(1.0e-9, abs=5e-12)
+
+
+def test_gm_point_outside_the_window_fails():
+    time, waves = gm_run(0.80, 0.77, -3e-15, early=VDD)
+    with pytest.raises(MeasureError):
+        bench.gm_point(time, waves, VDD, 5e-9, 12e-9)
+
+
+def test_trim_gains_in_both_orders():
+    pairs = {}
+    for trim in range(16):
+        slope = -(0.5 + trim / 16) * 1e-13
+        points = [{"error_v": -0.03, "charge_c": -0.03 * slope},
+                  {"error_v": 0.031, "charge_c": 0.031 * slope}]
+        pairs[trim] = points if trim % 2 else points[::-1]
+    gains = bench.trim_gains(pairs, 8)
+    assert gains[8] == pytest.approx(1.0)
+    assert gains[0] == pytest.approx(0.5 / 1.0)
+    assert gains[15] == pytest.approx((0.5 + 15 / 16) / 1.0)
+
+
+def test_trim_gains_missing_trim_fails():
+    pairs = {trim: [{"error_v": -0.03, "charge_c": 1e-15}, {"error_v": 0.03, "charge_c": -1e-15}]
+             for trim in range(15)}
+    with pytest.raises(MeasureError):
+        bench.trim_gains(pairs, 8)
+
+
+def test_charge_at_zero_error():
+    errors = [-0.2, -0.03, 0.0, 0.03, 0.2]
+    charges = [1e-14, 3.5e-15, 0.5e-15, -2.5e-15, -1e-14]
+    assert bench.interpolate_at_zero(errors[::-1], charges[::-1]) == pytest.approx(0.5e-15)
+    with pytest.raises(MeasureError):
+        bench.interpolate_at_zero([0.01, 0.02], [1.0, 2.0])
+
+
+def test_loss_delay_from_the_last_edge():
+    time = np.linspace(0.0, 200e-9, 20001)
+    reference = VDD * (((time - 2e-9) % 20e-9 < 10e-9) & (time > 2e-9) & (time < 72e-9))
+    loss = VDD * (time > 62e-9 + 35e-9)
+    assert bench.loss_delay(time, reference, loss, VDD) == pytest.approx(35e-9, abs=0.05e-9)
+
+
+def test_loss_flag_while_running_fails():
+    time = np.linspace(0.0, 200e-9, 20001)
+    reference = VDD * (((time - 2e-9) % 20e-9 < 10e-9) & (time > 2e-9) & (time < 72e-9))
+    with pytest.raises(MeasureError):
+        bench.loss_delay(time, reference, VDD * (time > 30e-9), VDD)
+    with pytest.raises(MeasureError):
+        bench.loss_delay(time, reference, 0.0 * time, VDD)
+
+
+def test_window_edges_bracket_the_target():
+    time, taps = square_wave(800e6, 10e-9, delay=0.1e-9)
+    # target edge at 5.125 ns; A 400 ps before it, B 450 ps after
+    wina = VDD * (time > 4.725e-9)
+    winb = VDD * (time > 5.575e-9)
+    early, late = bench.window_edges(time, {"taps": taps, "wina": wina, "winb": winb}, VDD, 4e-9)
+    assert early == pytest.approx(400e-12, abs=5e-12)
+    assert late == pytest.approx(450e-12, abs=5e-12)
+    with pytest.raises(MeasureError):
+        bench.window_edges(time, {"taps": taps, "wina": winb, "winb": wina}, VDD, 4e-9)
+
+
+def test_start_times():
+    time = np.linspace(0.0, 300e-9, 30001)
+    edge = 5e-9
+    clock_time, clock = square_wave(800e6, 300e-9)
+    taps = np.where(time > 40e-9, np.interp(time, clock_time, clock), 0.0)
+    ibias = np.where(time < edge, 0.2, 0.8 - 0.6 * np.exp(-(time - edge) / 5e-9))
+    vctl = np.where(time < edge, 0.3, 1.0 - 0.7 * np.exp(-(time - edge) / 30e-9))
+    found = bench.start_times(time, {"tap0": taps, "ibias": ibias, "vctl": vctl}, VDD, edge, 1.0)
+    # the clock crosses mid-rail 25 ps into each cycle
+    assert found["ring_s"] == pytest.approx(40.025e-9 - edge, abs=1e-12)
+    assert found["bias_s"] == pytest.approx(5e-9 * math.log(10), rel=0.01)
+    assert found["vctl_s"] == pytest.approx(30e-9 * math.log(0.7 / 0.02), rel=0.01)
+
+
+# ============================================================================
+# Band and code choice
+# ============================================================================
+
+LOW = [1.04e9, 0.85e9, 0.72e9, 0.63e9, 0.56e9, 0.50e9, 0.45e9, 0.41e9]
+HIGH = [1.56e9, 1.29e9, 1.11e9, 0.97e9, 0.87e9, 0.78e9, 0.71e9, 0.65e9]
+
+
+def test_preset_band_nearest_centre_in_both_orders():
+    assert bench.preset_band(LOW, HIGH, 800e6) == 3
+    assert bench.preset_band(LOW[::-1], HIGH[::-1], 800e6) == 4
+    with pytest.raises(MeasureError):
+        bench.preset_band(LOW, HIGH, 2.0e9)
+    with pytest.raises(MeasureError):
+        bench.preset_band(LOW[:7], HIGH[:7], 800e6)
+
+
+def test_code_for_target():
+    assert bench.code_for([0, 64, 127], [600e6, 800e6, 1000e6], 700e6) == pytest.approx(32)
+    # a segment boundary that steps back is passed over
+    codes, hz = [0, 32, 63, 64, 127], [600e6, 760e6, 880e6, 879e6, 1020e6]
+    assert bench.code_for(codes, hz, 950e6) == pytest.approx(64 + 63 * 71 / 141)
+    assert bench.code_for(codes, hz, 800e6) == pytest.approx(32 + 31 * 40 / 120)
+    with pytest.raises(MeasureError):
+        bench.code_for([0, 64, 127], [1000e6, 800e6, 600e6], 700e6)
+    with pytest.raises(MeasureError):
+        bench.code_for([0, 64, 127], [600e6, 800e6, 1000e6], 1.2e9)
+
+
+def test_code_levels():
+    assert bench.code_levels(0) == {**{f"therm{k}": 0 for k in range(7)}, **{f"bin{j}": 0 for j in range(4)}}
+    levels = bench.code_levels(83)
+    assert [levels[f"therm{k}"] for k in range(7)] == [1, 1, 1, 1, 1, 0, 0]
+    assert [levels[f"bin{j}"] for j in range(4)] == [1, 1, 0, 0]
+    assert bench.code_levels(127)["therm6"] == 1
+    with pytest.raises(MeasureError):
+        bench.code_levels(128)
+
+
+# ============================================================================
+# Decks and table
+# ============================================================================
+
+def test_fill_leaves_no_placeholder():
+    assert bench.fill("a @X@ b", {"X": 1}) == "a 1 b"
+    with pytest.raises(Exception):
+        bench.fill("a @X@ @Y@", {"X": 1})
+
+
+def test_drivers_hold_levels_and_steps():
+    text = bench.drivers(bench.step_levels({"acq": 1, "bin0": 0}, {"acq": 0, "bin0": 0}, 20e-9), VDD)
+    assert "v_acq" in text and "pwl(" in text and "2.000000e-08 1.8" in text
+    assert "v_bin0 bin0_in 0 0" in " ".join(text.split())
+    assert text.count("sky130_fd_sc_hd__buf_1") == 2
+
+
+def test_measured_case_files_load():
+    import pathlib
+    cases = sorted(pathlib.Path(__file__).parent.joinpath("cases").glob("model_parameters_[tsf][tsf].json"))
+    if not cases:
+        pytest.fail("no measured model parameter case in tests/cases")
+    for path in cases:
+        parameters = table.load(path)
+        assert parameters.corner == path.stem.split("_")[-1]
+        assert "benches/model_bench.py" in parameters.runs["command"]
+
+
+def test_main_without_signoff_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 2
+
+
+def test_main_with_a_missing_netlist_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert bench.main([]) == 2
