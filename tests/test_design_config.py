@@ -35,6 +35,19 @@ def test_loop_full_copies_the_loop_cells(tmp_path):
     assert '"ring"' in cells and '"clockgate"' in cells
 
 
+def test_agreement_copies_the_loop_cells(tmp_path):
+    output = tmp_path / "pll.toml"
+    assert design_config.main([str(output), "--agreement"]) == 0
+    text = output.read_text()
+    assert benches_of(text)[-1] == "agreement"
+    agreement = text[text.index('name    = "agreement"'):]
+    assert 'command = "python3 benches/agreement.py"' in agreement
+    loop = text[text.index('name    = "loop"'):]
+    cells = re.search(r"cell\s*=\s*\[(.*?)\]", loop, re.S).group(1)
+    assert re.search(r"cell\s*=\s*\[(.*?)\]", agreement, re.S).group(1) == cells
+    assert "lock_full" not in text
+
+
 @pytest.mark.parametrize("arguments", [[], ["--benches", " , "], ["--benches", "nokit"]])
 def test_nothing_or_a_missing_deck_fails(tmp_path, arguments):
     with pytest.raises(SystemExit):

@@ -1,0 +1,158 @@
+// ----------------------------------------------------------------------------
+// agreement_lock.sv   Logic taken to lock in sub-sampling mode
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module agreement_lock;
+
+  logic        clk = 1'b0;
+  logic        enable = 1'b0;
+  logic [4:0]  ratio = 5'd16;
+  logic        reg_we = 1'b0;
+  logic [2:0]  reg_addr = '0;
+  logic [7:0]  reg_wdata = '0;
+  logic        sign = 1'b0;
+  logic        early = 1'b0;
+  logic        late = 1'b0;
+  logic [10:0] count = '0;
+  logic        divout = 1'b0;
+  logic        loss = 1'b0;
+  logic        gate_ack = 1'b0;
+
+  logic [7:0]  reg_rdata;
+  logic        lock;
+  logic        ref_loss;
+  logic        cal_fail;
+  logic        bias_en;
+  logic [2:0]  band;
+  logic [6:0]  therm;
+  logic [3:0]  bin;
+  logic        acq;
+  logic        mode;
+  logic        prop_en;
+  logic [3:0]  trim;
+  logic        div_en;
+  logic        div_restart;
+  logic        div_gate;
+  logic [4:0]  div_ratio;
+  logic        loss_clear;
+  logic        gate_en;
+
+  loop_logic dut (.*);
+
+  // ==========================================================================
+  // Target
+  // ==========================================================================
+
+  localparam logic [2:0] ADDR_CONTROL  = 3'd0;
+  localparam logic [2:0] ADDR_WAIT     = 3'd1;
+  localparam logic [2:0] ADDR_BAND     = 3'd2;
+  localparam logic [2:0] ADDR_PRESET   = 3'd3;
+  localparam logic [2:0] ADDR_STEP_ACQ = 3'd4;
+  localparam logic [2:0] ADDR_CODE     = 3'd7;
+  localparam logic [2:0] S_LOCK        = 3'd4;
+  localparam int         CYCLES        = 400;
+
+  int target_band;
+  int target_trim;
+  int target_acc;
+  int target_phase;
+
+  initial begin
+    if (!$value$plusargs("band+%d", target_band) || !$value$plusargs("trim+%d", target_trim) ||
+        !$value$plusargs("acc+%d", target_acc) || !$value$plusargs("fll_phase_max+%d", target_phase))
+      $fatal(1, "agreement_lock: error: give +band+ +trim+ +acc+ +fll_phase_max+");
+    if (target_band < 0 || target_band > 7 || target_trim < 0 || target_trim > 15 ||
+        target_acc < 0 || target_acc > 65535 || target_phase < 0 || target_phase > 63)
+      $fatal(1, "agreement_lock: error: target out of range");
+  end
+
+  // ==========================================================================
+  // Reference, divider and gate
+  // ==========================================================================
+
+  // reference timing of the loop runs: rising at 5 ns + k * 20 ns
+  always begin
+    #5 clk = 1'b1;
+    #10 clk = 1'b0;
+    #5;
+  end
+
+  // In lock every divout edge comes about a ring cycle before clk rises.
+  always begin
+    #3.75 divout = 1'b1;
+    #10 divout = 1'b0;
+    #6.25;
+  end
+
+  always @(posedge clk)
+    gate_ack <= gate_en;
+
+  // Decisions hold the accumulator at the target: up below it, down at it.
+  // The signs then toggle, every sample is inside, and lock is found.
+  always @(posedge clk) begin
+    #1;
+    sign = (int'(dut.u_logic.u_integrator.acc) >= target_acc);
+  end
+
+  // ==========================================================================
+  // Register writes
+  // ==========================================================================
+
+  // set up at a falling edge and taken on the next rise
+  task automatic write(input logic [2:0] address, input logic [7:0] data);
+    @(negedge clk);
+    reg_we    = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge clk);
+    reg_we    = 1'b0;
+  endtask
+
+  // pins 15 ns after every rising edge, where a state can be saved
+  always @(posedge clk) begin
+    #15;
+    $display("agreement_lock: pins at %0d ps %b", longint'($realtime * 1000.0),
+             {bias_en, band, therm, bin, acq, mode, prop_en, trim, div_en, div_restart,
+              div_gate, div_ratio, loss_clear, gate_en});
+  end
+
+  // ==========================================================================
+  // Sequence
+  // ==========================================================================
+
+  initial begin
+    #0;
+    repeat (10) @(negedge clk);
+    enable = 1'b1;
+    repeat (3) @(negedge clk);
+    write(ADDR_CONTROL, 8'd1);
+    write(ADDR_BAND, 8'(target_band << 4 | target_trim));
+    write(ADDR_PRESET, 8'(target_acc >> 9));
+    write(ADDR_CODE, 8'((target_acc >> 1) & 255));
+    // lock step at its default of one, and the same in acquisition
+    write(ADDR_STEP_ACQ, 8'd1);
+    write(ADDR_WAIT, 8'd4);
+
+    // Ready once the logic has made its own switch to sub-sampling, the FLL's
+    // next wake is more than a run away and the accumulator is at the
+    // target. The accumulator is there every other cycle, so the FLL phase
+    // is given a margin.
+    for (int cycle = 0; cycle < CYCLES; cycle++) begin
+      @(posedge clk);
+      #1;
+      if (dut.u_logic.u_seq.state == S_LOCK && dut.u_logic.mode && !dut.u_logic.div_en &&
+          dut.u_logic.u_seq.settle_count == 5'd16 &&
+          int'(dut.u_logic.u_fll.phase) <= target_phase &&
+          int'(dut.u_logic.u_integrator.acc) == target_acc &&
+          dut.u_logic.band == 3'(target_band) && dut.u_logic.trim == 4'(target_trim)) begin
+        $display("agreement_lock: ready at %0d ps", longint'($realtime * 1000.0) - 1000);
+        #20;
+        $finish;
+      end
+    end
+    $fatal(1, "agreement_lock: error: no lock at the target after %0d cycles", CYCLES);
+  end
+
+endmodule
