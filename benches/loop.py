@@ -27,6 +27,8 @@ REF_EDGE         = 200e-12
 FIRST_EDGE       = 5e-9
 START_ERROR      = 200e-12
 SETTLE_CYCLES    = 180
+# the settling run ends 16 ns after this many reference edges in sub-sampling
+SETTLE_END_CYCLES = loop_post.LOCK_CYCLES + 1
 FULL_CYCLES      = 170
 TRANSISTOR_CYCLES = 35
 # forced writes are taken on these edges, and the mode follows one edge later
@@ -123,8 +125,43 @@ def plain_folder(folder):
     return link
 
 
-def cosim_model(image, load=None, dump=None, dump_ps=None):
-    return logic_state.model_line(image, load=load, dump=dump, dump_ps=dump_ps)
+def cosim_model(image, load=None, dump=None, dump_ps=None, dump_mode=None):
+    """d_cosim model line; dump_mode moves the dump to 15 ns after that many
+    reference edges in sub-sampling mode, with dump_ps as the latest time."""
+    line = logic_state.model_line(image, load=load, dump=dump, dump_ps=dump_ps)
+    if dump_mode is None:
+        return line
+    if dump is None or int(dump_mode) <= 0:
+        raise SpiceError("a dump on mode needs a dump file and a positive edge count")
+    if not line.endswith("]"):
+        raise SpiceError(f"unexpected d_cosim model line: {line}")
+    return line[:-1] + f' "+state_dump_mode+{int(dump_mode)}"]'
+
+
+def run_end(cycles):
+    """Digital chain that raises the analog node done 16 ns after the given
+    number of successive reference edges with mode high.
+
+    It follows the logic wrapper's own count on the routed copy of mode, so
+    ngspice stops 1 ns after the wrapper has written its state.
+    """
+    if int(cycles) <= 0:
+        raise SpiceError("the run end needs a positive edge count")
+    lines = [
+        ".model end_flop   d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)",
+        ".model end_invert d_inverter(rise_delay=10p fall_delay=10p)",
+        ".model end_delay  d_buffer(rise_delay=16n fall_delay=10p)",
+        ".model end_bridge dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p)",
+        "aend_clear d_mode d_mode_low end_invert",
+    ]
+    previous = "d_mode"
+    for stage in range(1, int(cycles) + 1):
+        lines.append(f"aend{stage:<6} {previous:<10} d_clk NULL d_mode_low d_end{stage:<4} NULL end_flop")
+        previous = f"d_end{stage}"
+    lines += [f"aend_delay {previous} d_done end_delay",
+              "aend_bridge [d_done] [done] end_bridge",
+              "rend done 0 1meg"]
+    return "\n".join(lines) + "\n"
 
 
 def preset_logic(folder, writes):
@@ -204,6 +241,14 @@ def fill(template, values):
     if left:
         raise SpiceError(f"unfilled placeholders {left}")
     return text
+
+
+def settle_end(dumped, end):
+    """End of the settling run, which must come 1 to 2 ns after the logic's dump."""
+    if not 1e-9 - 1e-12 <= end - dumped <= 2e-9:
+        raise SpiceError(f"the settling run ends at {end * 1e6:.6f} us, not 1 to 2 ns after "
+                         f"the logic's state at {dumped * 1e6:.6f} us")
+    return end
 
 
 # ----------------------------------------------------------------------------
@@ -333,11 +378,12 @@ class LoopBench:
         image = logic / "loop_logic.vvp"
         self.flops = logic_state.build(logic, image)
 
-        # The logic's state is saved 1 ns before the end, so that the file is
-        # closed, and no clock edge falls between the two.
+        # The logic's state is saved 15 ns after the eleventh reference edge
+        # in sub-sampling mode, and ngspice stops 1 ns later, so that the file
+        # is closed and no clock edge falls between the two. Without that
+        # switch the run ends after SETTLE_CYCLES in the same way.
         dump_at = FIRST_EDGE + (SETTLE_CYCLES - 1) * REF_PERIOD + 15e-9
         stop = dump_at + 1e-9
-        self.settle_stop = stop
         dump = plain_folder(folder) / "end.state"
         self.path("settle", "stimulus.txt").write_text(stimulus([], stop))
 
@@ -365,14 +411,15 @@ class LoopBench:
         common = self.path("settle", "common.sp")
         common.write_text(fill((ROOT / "benches" / "loop_common.sp").read_text(), {
             "CORE": "pll_core_settle",
-            "LOGIC_MODEL": cosim_model(image, load=preset, dump=dump, dump_ps=round(dump_at * 1e12)),
+            "LOGIC_MODEL": cosim_model(image, load=preset, dump=dump, dump_ps=round(dump_at * 1e12),
+                                       dump_mode=SETTLE_END_CYCLES),
             "DRIVERS": drivers(levels),
             "STIMULUS": self.path("settle", "stimulus.txt"),
         }))
         deck = fill((ROOT / "benches" / "loop_settle.sp").read_text(), {
             "HEADER": self.header, "NETLIST": self.netlist, "STANDINS": standins,
             "COMMON": common, "START": start, "REF_DELAY": f"{FIRST_EDGE * 1e9:.3f}n",
-            "STOP": f"{stop * 1e9:.3f}n",
+            "STOP": f"{stop * 1e9:.3f}n", "RUN_END": run_end(SETTLE_END_CYCLES),
         })
         save = " ".join(f"v({node})" for node in self.carried_nodes)
         deck = deck.replace("+ v(xcore.xctrl.lpg)", f"+ {save}\n+ v(xcore.xctrl.lpg)")
@@ -382,7 +429,14 @@ class LoopBench:
         self.cpu["settle"] = spice.run(path, folder)
         logic_state.confirm((folder / "deck.log").read_text(), self.flops, load=preset, dump=dump)
 
-        figures = loop_post.settle_figures(folder / "settle.dat", self.vdd, RATIO, stop=stop)
+        # the run must reach 1 ns past the dump and end before the next edge
+        dumped, _ = logic_state.read_state(dump, self.flops)
+        time, _ = spice.read_wrdata(folder / "carry.dat", ("vctl", "lpg", "iint", "phase"))
+        self.settle_stop = settle_end(dumped * 1e-12, float(time[-1]))
+        self.figures["settle_end_us"] = 1e6 * self.settle_stop
+
+        figures = loop_post.settle_figures(folder / "settle.dat", self.vdd, RATIO,
+                                           stop=dumped * 1e-12 + 1e-9)
         self.figures.update(figures)
         self.carry = last_values(folder / "deck.log")
         self.end_state = dump

@@ -99,19 +99,31 @@ module loop_logic (
   // Run settings
   // ==========================================================================
 
-  // Set through d_cosim sim_args: "+state_load+FILE", "+state_dump+FILE" "+state_dump_ps+T"
+  // Set through d_cosim sim_args: "+state_load+FILE", "+state_dump+FILE",
+  // "+state_dump_ps+T" and "+state_dump_mode+N"
   string  load_file;
   string  dump_file;
   longint dump_ps;
+  int     dump_mode;
   bit     loading;
   bit     dumping;
   bit     dump_timed;
+  bit     dump_on_mode;
 
   initial begin
-    loading    = $value$plusargs("state_load+%s", load_file);
-    dumping    = $value$plusargs("state_dump+%s", dump_file);
-    dump_timed = $value$plusargs("state_dump_ps+%d", dump_ps);
+    loading      = $value$plusargs("state_load+%s", load_file);
+    dumping      = $value$plusargs("state_dump+%s", dump_file);
+    dump_timed   = $value$plusargs("state_dump_ps+%d", dump_ps);
+    dump_on_mode = $value$plusargs("state_dump_mode+%d", dump_mode);
   end
+
+  // Reference edges since mode rose. The count takes mode as it was before
+  // each edge, so it reads N on the Nth edge after the one that raised mode,
+  // and it clears while mode is low.
+  int mode_edges = 0;
+
+  always @(posedge clk)
+    mode_edges <= direct[15] ? mode_edges + 1 : 0;
 
   // ==========================================================================
   // Load
@@ -202,7 +214,10 @@ module loop_logic (
   // The values are strobed, so they are those after every event at the dump
   // time. The file is closed 1 ps later. An ngspice run that ends within a
   // few ps of the dump time never gets there, so it must go on at least 1 ns.
-  int dump_handle;
+  // With state_dump_mode the dump comes 15 ns after the Nth reference edge
+  // since mode rose, or at state_dump_ps if that is earlier.
+  int     dump_handle;
+  longint dumped_ps;
 
   initial begin
     #0;
@@ -210,18 +225,34 @@ module loop_logic (
       $fatal(1, "loop_logic: error: state_dump without state_dump_ps");
     else if (dump_timed && !dumping)
       $fatal(1, "loop_logic: error: state_dump_ps without state_dump");
+    else if (dump_on_mode && !dumping)
+      $fatal(1, "loop_logic: error: state_dump_mode without state_dump");
     else if (dumping && dump_ps <= 0)
       $fatal(1, "loop_logic: error: state_dump_ps must be positive");
+    else if (dump_on_mode && dump_mode <= 0)
+      $fatal(1, "loop_logic: error: state_dump_mode must be positive");
     else if (dumping) begin
       dump_handle = $fopen(dump_file, "w");
       if (dump_handle == 0)
         $fatal(1, "loop_logic: error: cannot write %s", dump_file);
       else begin
-        #(dump_ps * 1ps);
-        strobe_state(dump_handle, dump_ps);
+        if (dump_on_mode) begin
+          fork
+            #(dump_ps * 1ps);
+            begin
+              wait (mode_edges >= dump_mode);
+              #15ns;
+            end
+          join_any
+          disable fork;
+        end
+        else
+          #(dump_ps * 1ps);
+        dumped_ps = longint'($realtime * 1000.0);
+        strobe_state(dump_handle, dumped_ps);
         #1ps;
         $fclose(dump_handle);
-        $display("loop_logic: wrote %0d flops to %s at %0d ps", STATE_FLOPS, dump_file, dump_ps);
+        $display("loop_logic: wrote %0d flops to %s at %0d ps", STATE_FLOPS, dump_file, dumped_ps);
       end
     end
   end

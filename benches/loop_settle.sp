@@ -33,6 +33,11 @@ bhold out 0 v = time < 2n ? {init}*v(vdd) : v(bridge)
 .ends logic_driver
 
 * ----------------------------------------------------------------------------
+* Run end
+* ----------------------------------------------------------------------------
+
+@RUN_END@
+* ----------------------------------------------------------------------------
 * Start and run
 * ----------------------------------------------------------------------------
 
@@ -40,7 +45,7 @@ bhold out 0 v = time < 2n ? {init}*v(vdd) : v(bridge)
 
 .option method=trap klu
 .save v(ref) v(xcore.taps) v(mode) v(lock) v(prop_en) v(clk_out) v(xcore.vctl) i(vcore)
-+ v(xcore.xctrl.lpg) v(xcore.iint) v(xcore.xosc.phase)
++ v(xcore.xctrl.lpg) v(xcore.iint) v(xcore.xosc.phase) v(done)
 .tran 25p @STOP@
 
 .control
@@ -48,6 +53,9 @@ bhold out 0 v = time < 2n ? {init}*v(vdd) : v(bridge)
 * circuit, which multiplies the steps. The bridges and the logic are
 * event-driven, so the analog default is kept.
 set xtrtol=7
+* done rises 1 ns after the logic has saved its state, and the transient
+* pauses there, so the lines below write the data as at the stop time
+stop when v(done) > 0.5
 run
 wrdata settle.dat v(ref) v(xcore.taps) v(mode) v(lock) v(prop_en) v(clk_out) v(xcore.vctl) i(vcore)
 wrdata carry.dat v(xcore.vctl) v(xcore.xctrl.lpg) v(xcore.iint) v(xcore.xosc.phase)

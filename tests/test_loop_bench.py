@@ -3,11 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import math
+import pathlib
+import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import logic_state, loop
 from model import fit_osc, spice
 from model.spice import SpiceError
 
@@ -212,6 +216,29 @@ def test_correct_drives_rise_with_a_duty_error():
         assert wrapped(after[output]["rise"], rise) == pytest.approx(0.0, abs=1e-9)
 
 
+GATE_CELL = """\
+.subckt clockgate vdd vss clko en clk_out ack bias_en
+xinv clko clkb vdd vss clockgate_inv
+.ends clockgate
+"""
+
+
+def test_gate_instance_by_port_names(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(GATE_CELL)
+    assert fit_osc.gate_instance(cells) == "xgate vdd 0 clko gate_en clk_out gate_ack vdd clockgate"
+    cells.write_text(GATE_CELL.replace(" bias_en\n", "\n"))
+    assert fit_osc.gate_instance(cells) == "xgate vdd 0 clko gate_en clk_out gate_ack clockgate"
+    cells.write_text(GATE_CELL.replace(" bias_en\n", " trim\n"))
+    with pytest.raises(SpiceError):
+        fit_osc.gate_instance(cells)
+    cells.write_text(GATE_CELL.replace("clockgate", "gate"))
+    with pytest.raises(SpiceError):
+        fit_osc.gate_instance(cells)
+    with pytest.raises(SpiceError):
+        fit_osc.gate_instance(tmp_path / "absent.sp")
+
+
 def test_standin_frequency_quadratic():
     parameters = {"vcentre": 1.0, "fcentre": 800e6, "gain1": 1e9, "gain2": -2e8}
     assert fit_osc.standin_frequency(parameters, 1.0) == pytest.approx(800e6)
@@ -376,6 +403,114 @@ def test_drivers():
                                 f"init={levels[pin]}"]
     with pytest.raises(KeyError):
         loop.drivers({pin: 0 for pin in loop.PINS[1:]})
+
+
+# ----------------------------------------------------------------------------
+# Run end
+# ----------------------------------------------------------------------------
+
+def test_cosim_model_with_a_dump_on_mode():
+    line = loop.cosim_model("/run/loop_logic.vvp", load="/run/a.state", dump="/run/b.state",
+                            dump_ps=3600000, dump_mode=11)
+    assert line.endswith('"+state_dump+/run/b.state" "+state_dump_ps+3600000" '
+                         '"+state_dump_mode+11"]')
+    assert loop.cosim_model("/run/loop_logic.vvp", load="/run/a.state") == \
+        logic_state.model_line("/run/loop_logic.vvp", load="/run/a.state")
+    with pytest.raises(SpiceError):
+        loop.cosim_model("/run/loop_logic.vvp", load="/run/a.state", dump_mode=11)
+    with pytest.raises(SpiceError):
+        loop.cosim_model("/run/loop_logic.vvp", dump="/run/b.state", dump_ps=1000, dump_mode=0)
+
+
+def test_run_end_chain():
+    lines = [line for line in loop.run_end(11).splitlines() if line.startswith("a")]
+    flops = [line.split() for line in lines if line.split()[-1] == "end_flop"]
+    assert len(flops) == 11
+    # data, clock, set, reset, output, inverted output
+    assert flops[0][1:7] == ["d_mode", "d_clk", "NULL", "d_mode_low", "d_end1", "NULL"]
+    for previous, flop in zip(flops, flops[1:]):
+        assert flop[1] == previous[5]
+        assert flop[4] == "d_mode_low"
+    assert any(line.split()[1:3] == ["d_end11", "d_done"] for line in lines)
+    assert "rise_delay=16n" in loop.run_end(3)
+    assert len([line for line in loop.run_end(3).splitlines() if line.endswith("end_flop")]) == 3
+    with pytest.raises(SpiceError):
+        loop.run_end(0)
+
+
+def test_settle_end_window():
+    dumped = 2.93e-6
+    assert loop.settle_end(dumped, dumped + 1.03e-9) == dumped + 1.03e-9
+    for end in (dumped + 0.5e-9, dumped + 2.5e-9, dumped - 1e-9):
+        with pytest.raises(SpiceError):
+            loop.settle_end(dumped, end)
+
+
+ROOT      = pathlib.Path(__file__).resolve().parents[1]
+STATE_TB  = ROOT / "tests" / "cases" / "logic_state_tb.sv"
+MODE_BIT  = 15
+# the testbench forces sub-sampling, and mode leaves the logic on this edge
+MODE_EDGE = 830000
+
+
+@pytest.fixture(scope="module")
+def wrapper(tmp_path_factory):
+    if not all(shutil.which(tool) for tool in ("yosys", "iverilog", "vvp")):
+        pytest.fail("yosys, iverilog and vvp are needed")
+    run = tmp_path_factory.mktemp("loop_logic")
+    image = run / "tb.vvp"
+    flops = logic_state.build(run, image, extra_sources=[STATE_TB], top="logic_state_tb")
+    return run, image, flops
+
+
+def dump_run(wrapper, name, *plusargs, stop_ps=1300000):
+    run, image, flops = wrapper
+    state = run / name
+    result = subprocess.run(["vvp", "-n", str(image), f"+stop_ps+{stop_ps}",
+                             f"+state_dump+{state}", *plusargs],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    logic_state.confirm(result.stdout, flops, dump=state)
+    return logic_state.read_state(state, flops)[0], result.stdout
+
+
+def test_dump_on_mode_after_the_eleventh_edge(wrapper):
+    dumped, text = dump_run(wrapper, "mode.state", "+state_dump_ps+1250000",
+                            "+state_dump_mode+11")
+
+    # the routed mode rises 2 ns after the edge that raised it
+    rises = []
+    previous = None
+    for match in re.finditer(r"^logic_state_tb change (\d+) ([01]{43})$", text, re.MULTILINE):
+        level = match.group(2)[42 - MODE_BIT]
+        if previous == "0" and level == "1":
+            rises.append(int(match.group(1)))
+        previous = level
+    assert rises == [MODE_EDGE + 2000]
+    assert dumped == MODE_EDGE + 11 * 20000 + 15000
+
+    dumped, _ = dump_run(wrapper, "mode3.state", "+state_dump_ps+1250000", "+state_dump_mode+3")
+    assert dumped == MODE_EDGE + 3 * 20000 + 15000
+
+
+def test_dump_on_mode_keeps_its_latest_time(wrapper):
+    # before mode rises, and after it but before the eleventh edge
+    for latest in (700000, 1040000):
+        dumped, _ = dump_run(wrapper, f"latest{latest}.state", f"+state_dump_ps+{latest}",
+                             "+state_dump_mode+11")
+        assert dumped == latest
+
+
+@pytest.mark.parametrize("plusargs", [
+    ["+state_dump_mode+11"],
+    ["+state_dump+x.state", "+state_dump_ps+1000", "+state_dump_mode+0"],
+    ["+state_dump+x.state", "+state_dump_mode+11"],
+])
+def test_dump_on_mode_bad_settings_fail(wrapper, tmp_path, plusargs):
+    result = subprocess.run(["vvp", "-n", str(wrapper[1]), "+stop_ps+20000", *plusargs],
+                            capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "loop_logic: error" in result.stdout + result.stderr
 
 
 # ----------------------------------------------------------------------------
