@@ -16,7 +16,7 @@ The ports are listed in the next table.
 |---|---|---|
 | vdd, vss | supply | 1.8 V |
 | vs | in | held sample of the tap, rail to rail |
-| vmid | in | comparator reference, near mid-rail |
+| vmid | in | comparator reference, near 0.75 V in the loop |
 | early, late | in | force full scale up (early) or down (late) |
 | pulse | in | gate from pulsegen |
 | en | in | proportional path enable |
@@ -28,42 +28,48 @@ While the output is on, the current into vctl is positive for vs below vmid.
 
 ## 3 Setting the gain
 
-I(rbias) is set by the single resistor xrb (l = 3.33 um, 43 uA at tt in an operating point at vs = vmid = 0.9 V). The full-scale output current is half of it (about 22 uA), and it scales as 1/l of xrb. The kick per pulse corresponds to a lower current (I_fs in Section 4) because the output needs part of the pulse to turn on. The trim adds conductance between the pair sources in binary steps on top of xrh, which alone gives code 0. Because about 15 kOhm of pair and switch resistance sits in series with the network, the top of the range is compressed.
+I(rbias) is set by the single resistor xrb (l = 3.33 um), and each tail takes half of it. The forced full-scale output current is half of I(rbias) and scales as 1/l of xrb. The kick per pulse corresponds to a lower current because the output needs part of the pulse to turn on. The trim adds conductance between the pair sources in binary steps on top of xrh, which alone gives code 0. About 15 kOhm of pair and switch resistance sits in series with the network, so the top of the range is compressed.
 
-The block was scaled to three times its first current for the loop's gain (design note "gm: proportional gain a third of the plan"): rbias and the degeneration network are a third as long, and every device that carries signal current is three times as wide, except the input pair, whose gate load the sampler sees. At trim 8 `make design DESIGN_BENCHES=gm CORNER=tt` gives 3.61 fC at vs - vmid = -0.15 V, -3.23 fC at +0.15 V, -0.49 fC at 0 V, and clips at 9.3 fC below vmid and -11.7 fC above it.
+The block was scaled to three times its first current for the loop's gain (design note "gm: proportional gain a third of the plan"). rbias and the degeneration network are a third as long, and every device that carries signal current is three times as wide, except the input pair, whose gate load the sampler sees.
+
+The gm bench first held vs and vmid around 0.9 V and vctl at 0.75 V from an ideal source through 100 Ohm. In that condition the present circuit draws 43 uA in I(rbias) at tt (operating point at vs = vmid = 0.9 V), and at trim 8 `make design DESIGN_BENCHES=gm CORNER=tt` gave 3.61 fC at vs - vmid = -0.15 V, -3.23 fC at +0.15 V and -0.49 fC at 0 V, with clipping at 9.3 fC below vmid and -11.7 fC above it. These figures are not repeated in the present bench (Section 4), whose common mode and control node are those of the loop.
 
 ## 4 Results
 
-The gm bench runs one 20 ns transient per case, each from its own operating point, with pulsegen driven from a kit buffer and vctl held at 0.75 V through 100 Ohm. The charge is the integral of the vctl source current over the whole 20 ns. The effective Gm is the charge difference between vs - vmid = -0.15 V and +0.15 V divided by 0.3 V and by the measured pulse width, so it includes the turn-on and turn-off of the output. The following table gives the results of `signoff sim` with the gm bench at each corner.
+### 4.1 Design bench
 
-The table below was measured with xrb at l = 19 um, before the full scale was raised for the loop and before the block was scaled threefold (Section 3), and has not been repeated since. At l = 10 um `make design DESIGN_BENCHES=gm` at tt gives an early kick of 5.45 fC and a late kick of -5.84 fC, and at trim 8 the linear path clips at 3.33 fC below vmid and -4.00 fC above it.
+The gm bench runs one 20 ns transient per case, each from its own operating point, with pulsegen driven from a kit buffer. vs and vmid are driven around 0.75 V, the loop's held common mode, through 1 kOhm each. vctl is the ctrl block in lock (output gate on its filter, the DAC's mean current at code 64 from a sink), loaded by gate copies of the ring's three starving nfets and an estimated 8 fF of route. This puts V_ctl at 1.03 V at tt, 1.11 V at ss and 0.97 V at ff, inside the loop's 0.9 to 1.25 V. The charge is the integral of the current into vctl over the whole 20 ns.
 
-| Corner | Gm trim 0 (uA/V) | Gm trim 8 (uA/V) | Gm trim 15 (uA/V) | I_fs (uA) | early (fC) | late (fC) | q at -0.9 V (fC) | q at +0.9 V (fC) | q at 0 V (fC) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.04 | 5.79 | 7.69 | 3.18 | 3.23 | -3.46 | 2.31 | -3.33 | -0.132 |
-| ss | 2.48 | 4.65 | 6.10 | 2.70 | 3.80 | -3.71 | 2.83 | -3.31 | 0.008 |
-| ff | 3.68 | 7.05 | 9.42 | 3.84 | 2.98 | -3.34 | 2.07 | -3.25 | -0.201 |
-| ss_cold | 2.67 | 5.06 | 6.70 | 2.42 | 3.36 | -3.46 | 2.45 | -3.31 | -0.050 |
-| ff_hot | 3.32 | 6.27 | 8.21 | 3.57 | 3.13 | -3.31 | 2.34 | -3.03 | -0.140 |
+The charges at trim 8 are given in the next table, from `make design DESIGN_BENCHES=gm CORNER=C` at each corner on 21 December (design note "gm: asymmetric kick at the loop's operating point").
 
-I_fs is the early kick divided by the pulse width. The trim spans about 0.52x to 1.33x of code 8 at every corner. The kick per volt (Gm times the pulse width) moves less over corners than Gm because the pulse widens where the devices are slow. The charge at vs = vmid is the sum of edge injection, feedthrough and mirror mismatch, at most 6 % of a full-scale kick.
+| Corner | V_ctl (V) | q at vs - vmid = -150 mV (fC) | q at 0 (fC) | q at +150 mV (fC) | early (fC) | late (fC) |
+|---|---|---|---|---|---|---|
+| tt | 1.03 | +3.60 | -0.88 | -5.04 | +16.4 | -18.7 |
+| ss | 1.11 | +3.67 | -1.10 | -5.62 | +18.5 | -21.0 |
+| ff | 0.97 | +3.33 | -1.24 | -5.42 | +15.3 | -18.7 |
 
-With early, late or vs set and either loss = 1 or en = 0, the charge per 20 ns is at most 0.0004 fC at every corner.
+The kick is asymmetric at this operating point. Below vmid it clips at about +5.3 fC at tt from -300 mV on, while above vmid it keeps growing to -13.6 fC at +750 mV, so the two signs differ by about 1.4 times at 150 mV. The charge at vs = vmid is 5 to 8 % of a forced kick.
 
-The next table compares a sample that arrives from a rail 1 ns before the pulse with the same sample held, at trim 8. A step from 0 V is the case in lock, where the tap was low just before its rising edge was sampled.
+### 4.2 Small-signal gain and trim range
 
-| Corner | 0 V to vmid + 0.15 V (fC) | held (fC) | 1.8 V to vmid - 0.15 V (fC) | held (fC) |
-|---|---|---|---|---|
-| tt | -0.94 | -1.00 | 0.72 | 0.77 |
-| ss | -0.89 | -0.96 | 1.11 | 1.00 |
-| ff | -0.95 | -1.01 | 0.34 | 0.64 |
-| ss_cold | -1.04 | -1.08 | 1.17 | 1.02 |
-| ff_hot | -0.83 | -0.95 | 0.66 | 0.69 |
+The model bench measures the small-signal charge per volt of vs - vmid from two held levels at -40 and +40 mV through the sampler, with V_ctl on the ctrl block at the lock code. The results are given in the next table, from `make model-cases` on 21 December.
+
+| Corner | Charge per volt, trim 8 (fC/V) | Trim 0 / trim 8 | Trim 15 / trim 8 |
+|---|---|---|---|
+| tt | 31.1 | 0.84 | 1.14 |
+| ss | 32.2 | 0.94 | 1.02 |
+| ff | 27.3 | 0.78 | 1.20 |
+
+The trim range is far narrower than the 0.5 to 1.5 that the calibration was first designed for, and at ss the whole trim moves the gain by only 9 %. The law is also not monotonic, since trim 7 lies about 1 % above trim 8 at tt and ff (design note "gm: trim range shrinks at ss and the 7-to-8 step goes backwards"). The small-signal charge per volt is about 1.7 times what the loop needs, and the trim cannot bring it down that far (design note "Model: proportional gain above the plan, trim too narrow to correct it"). Neither has been repaired.
+
+The charge with the output gated (loss = 1 or en = 0) and the response to a sample that arrives from a rail have not been recorded for the present circuit.
 
 ## 5 Size and power
 
-The block has 41 MOSFET instances (43 devices with the two m = 2 instances) and 6 res_xhigh_po resistors. Its supply power in the refloss bench with the reference running and early held is 217 uW at tt (`signoff sim signoff/pll.toml refloss --corner tt`). The first cut drew 40.8 uW at tt, 33.1 uW at ss, 52.5 uW at ff, 28.1 uW at ss_cold and 46.8 uW at ff_hot.
+The block has 41 MOSFET instances (44 devices, with three m = 2 instances) and 6 res_xhigh_po resistors. Its supply power is 217 uW at tt in the refloss bench with the reference running and early held (`signoff sim signoff/pll.toml refloss --corner tt`), a figure taken before that bench loaded gm with the ctrl block and not repeated since.
 
 ## 6 Limits
 
-The clip level for a sample below vmid is lower than the forced full scale, because the B tail leaves saturation when its source follows vs down. The clip for a sample above vmid is close to the forced value. A sample from the low rail gives between 87 % (ff_hot) and 96 % (ss_cold) of the held kick. A sample from the high rail gives between 53 % (ff) and 115 % (ss_cold), because the pair sources must fall about 0.5 V and only the tails pull them down. The loop therefore sees a lower Gm than the held figures in Section 4 whenever vs tracks a full swing before the hold.
+The clip level for a sample below vmid is lower than the one above it at the loop's common mode, and the two signs of a 150 mV error differ by about 1.4 times (Section 4.1). The loop model must therefore take the charges as measured at each corner. The cause has not been probed in the bench.
+
+The proportional gain is about 1.7 times what the loop needs, and the trim spans only 0.78 to 1.20 of trim 8 at the widest corner (Section 4.2), so the calibration cannot correct it.

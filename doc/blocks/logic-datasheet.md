@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-pll_logic is the reference-rate controller of laostep-pll. It runs on refl (clk, 50 MHz) and holds the start-up sequencer, the automatic band and gain calibration, the integral accumulator with its second-order delta-sigma modulator and DAC decoder, lock and loss-of-lock detection, the duty-cycled FLL, the reference-loss recovery and an eight-register block. The only other clock is divout, which drives a 6-bit edge counter whose Gray code is read in the reference domain. The RTL is synthesisable SystemVerilog with no latches, no initial blocks and no delays, and every reset is synchronous apart from the divout counter.
+pll_logic is the reference-rate controller of laostep-pll. It runs on refl (clk, 50 MHz) and holds the start-up sequencer, the automatic band and gain calibration, the integral accumulator with its second-order delta-sigma modulator and DAC decoder, lock and loss-of-lock detection, a band check at the end codes, the duty-cycled FLL, the reference-loss recovery and an eight-register block. The only other clock is divout, which drives a 6-bit edge counter whose Gray code is read in the reference domain. The RTL is synthesisable SystemVerilog with no latches, no initial blocks and no delays, and every reset is synchronous apart from the divout counter and the three flops that allow gate_en, which enable low clears at once.
 
 The module hierarchy is given in the next table.
 
@@ -11,6 +11,8 @@ The module hierarchy is given in the next table.
 | pll_logic | rtl/pll_logic.sv | top, input capture, band, trim and step in use |
 | pll_seq | rtl/pll_seq.sv | enable and gate shutdown, state machine, loop outputs |
 | pll_cal | rtl/pll_cal.sv | band search, gain counts, preset division, trim search |
+| pll_trim_law | rtl/pll_trim_law.sv | measured Gm against trim, relative to trim 8 |
+| pll_check | rtl/pll_check.sv | band check at a held end code |
 | pll_integrator | rtl/pll_integrator.sv | 16-bit saturating accumulator, end-code flag |
 | pll_dsm | rtl/pll_dsm.sv | second-order error-feedback modulator, registered DAC cells |
 | pll_thermo | rtl/pll_thermo.sv | code to thermometer and binary cells |
@@ -22,18 +24,18 @@ The module hierarchy is given in the next table.
 
 ## 2 Ports
 
-Every output is a flop on clk rising, so it changes just after refl rises. The ports are listed in the next table, in declaration order.
+Every output apart from gate_en is a flop on clk rising, so it changes just after refl rises. gate_en is a flop gated by the enable pin. The ports are listed in the next table, in declaration order.
 
 | Port | Dir | Width | Function and sampling |
 |---|---|---|---|
 | clk | in | 1 | refl |
-| enable | in | 1 | two flops, low shuts the logic down and resets it |
+| enable | in | 1 | two flops, low shuts the logic down and resets it, and takes gate_en low at once |
 | ratio | in | 5 | two flops, taken after two equal samples |
 | reg_we, reg_addr, reg_wdata | in | 1, 3, 8 | register write on clk rising while enabled |
 | sign, early, late | in | 1 each | taken on clk falling |
 | count | in | 11 | divider's gated ring-cycle count, read 3 cycles after div_gate falls |
 | divout | in | 1 | clocks the FLL counter |
-| loss | in | 1 | refloss latch, two flops |
+| loss | in | 1 | refloss latch, two flops and a flop on clk falling |
 | gate_ack | in | 1 | clock gate state, two flops |
 | reg_rdata | out | 8 | read data for the reg_addr of the previous cycle |
 | lock, ref_loss, cal_fail | out | 1 each | flags |
@@ -53,20 +55,59 @@ The sampling path updates sign, early and late at the sampling instant, which fa
 
 ## 3 Operation
 
-### 3.1 Start-up
+### 3.1 Reset and start-up
 
-While enable is low every register is held in reset. The logic has no power-on reset, so enable must be low for at least 4 clk rising edges after power-up, and outputs are known from the fourth of them. A simulation that starts with enable high keeps most outputs unknown. loss_clear is held high in reset, so the refloss latch starts cleared. The first cycle after enable is seen starts the start wait (state START), in which bias_en is high, the divider is off, and band, trim and the accumulator follow the BAND and PRESET registers, so early writes take effect. The wait lasts WAIT cycles and at least 4. A ratio outside 12 to 20 then leads to FAIL. With MANUAL set the loop goes straight to acquisition, otherwise the calibration of Section 3.2 runs first.
+The logic has no power-on reset. Enable low takes gate_en low at once, and the rest of the logic is reset once it has seen enable low and the gate closed (Section 3.9). Enable must therefore be low for at least eight reference cycles with the reference running, after power-up and before every restart. From then on every output is defined, whatever the other inputs do, and stays so while enable stays low. A simulation that starts with enable high keeps most outputs unknown. loss_clear is held high in reset, so the refloss latch starts cleared.
+
+The first cycle after the reset is released starts the start wait (state START), in which bias_en is high, the divider is off, and band, trim and the accumulator follow the BAND, PRESET and CODE registers, so early writes take effect. The wait lasts WAIT cycles and at least 4. A ratio outside 12 to 20 then leads to FAIL. With MANUAL set the loop goes straight to acquisition, otherwise the calibration of Section 3.2 runs first.
 
 ### 3.2 Calibration
 
-The calibration counts ring cycles through div_gate and count with the mirror bypassed. A binary search over the three band bits counts 32 reference cycles at DAC code 64 for each trial band and keeps a bit while the count is at least 32 * N. Two counts of 64 cycles at codes 32 and 96 then give the preset by linear interpolation to 64 * N, rounded. A preset outside 8 to 119 moves the search once to the adjacent band, and a second miss, a move past band 0 or 7, or a count that does not rise with code raises cal_fail. The trim is the lowest value for which (16 + 2 * trim) / 30 times the counted gain reaches the nominal gain, which picks the Gm scale (15 + 2 * trim) / 30 nearest to nominal over counted. Both integral steps are then scaled by the same Gm factor. With MANUAL set the trim and steps are taken from the registers unscaled. One calibration takes about 300 reference cycles, or about 440 with a band move.
+The calibration counts ring cycles through div_gate and count with the mirror bypassed. Every count is 4 settling cycles, a 32-cycle window on div_gate and 3 cycles before count is read.
 
-Two parameters of pll_cal come from the ring and DAC benches and must be confirmed there. They are listed in the next table.
+A binary search over the three band bits starts from band 4 and counts one window at DAC code 64 for each trial band. A bit is kept while the count is at least 32 * N. The gain is then counted at codes 32 and 96, 64 cycles at each. Each of these counts is taken as two 32-cycle windows at the same code and added. A reference edge that is missing without tripping the loss detector stretches one window by about N ring cycles, so two halves that differ by more than N/2 (N/2 rounded down) are counted again. A third disagreement in a row at one code raises cal_fail. A count at code 96 that is not above the count at code 32 also raises cal_fail.
+
+The ring frequency is concave in the DAC code, so a third 64-cycle count is taken on the target's side. The target 64 * N selects the code of that count as in the next table.
+
+| Target | Third count | Preset segment |
+|---|---|---|
+| below the count at code 32 | code 8 | codes 8 to 32 |
+| between the counts at codes 32 and 96, below the count at code 64 | code 64 | codes 32 to 64 |
+| between the counts at codes 32 and 96, at or above the count at code 64 | code 64 | codes 64 to 96 |
+| above the count at code 96 | code 119 | codes 96 to 119 |
+
+The preset is interpolated linearly between the two counts either side of the target and rounded, by a restoring divider of one bit a cycle. Whether the preset lies within codes 8 to 119 is decided on the count at code 8 or 119, not on an extrapolation. A target beyond that count moves the calibration once to the adjacent band in the needed direction, where the three gain counts are taken again without a new band search. A second miss, or a move past band 0 or 7, raises cal_fail.
+
+The trim is chosen over all 16 codes. For each trim the measured Gm law of pll_trim_law, relative to trim 8, is multiplied by the counted gain (count at code 96 minus count at code 32, over 64 * N), and the trim whose product lies nearest GAIN_NOMINAL / 256 is kept, the lower trim on a tie. The first crossing is not used because the law is not monotonic (trim 7 lies above trim 8). Both integral steps are then multiplied by the same law at the trim in use and rounded. A scaled step is never below one unit, so the integral path acts at every trim, and it saturates at 255. With MANUAL set the trim and steps are taken from the registers unscaled.
+
+The law is listed in the next table as scale, which is Gm relative to trim 8 times 256. It comes from the model bench at tt (held level through the sampler between -40 and +40 mV, V_ctl on the ctrl block at the lock code).
+
+| Trim | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| scale | 215 | 224 | 229 | 238 | 238 | 247 | 251 | 259 | 256 | 264 | 267 | 275 | 275 | 282 | 285 | 292 |
+
+A reference loss during calibration takes the loop to LOSS (Section 3.8). The DAC code and band hold, and a count in progress is dropped. On recovery the calibration resumes with that count from its start, both halves of a gain count included.
+
+The cycle counts of one calibration are given in the next table. Calibration ends in the cycle after the trim search.
+
+| Step | Counts | Reference cycles |
+|---|---|---|
+| band search | 3 windows | 117 |
+| gain counts at codes 32, 96 and 8, 64 or 119 | 6 windows | 234 |
+| preset division and rounding | | 21 |
+| trim search | | 16 |
+| total without a repeat | | 388 |
+| band move | 6 windows | 234 more |
+| repeated gain count | 2 windows | 78 more |
+
+Two parameters of pll_cal come from the ring and model benches. They are listed in the next table.
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | BAND_SLOWS | 1 | a higher band code gives a lower frequency |
-| GAIN_NOMINAL | 33 | (count at code 96 - count at code 32) / (64 * N), times 256, for which Gm needs no correction (0.2 % per DAC LSB) |
+| GAIN_NOMINAL | 52 | (count at code 96 - count at code 32) / (64 * N), times 256, at which trim 8 is right |
+
+GAIN_NOMINAL is the counted gain of the model bench at tt, which gives 757.0 MHz and 918.3 MHz in band 3 at codes 32 and 96, so (918.3 - 757.0) / 800 * 256 = 51.6 at a target of 800 MHz.
 
 ### 3.3 Acquisition and lock
 
@@ -80,29 +121,39 @@ Lock is lost on any of the following, and each returns the loop to acquisition i
 
 The gate stays open through a loss of lock and a reference loss, so the core clock keeps running at the held DAC code.
 
-### 3.4 FLL
+### 3.4 End-code check
+
+An accumulator code held at 0 or 127 for 16 cycles in acquisition starts a band check (pll_check). The accumulator is clamped at the end code, prop_en falls and the divider runs in either mode. One 32-cycle count is taken as in Section 3.2. The target is outside the band when the count is below 32 * N at code 127, or above it at code 0.
+
+A target inside the band resumes acquisition with the lock detector cleared. A target outside the band closes the gate (Section 3.9) and restarts from START, which calibrates again unless MANUAL is set. A second such restart without a lock between them leads to FAIL with cal_fail high instead. Lock and a ratio change clear the count of restarts.
+
+### 3.5 FLL
 
 In sub-sampling mode the FLL wakes the divider 45 cycles after entry and then every 64 cycles. The wake cycle (P0) raises div_en and div_restart. The divider loads after P1 and gives its first divout edge one ring cycle before P2. The counter is sampled on the falling edges P1.5 and P17.5, half a reference period from any divout edge in lock, and exactly 16 edges between them mean the frequency is right. div_en falls at P18, and the result is taken at P19.
 
-### 3.5 Forced modes
+### 3.6 Forced modes
 
-CONTROL bit 1 forces the mode given by bit 2 while the loop is in acquisition or lock. Forced sampling sets mode low and restarts the divider. Forced sub-sampling sets mode high and stops the divider, apart from FLL windows. Clearing bit 1 returns to automatic control, with a restart if that enters sampling mode. A miscount, a loss of lock or a reference loss clears bit 1 when bit 2 is set, so the loop always returns to the divider window.
+CONTROL bit 1 forces the mode given by bit 2 while the loop is in acquisition or lock. Forced sampling sets mode low and restarts the divider. Forced sub-sampling sets mode high and stops the divider, apart from FLL windows. Clearing bit 1 returns to automatic control, with a restart if that enters sampling mode. A miscount, a loss of lock or a reference loss clears bit 1 when bit 2 is set, so the loop always returns to the divider window. This takes priority over a CONTROL write in the same cycle, so a write of bit 2 high in that cycle leaves bit 1 low.
 
-### 3.6 Divider restart
+### 3.7 Divider restart
 
 div_restart is high for exactly one cycle, on every rise of div_en, every entry into sampling mode, every entry into acquisition and every FLL wake. It is never high while div_en is low.
 
-### 3.7 Reference loss
+### 3.8 Reference loss
 
-When loss is seen the logic enters LOSS. The accumulator holds, counts and calibration stop, prop_en and lock fall, and the mode, acq, band and gate hold. After 8 further clk edges it pulses loss_clear for one cycle, and 4 cycles later it checks the latch. A cleared latch leads to acquisition in sampling mode with a divider restart, or back to START when the loss came during start-up or calibration or the ratio changed. A latch that is still set starts the count again.
+The loss input is sampled on clk falling as well as through two flops. From the first falling edge after the reference returns, the decisions, the calibration counts and the FLL are masked until the synchronised flag takes the logic into LOSS, so no decision sampled after the reference returns reaches the accumulator. LOSS is entered from start-up, calibration, acquisition, lock and failure.
 
-### 3.8 Enable fall
+In LOSS the accumulator holds, counts and calibration stop, prop_en and lock fall, and the DAC code, mode, acq, band and gate hold. cal_fail stays high if it was set. loss_clear is pulsed in the ninth cycle of LOSS, and the latch is checked in the twelfth. A latch that is still set starts the count again. A cleared latch returns the logic to the state it left, with lock returning to acquisition in sampling mode with a divider restart, and a calibration resuming at its interrupted count. A ratio change seen before or during the loss leads instead through the closing state to START.
 
-When enable is seen low, the logic freezes and drops gate_en. Band, DAC code, bias and every other output hold until gate_ack, through two flops, shows the gate closed, and the logic is then reset. A gate that does not acknowledge within 31 cycles is taken as closed, because a ring that is not running cannot produce a short pulse. A short low pulse on enable still completes the shutdown and restarts from START.
+### 3.9 Enable fall and closing
 
-### 3.9 Ratio
+gate_en falls as soon as enable falls, without a clock. When enable is seen low after its two flops, the logic freezes. Band, DAC code, bias and the other outputs hold until gate_ack, through two flops, shows the gate closed, or for four reference cycles without an acknowledge, and the logic is then reset. A ring that is not running cannot produce a short pulse, so a missing acknowledge is taken as closed. gate_en can rise again only after enable has been high for two clk edges and the sequencer runs, so a short low pulse on enable cannot reopen the gate while the logic resets. Such a pulse still completes the shutdown and restarts from START.
 
-A new ratio, after two equal synchronised samples, updates div_ratio, closes the gate and restarts the sequence from START. A ratio outside 12 to 20 holds the loop in FAIL with cal_fail high, gate_en low and the divider off, until a legal ratio arrives.
+Every restart passes through the closing state (state 7). A ratio change, or an end-code check that finds the target outside the band, lowers gate_en, turns the divider and prop_en off and holds band and DAC code until the acknowledge shows the gate closed or four cycles have passed without one. The logic then enters START, or FAIL after a second end-code restart.
+
+### 3.10 Ratio
+
+A new ratio, after two equal synchronised samples, updates div_ratio and restarts the sequence through the closing state. A ratio outside 12 to 20 leads to FAIL at the end of the start wait. FAIL holds cal_fail high, gate_en low and the divider off until a legal ratio arrives.
 
 ## 4 Integral path
 
@@ -118,7 +169,7 @@ The register map is given in the next table. Every register resets while enable 
 | 1 | WAIT | rw | start wait in reference cycles | 50 |
 | 2 | BAND | rw | [6:4] band, [3:0] trim, read back as the values in use | 0x48 |
 | 3 | PRESET | rw | [6:0] DAC preset code | 64 |
-| 4 | STEP_ACQ | rw | acquisition step in 1/512 DAC LSB | 4 |
+| 4 | STEP_ACQ | rw | acquisition step in 1/512 DAC LSB | 16 |
 | 5 | STEP_LOCK | rw | lock step in 1/512 DAC LSB | 1 |
 | 6 | STATUS | r | [0] lock, [1] ref_loss, [2] cal_fail, [3] mode, [6:4] state, [7] acq | |
 | 7 | CODE | r, w | read: [6:0] accumulator code. write: preset fraction, loaded below PRESET into accumulator bits [8:1] | 0 |
@@ -134,11 +185,11 @@ The state field is coded as in the next table.
 | 4 | lock |
 | 5 | reference loss |
 | 6 | failure |
-| 7 | shutdown after enable fell |
+| 7 | closing the gate, before every restart and after enable fell |
 
 ## 6 Timing
 
-The logic has two clocks, clk (20 ns) and divout (about 110 MHz at most, at N = 12 in the fastest band). They are asynchronous. The only crossing is the Gray-coded 6-bit count, sampled by two flops on clk falling. The divout counter is cleared asynchronously from the run flop while the logic is in reset, when the divider is off. Flops on clk falling are used for sign, early and late and for the Gray synchroniser, which gives half-cycle paths of 10 ns. count is read only after it has been stable for 3 cycles. enable, ratio, loss and gate_ack enter through two-flop synchronisers.
+The logic has two clocks, clk (20 ns) and divout (about 110 MHz at most, at N = 12 in the fastest band). They are asynchronous. The only crossing is the Gray-coded 6-bit count, sampled by two flops on clk falling. The divout counter is cleared asynchronously from the run flop while the logic is in reset, when the divider is off. Flops on clk falling are used for sign, early, late and loss and for the Gray synchroniser, which gives half-cycle paths of 10 ns. count is read only after it has been stable for 3 cycles. enable, ratio, loss and gate_ack enter through two-flop synchronisers. enable also reaches gate_en through one AND gate and clears the three flops that allow gate_en asynchronously, so gate_en falls without a clock edge.
 
 ## 7 Co-simulation
 
@@ -171,18 +222,37 @@ Inputs must come through adc_bridge with in_low equal to in_high, because a thre
 
 ## 8 Verification
 
-The cocotb benches drive the ports of pll_logic directly in Icarus and are run from pytest. They are listed in the next table.
+The cocotb benches drive the ports of pll_logic directly in Icarus and are run from pytest. Each test file runs the cases of one module under tests/cocotb, as listed in the next table.
 
 | Test | Cases |
 |---|---|
-| tests/test_logic_dsm.py | mean within 1/512 LSB of the accumulator over 4096 cycles, second-order shaping, every code decoded, direction of each decision |
-| tests/test_logic_lock.py | lock after 64 toggling cycles, runs of 17 and 16, early restarts the count, run of 512, end-code hold, FLL count of 16, fast and slow miscounts |
-| tests/test_logic_modes.py | forced modes from lock, inside an FLL window and from acquisition, restart rules, miscount ends forced sub-sampling, register read-back |
-| tests/test_logic_enable.py | gate closes before band, code and bias reset, time-out without acknowledge, short enable dip |
-| tests/test_logic_ratio.py | skewed ratio bits never taken, illegal ratio, new ratio |
-| tests/test_logic_loss.py | dropout in lock with hold, clear pulse and restart, latch that stays set, dropout during calibration |
-| tests/test_logic_cal.py | band search and preset, band move for a preset out of range, unreachable target |
-| tests/test_logic_reset.py | parsing of the reset testbench log |
+| tests/test_logic_dsm.py | mean_follows_accumulator, second_order_shaping, thermometer_decode, decision_direction |
+| tests/test_logic_lock.py | lock_after_64_toggling, runs_of_seventeen_never_lock, runs_of_sixteen_lock, early_restarts_lock_count, run_of_512_loses_lock, limit_hold_loses_lock, fll_counts_and_miscount, fll_slow_miscount |
+| tests/test_logic_modes.py | forced_modes_from_lock, forced_sampling_in_fll_window, forced_modes_in_acquisition, miscount_ends_forced_subsampling, miscount_beats_control_write, register_read_back, preset_fraction_loads_below_the_code |
+| tests/test_logic_enable.py | gate_closes_before_reset, gate_timeout_without_ring, short_enable_dip_restarts |
+| tests/test_logic_ratio.py | skewed_bits_never_taken, illegal_ratio_fails_and_gates, new_ratio_gates_and_restarts |
+| tests/test_logic_loss.py | dropout_in_lock, loss_set_again_waits, dropout_in_calibration_resumes, returning_decisions_masked, loss_cleared_in_failure |
+| tests/test_logic_cal.py | search_and_preset, preset_out_of_range_moves_band, unreachable_target_fails, low_target_in_slowest_band, high_target_in_fastest_band, middle_target_off_the_line, high_gain_keeps_lock_step, low_gain_scales_steps_up, missing_edge_repeats_gain_count, loss_in_gain_count_holds_dac |
+| tests/test_logic_endcode.py | target_above_band_restarts_then_fails, target_inside_band_resumes, lock_clears_restart_count |
+| tests/test_logic_reset.py | parsing of the reset test's log, known answers and malformed logs |
+| tests/test_logic_bench.py | parsing of the logic bench's results, the cases target_above_every_band, dropout_in_lock and harmonics_n16 on the RTL, and harmonics_n16 on the RTL with the planted fault fll_miscount_ignored, which must fail with miscount escapes |
 | tests/test_logic_cosim.py | register write, read-back and mode change through d_cosim in ngspice |
 
-benches/reset.py builds benches/reset_tb.sv with the RTL, holds enable low for 10 cycles with every other input legal, and prints `unknown_outputs = N` for the 43 output bits.
+The reset test (benches/reset.py with benches/reset_tb.sv) builds eight instances of the RTL, each from the unknown power-up state, and holds enable low in all of them with the reference running. The other inputs are all low, all high, gate_ack high, gate_ack and loss high, two alternating bit patterns, and two random patterns that change twice a cycle from fixed seeds. After eight reference cycles the 43 output bits of every instance are checked on each of the next 24 falling edges of clk, and the test prints `unknown_outputs = N`, the number of instance and bit pairs that were unknown on any of them.
+
+The logic bench (benches/logic.py with tests/cocotb/logic_bench.py) runs the RTL in Icarus against the sampled loop model on the measured block table at tt (tests/cases/model_parameters_tt.json). Its 34 cases are listed in the next table.
+
+| Group | Cases |
+|---|---|
+| cold start | cold_start_n12_band_edges, cold_start_n16_band_edges, cold_start_n20_band_edges |
+| unreachable target | target_above_every_band, target_below_every_band, target_in_band_gap |
+| reference loss | dropout_in_band_search, dropout_in_low_gain_count, dropout_in_high_gain_count, dropout_in_lock |
+| harmonic lock | harmonics_n12 to harmonics_n20 |
+| ratio change | ratio_change_in_fll_count, ratio_change_in_gain_count |
+| enable | enable_toggled_in_band_search, enable_toggled_in_fll_count, enable_fall_around_gate_request |
+| miscount | control_write_in_miscount_cycle |
+| end codes | drift_to_top_code, drift_to_bottom_code, relock_near_top_code, relock_near_bottom_code |
+| trim | trim_at_high_gain_end, trim_at_low_gain_end |
+| jitter and drift | lock_held_with_ring_jitter, calibrated_cold_running_hot, calibrated_hot_running_cold |
+
+The bench prints `failures = N`, the number of failed cases, and `miscount_escapes = N`, the number of FLL windows with a wrong count after which the logic stayed in sub-sampling mode. The run of `python3 benches/logic.py` on 21 December gave failures = 0 and miscount_escapes = 0.
