@@ -12,7 +12,7 @@ LOOPRUN  := $(BUILD)/lock/spec/loop/tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: setup tools rtl test signoff check lock lock-full design clean
+.PHONY: setup tools rtl test signoff check lock lock-full agreement model-cases design clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -63,6 +63,23 @@ lock: setup rtl
 lock-full: setup rtl
 	$(PYTHON) benches/design_config.py $(BUILD)/full/pll.toml --loop-full
 	$(SIGNOFF) sim $(BUILD)/full/pll.toml lock_full --corner tt --out $(BUILD)/lock-full
+
+# The model against the whole transistor loop on a 50 ps phase step
+agreement: setup rtl
+	$(PYTHON) benches/design_config.py $(BUILD)/agreement/pll.toml --agreement
+	$(SIGNOFF) sim $(BUILD)/agreement/pll.toml agreement --corner $(CORNER) \
+	  --out $(BUILD)/agreement/$(CORNER)
+
+# Measured model tables of tt, ss and ff for the logic bench and the tests
+model-cases: setup
+	@mkdir -p $(BUILD)
+	@for corner in tt ss ff; do \
+	  sed 's|benches/model_bench.py"|benches/model_bench.py --write-case tests/cases/model_parameters_'$$corner'.json"|' \
+	    signoff/pll.toml > $(BUILD)/model-$$corner.toml; \
+	  rm -f tests/cases/model_parameters_$$corner.json; \
+	  $(SIGNOFF) sim $(BUILD)/model-$$corner.toml model --corner $$corner \
+	    --out $(BUILD)/model-cases/$$corner; \
+	  test -s tests/cases/model_parameters_$$corner.json || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Design benches of the blocks, outside sign-off

@@ -29,20 +29,20 @@ stands on the pending list (signoff/pending).
      - serious
      - A and B are retimed on two ring taps one stage apart (clkr0, clkr1),
        a window of about +-T/3.
-     - benches/window.sp (``make design``) gives the margins at 0.6 and 1.0 GHz at tt, ss and ff; the loop bench (row lock_typical) locks through the window at tt. The model's lock time over start phases and the recorded acquisition runs at ss and ff are pending (model, acquisition_runs).
+     - benches/window.sp (``make design``) gives the margins at 0.6 and 1.0 GHz at tt, ss and ff; the loop bench (row lock_typical) locks through the window at tt, ss and ff. Row lock_time (model bench) is the worst over 31 start phases across a reference period at N = 12, 16 and 20. The recorded acquisition runs at ss and ff are pending (acquisition_runs).
    * - R2
      - Coarse divider counts leave 156 ps of drift per cycle after the
        preset, and acquisition takes about 26 us.
      - serious
      - Ring-cycle counts in a gated window, mirror bypassed and a high
        integral gain in acquisition, presets kept within codes 8 to 119.
-     - Ring-cycle count in ip/divider.sp (divider bench); cocotb cases search_and_preset and preset_out_of_range_moves_band in tests/test_logic_cal.py. The model rows lock_time and relock_time are pending (model).
+     - Ring-cycle count in ip/divider.sp (divider bench); cocotb cases search_and_preset, preset_out_of_range_moves_band, low_target_in_slowest_band, high_target_in_fastest_band and middle_target_off_the_line in tests/test_logic_cal.py; rows lock_time and relock_time (model bench, worst preset error in the band each start phase calibrates to); logic bench cases cold_start_n12/16/20_band_edges. A third gain count on the target's side now sets the preset (design note "Calibration: preset from a third count on the curved ring").
    * - R3
      - Bandwidth and peaking after trim move with the loop gain over corners.
      - serious
      - The counted gain scales the transconductor and the integral step,
        Gm and I_LSB share one resistor type, T_p is made of tap-buffer gates.
-     - Trim from the counted gain in tests/test_logic_cal.py; Gm, I_LSB and the refloss charge all use res_xhigh_po. The model rows bandwidth and peaking are pending (model).
+     - Trim from the counted gain in tests/test_logic_cal.py; rows bandwidth and peaking (model bench, after the logic's own trim, worst over N) with beta_trimmed printed. Both rows miss at some corners and stand on the pending list (design note "Model: proportional gain above the plan, trim too narrow to correct it").
    * - R4
      - A Schmitt receiver in the sampling-clock path moves the static phase
        error by +-56 ps over corners.
@@ -62,7 +62,7 @@ stands on the pending list (signoff/pending).
      - serious
      - ref_loss is a set-reset latch cleared only by the logic after 8 clean
        cycles, and it gates the transconductor.
-     - Row prop_without_ref (refloss bench, with a runt returning edge); cocotb cases in tests/test_logic_loss.py. The logic bench cases on the model are pending (logic).
+     - Row prop_without_ref (refloss bench, with a runt returning edge); cocotb cases in tests/test_logic_loss.py; logic bench cases dropout_in_band_search, dropout_in_low_gain_count, dropout_in_high_gain_count and dropout_in_lock, each with a runt returning edge (row logic_bench).
    * - R7
      - A gate request at a fixed ring phase lands in the latch aperture at
        some temperature.
@@ -78,7 +78,7 @@ stands on the pending list (signoff/pending).
      - The jitter budget assumed a 4 mW ring and a first-order modulator.
      - minor
      - Ring budget 6 mW, second-order modulator.
-     - Second-order modulator checked by tests/test_logic_dsm.py. Row jitter is pending (model).
+     - Second-order modulator checked by tests/test_logic_dsm.py. Row jitter is pending (the noise budget is not built).
    * - R10
      - The divider restart edge was not pinned.
      - minor
@@ -90,7 +90,7 @@ stands on the pending list (signoff/pending).
      - minor
      - Two flops, act after two equal samples, divider driven from the
        registered copy.
-     - tests/test_logic_ratio.py (skewed_bits_never_taken) changes the ratio with skewed bits.
+     - tests/test_logic_ratio.py (skewed_bits_never_taken) changes the ratio with skewed bits; logic bench cases ratio_change_in_fll_count and ratio_change_in_gain_count.
 
 2 Findings of the second review
 -------------------------------
@@ -111,7 +111,7 @@ A second review of the plan found the cases below.
        occurs every few microseconds in a healthy lock and drops it.
      - serious
      - A run of 512 equal decisions ends lock, not 16.
-     - tests/test_logic_lock.py (run_of_512_loses_lock). The model run with the budgeted jitter is pending (jitter_lock_model_run).
+     - tests/test_logic_lock.py (run_of_512_loses_lock); logic bench case lock_held_with_ring_jitter holds lock for 20,000 cycles with 7 ps rms on every edge (row logic_bench).
    * - S2
      - The divider restart waits on the logic's output delay (0.7 to 2 ns
        when routed), so the window can bracket the wrong ring edge.
@@ -123,13 +123,13 @@ A second review of the plan found the cases below.
        end code.
      - serious
      - Each band spans 34 to 68 % of its frequency over the DAC codes, with at least 14.7 % overlap at every corner, so presets keep reserve for drift.
-     - Rows range_low, range_high and band_overlap (ring bench, five corners). The model run calibrated at one extreme and locked at the other is pending (drift_model_run).
+     - Rows range_low, range_high and band_overlap (ring bench, five corners); logic bench cases calibrated at one temperature extreme and run at the other, with the ring's drift from ring runs at ss_cold and ss (tests/cases/ring_drift.json, written by benches/ring_drift.py).
    * - S4
      - With the DAC at its end code the loop slips cycles while lock stays
        high and the FLL count still reads 16.
      - serious
      - A DAC code held at 0 or 127 for 16 cycles ends lock and returns the loop to sampling mode.
-     - tests/test_logic_lock.py (limit_hold_loses_lock). The logic bench case on the model is pending (logic).
+     - tests/test_logic_lock.py (limit_hold_loses_lock); logic bench cases drift_to_top_code and drift_to_bottom_code.
    * - S5
      - Disabling resets band and DAC codes while the output gate is still
        open, which can cut a pulse to 37.5 %.
@@ -175,7 +175,7 @@ list under the part named.
      - serious
      - Phase bench driven by the transistor ring at fout, error centred
        over the range.
-     - Not built. Row static_phase_error_range stands on the pending list.
+     - The phase bench drives the sampling path with the transistor ring through the tap buffers at 0.6, 0.8 and 1.0 GHz, 30 samples each (rows static_phase_error and static_phase_error_range). The error is not yet centred over the range, so it misses at 0.6 GHz and the range row stands on the pending list (design note "Phase: static error at 0.6 GHz outside the limit").
    * - R15
      - The receiver is sensitive to the reference edge at the pin.
      - moderate
@@ -186,59 +186,60 @@ list under the part named.
      - serious
      - res_high_po or a cancelling pair wherever a figure rests on an
        absolute resistance.
-     - The mirror pole's resistor in ip/ctrl.sp is res_high_po; the ctrl design bench (``make design DESIGN_BENCHES=ctrl``) gives its time constant at tt, ss and ff. The loss detector, bias and gm full scale are not built (circuit_repairs). The note refloss-resistor-tempco records the blind spot.
+     - The mirror pole's resistor in ip/ctrl.sp and the loss detector's charge resistor in ip/refloss.sp are res_high_po; rows loss_flag_delay and loss_no_false_flag (refloss bench) at all five corners; the model bench measures the mirror pole at tt, ss and ff. Bias and gm full scale are not built (circuit_repairs).
    * - R17, R26
      - gm and refloss are characterised away from the loop's vmid and
        V_ctl, from an ideal source.
      - serious
      - Held common mode that keeps the tails saturated, benches loaded by
        the ctrl block.
-     - Not built (circuit_repairs). In the loop bench gm works into the ctrl block at the loop's own operating point; in the transistor run at ss its proportional charge reaches its clip against a drift (design note "Transistor run at ss: edge drifts after the hand-over", rows switch_to_sampling and switch_to_subsampling).
+     - The gm design bench and the refloss bench load gm with the ctrl block at the loop's V_ctl and vmid (row prop_without_ref at all five corners). The model bench measures gm's charge against held error through the sampler at the loop's vmid with V_ctl on the ctrl block at the lock code, at tt, ss and ff (benches/model_gm.sp), and the model takes that table. The held common mode is not yet changed (circuit_repairs, design note "gm: asymmetric kick at the loop's operating point").
    * - R18
      - S times T_p does not track over corners.
      - moderate
      - The model takes S, T_p and G_m at each corner.
-     - Not built (model).
+     - The model bench measures the held slope, the pulse start and width and gm's table at tt, ss and ff and prints beta_trimmed; rows bandwidth and peaking. The pulse start is not yet recentred (circuit_repairs).
    * - R19
      - The trim law and lock step in the RTL do not fit the blocks.
      - serious
      - Measured law and gain in the RTL, a lock step of at least one unit.
-     - Not built (logic_repairs).
+     - rtl/pll_trim_law.sv and GAIN_NOMINAL in rtl/pll_cal.sv hold the model bench's figures at tt; cocotb cases in tests/test_logic_cal.py (low_gain_scales_steps_up, the trim nearest where the law steps back); logic bench cases trim_at_low_gain_end and trim_at_high_gain_end; rows bandwidth and peaking.
    * - R20, R32
      - An end code in acquisition runs unlocked or turns a relock into a
        recalibration.
      - serious
      - Clamp, count 32 cycles, restart only when the target is outside the
        band.
-     - Not built (logic_repairs).
+     - rtl/pll_check.sv; cocotb cases in tests/test_logic_endcode.py; logic bench cases drift_to_top_code, drift_to_bottom_code, relock_near_top_code and relock_near_bottom_code.
    * - R21, R28
      - Reset rests on enable low with the other inputs at 0, and an
        asynchronous reset cuts an output pulse.
      - serious
      - Enable low removes the gate request only, resets follow the
-       acknowledge or four cycles.
-     - Not built (logic_repairs).
+       acknowledge or four cycles; the clock gate is held closed while the
+       ring's bias is off.
+     - Row logic_reset (benches/reset.py, eight instances with every other input at either level, gate_ack high included); cocotb cases in tests/test_logic_enable.py; logic bench case enable_fall_around_gate_request; row min_pulse_gate (clockgate bench, started with bias_en low) at all five corners. The recorded ring-and-gate run is pending (ring_gate_bench).
    * - R22
      - A register write in the miscount cycle keeps a forced mode.
      - serious
      - A miscount takes priority.
-     - Not built (logic_repairs).
+     - Row miscount_recovery (logic bench, case control_write_in_miscount_cycle and the harmonic cases at every N) and the planted fault fll_miscount_ignored; cocotb case in tests/test_logic_modes.py.
    * - R23
      - Reference loss leaves gaps in the logic.
      - serious
      - DAC holds, decisions masked until the flag is seen, latch cleared in
        every state, a gain count with a missing edge repeated.
-     - Not built (logic_repairs).
+     - cocotb cases in tests/test_logic_loss.py and tests/test_logic_cal.py (each 64-cycle gain count as two checked halves); logic bench dropout cases in each count window and in lock (row logic_bench); row relock_time (model bench).
    * - R24
      - The ring pushes about 5 % per 100 mV of supply.
      - moderate
      - A supply line in the jitter budget, pushing in the datasheet.
-     - Not built (model).
+     - Not built (the noise budget, row jitter).
    * - R25
      - Start-up after enable was never simulated.
      - moderate
      - A start bench whose figure the model uses.
-     - Not built (model).
+     - The model bench times enable to the ring's first edge at each corner (benches/model_ring.sp) and the model starts from it; row lock_time.
    * - R27
      - The loop's path depended on the solver.
      - moderate
@@ -261,6 +262,16 @@ list under the part named.
      - serious
      - Ten cycles after each switch, from the mean of the three before it.
      - Rows switch_to_sampling and switch_to_subsampling (loop bench, transistor run).
+   * - Lesser
+     - The DAC's 63 to 64 step is 0.65 LSB; window.sp took the taps edge a
+       period early at 1 GHz; the clockgate bench drove clko from an ideal
+       source; iint, ibias, loss, early, late, trim and prop_en had no wire
+       load; several size comments were untrue.
+     - minor
+     - Wire loads estimated from route lengths in ip/pll_core.sp, comments
+       corrected, window.sp timed from the sampling instant, clko driven
+       through kit clock buffers.
+     - Window design bench at 0.6 and 1.0 GHz (``make design DESIGN_BENCHES=window``); row min_pulse_gate (clockgate bench) at all five corners; the loop and model benches carry the wire loads. The model bench measures the 63 to 64 step at each corner (0.75, 1.34 and -0.11 LSB at tt, ss and ff, design note "DAC: the 63-to-64 step ranges from -0.11 to 1.34 LSB over corners"), which is not repaired (circuit_repairs).
 
 4 Findings of the loop runs
 ---------------------------
@@ -285,7 +296,7 @@ cover it.
      - serious
      - gm at three times its current with a third of the resistance
        (design note "gm: proportional gain a third of the plan").
-     - gm design bench (``make design DESIGN_BENCHES=gm``); rows lock_typical and lock_corners (loop bench, settling run). The bandwidth after trim is pending with the model.
+     - gm design bench (``make design DESIGN_BENCHES=gm``); rows lock_typical and lock_corners (loop bench, settling run). The model bench later showed that the reading of 0.07 was taken where gm clips, and the small-signal gain is now about 1.7 times the plan's (rows bandwidth and peaking, design note "Model: proportional gain above the plan, trim too narrow to correct it").
    * - L2
      - Releasing the mirror bypass at lock left the filter capacitor at the
        modulator's last code, up to two LSB off its mean, and moved the

@@ -19,28 +19,34 @@ The closed loop is signed off at tt, ss and ff by two runs of one bench (`benche
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads. The loop bench's figures of this table come from `signoff sim signoff/pll.toml loop` at each corner on 20 December, the same command bench that CI runs (datasheet, Section 6). A row on the pending list is open, and its reason stands in `signoff/pending`. The whole loop on transistors at typical (`make lock-full`) locks from the same start, and the datasheet, Section 6, gives its run. The loop model, the logic bench, the flow and the drawn sampling path are not built yet, so their rows are open.
+The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads, and from the same benches run with `signoff sim` on 21 December. A row on the pending list is open, and its reason stands in `signoff/pending`. The datasheet gives each bench's runs (loop bench, Section 6; loop model, Section 7; logic bench, Section 8; agreement run, Section 9). The flow, the jitter budget and the drawn sampling path are not built yet, so their rows are open.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
 | range_low, lowest frequency | at most 0.6 GHz | 0.30 to 0.56 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
 | range_high, highest frequency | at least 1.0 GHz | 1.10 to 2.16 GHz | all five | ring bench, transistors |
 | band_overlap | at least 5 % | 14.7 to 33.8 % | all five | ring bench, transistors |
-| static_phase_error, mean and 3 sigma of 30 samples | -40 to 40 ps | -31.7 to 13.1 (tt), -12.4 to 38.6 (ss), -38.6 to -2.0 (ff) | tt, ss, ff | phase bench, transistors |
-| static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open: the phase bench is not yet driven by the ring at fout | tt, ss, ff | phase bench, transistors |
-| loss_flag_delay | at most 60 ns | 27.2 to 47.4 ns | all five | refloss bench, transistors |
+| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -39.7 to 1.6 (tt), -36.5 to 15.1 (ss), -35.2 to -2.2 (ff) | tt, ss, ff | phase bench, transistors |
+| static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open: -51.9 (tt), -54.4 (ss), -44.9 ps (ff) at 0.6 GHz; 1.0 GHz meets | tt, ss, ff | phase bench, transistors |
+| loss_flag_delay | at most 60 ns | 26.8 to 46.9 ns | all five | refloss bench, transistors |
 | loss_no_false_flag | 0 | 0 | all five | refloss bench, transistors |
-| prop_without_ref | at most 1 % | at most 0.001 % | all five | refloss bench, transistors |
-| min_pulse_gate | at least 40 % | 46.8 to 48.6 % | all five | clockgate bench, transistors |
-| lock_typical, settled edge error in sub-sampling | at most 20 ps | 2.41 ps | tt | loop bench, settling run (fitted oscillator and divider, other blocks transistors) |
-| lock_corners | at most 20 ps | 2.41 (tt), 2.30 (ss), 2.55 ps (ff) | tt, ss, ff | loop bench, settling run |
+| prop_without_ref | at most 1 % | at most 0.19 % | all five | refloss bench, transistors |
+| min_pulse_gate | at least 40 % | 44.1 to 46.3 % | all five | clockgate bench, transistors |
+| lock_typical, settled edge error in sub-sampling | at most 20 ps | 0.79 ps | tt | loop bench, settling run (fitted oscillator and divider, other blocks transistors) |
+| lock_corners | at most 20 ps | 0.79 (tt), 2.40 (ss), 3.75 ps (ff) | tt, ss, ff | loop bench, settling run |
 | lock_count, lock_correction | 0, 0 | 0, 0 | tt, ss, ff | loop bench, transistor run |
-| switch_to_sampling, switch_to_subsampling | at most 50 ps | 22.8 and 3.2 ps (tt), 20.6 and 12.7 ps (ff); open at ss, 93.5 and 103.5 ps | tt, ss, ff | loop bench, transistor run |
+| switch_to_sampling, switch_to_subsampling | at most 50 ps | 16.7 and 2.8 ps (tt), 23.2 and 15.3 ps (ff); open at ss, 120.3 and 74.8 ps | tt, ss, ff | loop bench, transistor run |
 | min_pulse_loop | at least 40 % | 45.2 to 49.3 % | tt, ss, ff | loop bench, transistor run |
-| power | at most 14 mW | 8.69 mW | tt | loop bench, transistor run |
+| power | at most 14 mW | 8.44 mW | tt | loop bench, transistor run |
+| lock_time | at most 20 us | 13.5 (tt), 13.9 (ss), 15.1 us (ff) | tt, ss, ff | model bench, sampled model on measured blocks |
+| relock_time, after a 5 us dropout | at most 8 us | 3.1 (tt), 3.8 (ss), 3.9 us (ff) | tt, ss, ff | model bench |
+| bandwidth, after trim | 1 to 3 MHz | 2.10 MHz (ss); open at tt and ff, 3.21 and 3.39 MHz | tt, ss, ff | model bench |
+| peaking, after trim | at most 2 dB | 1.64 dB (tt); open at ss and ff, 2.81 and 2.14 dB | tt, ss, ff | model bench |
+| jitter | at most 12 ps | open: noise budget not built | ss | model bench |
+| model_agreement | at most 20 % | open: no figure from the model's own lock (datasheet, Section 9) | tt, ss, ff | agreement bench |
+| logic_bench, failed cases | 0 | 0 of 34 | none (Icarus) | logic bench, RTL against the model |
+| miscount_recovery | 0 | 0 | none (Icarus) | logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | none (Icarus) | reset bench, RTL |
-| lock_time, relock_time, bandwidth, peaking, jitter, model_agreement | | open | | loop model, not built |
-| logic_bench, miscount_recovery | | open | | logic bench, not built |
 | flow slacks and routing | | open | | OpenROAD flow, not built |
 
 
@@ -56,6 +62,8 @@ These commands do all the set-up on a fresh machine:
 |---|---|
 | `make lock` | runs the loop bench at typical (`signoff sim signoff/pll.toml loop --corner tt`) and writes `doc/plots/lock_transient.png` from its settling run |
 | `make lock-full` | runs the whole loop on transistors at typical from the preset error, about 100 CPU minutes (datasheet, Section 6) |
+| `make agreement CORNER=tt` | runs the model against the whole transistor loop on a 50 ps phase step (datasheet, Section 9) |
+| `make model-cases` | runs the model bench at tt, ss and ff and writes the measured tables in `tests/cases/` that the logic bench and the tests read |
 | `make check` | installs the Python packages, builds the logic, runs the tests (pytest and cocotb) and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command that `.ci/run` calls. `make design DESIGN_BENCHES="oscgain window gm ctrl divider"` runs the blocks' design benches outside sign-off.
@@ -67,7 +75,7 @@ These commands do all the set-up on a fresh machine:
 | `ip/` | one SPICE subcircuit a block, and the analog top `pll_core.sp` |
 | `rtl/` | the logic |
 | `benches/` | ngspice decks and their measurement code |
-| `model/` | the fitted oscillator and divider stand-ins and their fits |
+| `model/` | the sampled loop model, its parameter table, and the fitted oscillator and divider stand-ins |
 | `tests/` | pytest and cocotb tests, with `cases/`, `fixtures/` and `faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |

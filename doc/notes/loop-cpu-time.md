@@ -41,3 +41,8 @@ other loop run on 8 shared cores) the settling runs ended at 2.70, 2.68 and
 took 3.2 to 3.5 minutes and the transistor runs 13.5, 11.7 and 21.5 minutes,
 so the bench's longest corner (ff) needs about 45 CPU minutes, against about
 61 before.
+
+Those tt and ss runs had the fit with settled bank nodes that was later held
+back (design note "Transistor run at ss: edge drifts after the hand-over").
+Without it the settling runs ended at 2.88 us (tt) and 3.02 us (ss) and took
+15.8 and 17.9 CPU minutes.
