@@ -287,7 +287,8 @@ def build(run, output, extra_sources=(), top=TOP):
 
     output.parent.mkdir(parents=True, exist_ok=True)
     output.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-s", top, "-I", str(run), "-o", str(output),
+    command = ["iverilog", "-g2012", "-s", top, "-I", str(run), "-I", str(WRAPPER.parent),
+               "-o", str(output),
                str(WRAPPER), *map(str, extra_sources), *map(str, sources)]
     compile_step = subprocess.run(command, capture_output=True, text=True)
     if compile_step.returncode != 0 or not output.exists():
