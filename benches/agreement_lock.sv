@@ -64,28 +64,6 @@ module agreement_lock;
   end
 
   // ==========================================================================
-  // Register writes
-  // ==========================================================================
-
-  // set up at a falling edge and taken on the next rise
-  task automatic write(input logic [2:0] address, input logic [7:0] data);
-    @(negedge clk);
-    reg_we    = 1'b1;
-    reg_addr  = address;
-    reg_wdata = data;
-    @(negedge clk);
-    reg_we    = 1'b0;
-  endtask
-
-  // pins 15 ns after every rising edge, where a state can be saved
-  always @(posedge clk) begin
-    #15;
-    $display("agreement_lock: pins at %0d ps %b", longint'($realtime * 1000.0),
-             {bias_en, band, therm, bin, acq, mode, prop_en, trim, div_en, div_restart,
-              div_gate, div_ratio, loss_clear, gate_en});
-  end
-
-  // ==========================================================================
   // Sequence
   // ==========================================================================
 

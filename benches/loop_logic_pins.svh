@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// loop_logic_pins.svh   Pins and instance of loop_logic for Icarus runs
+// loop_logic_pins.svh   Pins, instance and writes of loop_logic in Icarus
 // ----------------------------------------------------------------------------
 
 logic        clk = 1'b0;
@@ -36,3 +36,21 @@ logic        loss_clear;
 logic        gate_en;
 
 loop_logic dut (.*);
+
+// register write, set up at a falling edge and taken on the next rise
+task automatic write(input logic [2:0] address, input logic [7:0] data);
+  @(negedge clk);
+  reg_we    = 1'b1;
+  reg_addr  = address;
+  reg_wdata = data;
+  @(negedge clk);
+  reg_we    = 1'b0;
+endtask
+
+// pins 15 ns after every rising edge, where a state can be saved
+always @(posedge clk) begin
+  #15;
+  $display("%m: pins at %0d ps %b", longint'($realtime * 1000.0),
+           {bias_en, band, therm, bin, acq, mode, prop_en, trim, div_en, div_restart,
+            div_gate, div_ratio, loss_clear, gate_en});
+end
