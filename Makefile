@@ -8,7 +8,7 @@ BUILD    := build
 RTL      := $(sort $(wildcard rtl/*.sv))
 VVP      := $(BUILD)/rtl/pll_logic.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOOPRUN  := $(BUILD)/lock/spec/loop/tt
+SETTLERUN := $(BUILD)/lock/spec/settle/tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
 
@@ -46,17 +46,20 @@ signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; done; \
+	echo "== bench start and CPU times"; \
+	$(PYTHON) .ci/bench_times.py $(BUILD)/signoff/pll || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: setup test signoff
 
 # ----------------------------------------------------------------------------
-# Typical lock run and its plot
+# Loop runs outside sign-off
 # ----------------------------------------------------------------------------
 
+# Settling run at typical and its plot
 lock: setup rtl
-	$(SIGNOFF) sim signoff/pll.toml loop --corner tt --out $(BUILD)/lock
-	$(PYTHON) benches/loop_plot.py --ratio 16 --data $(LOOPRUN)/settle/settle.dat \
+	$(SIGNOFF) sim signoff/pll.toml settle --corner tt --out $(BUILD)/lock
+	$(PYTHON) benches/loop_plot.py --ratio 16 --data $(SETTLERUN)/settle/settle.dat \
 	  --output doc/plots/lock_transient.png
 
 # The whole loop on transistors at typical from the preset, about 100 CPU minutes
@@ -64,11 +67,10 @@ lock-full: setup rtl
 	$(PYTHON) benches/design_config.py $(BUILD)/full/pll.toml --loop-full
 	$(SIGNOFF) sim $(BUILD)/full/pll.toml lock_full --corner tt --out $(BUILD)/lock-full
 
-# The model against the whole transistor loop on a 50 ps phase step
+# The model against the whole transistor core on a 50 ps phase step, with
+# the forced switches beside it: the loop bench alone at one corner
 agreement: setup rtl
-	$(PYTHON) benches/design_config.py $(BUILD)/agreement/pll.toml --agreement
-	$(SIGNOFF) sim $(BUILD)/agreement/pll.toml agreement --corner $(CORNER) \
-	  --out $(BUILD)/agreement/$(CORNER)
+	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out $(BUILD)/agreement/$(CORNER)
 
 # Measured model tables of tt, ss and ff for the logic bench and the tests
 model-cases: setup

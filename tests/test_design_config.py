@@ -22,30 +22,22 @@ def test_design_benches_added(tmp_path):
     assert "lock_full" not in text
 
 
-def test_loop_full_copies_the_loop_cells(tmp_path):
+def test_loop_full_copies_the_settle_cells(tmp_path):
     output = tmp_path / "pll.toml"
     assert design_config.main([str(output), "--loop-full"]) == 0
     text = output.read_text()
     assert benches_of(text)[-1] == "lock_full"
     full = text[text.index('name    = "lock_full"'):]
-    assert 'command = "python3 benches/loop.py --stage full"' in full
-    loop = text[text.index('name    = "loop"'):]
-    cells = re.search(r"cell\s*=\s*\[(.*?)\]", loop, re.S).group(1)
+    assert 'command = "python3 benches/settle.py --stage full"' in full
+    settle = text[text.index('name    = "settle"'):]
+    cells = re.search(r"cell\s*=\s*\[(.*?)\]", settle, re.S).group(1)
     assert re.search(r"cell\s*=\s*\[(.*?)\]", full, re.S).group(1) == cells
     assert '"ring"' in cells and '"clockgate"' in cells
 
 
-def test_agreement_copies_the_loop_cells(tmp_path):
-    output = tmp_path / "pll.toml"
-    assert design_config.main([str(output), "--agreement"]) == 0
-    text = output.read_text()
-    assert benches_of(text)[-1] == "agreement"
-    agreement = text[text.index('name    = "agreement"'):]
-    assert 'command = "python3 benches/agreement.py"' in agreement
-    loop = text[text.index('name    = "loop"'):]
-    cells = re.search(r"cell\s*=\s*\[(.*?)\]", loop, re.S).group(1)
-    assert re.search(r"cell\s*=\s*\[(.*?)\]", agreement, re.S).group(1) == cells
-    assert "lock_full" not in text
+def test_agreement_is_no_longer_an_option(tmp_path):
+    with pytest.raises(SystemExit):
+        design_config.main([str(tmp_path / "pll.toml"), "--agreement"])
 
 
 @pytest.mark.parametrize("arguments", [[], ["--benches", " , "], ["--benches", "nokit"]])

@@ -11,7 +11,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches import logic_state, loop
+from benches import logic_state, loop_deck, settle
 from model import fit_osc, spice
 from model.spice import SpiceError
 
@@ -269,15 +269,15 @@ def stimulus_rows(text):
 
 def test_stimulus_writes():
     first = 5e-9
-    points = loop.reference_edges(first, 10)
+    points = loop_deck.reference_edges(first, 10)
     rises = [points[i][0] for i in range(len(points) - 1) if points[i][1] == 0 and points[i + 1][1] == 1]
     falls = [points[i][0] for i in range(len(points) - 1) if points[i][1] == 1 and points[i + 1][1] == 0]
     writes = [(rises[2], (0, 7)), (rises[4], (2, 0x48)), (rises[6], (4, 0x01))]
-    rows = stimulus_rows(loop.stimulus(writes, 200e-9))
+    rows = stimulus_rows(loop_deck.stimulus(writes, 200e-9))
 
     assert len(rows) == 8
     assert [row["time"] for row in rows] == sorted(row["time"] for row in rows)
-    assert all(row["enable"] == 1 and row["ratio"] == loop.RATIO for row in rows)
+    assert all(row["enable"] == 1 and row["ratio"] == loop_deck.RATIO for row in rows)
     assert [row["write"] for row in rows] == [0, 1, 0, 1, 0, 1, 0, 0]
     assert [(row["address"], row["data"]) for row in rows[1:6:2]] == [(0, 7), (2, 0x48), (4, 0x01)]
     assert rows[-1]["time"] == pytest.approx(200e-9, abs=1e-13)
@@ -287,13 +287,13 @@ def test_stimulus_writes():
         on, off = rows[2 * index + 1], rows[2 * index + 2]
         before = max(fall for fall in falls if fall < edge)
         after = min(fall for fall in falls if fall > edge)
-        assert before - 1e-12 <= on["time"] <= before + loop.REF_EDGE
-        assert after - 1e-12 <= off["time"] <= after + loop.REF_EDGE
+        assert before - 1e-12 <= on["time"] <= before + loop_deck.REF_EDGE
+        assert after - 1e-12 <= off["time"] <= after + loop_deck.REF_EDGE
         assert [rise for rise in rises if on["time"] < rise < off["time"]] == [edge]
 
 
 def test_stimulus_without_writes():
-    rows = stimulus_rows(loop.stimulus([], 100e-9))
+    rows = stimulus_rows(loop_deck.stimulus([], 100e-9))
     assert [row["time"] for row in rows] == pytest.approx([0.0, 100e-9], abs=1e-13)
     assert all(row["write"] == 0 and row["address"] == 0 and row["data"] == 0 for row in rows)
 
@@ -303,9 +303,9 @@ def reference_rises(points):
 
 
 def test_reference_edges_step():
-    points = loop.reference_edges(5e-9, 6, step_cycle=3, step=50e-12, stop=200e-9)
+    points = loop_deck.reference_edges(5e-9, 6, step_cycle=3, step=50e-12, stop=200e-9)
     rises = np.array(reference_rises(points))
-    expected = 5e-9 + loop.REF_PERIOD * np.arange(6) + np.where(np.arange(6) >= 3, 50e-12, 0.0)
+    expected = 5e-9 + loop_deck.REF_PERIOD * np.arange(6) + np.where(np.arange(6) >= 3, 50e-12, 0.0)
     assert rises == pytest.approx(expected, abs=1e-15)
     assert points[0] == (0.0, 0.0)
     assert points[-1] == (200e-9, 0.0)
@@ -314,18 +314,18 @@ def test_reference_edges_step():
 
 
 def test_reference_edges_without_step():
-    points = loop.reference_edges(4e-9, 5, stop=1e-9)
+    points = loop_deck.reference_edges(4e-9, 5, stop=1e-9)
     rises = np.array(reference_rises(points))
-    assert rises == pytest.approx(4e-9 + loop.REF_PERIOD * np.arange(5), abs=1e-15)
+    assert rises == pytest.approx(4e-9 + loop_deck.REF_PERIOD * np.arange(5), abs=1e-15)
     assert points[-1][1] == 0.0 and points[-1][0] > 80e-9
 
     # high for exactly the reference's high time
     falls = [points[i][0] for i in range(len(points) - 1) if points[i][1] == 1 and points[i + 1][1] == 0]
-    assert np.array(falls) - rises == pytest.approx(loop.REF_EDGE + loop.REF_HIGH, abs=1e-15)
+    assert np.array(falls) - rises == pytest.approx(loop_deck.REF_EDGE + loop_deck.REF_HIGH, abs=1e-15)
 
 
 def test_pwl_text():
-    text = loop.pwl_text([(0.0, 0.0), (5e-9, 0.0), (5.2e-9, 1.0), (15e-9, 1.0)], VDD)
+    text = loop_deck.pwl_text([(0.0, 0.0), (5e-9, 0.0), (5.2e-9, 1.0), (15e-9, 1.0)], VDD)
     assert text == "0.000000n 0 5.000000n 0 5.200000n 1.8 15.000000n 1.8"
 
 
@@ -354,7 +354,7 @@ def parameters_of(words):
 
 
 def test_settle_core_swaps_the_stand_ins():
-    lines = loop.settle_core(CORE, OSCILLATOR, DIVIDER).splitlines()
+    lines = settle.settle_core(CORE, OSCILLATOR, DIVIDER).splitlines()
     words = [line.split() for line in lines]
 
     assert words[0][:2] == [".subckt", "pll_core_settle"]
@@ -385,24 +385,24 @@ def test_settle_core_missing_instance_raises(missing):
     if index < len(lines) and lines[index].startswith("+"):
         del lines[index]
     with pytest.raises(SpiceError):
-        loop.settle_core("\n".join(lines), OSCILLATOR, DIVIDER)
+        settle.settle_core("\n".join(lines), OSCILLATOR, DIVIDER)
 
 
 def test_fill():
-    assert loop.fill("a @CORE@ b @STOP_AT@", {"CORE": "pll_core", "STOP_AT": 2.5}) == "a pll_core b 2.5"
+    assert loop_deck.fill("a @CORE@ b @STOP_AT@", {"CORE": "pll_core", "STOP_AT": 2.5}) == "a pll_core b 2.5"
     with pytest.raises(SpiceError):
-        loop.fill("a @CORE@ b @STOP@", {"CORE": "pll_core"})
+        loop_deck.fill("a @CORE@ b @STOP@", {"CORE": "pll_core"})
 
 
 def test_drivers():
-    levels = {pin: index % 2 for index, pin in enumerate(loop.PINS)}
-    lines = loop.drivers(levels).splitlines()
-    assert len(lines) == len(loop.PINS)
-    for line, pin in zip(lines, loop.PINS):
+    levels = {pin: index % 2 for index, pin in enumerate(loop_deck.PINS)}
+    lines = loop_deck.drivers(levels).splitlines()
+    assert len(lines) == len(loop_deck.PINS)
+    for line, pin in zip(lines, loop_deck.PINS):
         assert line.split() == [f"xd_{pin}", f"d_{pin}", pin, "vdd_logic", "logic_driver",
                                 f"init={levels[pin]}"]
     with pytest.raises(KeyError):
-        loop.drivers({pin: 0 for pin in loop.PINS[1:]})
+        loop_deck.drivers({pin: 0 for pin in loop_deck.PINS[1:]})
 
 
 # ----------------------------------------------------------------------------
@@ -410,20 +410,20 @@ def test_drivers():
 # ----------------------------------------------------------------------------
 
 def test_cosim_model_with_a_dump_on_mode():
-    line = loop.cosim_model("/run/loop_logic.vvp", load="/run/a.state", dump="/run/b.state",
+    line = loop_deck.cosim_model("/run/loop_logic.vvp", load="/run/a.state", dump="/run/b.state",
                             dump_ps=3600000, dump_mode=11)
     assert line.endswith('"+state_dump+/run/b.state" "+state_dump_ps+3600000" '
                          '"+state_dump_mode+11"]')
-    assert loop.cosim_model("/run/loop_logic.vvp", load="/run/a.state") == \
+    assert loop_deck.cosim_model("/run/loop_logic.vvp", load="/run/a.state") == \
         logic_state.model_line("/run/loop_logic.vvp", load="/run/a.state")
     with pytest.raises(SpiceError):
-        loop.cosim_model("/run/loop_logic.vvp", load="/run/a.state", dump_mode=11)
+        loop_deck.cosim_model("/run/loop_logic.vvp", load="/run/a.state", dump_mode=11)
     with pytest.raises(SpiceError):
-        loop.cosim_model("/run/loop_logic.vvp", dump="/run/b.state", dump_ps=1000, dump_mode=0)
+        loop_deck.cosim_model("/run/loop_logic.vvp", dump="/run/b.state", dump_ps=1000, dump_mode=0)
 
 
 def test_run_end_chain():
-    lines = [line for line in loop.run_end(11).splitlines() if line.startswith("a")]
+    lines = [line for line in loop_deck.run_end(11).splitlines() if line.startswith("a")]
     flops = [line.split() for line in lines if line.split()[-1] == "end_flop"]
     assert len(flops) == 11
     # data, clock, set, reset, output, inverted output
@@ -432,18 +432,18 @@ def test_run_end_chain():
         assert flop[1] == previous[5]
         assert flop[4] == "d_mode_low"
     assert any(line.split()[1:3] == ["d_end11", "d_done"] for line in lines)
-    assert "rise_delay=16n" in loop.run_end(3)
-    assert len([line for line in loop.run_end(3).splitlines() if line.endswith("end_flop")]) == 3
+    assert "rise_delay=16n" in loop_deck.run_end(3)
+    assert len([line for line in loop_deck.run_end(3).splitlines() if line.endswith("end_flop")]) == 3
     with pytest.raises(SpiceError):
-        loop.run_end(0)
+        loop_deck.run_end(0)
 
 
 def test_settle_end_window():
     dumped = 2.93e-6
-    assert loop.settle_end(dumped, dumped + 1.03e-9) == dumped + 1.03e-9
+    assert settle.settle_end(dumped, dumped + 1.03e-9) == dumped + 1.03e-9
     for end in (dumped + 0.5e-9, dumped + 2.5e-9, dumped - 1e-9):
         with pytest.raises(SpiceError):
-            loop.settle_end(dumped, end)
+            settle.settle_end(dumped, end)
 
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
@@ -523,16 +523,16 @@ def test_last_values(tmp_path):
                    "carry xcore.vctl = 8.123400e-01\n"
                    "  carry bias_en = 1.800000e+00\n"
                    "Note: carry on\n")
-    assert loop.last_values(log) == {"xcore.vctl": pytest.approx(0.81234), "bias_en": pytest.approx(1.8)}
+    assert loop_deck.last_values(log) == {"xcore.vctl": pytest.approx(0.81234), "bias_en": pytest.approx(1.8)}
 
 
 def test_last_values_none_or_missing(tmp_path):
     log = tmp_path / "deck.log"
     log.write_text("Circuit: settling run\nrun finished\n")
     with pytest.raises(SpiceError):
-        loop.last_values(log)
+        loop_deck.last_values(log)
     with pytest.raises(OSError):
-        loop.last_values(tmp_path / "absent.log")
+        loop_deck.last_values(tmp_path / "absent.log")
 
 
 RAW = """\
@@ -565,7 +565,7 @@ Values:
 def test_read_raw_ascii(tmp_path):
     path = tmp_path / "state.raw"
     path.write_text(RAW)
-    raw = loop.read_raw_ascii(path)
+    raw = loop_deck.read_raw_ascii(path)
     assert list(raw) == ["time", "v(taps)", "v(xring.n1)"]
     assert raw["time"] == pytest.approx([0.0, 1e-12, 2e-12])
     assert raw["v(taps)"] == pytest.approx([0.0, 0.9, 1.8])
@@ -580,7 +580,7 @@ def test_read_raw_ascii_garbled(tmp_path, garble):
     path = tmp_path / "state.raw"
     path.write_text(text)
     with pytest.raises(SpiceError):
-        loop.read_raw_ascii(path)
+        loop_deck.read_raw_ascii(path)
 
 
 def snapshot_raw():
@@ -593,7 +593,7 @@ def snapshot_raw():
 
 
 def test_ring_snapshot():
-    state = loop.ring_snapshot(snapshot_raw(), RING_T, 0.4, VDD)
+    state = loop_deck.ring_snapshot(snapshot_raw(), RING_T, 0.4, VDD)
     when = 0.8 * RING_T + 0.4 * RING_T
     assert set(state) == {"taps", "xring.n1", "xtapbuf.a", "tap0", "clkd"}
     assert state["xring.n1"] == pytest.approx(when * 1e9, abs=1e-6)
@@ -604,11 +604,11 @@ def test_ring_snapshot():
 
 def test_ring_snapshot_past_the_end():
     with pytest.raises(SpiceError):
-        loop.ring_snapshot(snapshot_raw(), 2.5e-9, 0.9, VDD)
+        loop_deck.ring_snapshot(snapshot_raw(), 2.5e-9, 0.9, VDD)
     raw = snapshot_raw()
     raw["v(taps)"] = np.where(raw["time"] < 1e-9, 0.0, VDD)
     with pytest.raises(SpiceError):
-        loop.ring_snapshot(raw, RING_T, 0.4, VDD)
+        loop_deck.ring_snapshot(raw, RING_T, 0.4, VDD)
 
 
 # ----------------------------------------------------------------------------
