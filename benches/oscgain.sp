@@ -67,7 +67,7 @@ xbstep   step_in stepb vdd vss_b  oscgain_buf
 xbhib    enb_in  hib   vdd vss_b  oscgain_buf
 
 * ----------------------------------------------------------------------------
-* Chain a, oscillator with tap loads
+* Chain a, oscillator with its tap buffers
 * ----------------------------------------------------------------------------
 
 xbiasa   vddbias 0 ena ibiasa                                     bias
@@ -77,23 +77,23 @@ vidaca   iinta   idaca 0
 xctrla   vddosc  0 iinta acq vctl                                 ctrl
 xring    vddosc  0 vctl band2 band1 band0 tap2 tap1 tap0          ring
 
-xload0   vdd tap0 oscgain_tapload
-xload1   vdd tap1 oscgain_tapload
-xload2   vdd tap2 oscgain_tapload
+xtapbuf  vdd     0 tap2 tap1 tap0 taps clkr1 clkr0 clkd clko     tapbuf
 
-.subckt oscgain_tapload vdd tap
-xn1      a    tap  0   0    sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xp1      a    tap  vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xn2      b    a    0   0    sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xp2      b    a    vdd vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* estimate: 5 fF of wire to the tap buffer
-cwire    tap  0    5f
-.ends oscgain_tapload
+* estimate: sampler switch pair and its route
+cl_taps  taps  0  15f
+* estimate: window flop clock inputs
+cl_clkr1 clkr1 0  4f
+cl_clkr0 clkr0 0  4f
+* estimate: 80 um of wire each as in the core, and the input gates
+cl_clkd  clkd  0  11f
+cl_clko  clko  0  18f
 
 * charge kick into vctl at 20 ns, 250 ps of flat top between 50 ps edges
 ikick    0 vctl  pwl(0 0 20n 0 20.05n {kick} 20.25n {kick} 20.3n 0)
 
-.ic v(tap0)=0
+* Start from the ring's DC balance, where the off band plates sit close to
+* their stages' mean, and kick it into oscillation.
+istart   0 tap0  pwl(0 0 50p 1m 250p 1m 300p 0)
 
 * ----------------------------------------------------------------------------
 * Chain b, mirror alone

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# ring_post.py   Band range and overlap from the ring sweep
+# ring_post.py   Band range, overlap and drift from the ring bench
 # ----------------------------------------------------------------------------
 
 import math
@@ -9,6 +9,11 @@ import sys
 
 BANDS = range(8)
 CODES = (0, 127)
+
+# drift windows of the 400 ns run, seconds
+START_WINDOW = (10e-9, 30e-9)
+END_WINDOW = (380e-9, 400e-9)
+MIN_EDGES = 5
 
 
 class SweepError(Exception):
@@ -57,8 +62,49 @@ def read_sweep(path):
     return table
 
 
+def read_drift(status_path, wave_path):
+    """Return (threshold_v, times, volts) of the drift run."""
+    try:
+        with open(status_path) as handle:
+            fields = handle.read().split()
+    except OSError as error:
+        raise SweepError(f"cannot read {status_path}: {error}")
+    if len(fields) != 4 or fields[0] != "threshold_v" or fields[2] != "tstop_s":
+        raise SweepError(f"{status_path}: drift run did not complete")
+    try:
+        threshold, tstop = float(fields[1]), float(fields[3])
+    except ValueError:
+        raise SweepError(f"{status_path}: unreadable status '{' '.join(fields)}'")
+    if not (math.isfinite(threshold) and threshold > 0 and tstop >= END_WINDOW[1] * 0.999):
+        raise SweepError(f"{status_path}: bad status '{' '.join(fields)}'")
+
+    try:
+        with open(wave_path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SweepError(f"cannot read {wave_path}: {error}")
+    times, volts = [], []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            time, volt = float(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise SweepError(f"{wave_path}:{number}: unreadable line '{line}'")
+        if len(fields) != 2 or not (math.isfinite(time) and math.isfinite(volt)):
+            raise SweepError(f"{wave_path}:{number}: bad line '{line}'")
+        if times and time <= times[-1]:
+            raise SweepError(f"{wave_path}:{number}: time does not rise")
+        times.append(time)
+        volts.append(volt)
+    if not times or times[-1] < END_WINDOW[1] * 0.999:
+        raise SweepError(f"{wave_path}: waveform ends before {END_WINDOW[1] * 1e9:.0f} ns")
+    return threshold, times, volts
+
+
 # ----------------------------------------------------------------------------
-# Figures
+# Range and overlap
 # ----------------------------------------------------------------------------
 
 def band_edges(table):
@@ -101,6 +147,38 @@ def figures(table):
 
 
 # ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+
+def rising_edges(times, volts, threshold):
+    """Times of the rising crossings of threshold, linearly interpolated."""
+    edges = []
+    for index in range(1, len(times)):
+        before, after = volts[index - 1], volts[index]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def window_frequency(edges, window):
+    """Mean frequency of the rising edges inside window, in Hz."""
+    inside = [edge for edge in edges if window[0] <= edge <= window[1]]
+    if len(inside) < MIN_EDGES:
+        raise SweepError(f"{len(inside)} rising edges from {window[0] * 1e9:.0f} to "
+                         f"{window[1] * 1e9:.0f} ns, need {MIN_EDGES}")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def drift(threshold, times, volts):
+    """Frequency at the end of the run against its start, in ppm, and the start in MHz."""
+    edges = rising_edges(times, volts, threshold)
+    start = window_frequency(edges, START_WINDOW)
+    end = window_frequency(edges, END_WINDOW)
+    return 1e6 * (end / start - 1), start / 1e6
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -108,6 +186,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = figures(read_sweep(os.path.join(folder, "ring_freq.txt")))
+        threshold, times, volts = read_drift(os.path.join(folder, "ring_drift.txt"),
+                                             os.path.join(folder, "ring_drift_wave.txt"))
+        result["drift_ppm"], result["f_drift_start_mhz"] = drift(threshold, times, volts)
     except SweepError as error:
         print(f"ring_post: {error}", file=sys.stderr)
         return 1

@@ -53,9 +53,20 @@ xcap0    out  sw0  sky130_fd_pr__cap_mim_m3_1  w=6.38 l=6.38
 xcap1    out  sw1  sky130_fd_pr__cap_mim_m3_1  w=6.38 l=12.76
 xcap2    out  sw2  sky130_fd_pr__cap_mim_m3_1  w=12.76 l=12.76
 
-* switches, about 20 ohm per 330 fF
-xsw0     sw0  band0 vss vss sky130_fd_pr__nfet_01v8_lvt  w=12.5 l=0.15  ad=3.625 as=3.625 pd=26.16  ps=26.16
-xsw1     sw1  band1 vss vss sky130_fd_pr__nfet_01v8_lvt  w=25   l=0.15  ad=7.25  as=7.25  pd=51.16  ps=51.16
-xsw2     sw2  band2 vss vss sky130_fd_pr__nfet_01v8_lvt  w=50   l=0.15  ad=14.5  as=14.5  pd=101.16 ps=101.16
+* Switches, 22 ohm per 330 fF at ss (7 ps). Standard Vt, because an lvt
+* switch leaks 85 nA at ff_hot and would hold its plate 5 mV off the mean.
+xsw0     sw0  band0 vss vss sky130_fd_pr__nfet_01v8      w=12.5 l=0.15  ad=3.625 as=3.625 pd=26.16  ps=26.16
+xsw1     sw1  band1 vss vss sky130_fd_pr__nfet_01v8      w=25   l=0.15  ad=7.25  as=7.25  pd=51.16  ps=51.16
+xsw2     sw2  band2 vss vss sky130_fd_pr__nfet_01v8      w=50   l=0.15  ad=14.5  as=14.5  pd=101.16 ps=101.16
+
+* Plate hold, so that an off plate sits at the stage output's mean instead
+* of floating on the switch's leakage. 250, 125 and 62.5 kohm give about
+* 23 ns with each capacitor, and 62.5 kohm is still 100 times the largest
+* one's reactance at 0.8 GHz. xhigh_po keeps the body near 1 fF, but
+* ngspice drops its temperature coefficient, so the true time constant
+* spans about 13 to 35 ns.
+xhold0   sw0  out  vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=34
+xhold1   sw1  out  vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=17
+xhold2   sw2  out  vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=8.5
 
 .ends ring_stage

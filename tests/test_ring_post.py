@@ -2,6 +2,7 @@
 # test_ring_post.py   Tests of the ring sweep figures
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import subprocess
 import sys
@@ -21,6 +22,29 @@ def write_sweep(folder, table, header="band code f_ghz p_osc_mw"):
     path = folder / "ring_freq.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_drift(folder, f_start=800e6, f_end=800e6, change=200e-9, tstop=400e-9,
+                status=None, threshold=0.9):
+    """Sine about threshold whose frequency steps from f_start to f_end at change."""
+    step = 1 / max(f_start, f_end) / 50
+    lines = []
+    time = 0.0
+    while time <= tstop * (1 + 1e-9):
+        if time < change:
+            phase = f_start * time
+        else:
+            phase = f_start * change + f_end * (time - change)
+        lines.append(f"{time:.10e} {threshold + 0.9 * math.sin(2 * math.pi * phase):.10e}")
+        time += step
+    (folder / "ring_drift_wave.txt").write_text("\n".join(lines) + "\n")
+    if status is None:
+        status = f"threshold_v {threshold} tstop_s {tstop:.6e}"
+    (folder / "ring_drift.txt").write_text(status + "\n")
+
+
+def read_drift(folder):
+    return ring_post.read_drift(folder / "ring_drift.txt", folder / "ring_drift_wave.txt")
 
 
 def geometric_bands(top=1.5, step=1.2, span=1.3):
@@ -119,6 +143,96 @@ def test_code_without_effect_fails(tmp_path):
         ring_post.figures(ring_post.read_sweep(write_sweep(tmp_path, table)))
 
 
+# ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("f_start, f_end", [(800e6, 800.08e6), (800.08e6, 800e6)])
+def test_drift_known_answer_and_sign(tmp_path, f_start, f_end):
+    write_drift(tmp_path, f_start, f_end)
+    ppm, start_mhz = ring_post.drift(*read_drift(tmp_path))
+    assert ppm == pytest.approx(1e6 * (f_end / f_start - 1), abs=0.5)
+    assert abs(ppm) > 99
+    assert start_mhz == pytest.approx(f_start / 1e6, rel=1e-6)
+
+
+def test_drift_frequency_not_doubled(tmp_path):
+    write_drift(tmp_path, 400e6, 404e6)
+    ppm, start_mhz = ring_post.drift(*read_drift(tmp_path))
+    assert start_mhz == pytest.approx(400.0, rel=1e-6)
+    assert ppm == pytest.approx(10000, abs=1)
+
+
+def test_drift_follows_threshold(tmp_path):
+    write_drift(tmp_path, 800e6, 800.04e6, threshold=0.855)
+    ppm, _ = ring_post.drift(*read_drift(tmp_path))
+    assert ppm == pytest.approx(50, abs=0.5)
+
+
+def test_change_outside_windows_is_not_drift(tmp_path):
+    write_drift(tmp_path, 700e6, 800e6, change=5e-9)
+    ppm, start_mhz = ring_post.drift(*read_drift(tmp_path))
+    assert ppm == pytest.approx(0, abs=0.5)
+    assert start_mhz == pytest.approx(800.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("status", [
+    "drift failed",
+    "",
+    "threshold_v 0.9",
+    "threshold_v O.9 tstop_s 4e-07",
+    "threshold_v 0.9 tstop_s 3e-07",
+    "threshold_v nan tstop_s 4e-07",
+])
+def test_bad_drift_status_fails(tmp_path, status):
+    write_drift(tmp_path, status=status)
+    with pytest.raises(ring_post.SweepError):
+        read_drift(tmp_path)
+
+
+def test_short_drift_run_fails(tmp_path):
+    write_drift(tmp_path, tstop=300e-9, status="threshold_v 0.9 tstop_s 4e-07")
+    with pytest.raises(ring_post.SweepError):
+        read_drift(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["garble", "columns", "order"])
+def test_garbled_waveform_fails(tmp_path, damage):
+    write_drift(tmp_path)
+    path = tmp_path / "ring_drift_wave.txt"
+    lines = path.read_text().splitlines()
+    if damage == "garble":
+        lines[500] = lines[500].replace("e-", "x-", 1)
+    elif damage == "columns":
+        lines[500] += " 0.9"
+    else:
+        lines[500], lines[501] = lines[501], lines[500]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ring_post.SweepError):
+        read_drift(tmp_path)
+
+
+def test_missing_waveform_fails(tmp_path):
+    write_drift(tmp_path)
+    (tmp_path / "ring_drift_wave.txt").unlink()
+    with pytest.raises(ring_post.SweepError):
+        read_drift(tmp_path)
+
+
+def test_stopped_ring_fails(tmp_path):
+    write_drift(tmp_path)
+    path = tmp_path / "ring_drift_wave.txt"
+    lines = [line.split()[0] + " 1.8" if float(line.split()[0]) > 350e-9 else line
+             for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ring_post.SweepError):
+        ring_post.drift(*read_drift(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Script
+# ----------------------------------------------------------------------------
+
 def test_script_exits_nonzero_without_file(tmp_path):
     run = subprocess.run([sys.executable, POST], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
                          capture_output=True, text=True)
@@ -126,9 +240,20 @@ def test_script_exits_nonzero_without_file(tmp_path):
     assert "fmin_ghz" not in run.stdout
 
 
+def test_script_exits_nonzero_without_drift(tmp_path):
+    write_sweep(tmp_path, geometric_bands())
+    run = subprocess.run([sys.executable, POST], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "drift_ppm" not in run.stdout
+
+
 def test_script_prints_figures(tmp_path):
     write_sweep(tmp_path, geometric_bands())
+    write_drift(tmp_path, 800e6, 799.96e6)
     run = subprocess.run([sys.executable, POST], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
                          capture_output=True, text=True)
     assert run.returncode == 0
     assert "fmax_ghz = 1.5000" in run.stdout
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["drift_ppm"]) == pytest.approx(-50, abs=0.5)

@@ -15,9 +15,22 @@ bank.
 
 Every stage output carries a fixed 54 fF sky130_fd_pr__cap_mim_m3_1 load and a
 binary-weighted bank of 81, 163 and 326 fF MIM capacitors. Each bank capacitor
-is switched to ground by a nfet_01v8_lvt switch (12.5, 25 and 50 um) on band0,
-band1 and band2. Band 0 (all switches open) is the fastest band and band 7 the
-slowest.
+is switched to ground by a nfet_01v8 switch (12.5, 25 and 50 um, L = 0.15 um)
+on band0, band1 and band2. Band 0 (all switches open) is the fastest band and
+band 7 the slowest. At ss the 50 um switch has 22 ohm, the same as the lvt
+device it replaces, while its leakage at ff_hot is 0.9 nA at 0.9 V against
+85 nA.
+
+The bottom plate of a switched-off capacitor is held at the mean of its
+stage output by a sky130_fd_pr__res_xhigh_po resistor (w = 0.35 um, l = 34,
+17 and 8.5 um, 250, 125 and 62.5 kOhm), which gives a time constant of about
+23 ns with each capacitor and the plate's own capacitance. Without it the
+plate has no DC path and the band's frequency drifts by thousands of ppm over
+hundreds of ns (design note "Ring: switched-off band plates float"). The time
+constant is 17 to 30 ns over the simulated corners. ngspice does not apply the
+xhigh_po temperature coefficient, so in silicon it spans about 13 to 35 ns.
+A resistor whose switch is on loads its stage output (14 uA for 62.5 kOhm at
+tt).
 
 ctrl holds the master of the starving mirror. vctl is the gate and drain of a
 nfet_01v8_lvt diode of the starving devices' length (2.6/0.3 um, 1/17.7 of one
@@ -35,7 +48,7 @@ end of acquisition leaves only the gate's own charge to share (design note
 The taps are the three stage outputs. Rising edges follow in the order tap0,
 tap2, tap1, T/3 apart.
 
-The ring has 23 transistors and ctrl has 9.
+The ring has 23 transistors and 9 resistors, and ctrl has 9 transistors.
 
 ## 2 Ports
 
@@ -54,90 +67,117 @@ The ports are listed in the next table in subcircuit order.
 
 ## 3 Frequency plan
 
-The next table gives the ring frequency in GHz at the typical corner for codes
-0, 64 and 127, and the supply power of ring and ctrl together, which includes
-the dac current drawn through the ctrl diode. Power does not depend on the
-band.
+The next table gives the ring frequency at the typical corner for codes 0 and
+127, and the supply power of ring and ctrl together at each, which includes
+the dac current drawn through the ctrl diode. It is the ring bench's run at
+tt on 21 December. At code 0 the power rises by 0.09 mW from band 0 to band
+7, the load of the switched-in capacitors' hold resistors.
 
-| Band  | Code 0  | Code 64 | Code 127 | Span   |
-|-------|---------|---------|----------|--------|
-| 0     | 1.037   | 1.381   | 1.557    | 50.1 % |
-| 1     | 0.849   | 1.142   | 1.294    | 52.4 % |
-| 2     | 0.721   | 0.977   | 1.110    | 53.9 % |
-| 3     | 0.625   | 0.851   | 0.968    | 54.9 % |
-| 4     | 0.556   | 0.760   | 0.866    | 55.7 % |
-| 5     | 0.497   | 0.681   | 0.777    | 56.2 % |
-| 6     | 0.451   | 0.619   | 0.706    | 56.7 % |
-| 7     | 0.411   | 0.566   | 0.646    | 57.1 % |
-| Power | 4.37 mW | 6.05 mW | 7.14 mW  |        |
+| Band | Code 0    | Code 127  | Span   | Power, code 0 | Power, code 127 |
+|------|-----------|-----------|--------|---------------|-----------------|
+| 0    | 1.027 GHz | 1.544 GHz | 50.4 % | 4.37 mW       | 7.05 mW         |
+| 1    | 0.844 GHz | 1.288 GHz | 52.5 % | 4.39 mW       | 7.11 mW         |
+| 2    | 0.719 GHz | 1.106 GHz | 53.9 % | 4.40 mW       | 7.14 mW         |
+| 3    | 0.625 GHz | 0.968 GHz | 54.8 % | 4.41 mW       | 7.17 mW         |
+| 4    | 0.557 GHz | 0.865 GHz | 55.4 % | 4.43 mW       | 7.20 mW         |
+| 5    | 0.499 GHz | 0.778 GHz | 55.9 % | 4.44 mW       | 7.22 mW         |
+| 6    | 0.453 GHz | 0.708 GHz | 56.2 % | 4.45 mW       | 7.24 mW         |
+| 7    | 0.414 GHz | 0.648 GHz | 56.4 % | 4.46 mW       | 7.25 mW         |
 
-800 MHz lies at code 45 of band 3 (808.5 MHz measured at code 48), leaving 37
-codes below and 74 codes above inside the calibrated range of 8 to 119.
+800 MHz lies near code 45 of band 3 (808.7 MHz measured at code 48 by the
+oscgain bench), leaving 37 codes below and 74 codes above inside the
+calibrated range of 8 to 119.
 
 The band spans are wide, about 50 % at tt. They are set by two facts. The ring
 runs about 30 % slower at ss and 37 % faster at ff than at tt, so the eight
-bands together must cover a ratio of at least 3.2 at tt (3.8 is reached). And
+bands together must cover a ratio of at least 3.2 at tt (3.7 is reached). And
 a binary-weighted bank gives equal steps of capacitance, so the step from band
-0 to band 1 is the largest (22 % at tt, 23 to 28 % at ss and ss_cold where the
-MIM capacitors are high). The hot corners have the narrowest spans (40 % at
-ss, 34 % at ff_hot), and their overlap at that first step is what sets the dac
-ratio.
+0 to band 1 is the largest (22 % at tt, 23 % at ss and 27 % at ss_cold, where
+the MIM capacitors are high). The hot corners have the narrowest spans (40 %
+at ss, 34 % at ff_hot), and their overlap at that first step is what sets the
+dac ratio.
 
-## 4 Range over corners
+## 4 Range and drift over corners
 
 The ring bench runs bias, dac, ctrl and ring with every logic input driven
-through a sky130_fd_sc_hd__buf_2, each tap loaded by one tap-buffer inverter
-(nfet 1.0 um, pfet 2.0 um) driving a like inverter and 5 fF of wire. acq is
-held at 1 so that each run settles in a few ns, because acq only selects
-which node drives the output gate and leaves the static currents unchanged. Each of the 16
-runs measures four tap0 periods after 5 ns. benches/ring_post.py reads the 16
-frequencies and fails on any missing or failed point.
+through a sky130_fd_sc_hd__buf_2. The taps are loaded by the tap buffers of
+ip/tapbuf.sp, whose outputs carry capacitors for the sampler, window flop,
+divider and clock gate inputs and their routes. acq is held at 1 so that each
+run settles in a few ns, because acq only selects which node drives the
+output gate and leaves the static currents unchanged. Every run starts from
+the ring's DC balance, where each off plate sits at its stage's trip point,
+with a 1 mA, 0.25 ns current kick into tap0.
 
-The figures below are from `signoff sim signoff/pll.toml ring --corner CORNER`, schematic with estimated wire loads, with the CPU time of
-each run. The specification's limits are fmin_ghz at most 0.6, fmax_ghz at
-least 1.0 and overlap_pct at least 5.
+Each of the 16 range runs measures four tap0 periods after 5 ns. The drift
+run then holds band 3 at code 48 (808 MHz at tt) for 400 ns, with the step
+limit at 1/50 of the band's top period, and writes the tap0 waveform.
+benches/ring_post.py reads the 16 frequencies and the waveform, and fails on
+any missing or failed point, a short run or an unreadable line. drift_ppm is
+the mean frequency of the rising edges from 380 to 400 ns against that from
+10 to 30 ns, the first 20 ns after the ring has started, and
+f_drift_start_mhz is the latter. A negative value is a ring that slows down.
 
-| Corner  | fmin_ghz | fmax_ghz | overlap_pct | Least span | CPU time |
-|---------|----------|----------|-------------|------------|----------|
-| tt      | 0.412    | 1.557    | 24.6        | 49.9 %     | 44 s     |
-| ss      | 0.303    | 1.098    | 14.7        | 39.6 %     | 40 s     |
-| ff      | 0.564    | 2.156    | 33.8        | 58.5 %     | 60 s     |
-| ss_cold | 0.311    | 1.407    | 26.1        | 57.1 %     | 50 s     |
-| ff_hot  | 0.478    | 1.414    | 14.9        | 33.9 %     | 48 s     |
+The figures below are from `signoff sim signoff/pll.toml ring --corner CORNER`
+on 21 December, schematic with estimated wire loads, with the CPU time of each
+run on 8 shared cores with other runs beside them. The specification's limits
+are fmin_ghz at most 0.6, fmax_ghz at least 1.0 and overlap_pct at least 5.
+drift_ppm has no limit of its own. The architecture asks for 50 ppm.
+
+| Corner  | fmin_ghz | fmax_ghz | overlap_pct | Least span | drift_ppm | f_drift_start_mhz | CPU time |
+|---------|----------|----------|-------------|------------|-----------|-------------------|----------|
+| tt      | 0.415    | 1.544    | 25.4        | 50.4 %     | -24.8     | 808.0             | 90 s     |
+| ss      | 0.305    | 1.088    | 15.5        | 40.2 %     | -17.9     | 573.0             | 82 s     |
+| ff      | 0.568    | 2.141    | 34.3        | 58.8 %     | -15.4     | 1125.5            | 132 s    |
+| ss_cold | 0.314    | 1.393    | 26.9        | 57.4 %     | -43.4     | 652.7             | 117 s    |
+| ff_hot  | 0.482    | 1.405    | 15.6        | 34.2 %     | -20.7     | 834.0             | 118 s    |
+
+The drift that remains is the start's. At the DC balance each off plate sits
+at the stage's trip point, about 28 mV above the running mean at tt, and the
+part of that step which does not pass through the capacitor settles with the
+hold's time constant. It is largest at ss_cold. The same bench with the
+floating plates read +2742 ppm at tt and was still rising at 400 ns.
+
+The drift run takes about half of each run's CPU time, so the bench takes
+1.4 to 2.2 CPU minutes a corner against the one minute of the architecture.
 
 ## 5 Gains for the loop
 
 The oscgain bench sets band 3 and the dac code (through kit buffers) for 800
-MHz at the typical corner. The phase gain K is the advance of the tap0 rising
-edges about 36 to 40 ns after a 2.5 fC charge (10 uA for 250 ps) is put on
-vctl, against an identical run without the charge. The vctl time constant is
-the time at which that advance reaches 63 % of its final value. The mirror
-figures come from a second bias, dac and ctrl without a ring whose code steps
-from 64 to 80.
+MHz at the typical corner, with the taps loaded by the tap buffers as in the
+ring bench and the ring started from its balance. The phase gain K is the
+advance of the tap0 rising edges about 36 to 40 ns after a 2.5 fC charge (10
+uA for 250 ps) is put on vctl, against an identical run without the charge.
+The vctl time constant is the time at which that advance reaches 63 % of its
+final value. The mirror figures come from a second bias, dac and ctrl without
+a ring whose code steps from 64 to 80.
 
-The figures below are from `make design DESIGN_BENCHES=oscgain CORNER=tt`, schematic.
+The figures below are from the oscgain bench at tt on 21 December, run with
+`signoff sim` on the configuration that benches/design_config.py writes for
+`make design DESIGN_BENCHES=oscgain`, schematic.
 
 | Figure                                 | Name                 | Value       |
 |----------------------------------------|----------------------|-------------|
-| Frequency at band 3, code 48           | f_code48_mhz         | 808.5 MHz   |
-| Phase gain, positive charge            | k_plus_ps_per_fc     | 2.19 ps/fC  |
-| Phase gain, negative charge            | k_minus_ps_per_fc    | 2.20 ps/fC  |
-| vctl time constant                     | vctl_tau_ns          | 3.28 ns     |
-| Frequency step per LSB, codes 40-56    | lsb_step_mhz         | 2.92 MHz    |
+| Frequency at band 3, code 48           | f_code48_mhz         | 808.7 MHz   |
+| Phase gain, positive charge            | k_plus_ps_per_fc     | 2.18 ps/fC  |
+| Phase gain, negative charge            | k_minus_ps_per_fc    | 2.19 ps/fC  |
+| vctl time constant                     | vctl_tau_ns          | 3.23 ns     |
+| Frequency step per LSB, codes 40-56    | lsb_step_mhz         | 2.91 MHz    |
 | Step from code 63 to 64                | step_63_64_mhz       | 1.88 MHz    |
 | Mirror time constant, acq = 0          | mirror_tau_acq0_ns   | 171 ns      |
 | Mirror 10-90 % rise, acq = 0           | mirror_rise_acq0_ns  | 372 ns      |
 | Mirror time constant, acq = 1          | mirror_tau_acq1_ns   | 3.7 ns      |
 | Mirror 10-90 % rise, acq = 1           | mirror_rise_acq1_ns  | 4.9 ns      |
-| Ring and ctrl power at band 3, code 48 | p_osc_mw             | 5.71 mW     |
+| Ring and ctrl power at band 3, code 48 | p_osc_mw             | 5.75 mW     |
 
 K is the same for both signs of charge, so the kick response is linear at this
 size. A full-scale kick of 6 to 15 ps therefore needs 2.8 to 6.9 fC.
 
 ## 6 Limits of these results
 
-Only the typical corner has the gains of Section 5. The ring and ctrl draw 5.7
-mW at 800 MHz, close to the 6.0 mW of Architecture, Section 3, but no .noise
-run of the ring has been made, so its flicker margin is not shown here. The
-ring bench and oscgain load the taps with the stand-in inverters, not
-ip/tapbuf.sp.
+Only the typical corner has the gains of Section 5. The ring and ctrl draw
+5.75 mW at 800 MHz, close to the 6.0 mW of the architecture, Section 3, but no
+.noise run of the ring has been made, so its flicker margin and the hold
+resistors' noise are not shown here. The hold time constant over temperature
+rests on the xhigh_po coefficient that ngspice leaves out. drift_ppm is taken
+from the DC balance start, and a deck that starts the ring from .ic v(tap0)=0
+puts the plates about 0.9 V off and sees them settle over about 100 ns.
