@@ -1,10 +1,11 @@
-window bench: early, inside and late over the ring phase in both modes
+window bench: early, inside and late over the ring phase in both modes and on entry to sampling
 * ----------------------------------------------------------------------------
-* window.sp   Window qualifier over the ring phase
+* window.sp   Window qualifier over the ring phase and at mode entry
 * ----------------------------------------------------------------------------
 
 .option method=trap
 .param tper=1n tdel=0 mval=0
+.param tsw=1 msw=0 tdiv=0
 .param ramp={0.32*tper}
 .param ttgt={3.67n+tdel}
 .param dclk=0.7n
@@ -50,12 +51,17 @@ xsp     vddsp 0 refs taps clkr1 clkr0 divout mode vmid vs sign early late sampli
 
 * A kit flop on clkd launches divout one ring cycle before the target edge and
 * holds it for four cycles. Its data changes half a cycle away from clkd.
-vdivd  dsrc  0  pulse(0 {vdd} {ttgt-1.5*tper+dclk} 50p 50p {4*tper} 20n)
+vdivd  dsrc  0  pulse(0 {vdd} {ttgt-1.5*tper+dclk+tdiv} 50p 50p {4*tper} 20n)
 xdivb  dsrc  0  0  vdd  vdd  divd  sky130_fd_sc_hd__buf_2
 xdivf  clkd  divd  0  0  vdd  vdd  divout  sky130_fd_sc_hd__dfxtp_1
 
-vmode  msrc  0  {mval}
+* mode steps from mval to msw at tsw, once the entry case sets tsw
+vmode  msrc  0  pwl(0 {mval} {tsw} {mval} {tsw+100p} {msw})
 xmode  msrc  0  0  vdd  vdd  mode  sky130_fd_sc_hd__buf_2
+
+* moder starts at the level of mode, so the first refs falling edge leaves
+* the entry mask low in both steady modes
+.ic v(xsp.xfm.qn)={mval > 0.9 ? 0 : vdd}
 
 * ----------------------------------------------------------------------------
 * Next stages and routes
@@ -93,6 +99,9 @@ xsign   sign   0  0  vdd  vdd  signb   sky130_fd_sc_hd__inv_1
 set num_threads=1
 set failed = 0
 
+* A measure that fails keeps the value that its name held, so each one is
+* preceded by 9e99 and checked before use.
+
 foreach fname 600 1000
   let per = 1e-6/$fname
   set period = "$&per"
@@ -110,7 +119,12 @@ foreach fname 600 1000
     alterparam tdel = $midv
     reset
     tran 5p 5.05n 0 10p
+    let s_mid = 9e99
     meas tran s_mid find v(sign) at=5.0n
+    if s_mid > 9
+      echo "error: no sign in the balance search at $fname MHz"
+      quit 1
+    end
     if s_mid > 0.9
       set lo = "$midv"
     else
@@ -126,24 +140,35 @@ foreach fname 600 1000
   alterparam tdel = $balv
   reset
   tran 5p 5.05n 0 10p
+  let t_ckn = 9e99
   meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
   let tw = t_ckn - $period/2
+  let t_taps = 9e99
   meas tran t_taps when v(taps)=0.9 rise=1 td=$&tw
   let tw = t_taps - 0.6*$period
+  let t_r0 = 9e99
+  let t_r1 = 9e99
+  let t_kd = 9e99
   meas tran t_r0 when v(clkr0)=0.9 rise=1 td=$&tw
   meas tran t_r1 when v(clkr1)=0.9 rise=1 td=$&t_taps
   let tw = t_taps - 0.3*$period
   meas tran t_kd when v(clkd)=0.9 rise=1 td=$&tw
+
+  * sub-sampling window edges against the sampling instant
+  let t_wa = 9e99
+  let t_wb = 9e99
+  meas tran t_wa when v(xsp.wa)=0.9 rise=1
+  meas tran t_wb when v(xsp.wb)=0.9 rise=1
+  if (t_ckn > 1) or (t_taps > 1) or (t_r0 > 1) or (t_r1 > 1) or (t_kd > 1) or (t_wa > 1) or (t_wb > 1)
+    echo "error: a clock or window edge is missing at $fname MHz"
+    quit 1
+  end
   let clkr0_dev = (t_r0 - t_taps + $period/3)*1e12
   let clkr1_dev = (t_r1 - t_taps - $period/3)*1e12
   let clkd_dev = (t_kd - t_taps)*1e12
   echo "clkr0_dev_{$fname}_ps = $&clkr0_dev"
   echo "clkr1_dev_{$fname}_ps = $&clkr1_dev"
   echo "clkd_dev_{$fname}_ps = $&clkd_dev"
-
-  * sub-sampling window edges against the sampling instant
-  meas tran t_wa when v(xsp.wa)=0.9 rise=1
-  meas tran t_wb when v(xsp.wb)=0.9 rise=1
   let sub_a = (t_ckn - t_wa)*1e12
   let sub_b = (t_wb - t_ckn)*1e12
   echo "sub_a_before_{$fname}_ps = $&sub_a"
@@ -164,9 +189,15 @@ foreach fname 600 1000
         alterparam tdel = $midv
         reset
         tran 5p 5.05n 0 10p
+        let t_ckn = 9e99
+        let q_early = 9e99
         meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
         let t_read = t_ckn + 0.6e-9
         meas tran q_early find v(early) at=$&t_read
+        if q_early > 9
+          echo "error: early not read in the A edge search at $fname MHz"
+          quit 1
+        end
         if q_early > 0.9
           set hi = "$midv"
         else
@@ -186,9 +217,15 @@ foreach fname 600 1000
         alterparam tdel = $midv
         reset
         tran 5p 5.05n 0 10p
+        let t_ckn = 9e99
+        let q_late = 9e99
         meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
         let t_read = t_ckn + 0.6e-9
         meas tran q_late find v(late) at=$&t_read
+        if q_late > 9
+          echo "error: late not read in the B edge search at $fname MHz"
+          quit 1
+        end
         if q_late > 0.9
           set lo = "$midv"
         else
@@ -215,11 +252,19 @@ foreach fname 600 1000
       alterparam tdel = $ev
       reset
       tran 5p 5.05n 0 10p
+      let t_ckn = 9e99
+      let q_early = 9e99
+      let q_late = 9e99
+      let q_sign = 9e99
       meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
       let t_read = t_ckn + 0.6e-9
       meas tran q_early find v(early) at=$&t_read
       meas tran q_late find v(late) at=$&t_read
       meas tran q_sign find v(sign) at=$&t_read
+      if (q_early > 9) or (q_late > 9) or (q_sign > 9)
+        echo "error: a state not read in the sweep at $fname MHz"
+        quit 1
+      end
       let e_ps = (e - $balv)*1e12
       set e_ps = "$&e_ps"
       if q_early > 0.9
@@ -240,6 +285,108 @@ foreach fname 600 1000
       set step = "$&stp"
     end
   end
+
+  * --------------------------------------------------------------------------
+  * Entry to sampling mode
+  * --------------------------------------------------------------------------
+  * Three samples 20 ns apart at one ring phase. mode falls 3.4 ns after the
+  * first, as the logic drives it, and divout starts before the third, as
+  * after a divider restart. The second must read inside with divout still
+  * low, and the third must read as the steady sweep does. States are coded
+  * as early + 2 late. Offsets: balance, mid-way into the early region and
+  * mid-way into the late region.
+  alterparam mval = 1.8
+  alterparam msw = 0
+  alterparam tsw = 6.9e-9
+  alterparam tdiv = 40e-9
+  foreach kind 0 1 2
+    if $kind = 0
+      let e = $balv
+    end
+    if $kind = 1
+      let e = $balv + ($edge_a*1e-12 + $period/2)/2
+    end
+    if $kind = 2
+      let e = $balv - ($edge_b*1e-12 + $period/2)/2
+    end
+    set ev = "$&e"
+    let e_ps = (e - $balv)*1e12
+    set e_ps = "$&e_ps"
+    alterparam tdel = $ev
+    reset
+    tran 5p 45.05n 0 10p
+
+    set states = ""
+    set signs = ""
+    foreach shift 0 20e-9 40e-9
+      let t_ckn = 9e99
+      let q_early = 9e99
+      let q_late = 9e99
+      let q_sign = 9e99
+      let q_div = 9e99
+      let q_mode = 9e99
+      meas tran t_ckn when v(xsp.ckn)=0.9 fall=1 td=$shift
+      let t_read = t_ckn + 0.6e-9
+      meas tran q_early find v(early) at=$&t_read
+      meas tran q_late find v(late) at=$&t_read
+      meas tran q_sign find v(sign) at=$&t_read
+      * divout over the cycle before the sample, from the switch on
+      if $shift = 0
+        let q_div = 0
+      else
+        let t_from = t_ckn - 17.1e-9
+        meas tran q_div max v(divout) from=$&t_from to=$&t_ckn
+      end
+      meas tran q_mode find v(xsp.moder) at=$&t_ckn
+      if (t_ckn > 1) or (q_early > 9) or (q_late > 9) or (q_sign > 9) or (q_div > 9) or (q_mode > 9)
+        echo "error: a state not read in the entry case at $fname MHz"
+        quit 1
+      end
+      let state = (q_early gt 0.9) + 2*(q_late gt 0.9)
+      let sign_bit = q_sign gt 0.9
+      set states = "$states $&state"
+      set signs = "$signs $&sign_bit"
+      if $shift = 0
+        if q_mode < 0.9
+          echo "error: mode retimed to sampling before the first sample at $fname MHz"
+          quit 1
+        end
+        let state_sub = state
+        set state_sub = "$&state_sub"
+      end
+      if $shift = 20e-9
+        if (q_mode > 0.9) or (q_div > 0.9)
+          echo "error: the entry sample at $fname MHz is not in sampling mode with divout low"
+          quit 1
+        end
+        let state_entry = state
+        let sign_entry = sign_bit
+        set state_entry = "$&state_entry"
+        set sign_entry = "$&sign_entry"
+      end
+      if $shift = 40e-9
+        if q_div < 0.9
+          echo "error: divout does not run before the third sample at $fname MHz"
+          quit 1
+        end
+        let state_next = state
+        let sign_next = sign_bit
+        set state_next = "$&state_next"
+        set sign_next = "$&sign_next"
+      end
+    end
+    echo "entry: $fname MHz at $e_ps ps, states$states, signs$signs"
+    if ($state_sub ne 0) or ($state_entry ne 0) or ($state_next ne $kind)
+      echo "entry: $fname MHz at $e_ps ps reads otherwise than expected"
+      set failed = 1
+    end
+    if ($kind > 0) and ($sign_entry ne $sign_next)
+      echo "entry: $fname MHz at $e_ps ps, the comparator decided otherwise at the entry sample"
+      set failed = 1
+    end
+  end
+  alterparam tsw = 1
+  alterparam tdiv = 0
 end
 
 * block power at 800 MHz in sampling mode over one reference period
@@ -251,15 +398,22 @@ tran 10p 25.0n 0 20p
 let prb = -v(vddrb)*i(vddrb)*1e3
 let ptb = -v(vddtb)*i(vddtb)*1e3
 let psp = -v(vddsp)*i(vddsp)*1e3
+let p_rb = 9e99
+let p_tb = 9e99
+let p_sp = 9e99
 meas tran p_rb avg prb from=4.5n to=24.5n
 meas tran p_tb avg ptb from=4.5n to=24.5n
 meas tran p_sp avg psp from=4.5n to=24.5n
+if (p_rb > 1e9) or (p_tb > 1e9) or (p_sp > 1e9)
+  echo "error: a power measure failed"
+  quit 1
+end
 echo "power_refbuf_mw = $&p_rb"
 echo "power_tapbuf_mw = $&p_tb"
 echo "power_sampling_path_mw = $&p_sp"
 
 if $failed = 1
-  echo "error: a state read early and late at once"
+  echo "error: a state read early and late at once, or the entry case failed"
   quit 1
 end
 .endc

@@ -108,12 +108,28 @@ xsr2   vdd vss op  sign  signb sampling_path_nand
 * Window flops, mode retime and window mux
 * ----------------------------------------------------------------------------
 
-xfa    vdd vss divout clkr0 a0  sampling_path_flop
-xfb    vdd vss a0     clkr1 b0  sampling_path_flop
-
 xrfn   vdd vss refs   refsn  sampling_path_inv
-xfm    vdd vss mode   refsn  moder sampling_path_flop
+xfm    vdd vss mode   refsn  moder  sampling_path_flop
 xmdn   vdd vss moder  modern sampling_path_inv
+
+* entry mask, maskn low for one reference cycle after moder falls
+* The divider's first edge comes about 40 ns after its restart, so the first
+* sample in sampling mode would find A0 and B0 low and read early. The mask
+* holds them at the retime flops' inputs, which keeps gates out of the paths
+* to the qualifier, and it ends on refs falling, after the logic has taken
+* early and late.
+* load: one flop clock on refsn (3.5 um of gate), one flop input on moder
+xfd    vdd vss moder  refsn  moderd sampling_path_flop
+xmkn   vdd vss moderd modern maskn  sampling_path_nand
+* estimate: 20 um to the two window gates
+cmaskn maskn vss 2f
+
+xdvn   vdd vss divout  divoutn sampling_path_inv
+xdva   vdd vss divoutn maskn   diva    sampling_path_nand
+xfa    vdd vss diva    clkr0   a0      sampling_path_flop
+xamn   vdd vss a0      maskn   a0n     sampling_path_nand
+xam    vdd vss a0n     a0m     sampling_path_inv
+xfb    vdd vss a0m     clkr1   b0      sampling_path_flop
 
 xmxa   vdd vss moder modern a0 wa wina sampling_path_mux
 xmxb   vdd vss moder modern b0 wb winb sampling_path_mux

@@ -21,6 +21,9 @@ Assumptions, each a simplification of the transistor loop:
   measured at window_hz. A restart loads the divider after the next sample,
   on the ring edge nearest it. In sub-sampling mode both window edges
   follow the reference, so every sample is inside.
+- The sampling path retimes mode on the reference's falling edge. For one
+  reference cycle from a retimed change to sampling mode the window is
+  masked, so the first sample in sampling mode is inside.
 - The mirror's filter node follows the DAC code through mirror_tau_s in
   every state. In acquisition the ring follows the code through
   bypass_tau_s instead, and the release adds release_step_lsb.
@@ -223,6 +226,9 @@ class Analog:
         self.ring_cycles = 0.0
 
         self.sample = None
+        self.mode_retimed = 0
+        self.entry_mask = False
+        self.edge_came = True
         self.loss = False
         self.since_edge_s = 0.0
         self.gate_open = False
@@ -245,6 +251,8 @@ class Analog:
         self.ring_hz = self.blocks.ring_hz(band, code)
         self.error_s = error_s
         self.divider_on = True
+        self.mode_retimed = 1
+        self.entry_mask = False
         if sample:
             self.sample = self.decide(mode=1, div_en=0)
 
@@ -263,7 +271,8 @@ class Analog:
         error = self.error_s
         if self.jitter_s:
             error += self.jitter_s * float(self.random.standard_normal())
-        if mode:
+        # The entry mask reads inside, as sub-sampling does
+        if mode or self.entry_mask:
             early = late = False
         elif div_en and self.divider_on:
             early, late = self.blocks.window(error, period)
@@ -329,6 +338,12 @@ class Analog:
         if starting:
             self.error_s = self.start_phase_s
             self.ring_cycles = (self.start_phase_s * hz) % 1.0
+
+        # Mode retime on the falling edge, which follows only an edge that came
+        if self.edge_came:
+            self.entry_mask = bool(self.mode_retimed) and not pins["mode"]
+            self.mode_retimed = pins["mode"]
+        self.edge_came = reference
 
         # Divider restart is armed here and loads after the next sample
         if not pins["div_en"]:
@@ -1150,6 +1165,60 @@ def edge_response(parameters, step_s=50e-12, ratio=16, settle_cycles=10, cycles=
     errors = [loop.inputs["edge_error_s"] - step_s]
     errors += [loop.step()["edge_error_s"] for _ in range(cycles - 1)]
     return np.array(errors) - reference
+
+
+def edge_response_from(parameters, start, step_s=50e-12, ratio=16, cycles=30, settings=None):
+    """Edge error in each cycle after a reference phase step, from a given lock.
+
+    start gives the loop at the stepped edge, before the step: acc, the
+    logic's integrator; code, the fractional code that the ring follows;
+    held_v, the held error there; fit_error, the ring's frequency over the
+    table's, less one. The errors are taken from the edge error that
+    held_v stands for, so they start at minus the step.
+    """
+    try:
+        acc = int(start["acc"])
+        code = float(start["code"])
+        held = float(start["held_v"])
+        fit_error = float(start["fit_error"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"start state incomplete: {error}") from error
+    if not 0 <= acc <= ACC_MAX or not all(map(math.isfinite, (code, held, fit_error))):
+        raise ModelError(f"start state out of range: {start}")
+    cycles_to_lock, loop = lock_run(parameters, ratio, 0.0, settings)
+    if cycles_to_lock is None:
+        raise ModelError(f"no lock at N = {ratio}")
+    for _ in range(64):
+        loop.step()
+    if not in_subsampling(loop):
+        raise ModelError("the model left sub-sampling lock before the step")
+
+    # The ring runs off the table by the measured fit error
+    logic, analog = loop.logic, loop.analog
+    blocks = analog.blocks
+    table_hz = blocks.ring_hz
+    blocks.ring_hz = lambda band, at: (1.0 + fit_error) * table_hz(band, at)
+    logic.acc = acc
+    analog.filter_code = analog.drive_code = code
+    analog.ring_hz = blocks.ring_hz(analog.band, code)
+
+    # Edge error of the held level, and the tail of the kick that it gave
+    slope = analog.p.slope_at(analog.ring_hz)
+    error = -held / slope
+    period = 1.0 / analog.ring_hz
+    if abs(error) >= period / 4:
+        raise ModelError(f"held error {held:.3f} V lies outside the sampled edge")
+    charge = blocks.charge(blocks.held(error, period), False, False, logic.trim)
+    analog.carry_s = analog.p.kick_s_per_c * charge * (1.0 - blocks.kick_share)
+
+    analog.error_s = error - step_s
+    sample = analog.decide(logic.pins["mode"], logic.pins["div_en"])
+    analog.sample = sample
+    loop.inputs.update(sign=int(sample["sign"]), early=int(sample["early"]),
+                       late=int(sample["late"]), edge_error_s=analog.error_s)
+    errors = [analog.error_s]
+    errors += [loop.step()["edge_error_s"] for _ in range(cycles - 1)]
+    return np.array(errors) - error
 
 
 # ============================================================================

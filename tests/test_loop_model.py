@@ -240,6 +240,94 @@ def test_gated_count_counts_ring_cycles():
 
 
 # ============================================================================
+# Entry to sampling mode
+# ============================================================================
+
+def entry_case(start):
+    """Sub-sampling lock with the divider stopped, then the logic's switch to
+    sampling mode with a restart. The window is 2 ps either side at 800 MHz,
+    so any edge error of 3 ps reads early or late once the divider runs."""
+    p = linear()
+    p.window_early_s, p.window_late_s, p.window_hz = 2e-12, 2e-12, 0.8e9
+    analog = lm.Analog(p, ratio=16)
+    code = ideal_code(p)
+    analog.start_running(3, code, error_s=start)
+    analog.cycle(locked_pins(code) | {"prop_en": 0})
+    entry = locked_pins(code, mode=0) | {"div_restart": 1}
+    return p, analog, code, entry
+
+
+@pytest.mark.parametrize("start", [5e-12, -5e-12])
+def test_entry_sample_takes_the_held_voltage(start):
+    """The first sample after the switch is masked: the comparator and the
+    held voltage act, with 1 fC of gm charge, not the full-scale kick."""
+    p, analog, code, entry = entry_case(start)
+    blocks = analog.blocks
+    first = analog.cycle(entry | {"prop_en": 0})
+    assert (first["early"], first["late"]) == (0, 0)
+    held = analog.sample["held"]
+    assert held == pytest.approx(-SLOPE_V_PER_S * start)
+    assert first["sign"] == int(held > p.comparator_offset_v)
+    charge = blocks.charge(held, analog.sample["early"], analog.sample["late"], 8)
+    assert charge == pytest.approx(math.copysign(1e-15, start), rel=1e-6)
+
+    # the held charge moves the edge by 2 ps, a full-scale kick would be 33.5
+    second = analog.cycle(locked_pins(code, mode=0))
+    assert second["edge_error_s"] == pytest.approx(start - KICK_S_PER_C * charge, rel=1e-3)
+    assert abs(second["edge_error_s"]) == pytest.approx(3e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("start", [5e-12, -5e-12])
+def test_second_sample_after_entry_is_qualified(start):
+    p, analog, code, entry = entry_case(start)
+    analog.cycle(entry | {"prop_en": 0})
+    second = analog.cycle(locked_pins(code, mode=0))
+    assert (second["early"], second["late"]) == ((1, 0) if start > 0 else (0, 1))
+    third = analog.cycle(locked_pins(code, mode=0))
+    full = KICK_S_PER_C * p.gm_full_scale_c
+    assert third["edge_error_s"] == pytest.approx(
+        second["edge_error_s"] - math.copysign(full, start), rel=1e-3)
+
+
+def test_unmasked_entry_would_read_early():
+    """The case that the mask removes: without it the stopped divider's low
+    A reads early whatever the edge error."""
+    _, analog, code, entry = entry_case(-5e-12)
+    analog.mode_retimed = 0
+    first = analog.cycle(entry | {"prop_en": 0})
+    assert not analog.entry_mask
+    assert (first["early"], first["late"]) == (1, 0)
+
+
+def test_mask_only_on_entry_to_sampling():
+    _, analog, code, entry = entry_case(5e-12)
+    sampling = locked_pins(code, mode=0)
+    analog.cycle(entry)
+    assert analog.entry_mask
+    masks = []
+    for _ in range(4):
+        analog.cycle(sampling)
+        masks.append(analog.entry_mask)
+    analog.cycle(locked_pins(code))
+    masks.append(analog.entry_mask)
+    analog.cycle(locked_pins(code))
+    masks.append(analog.entry_mask)
+    assert masks == [False] * 6
+
+
+def test_mask_waits_for_the_next_falling_edge():
+    """Without a reference edge there is no falling edge to end the mask."""
+    _, analog, code, entry = entry_case(5e-12)
+    sampling = locked_pins(code, mode=0)
+    analog.cycle(entry, reference=False)
+    assert analog.entry_mask
+    analog.cycle(sampling, reference=True)
+    assert analog.entry_mask
+    analog.cycle(sampling)
+    assert not analog.entry_mask
+
+
+# ============================================================================
 # Logic
 # ============================================================================
 
@@ -397,6 +485,10 @@ def test_miscount_returns_to_sampling_mode():
     seen = loop.run_until(lambda run: run.logic.pins["mode"] == 0, 100)
     assert seen is not None
     assert loop.logic.state == lm.ACQ
+
+    # the first sample in sampling mode is masked
+    assert (loop.inputs["early"], loop.inputs["late"]) == (0, 0)
+    assert loop.analog.entry_mask
 
 
 def test_right_count_keeps_lock():

@@ -931,6 +931,55 @@ async def control_write_in_miscount_cycle(dut):
 
 
 # ============================================================================
+# Entry to sampling mode
+# ============================================================================
+
+class EntrySamples:
+    """early and late of the first samples after each switch to sampling mode."""
+
+    def __init__(self, count):
+        self.count = count
+        self.entries = []
+
+    def __call__(self, loop, previous, pins):
+        if previous is not None and previous["mode"] and not pins["mode"]:
+            self.entries.append([])
+        if self.entries and len(self.entries[-1]) < self.count:
+            self.entries[-1].append((loop.result["early"], loop.result["late"]))
+
+
+@bench_case
+async def forced_sampling_entry(dut):
+    # The first sample after each switch finds the divider restarting and is
+    # masked. A locked loop reads inside at that sample and every later one.
+    table = parameters()
+    loop = await open_loop(dut, table)
+    loop.watch(never_cal_fail)
+    await cold_start(loop)
+    samples = EntrySamples(32)
+    loop.watch(samples)
+    for _ in range(2):
+        await write(dut, CONTROL, FORCE_ENABLE)
+        await loop.edges(40)
+        await write(dut, CONTROL, FORCE_ENABLE | FORCE_MODE)
+        await loop.edges(40)
+    await write(dut, CONTROL, 0)
+    await loop.edges(HOLD_EDGES)
+
+    failures = []
+    if len(samples.entries) != 2:
+        failures.append(f"{len(samples.entries)} entries to sampling mode, 2 forced")
+    for number, entry in enumerate(samples.entries, start=1):
+        outside = [index + 1 for index, (early, late) in enumerate(entry) if early or late]
+        if len(entry) < samples.count or outside:
+            failures.append(f"entry {number}: early or late at samples {outside} "
+                            f"of {len(entry)}")
+    if not locked(loop.pins):
+        failures.append("not back in sub-sampling lock after the release")
+    loop.check(failures)
+
+
+# ============================================================================
 # End codes
 # ============================================================================
 

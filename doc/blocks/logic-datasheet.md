@@ -240,7 +240,7 @@ The cocotb benches drive the ports of pll_logic directly in Icarus and are run f
 
 The reset test (benches/reset.py with benches/reset_tb.sv) builds eight instances of the RTL, each from the unknown power-up state, and holds enable low in all of them with the reference running. The other inputs are all low, all high, gate_ack high, gate_ack and loss high, two alternating bit patterns, and two random patterns that change twice a cycle from fixed seeds. After eight reference cycles the 43 output bits of every instance are checked on each of the next 24 falling edges of clk, and the test prints `unknown_outputs = N`, the number of instance and bit pairs that were unknown on any of them.
 
-The logic bench (benches/logic.py with tests/cocotb/logic_bench.py) runs the RTL in Icarus against the sampled loop model on the measured block table at tt (tests/cases/model_parameters_tt.json). Its 34 cases are listed in the next table.
+The logic bench (benches/logic.py with tests/cocotb/logic_bench.py) runs the RTL in Icarus against the sampled loop model on the measured block table at tt (tests/cases/model_parameters_tt.json). Its 35 cases are listed in the next table.
 
 | Group | Cases |
 |---|---|
@@ -251,8 +251,11 @@ The logic bench (benches/logic.py with tests/cocotb/logic_bench.py) runs the RTL
 | ratio change | ratio_change_in_fll_count, ratio_change_in_gain_count |
 | enable | enable_toggled_in_band_search, enable_toggled_in_fll_count, enable_fall_around_gate_request |
 | miscount | control_write_in_miscount_cycle |
+| mode entry | forced_sampling_entry |
 | end codes | drift_to_top_code, drift_to_bottom_code, relock_near_top_code, relock_near_bottom_code |
 | trim | trim_at_high_gain_end, trim_at_low_gain_end |
 | jitter and drift | lock_held_with_ring_jitter, calibrated_cold_running_hot, calibrated_hot_running_cold |
 
-The bench prints `failures = N`, the number of failed cases, and `miscount_escapes = N`, the number of FLL windows with a wrong count after which the logic stayed in sub-sampling mode. The run of `python3 benches/logic.py` on 21 December gave failures = 0 and miscount_escapes = 0.
+The bench prints `failures = N`, the number of failed cases, and `miscount_escapes = N`, the number of FLL windows with a wrong count after which the logic stayed in sub-sampling mode. The run of `signoff sim signoff/pll.toml logic` on 21 December gave failures = 0 and miscount_escapes = 0.
+
+forced_sampling_entry forces sampling mode twice from a sub-sampling lock and checks the first 32 samples after each entry. The sampling path masks the first of them, whose divider window is not yet running, so every sample reads inside. The RTL takes the masked sample like any sample inside the window, as a decision by sign alone. On the loop model without the mask the case fails at the first sample of each entry.

@@ -39,6 +39,22 @@ select A0 and B0 (mode = 0) or A1 and B1 (mode = 1), and two TSPC flops on ck
 sample them at the sampling instant. early is the inverse of the A flop and
 late is the B flop.
 
+**Entry mask.** The logic restarts the divider when it enters sampling mode,
+and the divider gives its first edge about 40 ns later, after the first sample
+in the new mode. At that sample A0 and B0 would both be low, so the qualifier
+would read early and gm would give a full-scale kick. A second TSPC flop on
+refs falling holds the retimed mode for one more reference cycle, and a NAND
+gate combines the two into maskn, which is low for exactly one reference cycle
+from the retiming of mode = 0. While maskn is low a NAND gate on the divout
+input of the A0 flop holds A0 high, and a NAND gate and inverter on the input
+of the B0 flop hold B0 low, so the first sample reads inside and the held
+voltage and sign act on it as on any sample inside the window. The next sample is qualified by the divider's window as before.
+The mask never acts in sub-sampling mode, in steady sampling mode or on the
+switch to sub-sampling. It acts ahead of the retime flops, so the path from A0
+and B0 to the qualifier keeps its timing, and it ends on refs falling, after
+the logic has taken early and late. It adds 27 transistors and one flop clock
+(3.5 um of gate) on the inverted copy of refs.
+
 ## 2 Ports
 
 The ports are listed in the next table in subcircuit order.
@@ -76,24 +92,45 @@ sign, early and late are read 0.6 ns after ckn in every run of the window
 bench, and every reading there matched the expected state.
 
 The sampling-mode window seen by the qualifier, with the margins of the
-design review's false-lock case, is given in the next table (window bench). A
-is the time from the effective rise of A to the target edge, B from the target
-edge to the effective rise of B. Both falling crossings of the sampled tap lie
-T/2 from the target edge.
+design review's false-lock case, is given in the next table (window bench at
+tt, ss and ff, 21 December). A is the time from the effective rise of A to the
+target edge, B from the target edge to the effective rise of B. Both falling
+crossings of the sampled tap lie T/2 from the target edge. The searches step
+by T/512, 2 ps at 1.0 GHz.
 
 | Item                                         | tt 0.6 GHz | tt 1.0 GHz | ss 1.0 GHz | ff 1.0 GHz | Limit        |
 |----------------------------------------------|------------|------------|------------|------------|--------------|
-| A before the target edge, ps                 | 532        | 310        | 269        | 313        | about T/3    |
-| B after the target edge, ps                  | 575        | 353        | 392        | 349        | at least 100 |
-| A after the falling crossing before it, ps   | 301        | 190        | 231        | 187        | at least 100 |
-| B before the next falling crossing, ps       | 259        | 147        | 108        | 151        | at least 100 |
+| A before the target edge, ps                 | 529        | 306        | 259        | 310        | about T/3    |
+| B after the target edge, ps                  | 575        | 353        | 394        | 349        | at least 100 |
+| A after the falling crossing before it, ps   | 304        | 194        | 241        | 190        | at least 100 |
+| B before the next falling crossing, ps       | 259        | 147        | 106        | 151        | at least 100 |
 
-At ss and 1.0 GHz the window sits 60 ps late, and B keeps only 8 ps over the
+At ss and 1.0 GHz the window sits 60 ps late, and B keeps only 6 ps over the
 100 ps margin. At 0.6 GHz every margin is above 219 ps at all three corners.
+The entry mask puts one more gate input on A0, which makes A rise 3 to 10 ps
+later than without it. B and the sub-sampling window are unchanged.
 
 Over 1.5 ring periods in 1/8-period steps the bench reads late, then inside,
 then early in sampling mode, and inside everywhere in sub-sampling mode, at
 both frequencies and all three corners.
+
+The entry case of the bench takes three samples 20 ns apart at one ring
+phase. mode falls 3.4 ns after the first, and divout stays low
+until one ring cycle before the third, as after a divider restart. It runs at
+the balance point and mid-way into the early and late regions found by the
+edge searches. The states read at the three samples are given in the next
+table (window bench at tt, ss and ff, 0.6 and 1.0 GHz, 21 December).
+
+| Ring phase          | Last sub-sampling sample | First sampling sample | Second sampling sample |
+|---------------------|--------------------------|-----------------------|------------------------|
+| balance             | inside                   | inside                | inside                 |
+| in the early region | inside                   | inside                | early                  |
+| in the late region  | inside                   | inside                | late                   |
+
+Every corner and frequency gave these states, and in the early and late
+regions sign at the first sampling sample equalled sign at the second. The
+same case on the netlist without the mask read early at the first sampling
+sample in all 18 runs.
 
 ## 4 Static phase error
 
