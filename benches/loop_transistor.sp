@@ -1,6 +1,6 @@
-laostep-pll transistor run started in lock
+laostep-pll transistor core started in lock
 * ----------------------------------------------------------------------------
-* loop_transistor.sp   Transistor run of the loop bench
+* loop_transistor.sp   Switch and step decks of the loop bench
 * ----------------------------------------------------------------------------
 
 .include @HEADER@
@@ -29,23 +29,21 @@ vrefsrc  refsrc    0 pwl(@REF_EDGES@)
 .include @BUFFERED_DRIVER@
 
 * ----------------------------------------------------------------------------
-* Start from the settling run and run
+* Start in lock and run
 * ----------------------------------------------------------------------------
 
 .include @START@
 
 .option method=trap klu
-.save v(ref) v(xcore.taps) v(mode) v(div_en) v(divout) v(clk_out) v(xcore.vctl) i(vcore)
-+ @PROP_CURRENTS@ v(div_restart)
+.save @SAVES@
++ @PROP@
 .tran 25p @STOP@
 
+* The run pauses after the first cycles, whose file the bench reads to
+* decide whether the fit error lets the deck go on.
 .control
-* see the settling run for xtrtol
 set xtrtol=7
-run
-let iprop = @PROP_EXPRESSION@
-wrdata transistor.dat v(ref) v(xcore.taps) v(mode) v(div_en) v(divout) v(clk_out) v(xcore.vctl) i(vcore) iprop
-+ v(div_restart)
+@CONTROL@
 rusage totcputime
 .endc
 

@@ -36,6 +36,7 @@ START_BAND      = 4
 START_CODE      = 64
 
 CODES           = (0, 32, 48, 63, 64, 96, 127)
+LOCK_CODES      = (-4, -2, 0, 2, 4)
 SLOPE_HZ        = (0.6e9, 0.8e9, 1.0e9)
 GM_ERRORS       = (-0.2, -0.1, -0.04, -0.02, 0.0, 0.02, 0.04, 0.1, 0.2)
 TRIM_ERROR      = 0.04
@@ -293,16 +294,19 @@ def gm_point(time, waves, vdd, edge, stop):
             "vmid_v": vmid, "pulse_start_s": start - sample, "pulse_width_s": end - start}
 
 
+def trim_slope(trim, points):
+    """Charge per volt between the two points of one trim."""
+    if len(points) != 2:
+        raise MeasureError(f"trim {trim}: two points needed, {len(points)} given")
+    low, high = sorted(points, key=lambda point: point["error_v"])
+    if not high["error_v"] > low["error_v"]:
+        raise MeasureError(f"trim {trim}: both points at the same held error")
+    return (high["charge_c"] - low["charge_c"]) / (high["error_v"] - low["error_v"])
+
+
 def trim_gains(pairs, reference):
     """Small-signal charge per volt at each trim, relative to the reference trim."""
-    slopes = {}
-    for trim, points in pairs.items():
-        if len(points) != 2:
-            raise MeasureError(f"trim {trim}: two points needed, {len(points)} given")
-        low, high = sorted(points, key=lambda point: point["error_v"])
-        if not high["error_v"] > low["error_v"]:
-            raise MeasureError(f"trim {trim}: both points at the same held error")
-        slopes[trim] = (high["charge_c"] - low["charge_c"]) / (high["error_v"] - low["error_v"])
+    slopes = {trim: trim_slope(trim, points) for trim, points in pairs.items()}
     missing = sorted(set(range(16)) - set(slopes))
     if missing:
         raise MeasureError(f"no gain at trims {missing}")
@@ -492,25 +496,35 @@ class ModelBench:
         parameters.band_high_hz = high
         parameters.band = preset_band(low, high, TARGET_HZ)
 
-    def dac_sweep(self, parameters):
+    def dac_point(self, parameters, code):
         band = parameters.band
-        hz, vctl, iint = [], [], []
-        for code in CODES:
-            estimate = parameters.band_low_hz[band] + code / 127 * (
-                parameters.band_high_hz[band] - parameters.band_low_hz[band])
-            point, control, diode = self.ring("dac", band, code, 1.2 * estimate, 0.85 * estimate)
-            hz.append(point)
-            vctl.append(control)
-            iint.append(diode)
-        parameters.dac_codes = list(CODES)
+        estimate = parameters.band_low_hz[band] + code / 127 * (
+            parameters.band_high_hz[band] - parameters.band_low_hz[band])
+        return self.ring("dac", band, code, 1.2 * estimate, 0.85 * estimate)
+
+    def dac_sweep(self, parameters):
+        points = {code: self.dac_point(parameters, code) for code in CODES}
+        self.lock_code = code_for(CODES, [points[code][0] for code in CODES], TARGET_HZ)
+
+        # The ring's frequency bends with V_ctl, and a chord over 16 codes lies
+        # up to about 500 ppm below it at tt, which moves the model's lock code
+        # off the ring's. Codes two apart around the lock take that out.
+        centre = int(round(self.lock_code))
+        for step in LOCK_CODES:
+            code = centre + step
+            if 0 < code < 127 and code not in points:
+                points[code] = self.dac_point(parameters, code)
+        codes = sorted(points)
+        hz = [points[code][0] for code in codes]
+        vctl = [points[code][1] for code in codes]
+        parameters.dac_codes = codes
         parameters.ring_hz = hz
         parameters.dac_vctl_v = vctl
-        parameters.dac_iint_v = iint
-        at = dict(zip(CODES, hz))
-        parameters.dac_lsb_hz = (at[96] - at[32]) / 64
-        parameters.dac_step_63_64_lsb = (at[64] - at[63]) / parameters.dac_lsb_hz
-        self.lock_code = code_for(CODES, hz, TARGET_HZ)
-        parameters.vctl_lock_v = float(np.interp(self.lock_code, CODES, vctl))
+        parameters.dac_iint_v = [points[code][2] for code in codes]
+        parameters.dac_lsb_hz = (points[96][0] - points[32][0]) / 64
+        parameters.dac_step_63_64_lsb = (points[64][0] - points[63][0]) / parameters.dac_lsb_hz
+        self.lock_code = code_for(codes, hz, TARGET_HZ)
+        parameters.vctl_lock_v = float(np.interp(self.lock_code, codes, vctl))
 
     # ------------------------------------------------------------------------
     # Held slope, sampler rails and window edges
@@ -536,10 +550,10 @@ class ModelBench:
         levels.update(bits("trim", TRIM, 4))
         return levels
 
-    def slopes(self, parameters):
+    def slopes(self, parameters, targets=SLOPE_HZ):
         low, high = parameters.band_low_hz, parameters.band_high_hz
         measured, slopes = [], []
-        for target in SLOPE_HZ:
+        for target in targets:
             if target == TARGET_HZ:
                 band, code = parameters.band, int(round(self.lock_code))
             else:
@@ -610,7 +624,8 @@ class ModelBench:
         time, waves = self.simulate("gm", name, "model_gm.sp", values, vectors)
         return gm_point(time, waves, self.vdd, GM_EDGE, GM_EDGE + GM_AFTER)
 
-    def gm(self, parameters):
+    def gm(self, parameters, trims=range(16)):
+        """gm's table at trim 8, and the gain of the given trims against trim 8's."""
         code = int(round(self.lock_code))
         middle = self.vdd / 2
 
@@ -618,7 +633,7 @@ class ModelBench:
         # pilot edge at mid-rail centres the sweep. Each point keeps the
         # error that was actually held.
         pilot = self.gm_case("pilot", code, TRIM, middle)
-        offset = pilot["error_v"]
+        self.gm_offset = offset = pilot["error_v"]
         points = []
         for error in GM_ERRORS:
             name = f"trim{TRIM:02d}_{error * 1e3:+04.0f}mv"
@@ -632,15 +647,26 @@ class ModelBench:
         parameters.vmid_v = float(np.mean([point["vmid_v"] for point in points]))
         parameters.pulse_start_s = pilot["pulse_start_s"]
         parameters.pulse_width_s = pilot["pulse_width_s"]
+        self.gm_reference = [point for point, error in zip(points, GM_ERRORS)
+                             if abs(error) == TRIM_ERROR]
 
-        pairs = {}
-        for trim in range(16):
-            if trim == TRIM:
-                pairs[trim] = [point for point, error in zip(points, GM_ERRORS) if abs(error) == TRIM_ERROR]
-                continue
-            pairs[trim] = [self.gm_case(f"trim{trim:02d}_{sign * TRIM_ERROR * 1e3:+04.0f}mv", code,
-                                        trim, middle + sign * TRIM_ERROR - offset) for sign in (-1, 1)]
-        parameters.gm_trim_gain = trim_gains(pairs, TRIM)
+        trims = list(trims)
+        if trims:
+            pairs = {trim: self.gm_pair(trim) for trim in trims}
+            parameters.gm_trim_gain = trim_gains(pairs, TRIM)
+
+    def gm_pair(self, trim):
+        """Two held errors either side of zero at one trim."""
+        if trim == TRIM:
+            return self.gm_reference
+        code = int(round(self.lock_code))
+        middle = self.vdd / 2
+        return [self.gm_case(f"trim{trim:02d}_{sign * TRIM_ERROR * 1e3:+04.0f}mv", code, trim,
+                             middle + sign * TRIM_ERROR - self.gm_offset) for sign in (-1, 1)]
+
+    def gm_trim(self, trim):
+        """gm's small-signal gain at one trim against trim 8's."""
+        return float(trim_slope(trim, self.gm_pair(trim)) / trim_slope(TRIM, self.gm_reference))
 
     # ------------------------------------------------------------------------
     # Integral path
@@ -743,7 +769,7 @@ SOURCES = {
     "band_low_hz, band_high_hz, band":
         "benches/model_ring.sp, ring with tap buffers, DAC, ctrl and bias, codes 0 and 127 in every band, acq high",
     "dac_codes, ring_hz, dac_vctl_v, dac_iint_v, dac_lsb_hz, dac_step_63_64_lsb, vctl_lock_v":
-        "benches/model_ring.sp in the preset band, acq high",
+        "benches/model_ring.sp in the preset band, acq high, codes two apart around the lock code",
     "slope_hz, slope_v_per_s, held_min_v, held_max_v, window_early_s, window_late_s, window_hz":
         "benches/model_osc.sp, loaded ring tracked by the sampler at about 0.6, 0.8 and 1.0 GHz",
     "kick_s_per_c, vctl_tau_s, gm_full_scale_c":
@@ -781,6 +807,48 @@ def measure(folder, header, netlist, vdd, corner, cpu=None, command=None):
     parameters.runs["kick"] = (f"forced early {bench.kick_charges[0] * 1e15:+.2f} fC, "
                                f"forced late {bench.kick_charges[1] * 1e15:+.2f} fC")
     return parameters.check()
+
+
+def measure_lock(folder, header, netlist, vdd, corner, cpu=None, ratio=RATIO):
+    """What the model's lock and a phase step at one ratio need, at one corner.
+
+    The held slope is taken at 800 MHz alone, and gm's gain only at the trim
+    that the model's calibration picks, which follows from the ring's tables
+    alone. The other trim codes keep the RTL's trim law, which the lock does
+    not use; runs["gm_trim_gain"] says so.
+    """
+    from model import loop_model
+
+    bench = ModelBench(folder, header, netlist, vdd)
+    parameters = table.Parameters(corner=corner, vdd=float(vdd))
+    parts = (bench.bands, bench.dac_sweep, lambda values: bench.slopes(values, (TARGET_HZ,)),
+             bench.kick, lambda values: bench.gm(values, ()), bench.ctrl, bench.loss,
+             bench.startup, bench.divider)
+    try:
+        for part in parts:
+            part(parameters)
+        parameters.gm_trim_gain = [value / 256 for value in loop_model.RTL_TRIM_LAW]
+        try:
+            trim = int(loop_model.locked_state(parameters, ratio)["trim"])
+        except loop_model.ModelError as error:
+            raise MeasureError(f"the model does not lock at N = {ratio}: {error}") from error
+        parameters.gm_trim_gain[trim] = bench.gm_trim(trim)
+    finally:
+        if cpu is not None:
+            cpu.update(bench.cpu)
+    parameters.runs = dict(SOURCES)
+    parameters.runs["slope_hz, slope_v_per_s, held_min_v, held_max_v, window_early_s, "
+                    "window_late_s, window_hz"] = \
+        "benches/model_osc.sp, loaded ring tracked by the sampler at about 0.8 GHz alone"
+    parameters.runs["gm_trim_gain"] = (f"trim {trim} measured as in the model bench; every "
+                                       f"other code is the RTL's trim law, unused by the lock "
+                                       f"at N = {ratio}")
+    parameters.runs["command"] = f"benches/model_bench.py measure_lock at corner {corner}"
+    parameters.runs["startup"] = (f"bias at 90 % after {bench.start['bias_s'] * 1e9:.1f} ns, "
+                                  f"V_ctl within 2 % after {bench.start['vctl_s'] * 1e9:.1f} ns")
+    parameters.runs["kick"] = (f"forced early {bench.kick_charges[0] * 1e15:+.2f} fC, "
+                               f"forced late {bench.kick_charges[1] * 1e15:+.2f} fC")
+    return parameters.check(), trim
 
 
 # ============================================================================

@@ -184,242 +184,425 @@ def test_start_error_at_the_first_closed_cycle():
 
 
 # ----------------------------------------------------------------------------
-# Transistor run
+# Transistor decks
 # ----------------------------------------------------------------------------
 
-CYCLES        = 34
-TO_SAMPLING   = 10 * TREF + 1e-9
-TO_SUBSAMPLE  = 20 * TREF + 1e-9
-STEP_AT       = 30.5 * TREF
-CHARGES       = {k: 40e-15 for k in range(20, 26)}
+SWITCH_EDGES = 31
+STEP_EDGES   = 40
+STEP_INDEX   = 10
+TO_SAMPLING  = 11 * TREF + 3.4e-9
+TO_SUBSAMPLE = 21 * TREF + 3.4e-9
+VMID         = 0.75
+HELD         = 0.02
+SLOPE        = 3e9
+GM           = 30e-15
+CLIP         = 6e-15
+BASE_CHARGE  = -0.6e-15
 
 
-def transistor_waves(phase=None, mode=None, step_ps=50.0, charge=None, extra=(),
-                     missing=(), divider=None, div_en=None, clock=None, current=None,
-                     restart=()):
-    stop = (CYCLES + 1) * TREF
-    ref = np.arange(1, CYCLES + 1) * TREF
-    ref = ref + np.where(ref > STEP_AT, step_ps * 1e-12, 0.0)
-    ring = ring_rises(CYCLES, stop, phase, extra, missing)
-    clean = ring_rises(CYCLES, stop, phase)
-    if divider is None:
-        divider = [(k + 1) * RATIO for k in range(10, 20)]
-    all_edges = ring_rises(CYCLES, stop)
-    divout = all_edges[np.searchsorted(all_edges, TREF)]
-    divout = divout + np.array(divider) * TRING + 0.2e-9 - TRING * RATIO
-    charges = [(charge or {}).get(k, CHARGES.get(k, 10e-15)) for k in range(CYCLES)]
-    if mode is None:
-        mode = [(TO_SAMPLING, False), (TO_SUBSAMPLE, True)]
-    if div_en is None:
-        div_en = [(TO_SAMPLING + 0.5e-9, True), (TO_SUBSAMPLE + 0.5e-9, False)]
+def table_charge(held):
+    """gm's table for the tests: 30 fC/V falling, clipped at 6 fC."""
+    return float(np.clip(-GM * held, -CLIP, CLIP))
+
+
+def held_wave(ref, stop, held):
+    """vs: tracking ramps of SLOPE through vmid while ref is low, the held
+    level while it is high."""
+    points = [(0.0, VMID)]
+    for k, rise in enumerate(ref):
+        points += [(rise - 0.2e-9, VMID), (rise, VMID + held(k)),
+                   (rise + TREF / 2 + 1.2e-9, VMID + held(k)), (rise + TREF / 2 + 1.3e-9, VMID)]
+        for ramp in np.arange(rise + TREF / 2 + 2e-9, rise + TREF - 1.5e-9, TRING):
+            points += [(ramp, VMID - 0.1), (ramp + 0.2 / SLOPE, VMID + 0.1),
+                       (ramp + 0.3e-9, VMID + 0.1), (ramp + 0.4e-9, VMID - 0.1)]
+    points.append((stop, VMID))
+    return np.array(points)
+
+
+def deck_waves(edges, phase=None, clock_phase=None, step_index=None, step=50e-12, mode=(),
+               charges=None, held=None, extra=(), ring_scale=1.0,
+               current=None, vctl=1.0, clock=None):
+    """One deck: reference edges at (k + 1) TREF, the step from step_index on,
+    the ring OFFSET after each edge shifted by phase(k), clk_out by clock_phase(k)."""
+    stop = (edges + 1) * TREF
+    ref = np.array([(k + 1) * TREF + (step if step_index is not None and k >= step_index
+                                       else 0.0) for k in range(edges)])
+    ring = ring_rises(edges, stop, phase, extra)
+    if ring_scale != 1.0:
+        ring = np.arange(TREF + OFFSET, stop - TRING, TRING / ring_scale)
+    edges_out = ring_rises(edges, stop, clock_phase or phase)
+
+    # divider: restart at the switch to sampling, periods of RATIO ring edges after it
+    falls = [when for when, high in mode if not high]
+    rises = [when for when, high in mode if high]
+    divout = np.array([])
+    if falls and rises:
+        running = ring[(ring > falls[0] + 1.5 * TREF) & (ring < rises[0])]
+        divout = running[::RATIO]
+    div_en = [(falls[0] + 0.1e-9, True), (rises[0] + 0.1e-9, False)] if falls and rises else []
+    restart = [(falls[0] + 0.1e-9, True), (falls[0] + TREF, False)] if falls else []
+
+    charges = charges or {}
     breakpoints = {
         "ref": square(ref, TREF / 2, stop),
         "taps": square(ring, TRING / 2, stop),
+        "tap0": square(ring - 0.1e-9, TRING / 2, stop),
+        "clk_out": square(edges_out + 0.5e-9, TRING / 2, stop) if clock is None else clock,
         "mode": level(mode, stop, high=True),
         "div_en": level(div_en, stop),
-        "div_restart": level(list(restart), stop),
+        "div_restart": level(restart, stop),
         "divout": square(divout, TRING / 2, stop),
-        "clk_out": clock if clock is not None else square(clean, TRING / 2, stop),
-        "iprop": pulses(ref + 0.4e-9, charges, stop),
+        "pulse": square(ref + 0.8e-9, 1e-9, stop),
+        "vs": held_wave(ref, stop, held or (lambda k: HELD)),
+        "iprop": pulses(ref + 0.8e-9, [charges.get(k, BASE_CHARGE) for k in range(edges)],
+                        stop),
     }
     if current is None:
-        current = lambda t: np.where(t < TREF, -20e-3, np.where(t < 11 * TREF, -5e-3, -8e-3))
-    return sample(breakpoints, stop, [("vctl", 0.7), ("ivdd", current)])
+        low = np.array([when for when, high in mode if not high] or [np.inf])
+        back = np.array([when for when, high in mode if high] or [np.inf])
+        current = lambda t: np.where((t > low[0]) & (t < back[0]), -6e-3, -5e-3)  # noqa: E731
+    return sample(breakpoints, stop, [("vmid", VMID), ("vctl", vctl), ("iint", 1.07),
+                                      ("lock", VDD), ("early", 0.0), ("late", 0.0),
+                                      ("ivdd", current)])
 
 
-def transistor(step_ps=50.0, forced=True, step_at=STEP_AT, **kwargs):
-    time, waves = transistor_waves(step_ps=step_ps, **kwargs)
-    options = {"forced_sampling_at": TO_SAMPLING, "forced_subsampling_at": TO_SUBSAMPLE}
-    return loop_post.transistor_from_waves(time, waves, VDD, RATIO, 1e-12 * step_ps,
-                                           step_at, **(options if forced else {}))
+SWITCH_MODE = [(TO_SAMPLING, False), (TO_SUBSAMPLE, True)]
 
 
-def test_clean_run():
-    result = transistor(charge={k: 2e-15 for k in range(30, 33)})
-    assert result["count_error"] == 0
-    assert result["correction_errors"] == 0
-    assert result["to_sampling_ps"] == pytest.approx(0.0, abs=0.1)
-    assert result["to_subsampling_ps"] == pytest.approx(0.0, abs=0.1)
-    assert result["min_pulse_pct"] == pytest.approx(50.0, abs=0.5)
+def switch_deck(**kwargs):
+    return deck_waves(SWITCH_EDGES, mode=SWITCH_MODE, **kwargs)
 
 
-# Forced switches
-
-def test_switch_errors_by_direction():
-    first = transistor(phase=lambda k: 30e-12 if 10 <= k <= 19 else
-                       42e-12 if k >= 20 else 0.0)
-    second = transistor(phase=lambda k: 12e-12 if 10 <= k <= 19 else
-                        42e-12 if k >= 20 else 0.0)
-    assert first["to_sampling_ps"] == pytest.approx(30.0, abs=0.1)
-    assert first["to_subsampling_ps"] == pytest.approx(12.0, abs=0.1)
-    assert second["to_sampling_ps"] == pytest.approx(12.0, abs=0.1)
-    assert second["to_subsampling_ps"] == pytest.approx(30.0, abs=0.1)
+def step_deck(**kwargs):
+    kwargs.setdefault("step_index", STEP_INDEX)
+    return deck_waves(STEP_EDGES, **kwargs)
 
 
-def test_switch_error_against_the_three_cycles_before():
-    phase = {k: 20e-12 for k in range(7, 10)}
-    phase.update({k: 50e-12 for k in range(10, 20)})
-    result = transistor(phase=lambda k: phase.get(k, 50e-12 if k >= 20 else 0.0))
-    assert result["to_sampling_ps"] == pytest.approx(30.0, abs=0.1)
+def followed(errors, step=50e-12):
+    """Ring phase after the step that leaves the given edge errors, in order."""
+    shifts = {STEP_INDEX + k: step + error for k, error in enumerate(errors)}
+    return lambda k: shifts.get(k, step if k > STEP_INDEX + len(errors) - 1 else 0.0)
 
 
-def test_switch_error_window_is_ten_cycles():
-    inside = transistor(phase=lambda k: 25e-12 if k == 19 else 0.0)
-    beyond = transistor(phase=lambda k: 25e-12 if k == 20 else 0.0)
-    assert inside["to_sampling_ps"] == pytest.approx(25.0, abs=0.1)
-    assert beyond["to_sampling_ps"] == pytest.approx(0.0, abs=0.1)
-    assert beyond["to_subsampling_ps"] == pytest.approx(25.0, abs=0.1)
+RESPONSE = (-50e-12, -30e-12, -15e-12)
+EXPECTED = [GM * SLOPE * error for error in RESPONSE]
 
 
-def test_switch_worst_of_two_in_either_order():
-    mode = [(4 * TREF + 1e-9, False), (14 * TREF + 1e-9, True), (24 * TREF + 1e-9, False)]
-
-    def peaks(first, second):
-        return lambda k: (0.0 if k < 4 else first if k < 24 else first + second)
-
-    one = transistor(mode=mode, forced=False, step_at=100 * TREF, step_ps=0.0,
-                     phase=peaks(20e-12, 35e-12))
-    two = transistor(mode=mode, forced=False, step_at=100 * TREF, step_ps=0.0,
-                     phase=peaks(35e-12, 20e-12))
-    assert one["to_sampling_ps"] == pytest.approx(35.0, abs=0.1)
-    assert two["to_sampling_ps"] == pytest.approx(35.0, abs=0.1)
+def corrections(changes, response=RESPONSE, step=50e-12, **kwargs):
+    charges = {STEP_INDEX + k: BASE_CHARGE + change for k, change in enumerate(changes)}
+    time, waves = step_deck(phase=followed(response, step), charges=charges, step=step,
+                            **kwargs)
+    return loop_post.step_corrections(time, waves, VDD, RATIO, STEP_INDEX, step, table_charge)
 
 
-def test_switch_missing_without_a_switch(capsys):
-    result = transistor(mode=[], forced=False)
-    assert "to_sampling_ps" not in result
-    assert "to_subsampling_ps" not in result
-    assert "no switch found" in capsys.readouterr().err
+# Correction
+
+def test_table_changes_of_the_known_run():
+    errors, details = corrections(EXPECTED)
+    assert details["errors_s"] == pytest.approx(RESPONSE, abs=0.2e-12)
+    assert details["held_v"] == pytest.approx(HELD, abs=1e-4)
+    assert details["vctl_v"] == pytest.approx(1.0, abs=1e-9)
+    assert details["slope_v_per_s"] == pytest.approx(SLOPE, rel=1e-3)
+    assert details["expected_c"] == pytest.approx([-4.5e-15, -2.7e-15, -1.35e-15], abs=1e-17)
+    assert details["changes_c"] == pytest.approx(EXPECTED, abs=1e-18)
+    assert errors == 0
 
 
-def test_switch_missing_far_from_the_forced_time():
-    mode = [(TO_SAMPLING + 2 * TREF, False), (TO_SUBSAMPLE, True)]
-    result = transistor(mode=mode)
-    assert "to_sampling_ps" not in result
-    assert "to_subsampling_ps" in result
+def test_vctl_before_the_step_leaves_out_the_kick():
+    coarse, waves = step_deck(phase=followed(RESPONSE))
+    time = np.union1d(coarse, np.arange(0.0, coarse[-1], 0.1e-9))
+    waves = {name: np.interp(time, coarse, wave) for name, wave in waves.items()}
+    phase = time % TREF
+    waves["vctl"] = 1.0 + np.where((phase > 0.02 * TREF) & (phase < 0.4 * TREF), -0.004, 0.0)
+    assert loop_post.pre_step(time, waves, VDD, STEP_INDEX)["vctl_v"] == pytest.approx(1.0, abs=1e-6)
 
 
-def test_forced_time_skips_a_start_glitch():
-    mode = [(0.2 * TREF, False), (0.6 * TREF, True), (TO_SAMPLING, False),
-            (TO_SUBSAMPLE, True)]
-    assert "to_subsampling_ps" in transistor(mode=mode)
-    assert "to_subsampling_ps" not in transistor(mode=mode, forced=False)
+def test_corrections_at_sixty_percent_of_the_table_pass():
+    assert corrections([0.6 * value for value in EXPECTED])[0] == 0
 
 
-def test_switch_window_must_end_before_the_step():
-    result = transistor(step_at=27.5 * TREF)
-    assert "to_subsampling_ps" not in result
-    assert "to_sampling_ps" in result
+def test_corrections_at_half_the_table_by_a_factor_of_two_fail():
+    assert corrections([0.4 * value for value in EXPECTED])[0] == 3
 
 
-# Ring count
-
-def test_count_error_extra_edge():
-    assert transistor(extra=[25])["count_error"] == 1
+def test_corrections_of_the_swapped_sign_fail():
+    assert corrections([-value for value in EXPECTED])[0] == 3
 
 
-def test_count_error_worst_in_either_order():
-    missing = {(27, 5), (27, 6)}
-    one = transistor(extra=[12], missing=missing)
-    two = transistor(extra=[27], missing={(12, 5), (12, 6)})
-    assert one["count_error"] == 2
-    assert two["count_error"] == 2
-
-
-def test_count_error_divider_period():
-    divider = [(k + 1) * RATIO for k in range(10, 15)] + [(k + 1) * RATIO + 1
-                                                          for k in range(15, 20)]
-    assert transistor(divider=divider)["count_error"] == 1
-
-
-def test_count_error_ignores_the_stopped_divider():
-    divider = ([(k + 1) * RATIO for k in range(10, 20)]
-               + [(k + 1) * RATIO for k in range(24, 26)] + [27 * RATIO + 3])
-    assert transistor(divider=divider)["count_error"] == 0
-
-
-def test_count_error_leaves_out_a_period_cut_by_a_restart():
-    # divout periods 12 and 13 (edges 13 to 15) are cut by a restart pulse in
-    # cycle 12, and period 17 miscounts by 2
-    divider = ([(k + 1) * RATIO for k in range(10, 13)] + [14 * RATIO + 4]
-               + [(k + 1) * RATIO + 4 for k in range(14, 17)] + [18 * RATIO + 6, 19 * RATIO + 4])
-    restart = [(12.2 * TREF, True), (13.2 * TREF, False)]
-    assert transistor(divider=divider, restart=restart)["count_error"] == 2
-    assert transistor(divider=divider)["count_error"] == 4
-
-
-def test_count_error_missing_without_a_divider_period(capsys):
-    assert "count_error" not in transistor(divider=[12 * RATIO])
-    assert "no complete divider period" in capsys.readouterr().err
-    assert "count_error" not in transistor(div_en=[])
-    assert "never runs" in capsys.readouterr().err
-
-
-# Corrections after the step
-
-def after_step(*charges):
-    return dict(zip(range(30, 33), charges))
-
-
-def test_corrections_of_the_right_sign():
-    assert transistor(charge=after_step(5e-15, 5e-15, 8e-15))["correction_errors"] == 0
-
-
-def test_corrections_of_the_wrong_sign():
-    assert transistor(charge=after_step(15e-15, 15e-15, 12e-15))["correction_errors"] == 3
+def test_one_short_cycle_counts_once_in_either_place():
+    assert corrections([EXPECTED[0], 0.1 * EXPECTED[1], EXPECTED[2]])[0] == 1
+    assert corrections([0.1 * EXPECTED[0], EXPECTED[1], EXPECTED[2]])[0] == 1
 
 
 def test_corrections_for_a_negative_step():
-    right = transistor(step_ps=-50.0, charge=after_step(15e-15, 15e-15, 12e-15))
-    wrong = transistor(step_ps=-50.0, charge=after_step(5e-15, 5e-15, 8e-15))
-    assert right["correction_errors"] == 0
-    assert wrong["correction_errors"] == 3
+    response = tuple(-error for error in RESPONSE)
+    expected = [GM * SLOPE * error for error in response]
+    assert corrections(expected, response, step=-50e-12)[0] == 0
+    assert corrections(EXPECTED, response, step=-50e-12)[0] == 3
 
 
-def test_corrections_one_wrong_and_one_zero():
-    result = transistor(charge=after_step(5e-15, 15e-15, 10e-15))
-    assert result["correction_errors"] == 2
+def test_table_clip_sets_the_expected_change():
+    errors, details = corrections(EXPECTED, held=lambda k: 0.15)
+    # from 0.15 V the table gives -4.5 fC, and more than 0.05 V above clips at -6 fC
+    assert details["expected_c"] == pytest.approx([-1.5e-15, -1.5e-15, -1.35e-15], abs=1e-17)
+    assert errors == 0
 
 
-def test_corrections_missing_when_the_step_is_not_in_the_data(capsys):
-    time, waves = transistor_waves(step_ps=0.0)
-    result = loop_post.transistor_from_waves(time, waves, VDD, RATIO, 50e-12, STEP_AT)
-    assert "correction_errors" not in result
-    assert "off the median" in capsys.readouterr().err
+def test_correction_check_known_answers():
+    expected = [-6e-15, -3e-15, -1e-15]
+    assert loop_post.correction_check([-6e-15, -1.5e-15, -0.5e-15], expected) == 0
+    assert loop_post.correction_check([-2.9e-15, -1.4e-15, -0.4e-15], expected) == 3
+    assert loop_post.correction_check([6e-15, 3e-15, 1e-15], expected) == 3
+    assert loop_post.correction_check([-6e-15, 0.0, 0.0], [-6e-15, 0.0, -1e-15]) == 2
 
 
-def test_corrections_missing_when_the_step_has_the_other_sign():
-    time, waves = transistor_waves(step_ps=-50.0)
-    result = loop_post.transistor_from_waves(time, waves, VDD, RATIO, 50e-12, STEP_AT)
-    assert "correction_errors" not in result
+@pytest.mark.parametrize("changes, expected", [
+    ([], []),
+    ([1e-15, 2e-15], [1e-15]),
+    ([1e-15, np.nan], [1e-15, 1e-15]),
+    ([1e-15, 1e-15], [1e-15, np.inf]),
+    ([[1e-15]], [[1e-15]]),
+])
+def test_correction_check_garbled_input_fails(changes, expected):
+    with pytest.raises(loop_post.LoopDataError):
+        loop_post.correction_check(changes, expected)
 
 
-def test_corrections_missing_when_the_switch_is_too_close():
-    mode = [(TO_SAMPLING, False), (24 * TREF + 1e-9, True)]
-    assert "correction_errors" not in transistor(mode=mode, forced=False)
+def test_corrections_without_the_step_in_the_data_fail():
+    time, waves = step_deck(step=0.0, phase=followed(RESPONSE, 0.0))
+    with pytest.raises(loop_post.LoopDataError, match="moves by"):
+        loop_post.step_corrections(time, waves, VDD, RATIO, STEP_INDEX, 50e-12, table_charge)
 
 
-def test_corrections_missing_after_the_run():
-    assert "correction_errors" not in transistor(step_at=32.5 * TREF)
+def test_corrections_with_a_step_of_twice_the_size_fail():
+    time, waves = step_deck(step=100e-12, phase=followed(RESPONSE, 100e-12))
+    with pytest.raises(loop_post.LoopDataError, match="moves by"):
+        loop_post.step_corrections(time, waves, VDD, RATIO, STEP_INDEX, 50e-12, table_charge)
+
+
+@pytest.mark.parametrize("name", ["iprop", "pulse", "vs", "vmid", "mode"])
+def test_corrections_missing_wave_fail(name):
+    time, waves = step_deck(phase=followed(RESPONSE))
+    del waves[name]
+    with pytest.raises(KeyError):
+        loop_post.step_corrections(time, waves, VDD, RATIO, STEP_INDEX, 50e-12, table_charge)
+
+
+def test_corrections_without_gm_pulses_fail():
+    time, waves = step_deck(phase=followed(RESPONSE))
+    waves["pulse"][:] = 0.0
+    with pytest.raises(loop_post.LoopDataError, match="gm pulse"):
+        loop_post.step_corrections(time, waves, VDD, RATIO, STEP_INDEX, 50e-12, table_charge)
+
+
+def test_corrections_without_tracked_edges_fail():
+    time, waves = step_deck(phase=followed(RESPONSE))
+    waves["vs"][:] = VMID + HELD
+    with pytest.raises(loop_post.LoopDataError, match="held slope"):
+        loop_post.step_corrections(time, waves, VDD, RATIO, STEP_INDEX, 50e-12, table_charge)
+
+
+def test_corrections_in_sampling_mode_fail():
+    time, waves = step_deck(phase=followed(RESPONSE), mode=[(8 * TREF, False)])
+    with pytest.raises(loop_post.LoopDataError, match="mode is low"):
+        loop_post.step_corrections(time, waves, VDD, RATIO, STEP_INDEX, 50e-12, table_charge)
+
+
+# Edge error of the step
+
+def test_step_errors_of_a_ring_that_holds_its_phase():
+    time, waves = step_deck()
+    errors = loop_post.step_errors(time, waves, VDD, RATIO, STEP_INDEX, 30, 50e-12)
+    assert errors == pytest.approx(np.full(30, -50e-12), abs=0.2e-12)
+
+
+def test_step_errors_of_a_late_ring_read_positive():
+    time, waves = step_deck(phase=lambda k: 20e-12 if k >= STEP_INDEX else 0.0, step=0.0)
+    errors = loop_post.step_errors(time, waves, VDD, RATIO, STEP_INDEX, 4, 0.0)
+    assert errors == pytest.approx(np.full(4, 20e-12), abs=0.2e-12)
+
+
+def test_step_errors_with_an_extra_ring_edge_fail():
+    time, waves = step_deck(extra=[15])
+    with pytest.raises(loop_post.LoopDataError, match="ring edges, not 16"):
+        loop_post.step_errors(time, waves, VDD, RATIO, STEP_INDEX, 30, 50e-12)
+
+
+def test_step_errors_past_the_run_fail():
+    time, waves = step_deck()
+    with pytest.raises(loop_post.LoopDataError, match="reference edges"):
+        loop_post.step_errors(time, waves, VDD, RATIO, STEP_INDEX, 31, 50e-12)
+
+
+# Model against transistors
+
+def test_model_error_known_answer():
+    transistors = np.array([-50e-12, -36e-12, -24e-12, -15e-12])
+    model = np.array([-50e-12, -30e-12, -22e-12, -16e-12])
+    assert loop_post.model_error(transistors, model, 50e-12) == (pytest.approx(12.0), 1)
+
+
+@pytest.mark.parametrize("first, last, cycle", [(8e-12, 2e-12, 0), (2e-12, 8e-12, 3)])
+def test_model_error_worst_cycle_in_either_order(first, last, cycle):
+    model = np.array([-50e-12, -30e-12, -20e-12, -10e-12])
+    transistors = model + np.array([first, -1e-12, 1e-12, -last])
+    assert loop_post.model_error(transistors, model, 50e-12) == (pytest.approx(16.0), cycle)
+    assert loop_post.model_error(model, transistors, -50e-12) == (pytest.approx(16.0), cycle)
+
+
+@pytest.mark.parametrize("transistors, model, step", [
+    ([-50e-12, -30e-12], [-50e-12], 50e-12),
+    ([], [], 50e-12),
+    ([-50e-12, np.nan], [-50e-12, -30e-12], 50e-12),
+    ([-50e-12, -30e-12], [-50e-12, np.inf], 50e-12),
+    ([-50e-12, -30e-12], [-50e-12, -30e-12], 0.0),
+    ([[-50e-12, -30e-12]], [[-50e-12, -30e-12]], 50e-12),
+])
+def test_model_error_garbled_input_fails(transistors, model, step):
+    with pytest.raises(loop_post.LoopDataError):
+        loop_post.model_error(transistors, model, step)
+
+
+# Fit error
+
+def test_fit_error_of_a_fast_ring():
+    time, waves = step_deck(ring_scale=1 + 200e-6, step_index=None)
+    ppm, vctl, hz = loop_post.run_fit_error(time, waves, VDD, lambda v: RATIO / TREF)
+    assert ppm == pytest.approx(200.0, abs=2.0)
+    assert hz == pytest.approx(RATIO / TREF * (1 + 200e-6), rel=2e-6)
+
+
+def test_fit_error_against_the_model_at_the_mean_vctl():
+    time, waves = step_deck(ring_scale=1 + 200e-6, step_index=None, vctl=1.0003)
+    ppm, vctl, _ = loop_post.run_fit_error(time, waves, VDD,
+                                           lambda v: RATIO / TREF * (1 + (v - 1.0)))
+    assert vctl == pytest.approx(1.0003, abs=1e-9)
+    assert ppm == pytest.approx(-100.0, abs=2.0)
+
+
+def test_fit_error_of_a_slow_ring_reads_negative():
+    time, waves = step_deck(ring_scale=1 - 300e-6, step_index=None)
+    ppm, _, _ = loop_post.run_fit_error(time, waves, VDD, lambda v: RATIO / TREF)
+    assert ppm == pytest.approx(-300.0, abs=2.0)
+
+
+def test_fit_error_garbled_model_or_short_run_fails():
+    time, waves = step_deck(step_index=None)
+    with pytest.raises(loop_post.LoopDataError, match="model frequency"):
+        loop_post.run_fit_error(time, waves, VDD, lambda v: float("nan"))
+    keep = time < 5.5 * TREF
+    with pytest.raises(loop_post.LoopDataError, match="reference edges"):
+        loop_post.run_fit_error(time[keep], {name: wave[keep] for name, wave in waves.items()},
+                                VDD, lambda v: RATIO / TREF)
+
+
+# Count
+
+def test_count_error_of_clean_decks():
+    assert loop_post.count_error(switch_deck(), step_deck(), VDD, RATIO) == 0
+
+
+@pytest.mark.parametrize("deck", ["switch", "step"])
+def test_count_error_extra_edge_in_either_deck(deck):
+    decks = {"switch": switch_deck(extra=[25] if deck == "switch" else ()),
+             "step": step_deck(extra=[25] if deck == "step" else ())}
+    assert loop_post.count_error(decks["switch"], decks["step"], VDD, RATIO) == 1
+
+
+def test_count_error_of_a_divider_period():
+    time, waves = switch_deck()
+    divout = loop_post.crossings(time, waves["divout"], VDD / 2)
+    assert len(divout) >= 4
+    # one divider edge missing leaves a period of two divisions
+    gap = (time > divout[3] - 0.2e-9) & (time < divout[3] + TRING / 2 + 0.1e-9)
+    waves["divout"] = np.where(gap, 0.0, waves["divout"])
+    assert loop_post.count_error((time, waves), step_deck(), VDD, RATIO) == RATIO
+
+
+def test_count_error_missing_without_a_divider_period(capsys):
+    assert loop_post.count_error(step_deck(), step_deck(), VDD, RATIO) is None
+    assert "divider period" in capsys.readouterr().err
+
+
+# Forced switches on clk_out
+
+def test_switch_errors_by_direction():
+    shifts = {12: 30e-12, 13: 20e-12, 22: -45e-12, 25: -10e-12}
+    figures = loop_post.switch_figures(*switch_deck(clock_phase=lambda k: shifts.get(k, 0.0)),
+                                       VDD, RATIO, TO_SAMPLING, TO_SUBSAMPLE)
+    assert figures["to_sampling_ps"] == pytest.approx(30.0, abs=0.2)
+    assert figures["to_subsampling_ps"] == pytest.approx(45.0, abs=0.2)
+
+
+def test_switch_errors_are_taken_on_clk_out_not_the_taps():
+    figures = loop_post.switch_figures(*switch_deck(phase=lambda k: 60e-12 if k == 12 else 0.0,
+                                                    clock_phase=lambda k: 0.0),
+                                       VDD, RATIO, TO_SAMPLING, TO_SUBSAMPLE)
+    assert figures["to_sampling_ps"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_switch_error_from_the_three_cycles_before():
+    shifts = {8: 12e-12, 9: 12e-12, 10: 12e-12, 13: 40e-12}
+    figures = loop_post.switch_figures(*switch_deck(clock_phase=lambda k: shifts.get(k, 0.0)),
+                                       VDD, RATIO, TO_SAMPLING, TO_SUBSAMPLE)
+    assert figures["to_sampling_ps"] == pytest.approx(28.0, abs=0.2)
+
+
+def test_switch_error_window_is_ten_cycles():
+    inside = loop_post.switch_figures(*switch_deck(clock_phase=lambda k: 25e-12 if k == 20 else 0.0),
+                                      VDD, RATIO, TO_SAMPLING, TO_SUBSAMPLE)
+    assert inside["to_sampling_ps"] == pytest.approx(25.0, abs=0.2)
+
+
+@pytest.mark.parametrize("forced", [(TO_SAMPLING + 2 * TREF, TO_SUBSAMPLE),
+                                    (TO_SAMPLING, TO_SUBSAMPLE - 2 * TREF)])
+def test_switch_missing_far_from_the_forced_time(forced, capsys):
+    figures = loop_post.switch_figures(*switch_deck(), VDD, RATIO, *forced)
+    assert len(figures) == 1
+    assert "0 mode edges" in capsys.readouterr().err
+
+
+def test_switch_missing_without_clk_out(capsys):
+    time, waves = switch_deck()
+    waves["clk_out"][:] = 0.0
+    assert loop_post.switch_figures(time, waves, VDD, RATIO, TO_SAMPLING, TO_SUBSAMPLE) == {}
 
 
 # Output pulses and power
 
-def test_min_pulse_high_and_low_in_both_orders():
-    stop = (CYCLES + 1) * TREF
-    high_short = transistor(clock=clock_with_runt(CYCLES, stop, 0.30, 0.35))
-    low_short = transistor(clock=clock_with_runt(CYCLES, stop, 0.35, 0.30))
-    assert high_short["min_pulse_pct"] == pytest.approx(30.0, abs=0.5)
-    assert low_short["min_pulse_pct"] == pytest.approx(30.0, abs=0.5)
+def test_min_pulse_over_both_decks_in_either_order():
+    stop = (SWITCH_EDGES + 1) * TREF
+    high = switch_deck(clock=clock_with_runt(SWITCH_EDGES, stop, 0.30, 0.35))
+    low = switch_deck(clock=clock_with_runt(SWITCH_EDGES, stop, 0.35, 0.30))
+    assert loop_post.deck_min_pulse([high, step_deck()], VDD) == pytest.approx(30.0, abs=0.5)
+    assert loop_post.deck_min_pulse([step_deck(), low], VDD) == pytest.approx(30.0, abs=0.5)
+    assert loop_post.deck_min_pulse([switch_deck(), step_deck()], VDD) == pytest.approx(50.0, abs=0.5)
 
 
-def test_power_over_the_first_ten_cycles():
-    assert transistor()["power_mw"] == pytest.approx(9.0, rel=1e-4)
+def test_min_pulse_missing_without_clk_out(capsys):
+    time, waves = switch_deck()
+    waves["clk_out"][:] = VDD
+    assert loop_post.deck_min_pulse([(time, waves), step_deck()], VDD) is None
 
 
-def test_power_sign_of_the_current():
-    result = transistor(current=lambda t: np.full_like(t, 5e-3))
-    assert result["power_mw"] == pytest.approx(9.0, rel=1e-4)
+def test_power_in_each_mode_with_the_logic_share():
+    figures = loop_post.power_figures(*switch_deck(), VDD, 0.5)
+    assert figures["power_subsampling_mw"] == pytest.approx(9.5, rel=1e-4)
+    assert figures["power_sampling_mw"] == pytest.approx(11.3, rel=1e-4)
+    assert figures["power_mw"] == pytest.approx(11.3, rel=1e-4)
+
+
+def test_power_is_the_larger_mode_in_either_order():
+    current = lambda t: np.where((t > TO_SAMPLING) & (t < TO_SUBSAMPLE), -4e-3, -7e-3)  # noqa: E731
+    figures = loop_post.power_figures(*switch_deck(current=current), VDD, 0.5)
+    assert figures["power_subsampling_mw"] == pytest.approx(13.1, rel=1e-4)
+    assert figures["power_mw"] == pytest.approx(13.1, rel=1e-4)
+
+
+def test_power_missing_without_a_sampling_mode(capsys):
+    figures = loop_post.power_figures(*step_deck(), VDD, 0.5)
+    assert "power_mw" not in figures and "power_sampling_mw" not in figures
+    assert "power_mw not printed" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
@@ -453,25 +636,17 @@ def test_settle_command(folder, capsys):
     assert printed["lock_error_ps"] == pytest.approx(6.0, abs=0.1)
 
 
-def test_transistor_command(folder, capsys):
-    time, waves = transistor_waves(charge=after_step(15e-15, 5e-15, 15e-15))
-    write_wrdata(folder / "transistor.dat", time, waves, loop_post.TRANSISTOR_COLUMNS)
-    assert loop_post.main(["transistor", "--ratio", "16", "--step-ps", "50",
-                           "--step-at", str(STEP_AT),
-                           "--forced-sampling-at", str(TO_SAMPLING),
-                           "--forced-subsampling-at", str(TO_SUBSAMPLE)]) == 0
-    printed = figures_printed(capsys.readouterr().out)
-    assert printed["correction_errors"] == 2
-    assert printed["count_error"] == 0
-    assert printed["power_mw"] == pytest.approx(9.0, rel=1e-4)
-
-
 def test_file_functions(tmp_path):
-    time, waves = transistor_waves(charge=after_step(5e-15, 5e-15, 5e-15))
-    write_wrdata(tmp_path / "transistor.dat", time, waves, loop_post.TRANSISTOR_COLUMNS)
-    result = loop_post.transistor_figures(tmp_path / "transistor.dat", VDD, RATIO,
-                                          step=50e-12, step_at=STEP_AT, stop=time[-1])
-    assert result["correction_errors"] == 0
+    time, waves = step_deck(phase=followed(RESPONSE))
+    write_wrdata(tmp_path / "loop.dat", time, waves, loop_post.TRANSISTOR_COLUMNS)
+    read_time, read_waves = loop_post.transistor_data(tmp_path / "loop.dat", stop=time[-1])
+    assert read_time == pytest.approx(time, abs=1e-15)
+    assert loop_post.step_corrections(read_time, read_waves, VDD, RATIO, STEP_INDEX, 50e-12,
+                                      table_charge)[1]["errors_s"] == pytest.approx(RESPONSE,
+                                                                                    abs=0.2e-12)
+    write_wrdata(tmp_path / "first.dat", time, waves, loop_post.FIRST_COLUMNS)
+    with pytest.raises(loop_post.LoopDataError, match="columns"):
+        loop_post.transistor_data(tmp_path / "first.dat")
     time, waves = settle_waves()
     write_wrdata(tmp_path / "settle.dat", time, waves, loop_post.SETTLE_COLUMNS)
     result = loop_post.settle_figures(tmp_path / "settle.dat", VDD, RATIO)
@@ -481,8 +656,8 @@ def test_file_functions(tmp_path):
 
 def test_missing_file_fails(folder):
     assert loop_post.main(["settle", "--ratio", "16"]) == 2
-    assert loop_post.main(["transistor", "--ratio", "16", "--step-ps", "50",
-                           "--step-at", "6e-7"]) == 2
+    with pytest.raises(loop_post.LoopDataError, match="no such file"):
+        loop_post.transistor_data(folder / "loop.dat")
 
 
 def test_garbled_file_fails(folder):
@@ -512,7 +687,7 @@ def settle_file(path):
 def test_wrong_column_count_fails(tmp_path):
     path = tmp_path / "settle.dat"
     settle_file(path)
-    with pytest.raises(loop_post.LoopDataError, match="20 columns"):
+    with pytest.raises(loop_post.LoopDataError, match="36 columns"):
         loop_post.read_wrdata(str(path), loop_post.TRANSISTOR_COLUMNS)
 
 

@@ -334,3 +334,111 @@ def test_main_with_a_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert bench.main([]) == 2
+
+
+# ----------------------------------------------------------------------------
+# Subset for the loop bench
+# ----------------------------------------------------------------------------
+
+PARTS = {
+    "bands": ("band_low_hz", "band_high_hz", "band"),
+    "dac_sweep": ("dac_codes", "ring_hz", "dac_vctl_v", "dac_iint_v", "dac_lsb_hz",
+                  "dac_step_63_64_lsb", "vctl_lock_v"),
+    "kick": ("kick_s_per_c", "vctl_tau_s", "gm_full_scale_c"),
+    "ctrl": ("mirror_tau_s", "bypass_tau_s", "release_step_lsb"),
+    "loss": ("loss_delay_s",),
+    "startup": ("startup_s",),
+    "divider": ("divider_latency_cycles",),
+}
+
+
+class TableBench:
+    """Stands in for ModelBench: each part copies its entries from the tt case."""
+
+    asked = []
+
+    def __init__(self, folder, header, netlist, vdd):
+        import pathlib
+        self.case = table.load(pathlib.Path(__file__).parent / "cases" / "model_parameters_tt.json")
+        self.cpu = {"gm": 60.0}
+        self.start = {"bias_s": 20e-9, "vctl_s": 200e-9}
+        self.kick_charges = (16e-15, -20e-15)
+        for part, names in PARTS.items():
+            setattr(self, part, self.copier(part, names))
+
+    def copier(self, part, names):
+        def copy(parameters):
+            self.asked.append((part,))
+            for name in names:
+                setattr(parameters, name, getattr(self.case, name))
+        return copy
+
+    def slopes(self, parameters, targets=bench.SLOPE_HZ):
+        self.asked.append(("slopes", tuple(targets)))
+        parameters.slope_hz = [0.8e9]
+        parameters.slope_v_per_s = [self.case.slope_at(0.8e9)]
+        for name in ("held_min_v", "held_max_v", "window_early_s", "window_late_s", "window_hz"):
+            setattr(parameters, name, getattr(self.case, name))
+
+    def gm(self, parameters, trims=range(16)):
+        self.asked.append(("gm", tuple(trims)))
+        for name in ("gm_error_v", "gm_charge_c", "gm_zero_charge_c", "vmid_v", "pulse_start_s",
+                     "pulse_width_s"):
+            setattr(parameters, name, getattr(self.case, name))
+
+    def gm_trim(self, trim):
+        self.asked.append(("gm_trim", trim))
+        return 1.25
+
+
+def test_lock_subset_measures_one_slope_and_the_locked_trim(monkeypatch, tmp_path):
+    from model import loop_model
+
+    TableBench.asked = []
+    monkeypatch.setattr(bench, "ModelBench", TableBench)
+    cpu = {}
+    parameters, trim = bench.measure_lock(tmp_path, "h", "n", VDD, "tt", cpu)
+    asked = TableBench.asked
+    assert ("slopes", (800e6,)) in asked and ("gm", ()) in asked
+    assert [entry for entry in asked if entry[0] == "gm_trim"] == [("gm_trim", trim)]
+    assert cpu == {"gm": 60.0}
+    law = [value / 256 for value in loop_model.RTL_TRIM_LAW]
+    assert parameters.gm_trim_gain[trim] == 1.25
+    assert [gain for code, gain in enumerate(parameters.gm_trim_gain) if code != trim] == \
+        [gain for code, gain in enumerate(law) if code != trim]
+    assert f"trim {trim} measured" in parameters.runs["gm_trim_gain"]
+    assert loop_model.locked_state(parameters, 16)["trim"] == trim
+
+
+def test_lock_subset_without_a_model_lock_fails(monkeypatch, tmp_path):
+    from model import loop_model
+
+    def no_lock(parameters, ratio):
+        raise loop_model.ModelError("no lock at N = 16")
+
+    TableBench.asked = []
+    monkeypatch.setattr(bench, "ModelBench", TableBench)
+    monkeypatch.setattr(loop_model, "locked_state", no_lock)
+    with pytest.raises(MeasureError, match="does not lock"):
+        bench.measure_lock(tmp_path, "h", "n", VDD, "tt")
+
+
+def test_dac_sweep_adds_codes_around_the_lock():
+    def ring_hz(code):
+        return 600e6 + 294.08e6 / 56 * code - 0.03e6 * code ** 2
+
+    model = bench.ModelBench.__new__(bench.ModelBench)
+    asked = []
+    model.ring = lambda part, band, code, fast, slow: (asked.append(code) or ring_hz(code),
+                                                      0.9 + 1e-3 * code, 1.0)
+    parameters = table.Parameters(corner="tt", vdd=VDD, band=3,
+                                  band_low_hz=[600e6] * 8, band_high_hz=[1e9] * 8)
+    model.dac_sweep(parameters)
+    exact = 56.0
+    sparse = bench.code_for(bench.CODES, [ring_hz(code) for code in bench.CODES], 800e6)
+    assert abs(sparse - exact) > 0.2
+    assert model.lock_code == pytest.approx(exact, abs=0.03)
+    centre = int(round(sparse))
+    assert set(range(centre - 4, centre + 5, 2)) <= set(parameters.dac_codes)
+    assert parameters.dac_codes == sorted(set(asked))
+    assert parameters.vctl_lock_v == pytest.approx(0.9 + 1e-3 * model.lock_code, abs=1e-9)

@@ -1,10 +1,10 @@
 // ----------------------------------------------------------------------------
-// agreement_lock.sv   Logic taken to lock in sub-sampling mode
+// loop_lock.sv   Logic taken to lock in sub-sampling mode
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
 
-module agreement_lock;
+module loop_lock;
 
   `include "loop_logic_pins.svh"
 
@@ -29,10 +29,10 @@ module agreement_lock;
   initial begin
     if (!$value$plusargs("band+%d", target_band) || !$value$plusargs("trim+%d", target_trim) ||
         !$value$plusargs("acc+%d", target_acc) || !$value$plusargs("fll_phase_max+%d", target_phase))
-      $fatal(1, "agreement_lock: error: give +band+ +trim+ +acc+ +fll_phase_max+");
+      $fatal(1, "loop_lock: error: give +band+ +trim+ +acc+ +fll_phase_max+");
     if (target_band < 0 || target_band > 7 || target_trim < 0 || target_trim > 15 ||
         target_acc < 0 || target_acc > 65535 || target_phase < 0 || target_phase > 63)
-      $fatal(1, "agreement_lock: error: target out of range");
+      $fatal(1, "loop_lock: error: target out of range");
   end
 
   // ==========================================================================
@@ -92,12 +92,12 @@ module agreement_lock;
           int'(dut.u_logic.u_fll.phase) <= target_phase &&
           int'(dut.u_logic.u_integrator.acc) == target_acc &&
           dut.u_logic.band == 3'(target_band) && dut.u_logic.trim == 4'(target_trim)) begin
-        $display("agreement_lock: ready at %0d ps", longint'($realtime * 1000.0) - 1000);
+        $display("loop_lock: ready at %0d ps", longint'($realtime * 1000.0) - 1000);
         #20;
         $finish;
       end
     end
-    $fatal(1, "agreement_lock: error: no lock at the target after %0d cycles", CYCLES);
+    $fatal(1, "loop_lock: error: no lock at the target after %0d cycles", CYCLES);
   end
 
 endmodule

@@ -1,0 +1,50 @@
+# Loop bench at ss: the fit error holds every figure back
+
+At ss the loop bench's transistor decks start at the model's lock (band 1,
+trim 15, code 59.545) and the first ten cycles read a fit error of
++301.5 ppm in both decks. The bench moves the start code by -ε over the
+counted gain, to 59.418, and starts both decks again. The second start reads
++347.0 ppm, beyond the 100 ppm that the figures need, so the bench prints
+the fit error, the restart and its CPU times, and fails. The figures that the decks give, printed on
+stderr as not counted, are listed below.
+
+| Figure | ss, not counted |
+|---|---|
+| count_error | 0 |
+| correction_errors | 0 |
+| to_sampling_ps, to_subsampling_ps | 8.55, 11.92 ps |
+| min_pulse_pct | 49.4 % |
+| power_mw (sampling, sub-sampling, with 0.5 mW for the logic) | 6.74, 6.52 mW |
+| model_error_pct (on tap0, on taps) | 59.2 %, 64.7 % |
+| held error and held slope before the step | -174.9 mV, 3.70 mV/ps |
+
+Two causes were found. First, the ring starts about 76 ps early: the first
+sample of the restarted decks holds +281 mV at a held slope of 3.7 mV/ps,
+where at tt it holds -9 mV. The start phase puts a taps edge one tap-buffer delay after the
+reference pin, with the delay taken from the transistor ring alone while the
+sampler tracks. While the sampler holds, taps is lighter and crosses 73.5 ps
+earlier at ss (the transistor ring alone at the start V_ctl, band 1, sampler
+tracking and open), and the sampled edge lies at that change. The first ten
+cycles are therefore a recovery from a 76 ps error, with gm's charge
+swinging from -9 to +5 fC a cycle, and the mean V_ctl over them carries
+those kicks.
+
+Second, the fit error compares the ring's frequency from its own edges with
+the model's frequency at the same mean V_ctl. A new start code moves both
+by the same amount, so a restart cannot remove a fit error, and its
+direction follows the table rather than the ring. In the first start the
+ring ran at 799.84 MHz, 200 ppm slow, while the fit error read +301 ppm, so
+the restart lowered the code and the ring ran slower again (799.81 MHz).
+
+Not repaired. The start phase is to be taken from the tap buffer's delay
+while the sampler holds, or from the held error of a two-cycle pilot run,
+and the restart needs a measure that a code move changes, such as the
+ring's frequency against the target at the start code. The rows
+lock_count, lock_correction, switch_to_sampling, switch_to_subsampling,
+min_pulse_loop and model_agreement have no counted figure at ss until then.
+
+Runs: `signoff sim` of the loop bench at ss on a copy of the configuration,
+21 December, after the ring's plate hold and the qualifier mask; a
+development run at ss before the mask gave the same start and restart
+(+301 and +345 ppm); the transistor ring alone through model/fit_osc.py at
+1.04029 V, band 1, sampler tracking and open.
