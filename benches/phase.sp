@@ -43,8 +43,10 @@ xring  vdd 0 vctl band2 band1 band0 tap2 tap1 tap0 ring
 * estimate: pll_core route of vctl
 cwvctl vctl  0  8f
 
-* start the ring away from its balance point
-.ic v(tap0)=0
+* Start the ring away from its balance point, and the sign latch low. The
+* latch's state loads on and op unequally and moves the comparator's balance
+* by about 2 ps at tt, so it must not be left to the operating point.
+.ic v(tap0)=0 v(sign)=0
 
 * ----------------------------------------------------------------------------
 * Blocks under test
@@ -95,6 +97,28 @@ xgml    gmls   0  0  vdd  vdd  gmlow   sky130_fd_sc_hd__buf_2
 xgm     vdd 0 vs vmid early late gmlow gmhigh gmlow gmhigh gmlow gmlow gmlow vctl gm
 
 * ----------------------------------------------------------------------------
+* Fine time step
+* ----------------------------------------------------------------------------
+
+* ngspice cannot change TMAX within a run. Inside the window the truncation
+* error of these three capacitors, driven by 45 GHz sines 60 degrees apart,
+* holds the step between 4.6 and 4.9 ps, and outside it the sines are zero.
+* The marker's breakpoint opens the window with a short step, because a step
+* already near a whole sine period would not see the sines. Nothing here
+* connects to the circuit under test.
+vstep1a st1a 0    sin(0 0 45g 0 0 0)
+vstep1b st1b st1a sin(0 0 45g 0 0 0)
+vstep2a st2a 0    sin(0 0 45g 0 0 60)
+vstep2b st2b st2a sin(0 0 45g 0 0 60)
+vstep3a st3a 0    sin(0 0 45g 0 0 120)
+vstep3b st3b st3a sin(0 0 45g 0 0 120)
+cstep1  st1b 0    2.8f
+cstep2  st2b 0    2.8f
+cstep3  st3b 0    2.8f
+vmark   mark 0    pulse(0 0 1 5p 5p 1 2)
+rmark   mark 0    1meg
+
+* ----------------------------------------------------------------------------
 * Ring at fout, then the balance search
 * ----------------------------------------------------------------------------
 
@@ -124,22 +148,65 @@ let tfirst   = 0
 let tsecond  = 0
 let tlast    = 0
 let n        = 0
-let tref     = 0
-let ttap     = 0
-let sgn      = 0
-let lo       = 0
-let hi       = 0
-let tmid     = 0
-let tedge    = 0
 let tstop    = 0
-let tread    = 0
-let moved_lo = 0
-let moved_hi = 0
-let off_lo   = 0
-let off_hi   = 0
-let t_s1     = 0
-let t_s2     = 0
+let tstep    = 0
 let level    = 0
+
+* balance search; the threshold and latch gain are typical of the latch
+* starting low, first guesses only
+let guess       = 0
+let threshold   = 8e-3
+let latch_gain  = 11
+let latch_range = 0.4
+let resolution  = 0.5e-12
+let runs_max    = 10
+let ref_delay   = 0
+let clock_delay = 0
+let tap_base    = 0
+let tap_last    = 0
+let windowed    = 0
+let reuse       = 0
+let runs        = 0
+let target      = 0
+let tedge       = 0
+let tread       = 0
+let fine_start  = 0
+let fine_stop   = 0
+let tref        = 0
+let ttap        = 0
+let tclock      = 0
+let tlatch      = 0
+let held_s      = 0
+let held_m      = 0
+let sgn         = 0
+let split       = 0
+let t_s1        = 0
+let t_s2        = 0
+let offset      = 0
+let held        = 0
+let offset_prev = 0
+let held_prev   = 0
+let slope       = 0
+let slope_taps  = 0
+let lead_found  = 0
+let lag_found   = 0
+let lead_off    = 0
+let lag_off     = 0
+let lead_held   = 0
+let lag_held    = 0
+let lead_split  = 0
+let lag_split   = 0
+let near_found  = 0
+let near_held   = 0
+let near_split  = 0
+let gain        = 0
+let aim         = 0
+let width       = 0
+let predicted   = 0
+let shown_offset = 0
+let shown_held  = 0
+let shown_split = 0
+let cpu_s       = -1
 
 * supply and fout of this run
 op
@@ -147,16 +214,23 @@ let supply = v(vdd)
 let fo = v(fsel)*1e9
 let mid = supply/2
 let tstop = 1n + 2.2/fo
+let tstep = 0.02/fo
+let guess = -29e-12 + 40e-21*(fo - 600e6)
 
 * ----------------------------------------------------------------------------
 * Frequency search
 * ----------------------------------------------------------------------------
 * Each run starts the ring from .ic and takes its period over whole cycles
-* from 1 ns to the end. The first run, at the typical code-64 current in
-* band 3, picks the band as the logic's search does, the slowest whose
-* code-64 frequency reaches fout. The later runs move the sink by the ring's
-* power law, refitted from the last two runs in the same band. A 20 ps step
-* is fine for the period.
+* from 1 ns to the end, at 50 steps a cycle. The first run, at the typical
+* code-64 current in band 3, picks the band as the logic's search does, the
+* slowest whose code-64 frequency reaches fout. The later runs move the sink
+* by the ring's power law, refitted from the last two runs in the same band.
+*
+* The reference edge does not reach the ring. The first run places it at
+* 2 ns to time the reference path. A run in the band of the last one, which
+* came within 10 % of fout, will likely be the last, so it also places the
+* edge at the guessed offset and steps finely around it, and then serves as
+* the first balance run.
 
 while done = 0
   let tries = tries + 1
@@ -167,15 +241,62 @@ while done = 0
   let level = supply*(floor(band/4) % 2)
   alter vb2 dc = $&level
   alter idac dc = $&current
-  tran 2p $&tstop 0 20p
+
+  * A run lengthened for a slow ring is not kept long once the ring is
+  * near fout.
+  if (fring > 0) and (abs(fring/fo - 1) < 0.1)
+    let tstop = 1n + 2.2/fo
+  end
+  let windowed = 0
+  let tedge = 2n
+  if (tries > 1) and (fring > 0) and (bprev = band) and (abs(fring/fo - 1) < 0.1)
+    let windowed = 1
+    let tap_base = tap_last*fring/fo - ref_delay
+    let tedge = tap_base - guess
+    let fine_start = tedge
+    if tap_last*fring/fo - 80p < fine_start
+      let fine_start = tap_last*fring/fo - 80p
+    end
+    let fine_stop = tedge + clock_delay + 50p
+  end
+  alter @vref[pulse] = [ 0 $&supply $&tedge 100p 100p 9.9n 20n ]
+  let fine_stop = fine_start + ceil((fine_stop - fine_start)*45e9)/45e9
+  let level = fine_start
+  if windowed = 0
+    let level = 1
+  end
+  alter @vmark[pulse] = [ 0 $&windowed $&level 5p 5p 1 2 ]
+  alter @vstep1a[sin] = [ 0 $&windowed 45g $&fine_start 0 0 ]
+  alter @vstep1b[sin] = [ 0 -$&windowed 45g $&fine_stop 0 0 ]
+  alter @vstep2a[sin] = [ 0 $&windowed 45g $&fine_start 0 60 ]
+  alter @vstep2b[sin] = [ 0 -$&windowed 45g $&fine_stop 0 60 ]
+  alter @vstep3a[sin] = [ 0 $&windowed 45g $&fine_start 0 120 ]
+  alter @vstep3b[sin] = [ 0 -$&windowed 45g $&fine_stop 0 120 ]
+  tran 2p $&tstop 0 $&tstep
+
   let tfirst = 9e99
   let tsecond = 9e99
   let tlast = 9e99
+  let tap_last = 9e99
   meas tran tfirst when v(tap0)=$&mid rise=1 td=1n
   meas tran tlast when v(tap0)=$&mid rise=last
-  if (tfirst > 1) or (tlast > 1) or (tstop > 12n)
+  meas tran tap_last when v(tap0)=$&mid rise=2
+  if (tfirst > 1) or (tlast > 1) or (tap_last > 1) or (tstop > 12n)
     echo "error: the ring does not run at band $&band, sink $&current A"
     quit 1
+  end
+  if tries = 1
+    let tref = 9e99
+    let tclock = 9e99
+    let level = 0.1*supply
+    meas tran tref when v(ref)=$&mid rise=1
+    meas tran tclock when v(xsp.ckc)=$&level rise=1 td=2n
+    if (tref > 1) or (tclock > 1)
+      echo "error: no reference or comparator clock edge in the first run"
+      quit 1
+    end
+    let ref_delay = tref - 2n
+    let clock_delay = tclock - 2n
   end
 
   * A ring far below fout shows one edge only, so that run is repeated
@@ -246,80 +367,228 @@ echo "idac_ua = $&idac_ua"
 * ----------------------------------------------------------------------------
 * Balance search
 * ----------------------------------------------------------------------------
-* The sampled edge is the second tap0 rising edge, one whole period after
-* the start. The reference edge moves within a tenth of a period of it, well
-* away from the falling-edge balance, and the sign 1.8 ns after the source
-* edge decides each step. The comparator resolves late near balance at ss,
-* so the sign must be within a tenth of the supply of a rail there, and
-* both ends of the bracket must have moved.
+* The sampled edge is the second tap0 rising edge. Every run starts the ring
+* as the last frequency run did, so the tap edge stays put while the
+* reference edge moves, and the offset is ttap - tref of each run. The held
+* difference vs - vmid is read as the comparator clock starts to rise, and
+* falls as the offset grows. When the latch's common mode has fallen 0.5 V,
+* on - op is about linear in the held difference within 0.4 V of zero, and
+* its zero lies within a few mV of the comparator's threshold.
 *
-* A 10 ps step moves the balance by about 1 ps against 5 and 2.5 ps, so the
-* search runs at 5 ps.
+* Each run aims at the offset where the held difference meets the threshold
+* estimate, bounded by the signs seen so far: the usual threshold at first,
+* then the zero of on - op, by secant once two runs are in range. A run is
+* placed half the resolution past that offset, or within the resolution of
+* a bracket end near it, so that the next sign can close the bracket. Both
+* ends of the final bracket, the largest offset with sign high and the
+* smallest with sign low, are sign runs. The step is fine from the start of
+* the reference source's edge, so that the kit buffer's delay is the same in
+* every run, or from 60 ps before the tap crossing if that comes first, to
+* 50 ps after the comparator clock.
 
-let tref = 9e99
-let ttap = 9e99
-meas tran tref when v(ref)=$&mid rise=1
-meas tran ttap when v(tap0)=$&mid rise=2
-if (tref > 1) or (ttap > 1)
-  echo "error: no reference or tap edge in the last frequency run"
-  quit 1
+let reuse = windowed
+if windowed = 0
+  let tap_base = tap_last - ref_delay
 end
-let lo = ttap - tref - 0.1/fo
-let hi = ttap - tref + 0.1/fo
+let target = guess
+let done = 0
+while done = 0
+  let runs = runs + 1
+  if runs > runs_max
+    echo "error: the balance search did not close within $&runs_max runs"
+    quit 1
+  end
 
-repeat 9
-  let tmid = (lo + hi)/2
-  let tedge = 2n + tmid
-  alter @vref[pulse] = [ 0 $&supply $&tedge 100p 100p 9.9n 20n ]
-  let tread = tedge + 1.8n
-  let tstop = tread + 20p
-  tran 2p $&tstop 0 5p
+  * reference edge, fine-step window and stop, unless the last frequency
+  * run already made this one
+  if reuse = 0
+    let tedge = tap_base - target
+    alter @vref[pulse] = [ 0 $&supply $&tedge 100p 100p 9.9n 20n ]
+    let fine_start = tedge
+    if tap_base + ref_delay - 60p < fine_start
+      let fine_start = tap_base + ref_delay - 60p
+    end
+    let fine_stop = tedge + clock_delay + 50p
+    let fine_stop = fine_start + ceil((fine_stop - fine_start)*45e9)/45e9
+    alter @vmark[pulse] = [ 0 1 $&fine_start 5p 5p 1 2 ]
+    alter @vstep1a[sin] = [ 0 1 45g $&fine_start 0 0 ]
+    alter @vstep1b[sin] = [ 0 -1 45g $&fine_stop 0 0 ]
+    alter @vstep2a[sin] = [ 0 1 45g $&fine_start 0 60 ]
+    alter @vstep2b[sin] = [ 0 -1 45g $&fine_stop 0 60 ]
+    alter @vstep3a[sin] = [ 0 1 45g $&fine_start 0 120 ]
+    alter @vstep3b[sin] = [ 0 -1 45g $&fine_stop 0 120 ]
+    let tstop = tedge + clock_delay + 0.82n
+    tran 2p $&tstop 0 $&tstep
+  end
+  let tread = tedge + clock_delay + 0.8n
+
   let tref = 9e99
   let ttap = 9e99
-  let sgn = 9e99
+  let tclock = 9e99
+  let level = 0.1*supply
   meas tran tref when v(ref)=$&mid rise=1
   meas tran ttap when v(tap0)=$&mid rise=2
+  meas tran tclock when v(xsp.ckc)=$&level rise=1 td=$&tedge
+  if (tref > 1) or (ttap > 1) or (tclock > 1)
+    echo "error: a reference, tap or comparator clock edge is missing in balance run $&runs"
+    quit 1
+  end
+
+  * A frequency run whose window missed an edge, or that ended before the
+  * sign settled, is not used; the search then starts with a run of its own.
+  if (fine_start > tref - 20p) or (fine_start > ttap - 20p) or (fine_stop < tclock + 20p) or (tread + 10p > tstop)
+    if reuse = 1
+      let reuse = 0
+      let runs = runs - 1
+      let ref_delay = tref - tedge
+      let clock_delay = tclock - tedge
+      let tap_base = ttap - ref_delay
+      continue
+    end
+    echo "error: the fine-step window misses an edge in balance run $&runs"
+    quit 1
+  end
+  let reuse = 0
+  let sgn = 9e99
   meas tran sgn find v(sign) at=$&tread
-  if (tref > 1) or (ttap > 1) or (sgn > 9)
-    echo "error: a measure failed in the balance search"
+
+  let held_s = 9e99
+  let held_m = 9e99
+  let tlatch = 9e99
+  let split = 9e99
+  let t_s1 = 9e99
+  let t_s2 = 9e99
+  meas tran held_s find v(vs) at=$&tclock
+  meas tran held_m find v(vmid) at=$&tclock
+  let latch_cm = (v(xsp.on) + v(xsp.op))/2
+  let latch_dm = v(xsp.on) - v(xsp.op)
+  let level = supply - 0.5
+  meas tran tlatch when latch_cm=$&level fall=1 td=$&tclock
+  meas tran split find latch_dm at=$&tlatch
+  let level = mid - 0.1
+  meas tran t_s1 when v(taps)=$&level rise=1 td=$&ttap
+  let level = mid + 0.1
+  meas tran t_s2 when v(taps)=$&level rise=1 td=$&ttap
+  if (held_s > 9) or (held_m > 9) or (sgn > 9) or (split > 9) or (t_s1 > 1) or (t_s2 > 1)
+    echo "error: a measure failed in balance run $&runs"
     quit 1
   end
   if abs(sgn - mid) < 0.4*supply
-    echo "error: the sign has not settled 1.8 ns after the reference edge"
+    echo "error: the sign has not settled 0.8 ns after the comparator clock in balance run $&runs"
     quit 1
   end
+
+  * this run
+  let offset = ttap - tref
+  let held = held_s - held_m
+  let ref_delay = tref - tedge
+  let clock_delay = tclock - tedge
+  let tap_base = ttap - ref_delay
+  let slope_taps = 0.2/(t_s2 - t_s1)
+  if runs = 1
+    let slope = 0.75*slope_taps
+  end
+  if (runs > 1) and (abs(offset - offset_prev) > 0.05e-12)
+    let slope = (held_prev - held)/(offset - offset_prev)
+  end
+  if slope < 0.2*slope_taps
+    let slope = 0.2*slope_taps
+  end
+  let offset_prev = offset
+  let held_prev = held
+  let shown_offset = offset*1e12
+  let shown_held = held*1e3
+  let shown_split = split*1e3
+  echo "balance run $&runs: offset $&shown_offset ps, held $&shown_held mV, latch $&shown_split mV, sign $&sgn V"
+
+  * bracket, the ring leading below the balance offset
   if sgn > mid
-    let hi = tmid
-    let moved_hi = 1
-    let off_hi = ttap - tref
+    if (lead_found = 0) or (offset > lead_off)
+      let lead_off = offset
+      let lead_held = held
+      let lead_split = split
+      let lead_found = 1
+    end
   else
-    let lo = tmid
-    let moved_lo = 1
-    let off_lo = ttap - tref
+    if (lag_found = 0) or (offset < lag_off)
+      let lag_off = offset
+      let lag_held = held
+      let lag_split = split
+      let lag_found = 1
+    end
+  end
+  if (lead_found = 1) and (lag_found = 1) and (lead_off >= lag_off)
+    echo "error: the comparator decided against the order of the offsets"
+    quit 1
+  end
+  let width = lag_off - lead_off
+  if (lead_found = 1) and (lag_found = 1) and (width <= resolution)
+    let done = 1
+    continue
+  end
+
+  * threshold estimate
+  let aim = threshold
+  if abs(split) < latch_range
+    let aim = held + split/latch_gain
+    if (near_found = 1) and (abs(near_held - held) > 1e-3)
+      let gain = (near_split - split)/(held - near_held)
+      if gain > 0.2*latch_gain
+        let aim = held + split/gain
+      end
+    end
+    if (near_found = 0) or (abs(split) < abs(near_split) + 0.05)
+      let near_found = 1
+      let near_held = held
+      let near_split = split
+    end
+  end
+  if (lead_found = 1) and (aim > lead_held - 0.5e-3)
+    let aim = lead_held - 0.5e-3
+  end
+  if (lag_found = 1) and (aim < lag_held + 0.5e-3)
+    let aim = lag_held + 0.5e-3
+  end
+
+  * next offset
+  let width = lag_off - lead_off
+  let predicted = offset + (held - aim)/slope
+  if lead_found = 1
+    let target = predicted + resolution/2
+  else
+    let target = predicted - resolution/2
+  end
+  if (lead_found = 1) and (predicted - lead_off < 0.8*resolution)
+    let target = lead_off + 0.9*resolution
+  end
+  if (lag_found = 1) and (lag_off - predicted < 0.8*resolution)
+    let target = lag_off - 0.9*resolution
+  end
+  if (lead_found = 1) and (lag_found = 1) and (width <= 2*resolution)
+    let target = (lead_off + lag_off)/2
+  end
+  if abs(target - offset) > 0.1/fo
+    let target = offset + 0.1/fo*(target - offset)/abs(target - offset)
   end
 end
-if (moved_lo = 0) or (moved_hi = 0)
-  echo "error: the balance point lies outside the bracket"
+
+* CPU time of this ngspice process; rusage in ngspice gives wall time only
+set cpu = -1
+set cpu = `python3 -c "import os; st = lambda p: open('/proc/%d/stat' % p).read().split(); s = st(os.getppid()); s = s if s[1] == '(ngspice)' else st(int(s[3])); print((int(s[13]) + int(s[14])) / os.sysconf('sc_clk_tck'.upper()) if s[1] == '(ngspice)' else -1)"`
+let cpu_s = $cpu
+if cpu_s < 0
+  echo "error: no CPU time for this run"
   quit 1
 end
 
-* edge slope at the sampler, last run
-let t_s1 = 9e99
-let t_s2 = 9e99
-let tedge = ttap - 0.25/fo
-let level = mid - 0.1
-meas tran t_s1 when v(taps)=$&level rise=1 td=$&tedge
-let level = mid + 0.1
-meas tran t_s2 when v(taps)=$&level rise=1 td=$&tedge
-if (t_s1 > 1) or (t_s2 > 1)
-  echo "error: no taps edge in the last run"
-  quit 1
-end
-
-let offset_ps = (off_lo + off_hi)/2*1e12
-let slope_taps_mv_ps = 0.2e-9/(t_s2 - t_s1)
+let offset_ps = (lead_off + lag_off)/2*1e12
+let resolution_ps = (lag_off - lead_off)*1e12
+let slope_taps_mv_ps = slope_taps*1e-9
 echo "offset_ps = $&offset_ps"
+echo "resolution_ps = $&resolution_ps"
 echo "slope_taps_mv_ps = $&slope_taps_mv_ps"
+echo "balance_runs = $&runs"
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

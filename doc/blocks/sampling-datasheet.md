@@ -134,43 +134,87 @@ sample in all 18 runs.
 
 ## 4 Static phase error
 
-The phase bench drives ref through a kit sky130_fd_sc_hd__clkbuf_4 and the
-three taps with 800 MHz ring-like waveforms (0.4 ns ramps through 500 Ohm,
-4.5 mV/ps at the crossing). It moves the tap phase by bisection to 0.2 ps
-until sign flips and prints offset_ps, the time from the ref crossing to the
-tap0 crossing at that balance point. A run is one mismatch sample. No measure
-of the search is expected to fail.
+The phase bench drives the sampling path with the transistor ring's own tap
+edge through the tap buffers, and ref through a kit sky130_fd_sc_hd__clkbuf_4
+from a source with 100 ps edges. gm loads vs and vmid with its pulse held
+low. A frequency search sets the ring to fout within 0.5 %, picking the band
+as the logic's search does and then the ctrl block's input current, at 50
+time steps a ring cycle. The ring starts from .ic and the sampled edge is
+its second tap0 rising edge. offset_ps is the time from the ref crossing to
+that tap0 crossing at the comparator's balance point. A run is one mismatch
+sample, and the deck draws no seed of its own.
 
-The nominal results are given in the next table (schematic).
+The balance search moves only the reference edge. Each run reads the held
+difference vs - vmid as the comparator clock rises and the latch difference
+on - op once the latch's common mode has fallen 0.5 V. The first gives a
+Newton step and the second the comparator's own threshold, and sign runs
+close a bracket of at most 0.5 ps, both of whose ends are sign runs. The
+time step is held at 4.6 to 4.9 ps from the start of the reference source's
+edge, or 60 ps before the tap crossing if that comes first, to 50 ps after
+the comparator clock, and is 1/(50 fout) elsewhere. The last frequency run
+serves as the first balance run when it follows one within 10 % of fout in
+the same band. A measure that fails, a sign not settled 0.8 ns after the
+comparator clock, a fine-step window that misses an edge, decisions out of
+order or a search that has not closed in ten runs print an error and no
+figure. The design note "Phase bench: cost of the balance search" gives the
+method and its checks.
 
-| Corner  | offset_ps |
-|---------|-----------|
-| tt      | -8.6      |
-| ss      | +11.2     |
-| ff      | -22.4     |
-| ss_cold | +19.5     |
-| ff_hot  | +8.8      |
+The bench prints the figures in the next table.
 
-The spread over corners comes from the head of the tap path. The contract tap
-load sees the slow ring edge and the receiver sees the fast reference edge, and
-the difference, about 45 ps, stays nearly constant over corners, while the
-sampling clock taper that balances it scales with gate delay. This uses more
-than the 15 ps budget line for trip and path skew.
+| Figure           | Meaning                                                                  |
+|------------------|--------------------------------------------------------------------------|
+| offset_ps        | middle of the final bracket                                              |
+| resolution_ps    | width of the final bracket, at most 0.5 ps                               |
+| slope_taps_mv_ps | slope of taps between mid-rail -0.1 V and +0.1 V, last run               |
+| balance_runs     | runs of the balance search, the reused frequency run counted             |
+| cpu_s            | CPU time of the sample's ngspice process, read from /proc                |
+| fring_mhz        | ring frequency over whole cycles from 1 ns, last frequency run           |
+| band, idac_ua    | band and ctrl input current that set the ring to fout                    |
 
-The mismatch results are in the next table (10 samples a corner, fixed seeds,
-schematic, sample standard deviation). The specification holds mean +- 3 sigma
-within +-40 ps at tt, ss and ff.
+The sign latch starts low (.ic). Its state moves the comparator's balance
+by 1.8 to 2.3 ps, the latch-high balance being the less negative one (design
+note "Phase: comparator balance follows the sign latch"). offset_ps is
+therefore the balance that follows a low decision, which is the more
+negative end of that band.
 
-| Corner | mean, ps | sigma, ps | mean - 3 sigma, ps | mean + 3 sigma, ps |
-|--------|----------|-----------|--------------------|--------------------|
-| tt     | -12.4    | 7.2       | -33.9              | +9.1               |
-| ss     | +9.3     | 7.9       | -14.5              | +33.1              |
-| ff     | -22.7    | 5.0       | -37.6              | -7.8               |
+The nominal results are given in the next table (`signoff sim
+signoff/pll.toml phase --corner tt,ss,ff --samples 0 --at fout=F`,
+schematic, 21 December).
 
-The row is met with 2.4 ps to spare at ff. The spread of the means over the
-three corners (32 ps) and the mismatch leave little room for centring, and a
-30-sample run can land either side of the limit. The same samples are the
-extreme ones at every corner.
+| fout    | Corner | offset_ps | resolution_ps | balance_runs | cpu_s |
+|---------|--------|-----------|---------------|--------------|-------|
+| 0.6 GHz | tt     | -32.22    | 0.45          | 3            | 14.3  |
+| 0.6 GHz | ss     | -28.52    | 0.43          | 4            | 14.9  |
+| 0.6 GHz | ff     | -28.68    | 0.45          | 2            | 25.3  |
+| 0.8 GHz | tt     | -20.66    | 0.44          | 3            | 12.6  |
+| 0.8 GHz | ss     | -11.82    | 0.45          | 4            | 18.8  |
+| 0.8 GHz | ff     | -21.14    | 0.45          | 5            | 34.9  |
+| 1.0 GHz | tt     | -14.93    | 0.45          | 3            | 13.4  |
+| 1.0 GHz | ss     | +1.44     | 0.45          | 4            | 22.7  |
+| 1.0 GHz | ff     | -16.69    | 0.34          | 4            | 24.3  |
+
+The mismatch results at tt are in the next table (30 fixed-seed samples at
+each fout, `signoff sim signoff/pll.toml phase --corner tt --samples 30`,
+schematic, 21 December, sample standard deviation). The specification holds
+mean +- 3 sigma within +-40 ps. Every sample's bracket was 0.5 ps or less.
+
+| fout    | mean, ps | sigma, ps | mean - 3 sigma, ps | mean + 3 sigma, ps |
+|---------|----------|-----------|--------------------|--------------------|
+| 0.6 GHz | -30.83   | 7.25      | -52.58             | -9.09              |
+| 0.8 GHz | -19.76   | 6.50      | -39.28             | -0.25              |
+| 1.0 GHz | -13.92   | 6.22      | -32.58             | +4.75              |
+
+The 0.8 GHz row is met with 0.7 ps to spare and the 0.6 GHz one is missed
+by 12.6 ps, as with the earlier bench, whose 30-sample bounds at tt were
+-39.7 and +1.6 ps at 0.8 GHz and -51.9 ps at 0.6 GHz on the ring before its
+band plates were held (design note "Phase: static error at 0.6 GHz outside
+the limit"). ss and ff were not run with 30 samples on this bench.
+
+These samples took 8.1 to 18.9 CPU s each, 12.6 s on average, with two to
+five balance runs, on a shared and loaded host where the earlier bench took
+42 to 84 s a sample. The frequency search and the operating point of each
+transient set the rest. At ff every operating point needs true gmin
+stepping, about 2 s each, so ff samples take 24 to 35 s.
 
 Exploratory runs at tt changed one suspect at a time and compared the spread
 over the same 10 samples, on earlier versions of this netlist (7 to 8 ps).
