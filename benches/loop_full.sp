@@ -31,7 +31,7 @@ vrefsrc  refsrc    0 pulse(0 {vdd} @REF_DELAY@ 200p 200p 9.8n 20n)
 .include @START@
 
 .option method=trap klu
-.save v(ref) v(xcore.taps) v(mode) v(lock) v(prop_en) v(clk_out) v(xcore.vctl) i(vcore)
+.save v(ref) v(xcore.taps) v(mode) v(lock) v(prop_en) v(clk_out) v(xcore.vctl) i(vcore) v(gate_en)
 .tran 25p @STOP@
 
 .control
@@ -39,6 +39,7 @@ vrefsrc  refsrc    0 pulse(0 {vdd} @REF_DELAY@ 200p 200p 9.8n 20n)
 set xtrtol=7
 run
 wrdata full.dat v(ref) v(xcore.taps) v(mode) v(lock) v(prop_en) v(clk_out) v(xcore.vctl) i(vcore)
+wrdata gate.dat v(gate_en)
 rusage totcputime
 .endc
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop_plot.py   Lock-transient plot of the loop run
+# loop_plot.py   Lock-transient plot of the settling run
 # ----------------------------------------------------------------------------
 
 import argparse

@@ -19,8 +19,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import crossings  # noqa: E402
 
 SETTLE_COLUMNS     = ("ref", "taps", "mode", "lock", "prop_en", "clk_out", "vctl", "ivdd")
-TRANSISTOR_COLUMNS = ("ref", "taps", "mode", "div_en", "divout", "clk_out", "vctl", "ivdd",
-                      "iprop", "div_restart")
+SETTLE_GATE        = ("gate_en",)
+TRANSISTOR_COLUMNS = ("ref", "taps", "tap0", "clk_out", "mode", "lock", "div_en", "div_restart",
+                      "divout", "early", "late", "vctl", "iint", "vs", "vmid", "pulse", "ivdd",
+                      "iprop")
+FIRST_COLUMNS      = ("ref", "tap0", "vctl")
 COLUMNS            = SETTLE_COLUMNS
 
 MIN_ROWS        = 100
@@ -30,7 +33,6 @@ SWITCH_AFTER    = 10
 POWER_CYCLES    = 10
 STEP_CYCLES     = 3
 BASELINE_CYCLES = 4
-BASELINE_SETTLE = 5
 DELAY_MIN       = 3
 
 
@@ -188,7 +190,76 @@ def mean_power_mw(time, current, vdd, start, stop):
 # Settling run
 # ----------------------------------------------------------------------------
 
-def settle_from_waves(time, waves, vdd, ratio):
+def gate_pulse(time, waves, vdd, ring_edges, ref_period, mode_rises):
+    """min_pulse_pct of clk_out, printed only when the run shows the gate
+    open and the switch to sub-sampling follow with clk_out running."""
+    name = "min_pulse_pct"
+    half = vdd / 2
+    if "gate_en" not in waves:
+        omit(name, "gate_en is not in the data")
+        return None
+    opens = crossings(time, waves["gate_en"], half, rising=True)
+    clock = np.sort(np.concatenate([crossings(time, waves["clk_out"], half, rising=edge)
+                                    for edge in (True, False)]))
+    if not len(opens):
+        omit(name, "gate_en never rises, so the run does not show the gate opening")
+        return None
+    if len(clock) and clock[0] < opens[0]:
+        omit(name, f"clk_out toggles at {1e6 * clock[0]:.4f} us, before gate_en rises at "
+                   f"{1e6 * opens[0]:.4f} us")
+        return None
+    if not len(clock):
+        omit(name, f"clk_out never toggles after gate_en rises at {1e6 * opens[0]:.4f} us")
+        return None
+    if clock[0] - opens[0] > ref_period:
+        omit(name, f"clk_out starts {1e9 * (clock[0] - opens[0]):.1f} ns after gate_en rises, "
+                   f"more than a reference period")
+        return None
+    switches = mode_rises[mode_rises > clock[0]]
+    if not len(switches):
+        omit(name, "no switch to sub-sampling while clk_out runs")
+        return None
+    if np.count_nonzero(clock > switches[0]) < 4:
+        omit(name, f"clk_out stops before two periods after the switch at "
+                   f"{1e6 * switches[0]:.4f} us")
+        return None
+    pulse = min_pulse_pct(time, waves["clk_out"], ring_edges, half)
+    if pulse is None:
+        omit(name, "fewer than two complete pulses of clk_out or of the ring")
+    return pulse
+
+
+def fit_error(time, waves, ring_edges, start, span, ratio, frequency, pairs_min=8):
+    """Ring frequency against frequency() at the mean vctl, in ppm, from
+    pairs of ring edges span periods apart.
+
+    The first edge of each pair lies in the reference cycle that starts at
+    the count boundary start. Its sampled edge is left out, because the
+    sampler's load moves it with the edge error, and the rest are averaged,
+    which keeps the crossings' interpolation error well under a ppm.
+    """
+    name = "fit_error_ppm"
+    if frequency is None:
+        omit(name, "no stand-in frequency given")
+        return None
+    index = int(np.searchsorted(ring_edges, start))
+    pairs = np.arange(index + 1, index + ratio)
+    pairs = pairs[pairs + span < len(ring_edges)]
+    if len(pairs) < pairs_min:
+        omit(name, f"only {len(pairs)} ring edges {span} periods apart")
+        return None
+    begins, ends = ring_edges[pairs], ring_edges[pairs + span]
+    measured = span / float(np.mean(ends - begins))
+    vctl = float(np.mean([integral(time, waves["vctl"], begin, end) / (end - begin)
+                          for begin, end in zip(begins, ends)]))
+    expected = float(frequency(vctl))
+    if not np.isfinite(expected) or expected <= 0:
+        raise LoopDataError(f"stand-in frequency {expected} at vctl {vctl:.4f} V")
+    return 1e6 * (measured / expected - 1)
+
+
+def settle_from_waves(time, waves, vdd, ratio, frequency=None):
+    """frequency(vctl) in Hz is the stand-in's, for fit_error_ppm."""
     half = vdd / 2
     ref_edges = reference_edges(time, waves, vdd)
     ring_edges = crossings(time, waves["taps"], half)
@@ -208,20 +279,27 @@ def settle_from_waves(time, waves, vdd, ratio):
     else:
         omit("subsampling_at_us", "mode never rises")
 
+    # Output gate
+    pulse = gate_pulse(time, waves, vdd, ring_edges, ref_period, mode_rises)
+    if pulse is not None:
+        figures["min_pulse_pct"] = pulse
+
     # Locked delay from the last cycles
     closed = closed_cycles(ref_edges, ring_period, time[-1])
     settled = min(LOCK_CYCLES, closed)
     if len(ring_edges) < 2 or settled < DELAY_MIN:
         reason = f"{len(ring_edges)} ring edges and {closed} closed reference cycles"
-        for name in ("lock_error_ps", "settle_to_subsampling_ps", "start_error_ps"):
+        for name in ("lock_error_ps", "fit_error_ppm", "settle_to_subsampling_ps",
+                     "start_error_ps"):
             omit(name, reason)
         return plain(figures)
     delay = locked_delay(ref_edges[:closed], ring_edges, ring_period, settled)
     errors = edge_errors(ref_edges, ring_edges, delay)
 
-    # Lock error
+    # Lock error and fit error
     if closed < LOCK_CYCLES:
         omit("lock_error_ps", f"only {closed} closed reference cycles")
+        omit("fit_error_ppm", f"only {closed} closed reference cycles")
     else:
         first = closed - LOCK_CYCLES
         starts = ref_edges[first:closed]
@@ -238,6 +316,10 @@ def settle_from_waves(time, waves, vdd, ratio):
         else:
             last = errors[first:closed]
             figures["lock_error_ps"] = 1e12 * float(np.max(np.abs(last - last.mean())))
+        error = fit_error(time, waves, ring_edges, ref_edges[first] + delay - ring_period / 2,
+                          LOCK_CYCLES * ratio, ratio, frequency)
+        if error is not None:
+            figures["fit_error_ppm"] = error
 
     # Logic's own switch
     if not len(mode_rises):
@@ -264,27 +346,199 @@ def settle_from_waves(time, waves, vdd, ratio):
 
 
 # ----------------------------------------------------------------------------
-# Transistor run
+# Transistor decks
 # ----------------------------------------------------------------------------
 
-def switch_figure(name, switches, ref_edges, errors, step_at):
-    peaks = []
-    for switch in switches:
-        peak = switch_error(ref_edges, errors, switch)
-        index = np.searchsorted(ref_edges, switch)
-        if peak is None:
-            omit(name, f"fewer than {SWITCH_BEFORE} cycles before or {SWITCH_AFTER} after "
-                       f"the switch at {1e6 * switch:.4f} us")
-            return None
-        if ref_edges[index + SWITCH_AFTER - 1] >= step_at:
-            omit(name, f"the {SWITCH_AFTER} cycles after the switch at {1e6 * switch:.4f} us "
-                       f"reach the phase step")
-            return None
-        peaks.append(peak)
-    return 1e12 * max(peaks)
+FIT_CYCLES       = 10
+STEP_BASELINE    = 3
+CORRECTION_SHARE = 0.5
+SLOPE_SPAN       = 10e-12
 
 
-def divider_counts(time, waves, vdd, ref_period):
+def ring_frequency(edges, start, stop):
+    """Least-squares frequency of the edges between start and stop."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 4:
+        raise LoopDataError(f"{len(inside)} ring edges between {1e9 * start:.2f} and "
+                            f"{1e9 * stop:.2f} ns, too few for a frequency")
+    slope = np.polyfit(np.arange(len(inside)), inside, 1)[0]
+    return 1.0 / slope
+
+
+def run_fit_error(time, waves, vdd, frequency, cycles=FIT_CYCLES, ring="tap0"):
+    """Fit error over the first cycles of a run: the ring's frequency from its
+    own edges against frequency(vctl) at the mean vctl of the same span.
+
+    Returns the error in ppm, the mean vctl and the ring's frequency.
+    """
+    ref_edges = reference_edges(time, waves, vdd)
+    if len(ref_edges) <= cycles:
+        raise LoopDataError(f"{len(ref_edges)} reference edges, {cycles + 1} needed for the "
+                            f"fit error")
+    start, stop = ref_edges[0], ref_edges[cycles]
+    measured = ring_frequency(crossings(time, waves[ring], vdd / 2), start, stop)
+    vctl = integral(time, waves["vctl"], start, stop) / (stop - start)
+    expected = float(frequency(vctl))
+    if not np.isfinite(expected) or expected <= 0:
+        raise LoopDataError(f"model frequency {expected} at vctl {vctl:.4f} V")
+    return 1e6 * (measured / expected - 1), vctl, measured
+
+
+def step_errors(time, waves, vdd, ratio, step_index, cycles, step, ring="tap0"):
+    """Edge error at each reference edge from step_index on, against the mean
+    of the STEP_BASELINE edges before it, in seconds, positive when the ring
+    is late. The reference period at step_index must show the step."""
+    for name in ("ref", ring):
+        if not np.all(np.isfinite(waves[name])):
+            raise LoopDataError(f"{name} holds values that are not finite")
+    ref_edges = reference_edges(time, waves, vdd)
+    ring_edges = crossings(time, waves[ring], vdd / 2)
+    if step_index < STEP_BASELINE or len(ref_edges) < step_index + cycles:
+        raise LoopDataError(f"{len(ref_edges)} reference edges, not {STEP_BASELINE} before "
+                            f"and {cycles} from edge {step_index}")
+    ref_period = float(np.median(np.diff(ref_edges)))
+    measured = ref_edges[step_index] - ref_edges[step_index - 1] - ref_period
+    if abs(measured - step) > abs(step) / 4 + 1e-12:
+        raise LoopDataError(f"the reference moves by {1e12 * measured:.1f} ps at edge "
+                            f"{step_index}, not {1e12 * step:g} ps")
+    ring_period = ref_period / ratio
+    if len(ring_edges) < 2 or \
+            ring_edges[-1] < ref_edges[step_index + cycles - 1] + ring_period / 2:
+        raise LoopDataError("the ring edges end before the last measured reference edge")
+    before = ref_edges[step_index - STEP_BASELINE:step_index]
+    delay = locked_delay(before, ring_edges, ring_period, STEP_BASELINE)
+    errors = edge_errors(ref_edges, ring_edges, delay)
+    counts = ring_count(ref_edges[:step_index + cycles], ring_edges, delay, ring_period)
+    wrong = np.nonzero(counts != ratio)[0]
+    if len(wrong):
+        raise LoopDataError(f"reference cycle {wrong[0]} holds {counts[wrong[0]]} ring "
+                            f"edges, not {ratio}")
+    baseline = float(np.mean(errors[step_index - STEP_BASELINE:step_index]))
+    return errors[step_index:step_index + cycles] - baseline
+
+
+# ----------------------------------------------------------------------------
+# Held error and proportional charge
+# ----------------------------------------------------------------------------
+
+def held_levels(time, waves, vdd, ref_edges, indices):
+    """Held error vs - vmid at the start of gm's pulse after each given edge."""
+    half = vdd / 2
+    rises = crossings(time, waves["pulse"], half, rising=True)
+    period = float(np.median(np.diff(ref_edges)))
+    levels = []
+    for index in indices:
+        after = rises[(rises > ref_edges[index]) & (rises < ref_edges[index] + period / 2)]
+        if not len(after):
+            raise LoopDataError(f"no gm pulse after the reference edge at "
+                                f"{1e6 * ref_edges[index]:.4f} us")
+        levels.append(level_at(time, waves["vs"], after[0]) - level_at(time, waves["vmid"], after[0]))
+    return np.array(levels)
+
+
+def held_slope(time, waves, vdd, ref_edges, indices, span=SLOPE_SPAN):
+    """Mean slope of vs at its rising crossings of vmid while the sampler
+    tracks, from the reference's falling edge to the next rising edge."""
+    falls = crossings(time, waves["ref"], vdd / 2, rising=False)
+    slopes = []
+    for index in indices:
+        if index + 1 >= len(ref_edges):
+            raise LoopDataError("no reference edge closes the tracking window")
+        fall = falls[(falls > ref_edges[index]) & (falls < ref_edges[index + 1])]
+        if not len(fall):
+            raise LoopDataError(f"no reference falling edge after {1e6 * ref_edges[index]:.4f} us")
+        start, stop = fall[0] + 1e-9, ref_edges[index + 1] - 0.5e-9
+        inside = (time >= start) & (time <= stop)
+        level = float(np.mean(waves["vmid"][inside]))
+        edges = crossings(time[inside], waves["vs"][inside], level, rising=True)
+        edges = edges[(edges - span >= start) & (edges + span <= stop)]
+        slopes += list((level_at(time, waves["vs"], edges + span)
+                        - level_at(time, waves["vs"], edges - span)) / (2 * span))
+    if len(slopes) < 4:
+        raise LoopDataError(f"{len(slopes)} tracked edges of vs, too few for the held slope")
+    return float(np.mean(slopes))
+
+
+def pre_step(time, waves, vdd, step_index, cycles=BASELINE_CYCLES):
+    """Held error, held slope and vctl over the cycles before the step.
+
+    vctl is averaged over the second half of each cycle. By then gm's kick
+    has decayed, and the ring's own ripple on vctl, a few mV at the ring's
+    frequency, averages out where a sample at each edge would alias it.
+    """
+    ref_edges = reference_edges(time, waves, vdd)
+    if step_index < cycles or step_index >= len(ref_edges):
+        raise LoopDataError(f"no {cycles} reference cycles before edge {step_index}")
+    indices = range(step_index - cycles, step_index)
+    modes = level_at(time, waves["mode"], ref_edges[step_index - cycles:step_index + 1])
+    if np.any(modes <= vdd / 2):
+        raise LoopDataError("mode is low in the cycles before the step")
+    return {"held_v": float(np.mean(held_levels(time, waves, vdd, ref_edges, indices))),
+            "slope_v_per_s": held_slope(time, waves, vdd, ref_edges, indices),
+            "vctl_v": float(np.mean([integral(time, waves["vctl"], (ref_edges[k] + ref_edges[k + 1]) / 2,
+                                              ref_edges[k + 1]) * 2 / (ref_edges[k + 1] - ref_edges[k])
+                                     for k in indices]))}
+
+
+def charge_current(source, sink):
+    """ngspice expression of gm's current into vctl from its two output
+    devices' drain currents. ngspice gives a conducting pfet a positive
+    drain current, the current it sources into its drain node, and an nfet
+    the current it sinks, so the charge is the source's less the sink's."""
+    return f"{source} - {sink}"
+
+
+def cycle_charges(time, current, ref_edges, first, count):
+    return np.array([integral(time, current, ref_edges[k], ref_edges[k + 1])
+                     for k in range(first, first + count)])
+
+
+def correction_check(changes, expected, share=CORRECTION_SHARE):
+    """Cycles whose change of charge lacks the sign or the given share of the size
+    of the table's change. A cycle whose table change is zero, with gm clipped
+    at both voltages, cannot show a correction and counts too."""
+    changes = np.asarray(changes, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if changes.ndim != 1 or not len(changes) or changes.shape != expected.shape:
+        raise LoopDataError(f"{changes.shape} charge changes against {expected.shape} "
+                            f"table changes")
+    if not np.all(np.isfinite(changes)) or not np.all(np.isfinite(expected)):
+        raise LoopDataError("charge changes that are not finite")
+    sign = (np.sign(changes) == np.sign(expected)) & (expected != 0)
+    size = np.abs(changes) >= share * np.abs(expected)
+    return int(np.count_nonzero(~(sign & size)))
+
+
+def step_corrections(time, waves, vdd, ratio, step_index, step, charge):
+    """correction_errors of the STEP_CYCLES cycles after the step.
+
+    charge(held) is gm's table charge into vctl for a held error in volts.
+    Each cycle's change of charge against the mean of the BASELINE_CYCLES
+    before the step is judged against charge(v - S e) - charge(v), with e
+    that cycle's edge error on the sampled tap, v the held error and S the
+    held slope before the step. Returns the count and the cycles' values.
+    """
+    if step == 0:
+        raise LoopDataError("the step is zero")
+    errors = step_errors(time, waves, vdd, ratio, step_index, STEP_CYCLES, step, "taps")
+    before = pre_step(time, waves, vdd, step_index)
+    ref_edges = reference_edges(time, waves, vdd)
+    if step_index + STEP_CYCLES >= len(ref_edges):
+        raise LoopDataError(f"fewer than {STEP_CYCLES} closed cycles after the step")
+    charges = cycle_charges(time, waves["iprop"], ref_edges, step_index - BASELINE_CYCLES,
+                            BASELINE_CYCLES + STEP_CYCLES)
+    changes = charges[BASELINE_CYCLES:] - np.mean(charges[:BASELINE_CYCLES])
+    held, slope = before["held_v"], before["slope_v_per_s"]
+    expected = np.array([charge(held - slope * error) - charge(held) for error in errors])
+    details = {"errors_s": errors, "changes_c": changes, "expected_c": expected, **before}
+    return correction_check(changes, expected), details
+
+
+# ----------------------------------------------------------------------------
+# Count, switches, pulses and power
+# ----------------------------------------------------------------------------
+
+def divider_counts(time, waves, vdd, ref_period, ring="tap0"):
     """Ring edges in each divider period that div_en spans from end to end.
 
     A restart reloads the divider on a ring edge in the reference cycle after
@@ -295,7 +549,7 @@ def divider_counts(time, waves, vdd, ref_period):
     rises = crossings(time, waves["divout"], half, rising=True)
     enable = waves["div_en"]
     restart = waves["div_restart"]
-    ring_edges = crossings(time, waves["taps"], half, rising=True)
+    ring_edges = crossings(time, waves[ring], half, rising=True)
     counts = []
     for start, stop in zip(rises[:-1], rises[1:]):
         span = (time >= start) & (time <= stop)
@@ -306,132 +560,179 @@ def divider_counts(time, waves, vdd, ref_period):
     return np.array(counts, dtype=int)
 
 
-def cycle_charges(time, current, ref_edges, first, count):
-    return np.array([integral(time, current, ref_edges[k], ref_edges[k + 1])
-                     for k in range(first, first + count)])
-
-
-def correction_errors(time, waves, vdd, ref_edges, ref_period, step, step_at):
-    """Cycles after the step whose change of proportional charge does not correct it."""
-    name = "correction_errors"
-    if step == 0:
-        omit(name, "the step is zero")
-        return None
-    index = np.searchsorted(ref_edges, step_at)
-    if index < BASELINE_CYCLES or index + STEP_CYCLES >= len(ref_edges):
-        omit(name, f"fewer than {BASELINE_CYCLES} cycles before or {STEP_CYCLES} closed "
-                   f"cycles after the step at {1e6 * step_at:.4f} us")
-        return None
-
-    measured = ref_edges[index] - ref_edges[index - 1] - ref_period
-    if abs(measured - step) > abs(step) / 4:
-        omit(name, f"the reference period at the step is {1e12 * measured:.1f} ps off the "
-                   f"median, not {1e12 * step:g} ps")
-        return None
-
-    # Settled baseline in sub-sampling mode
-    first = index - BASELINE_CYCLES
-    modes = level_at(time, waves["mode"], ref_edges[first:index])
-    if np.any(modes <= vdd / 2):
-        omit(name, "mode is low in the cycles before the step")
-        return None
-    switches = np.sort(np.concatenate([crossings(time, waves["mode"], vdd / 2, rising=edge)
-                                       for edge in (True, False)]))
-    switches = switches[switches < ref_edges[index]]
-    if len(switches) and first - np.searchsorted(ref_edges, switches[-1]) < BASELINE_SETTLE:
-        omit(name, f"the mode switch at {1e6 * switches[-1]:.4f} us leaves fewer than "
-                   f"{BASELINE_SETTLE} cycles to settle before the baseline")
-        return None
-
-    baseline = cycle_charges(time, waves["iprop"], ref_edges, first, BASELINE_CYCLES).mean()
-    change = cycle_charges(time, waves["iprop"], ref_edges, index, STEP_CYCLES) - baseline
-    return int(np.count_nonzero(change * np.sign(step) >= 0))
-
-
-def transistor_from_waves(time, waves, vdd, ratio, step, step_at,
-                          forced_sampling_at=None, forced_subsampling_at=None):
-    half = vdd / 2
+def deck_counts(time, waves, vdd, ratio, ring="tap0"):
+    """Ring edges in each closed reference cycle, counted from boundaries half
+    a ring period before the edge locked over the first FIT_CYCLES, and in
+    each whole divider period."""
     ref_edges = reference_edges(time, waves, vdd)
-    ring_edges = crossings(time, waves["taps"], half)
+    ring_edges = crossings(time, waves[ring], vdd / 2)
     ref_period = float(np.median(np.diff(ref_edges)))
     ring_period = ref_period / ratio
-    figures = {}
-
-    # Power and output pulses
-    if len(ref_edges) > POWER_CYCLES:
-        figures["power_mw"] = mean_power_mw(time, waves["ivdd"], vdd,
-                                            ref_edges[0], ref_edges[POWER_CYCLES])
-    else:
-        omit("power_mw", f"fewer than {POWER_CYCLES} reference cycles")
-    pulse = min_pulse_pct(time, waves["clk_out"], ring_edges, half)
-    if pulse is None:
-        omit("min_pulse_pct", "fewer than two complete pulses of clk_out or of the ring")
-    else:
-        figures["min_pulse_pct"] = pulse
-
-    corrections = correction_errors(time, waves, vdd, ref_edges, ref_period, step, step_at)
-    if corrections is not None:
-        figures["correction_errors"] = corrections
-
-    # Locked delay before the first switch
-    to_sampling = select_switches(time, waves["mode"], vdd, False, forced_sampling_at,
-                                  ref_period)
-    to_subsampling = select_switches(time, waves["mode"], vdd, True, forced_subsampling_at,
-                                     ref_period)
-    first_switch = min([step_at, *to_sampling, *to_subsampling])
-    before = ref_edges[ref_edges < first_switch]
-    if len(ring_edges) < 2 or len(before) < DELAY_MIN:
-        reason = (f"{len(ring_edges)} ring edges and {len(before)} reference edges before "
-                  f"the first switch")
-        for name in ("count_error", "to_sampling_ps", "to_subsampling_ps"):
-            omit(name, reason)
-        return plain(figures)
-    delay = locked_delay(before, ring_edges, ring_period, len(before))
-    errors = edge_errors(ref_edges, ring_edges, delay)
-
-    # Forced switches
-    for name, switches, forced in (("to_sampling_ps", to_sampling, forced_sampling_at),
-                                   ("to_subsampling_ps", to_subsampling,
-                                    forced_subsampling_at)):
-        if not len(switches):
-            near = "" if forced is None else f" within a reference cycle of {1e6 * forced:.4f} us"
-            omit(name, f"no switch found{near}")
-            continue
-        peak = switch_figure(name, switches, ref_edges, errors, step_at)
-        if peak is not None:
-            figures[name] = peak
-
-    # Ring count
+    first = ref_edges[:FIT_CYCLES]
+    if len(first) < DELAY_MIN or len(ring_edges) < 2:
+        raise LoopDataError(f"{len(ring_edges)} ring edges and {len(first)} reference edges, "
+                            f"too few for a count")
+    delay = locked_delay(first, ring_edges, ring_period, len(first))
     closed = closed_cycles(ref_edges, ring_period, time[-1])
-    cycles = ring_count(ref_edges[:closed + 1], ring_edges, delay, ring_period)
-    divided = divider_counts(time, waves, vdd, ref_period)
-    if not np.any(waves["div_en"] > half):
-        omit("count_error", "div_en is never high, so the divider never runs")
-    elif not len(divided):
-        omit("count_error", "no complete divider period while div_en is high")
-    elif not len(cycles):
-        omit("count_error", "no closed reference cycle")
+    return (ring_count(ref_edges[:closed + 1], ring_edges, delay, ring_period),
+            divider_counts(time, waves, vdd, ref_period, ring))
+
+
+def count_error(switch, step, vdd, ratio):
+    """count_error over both decks, each a (time, waves) pair; None when the
+    divider never completes a period or a deck has no closed cycle."""
+    name = "count_error"
+    worst = 0
+    divided = []
+    for label, (time, waves) in (("switch", switch), ("step", step)):
+        cycles, periods = deck_counts(time, waves, vdd, ratio)
+        if not len(cycles):
+            omit(name, f"no closed reference cycle in the {label} run")
+            return None
+        worst = max(worst, int(np.max(np.abs(cycles - ratio))))
+        divided += list(periods)
+    if not len(divided):
+        omit(name, "no complete divider period while div_en is high")
+        return None
+    return max(worst, int(np.max(np.abs(np.array(divided) - ratio))))
+
+
+def switch_figures(time, waves, vdd, ratio, forced_sampling_at, forced_subsampling_at):
+    """to_sampling_ps and to_subsampling_ps on clk_out's rising edges, each
+    from the mean of the SWITCH_BEFORE cycles before the mode's edge near the
+    forced time. The locked delay is taken before the first switch."""
+    half = vdd / 2
+    ref_edges = reference_edges(time, waves, vdd)
+    clock = crossings(time, waves["clk_out"], half)
+    ref_period = float(np.median(np.diff(ref_edges)))
+    ring_period = ref_period / ratio
+    switches = {
+        "to_sampling_ps": select_switches(time, waves["mode"], vdd, False, forced_sampling_at,
+                                          ref_period),
+        "to_subsampling_ps": select_switches(time, waves["mode"], vdd, True,
+                                             forced_subsampling_at, ref_period),
+    }
+    figures = {}
+    found = [edges[0] for edges in switches.values() if len(edges)]
+    before = ref_edges[ref_edges < min(found)] if found else ref_edges[:0]
+    for name, edges in switches.items():
+        if len(edges) != 1:
+            omit(name, f"{len(edges)} mode edges within a reference cycle of the forced time")
+            continue
+        if len(before) < DELAY_MIN or len(clock) < 2:
+            omit(name, f"{len(clock)} clk_out edges and {len(before)} reference edges before "
+                       f"the first switch")
+            continue
+        delay = locked_delay(before, clock, ring_period, len(before))
+        peak = switch_error(ref_edges, edge_errors(ref_edges, clock, delay), edges[0])
+        if peak is None:
+            omit(name, f"fewer than {SWITCH_BEFORE} cycles before or {SWITCH_AFTER} after the "
+                       f"switch at {1e6 * edges[0]:.4f} us")
+            continue
+        figures[name] = 1e12 * peak
+    return figures
+
+
+def deck_min_pulse(decks, vdd):
+    """Shortest clk_out pulse over every deck, each a (time, waves) pair."""
+    worst = None
+    for time, waves in decks:
+        pulse = min_pulse_pct(time, waves["clk_out"], crossings(time, waves["tap0"], vdd / 2),
+                              vdd / 2)
+        if pulse is None:
+            omit("min_pulse_pct", "fewer than two complete pulses of clk_out or of the ring")
+            return None
+        worst = pulse if worst is None else min(worst, pulse)
+    return worst
+
+
+def mode_spans(time, mode, vdd, ref_edges, high):
+    """First and last reference edge of the longest run of whole cycles in one mode."""
+    best, run = (None, 0), []
+    for k in range(len(ref_edges) - 1):
+        inside = (time >= ref_edges[k]) & (time <= ref_edges[k + 1])
+        levels = np.concatenate((mode[inside], level_at(time, mode, ref_edges[k:k + 2])))
+        held = levels > vdd / 2 if high else levels < vdd / 2
+        if np.all(held):
+            run.append(k)
+            if len(run) > best[1]:
+                best = (run[0], len(run))
+        else:
+            run = []
+    return best
+
+
+def power_figures(time, waves, vdd, logic_mw, cycles=POWER_CYCLES):
+    """Supply power in each mode over the longest run of up to `cycles` whole
+    cycles in it, with the logic's share added; power_mw is the larger."""
+    ref_edges = reference_edges(time, waves, vdd)
+    figures = {}
+    for name, high in (("power_subsampling_mw", True), ("power_sampling_mw", False)):
+        first, count = mode_spans(time, waves["mode"], vdd, ref_edges, high)
+        if count < min(cycles, 5):
+            omit(name, f"{count} whole reference cycles in the mode")
+            continue
+        count = min(count, cycles)
+        figures[name] = logic_mw + mean_power_mw(time, waves["ivdd"], vdd, ref_edges[first],
+                                                 ref_edges[first + count])
+    if len(figures) == 2:
+        figures["power_mw"] = max(figures.values())
     else:
-        figures["count_error"] = int(max(np.max(np.abs(cycles - ratio)),
-                                         np.max(np.abs(divided - ratio))))
-    return plain(figures)
+        omit("power_mw", "the power of one mode is missing")
+    return figures
+
+
+def model_error(transistor_errors, model_errors, step):
+    """Largest difference of two edge responses as a share of the step, in
+    per cent, and the cycle where it lies."""
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    if transistor_errors.ndim != 1 or not len(transistor_errors):
+        raise LoopDataError("no transistor edge errors")
+    if model_errors.shape != transistor_errors.shape:
+        raise LoopDataError(f"{len(model_errors)} model cycles against "
+                            f"{len(transistor_errors)} transistor cycles")
+    if not np.all(np.isfinite(transistor_errors)) or not np.all(np.isfinite(model_errors)):
+        raise LoopDataError("edge errors that are not finite")
+    if not np.isfinite(step) or step == 0:
+        raise LoopDataError(f"step {step!r} is not a finite non-zero time")
+    difference = np.abs(transistor_errors - model_errors)
+    worst = int(np.argmax(difference))
+    return 100.0 * float(difference[worst]) / abs(step), worst
 
 
 # ----------------------------------------------------------------------------
 # File entry points
 # ----------------------------------------------------------------------------
 
-def settle_figures(path, vdd, ratio, stop=None):
+def settle_figures(path, vdd, ratio, stop=None, gate=None, frequency=None):
+    """gate is the wrdata file of gate_en from the same run."""
     time, waves = read_wrdata(path, SETTLE_COLUMNS, stop)
-    return settle_from_waves(time, waves, vdd, ratio)
+    if gate is not None:
+        gate_time, gate_waves = read_wrdata(gate, SETTLE_GATE, stop)
+        if not np.array_equal(gate_time, time):
+            raise LoopDataError(f"{gate}: its time points differ from those of {path}")
+        waves.update(gate_waves)
+    return settle_from_waves(time, waves, vdd, ratio, frequency)
 
 
-def transistor_figures(path, vdd, ratio, step, step_at, forced_sampling_at=None,
-                       forced_subsampling_at=None, stop=None):
-    """Times and the step are in seconds, the step positive when it delays the reference."""
-    time, waves = read_wrdata(path, TRANSISTOR_COLUMNS, stop)
-    return transistor_from_waves(time, waves, vdd, ratio, step, step_at,
-                                 forced_sampling_at, forced_subsampling_at)
+def standin_frequency(path):
+    """Frequency against vctl of the stand-in whose parameters a JSON file holds."""
+    import json
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    from model import fit_osc
+    try:
+        with open(path) as stream:
+            parameters = json.load(stream)
+        fit_osc.standin_frequency(parameters, 1.0)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise LoopDataError(f"{path}: no stand-in parameters ({error})") from error
+    return lambda vctl: fit_osc.standin_frequency(parameters, vctl)
+
+
+def transistor_data(path, stop=None, names=TRANSISTOR_COLUMNS):
+    """One transistor deck's wrdata file as time and waves."""
+    return read_wrdata(path, names, stop)
 
 
 def parse_args(argv):
@@ -448,36 +749,22 @@ def parse_args(argv):
 
     settle = runs.add_parser(
         "settle", parents=[common],
-        help="settling run: lock_error_ps and the lock transient",
+        help="settling run: lock_error_ps, min_pulse_pct, fit_error_ppm and the lock transient",
         description="lock_error_ps is judged over the last ten closed reference cycles, "
                     "each of which must hold N ring edges with mode high at its reference "
-                    "edge. The locked delay is the circular mean over the same cycles.")
+                    "edge. The locked delay is the circular mean over the same cycles. "
+                    "min_pulse_pct needs gate_en to rise with clk_out still, clk_out to "
+                    "start within a reference period, and mode to rise after that.")
     settle.add_argument("--data", default="settle.dat",
                         help="wrdata file of ref taps mode lock prop_en clk_out vctl ivdd, "
                              "read from $SIGNOFF_DIR or the current folder")
+    settle.add_argument("--gate-data",
+                        help="wrdata file of gate_en from the same run; without it "
+                             "min_pulse_pct is not printed")
+    settle.add_argument("--standin",
+                        help="JSON file of the oscillator stand-in's vcentre, fcentre, gain1 "
+                             "and gain2; without it fit_error_ppm is not printed")
 
-    transistor = runs.add_parser(
-        "transistor", parents=[common],
-        help="transistor run: count, corrections, switches, pulses and power",
-        description="The locked delay is the circular mean over the reference cycles "
-                    "before the first switch. The correction baseline is the mean charge "
-                    "of the four cycles before the step, which must begin at least five "
-                    "cycles after the last mode switch, and the data must show the step "
-                    "within a quarter of --step-ps.")
-    transistor.add_argument("--data", default="transistor.dat",
-                            help="wrdata file of ref taps mode div_en divout clk_out vctl "
-                                 "ivdd iprop, read from $SIGNOFF_DIR or the current folder")
-    transistor.add_argument("--step-ps", type=float, required=True,
-                            help="reference phase step in ps, positive when it delays the "
-                                 "reference")
-    transistor.add_argument("--step-at", type=float, required=True,
-                            help="time of the step in seconds, between two reference edges")
-    transistor.add_argument("--forced-sampling-at", type=float,
-                            help="time of the forced switch to sampling in seconds; without "
-                                 "it every falling edge of mode counts")
-    transistor.add_argument("--forced-subsampling-at", type=float,
-                            help="time of the forced switch back in seconds; without it "
-                                 "every rising edge of mode counts")
     return parser.parse_args(argv)
 
 
@@ -496,11 +783,10 @@ def main(argv=None):
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
     try:
         if args.run == "settle":
-            figures = settle_figures(path, vdd, args.ratio, args.stop)
-        else:
-            figures = transistor_figures(path, vdd, args.ratio, 1e-12 * args.step_ps,
-                                         args.step_at, args.forced_sampling_at,
-                                         args.forced_subsampling_at, args.stop)
+            folder = os.environ.get("SIGNOFF_DIR", ".")
+            gate = os.path.join(folder, args.gate_data) if args.gate_data else None
+            frequency = standin_frequency(args.standin) if args.standin else None
+            figures = settle_figures(path, vdd, args.ratio, args.stop, gate, frequency)
     except LoopDataError as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 2

@@ -9,6 +9,7 @@ import json
 import math
 import os
 import pathlib
+import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -25,6 +26,10 @@ SETTLE_END_CYCLES = loop_post.LOCK_CYCLES + 1
 FULL_CYCLES       = 170
 TRIM              = 8
 STEP_ACQUIRE      = 4
+
+# clock gate's flops and latch in the closed state that its reset forces
+GATE_CLOSED = {"m1": 1, "m1b": 0, "q1": 0, "q1b": 1, "m2": 1, "m2b": 0, "q2": 0, "q2b": 1,
+               "lb": 1, "g": 0}
 
 
 # ----------------------------------------------------------------------------
@@ -58,6 +63,24 @@ def settle_core(core_text, oscillator, divider):
     if swapped != {"xring", "xtapbuf", "xdivider"}:
         raise SpiceError(f"pll_core: stand-ins not placed for {sorted({'xring', 'xtapbuf', 'xdivider'} - swapped)}")
     return "\n".join(body) + "\n"
+
+
+def gate_closed(netlist_text, core, top, vdd):
+    """Initial conditions that start the clock gate closed.
+
+    Its flops and latch hold their state with keepers, so the operating
+    point may leave them open although gate_en has been low since reset.
+    """
+    nodes = set(spice.node_names(netlist_text + core, top, skip=("xosc.", "xdivider.")))
+    missing = [name for name in GATE_CLOSED if f"xgate.{name}" not in nodes]
+    if missing:
+        raise SpiceError(f"{top}: clock gate nodes {missing} not found, so it cannot start closed")
+    return {f"xcore.xgate.{name}": level * vdd for name, level in GATE_CLOSED.items()}
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def settle_end(dumped, end):
@@ -138,6 +161,9 @@ class SettleBench(loop_deck.CoreBench):
             "* loss detector just reset by a reference edge, flag clear",
             f".ic v(xcore.xrefloss.ramp)=0 v(loss)=0 v(xcore.xrefloss.lossb)={self.vdd}",
             f".ic v(xcore.xrefloss.set)=0 v(xcore.xrefloss.setb)={self.vdd}",
+            "* output gate closed since reset",
+            *(f".ic v({node})={value:.6g}"
+              for node, value in gate_closed(netlist_text, core, "pll_core_settle", self.vdd).items()),
         ]) + "\n")
 
         common = self.path("settle", "common.sp")
@@ -155,7 +181,12 @@ class SettleBench(loop_deck.CoreBench):
         })
         path = self.path("settle", "deck.sp")
         path.write_text(deck)
-        self.cpu["settle"] = spice.run(path, folder)
+        # CPU counted here so that a failed run still reports its time
+        started = child_cpu()
+        try:
+            spice.run(path, folder)
+        finally:
+            self.cpu["settle"] = child_cpu() - started
         logic_state.confirm((folder / "deck.log").read_text(), self.flops, load=preset, dump=dump)
 
         # the run must reach 1 ns past the dump and end before the next edge
@@ -196,6 +227,8 @@ class SettleBench(loop_deck.CoreBench):
             "xcore.xrefloss.ramp": 0.0, "loss": 0.0, "xcore.xrefloss.lossb": self.vdd,
             "xcore.xrefloss.set": 0.0, "xcore.xrefloss.setb": self.vdd,
         })
+        state.update(gate_closed(netlist_text, (ROOT / "ip" / "pll_core.sp").read_text(), "pll_core",
+                                 self.vdd))
         pins = {pin_name: levels[pin_name] * self.vdd for pin_name in loop_deck.PINS}
         state.update(self.divider_state({**state, **pins, "xcore.refs": 0.0}, "full"))
         start = self.path("full", "start.sp")
@@ -212,7 +245,11 @@ class SettleBench(loop_deck.CoreBench):
         })
         path = self.path("full", "deck.sp")
         path.write_text(deck)
-        self.cpu["full"] = spice.run(path, folder)
+        started = child_cpu()
+        try:
+            spice.run(path, folder)
+        finally:
+            self.cpu["full"] = child_cpu() - started
         logic_state.confirm((folder / "deck.log").read_text(), self.flops, load=preset)
         figures = loop_post.settle_figures(folder / "full.dat", self.vdd, loop_deck.RATIO, stop=stop,
                                            gate=folder / "gate.dat", frequency=self.standin_frequency)

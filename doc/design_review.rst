@@ -307,3 +307,167 @@ cover it.
        held the last code at release").
      - ctrl design bench (``make design DESIGN_BENCHES=ctrl``, step at release at tt, ss and ff); rows lock_typical and lock_corners.
 
+
+5 Findings of the model and corners review
+------------------------------------------
+
+The landed model, loop bench, logic and blocks were reviewed with short runs
+of each claim, and the plan was changed by the findings and reviewed once
+more. The table gives each finding with its fix and the test or run that
+covers it. A fix that is not built yet names the part on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33, R43
+     - A frequency error between -3 % and +2.4 % is never counted, so lock
+       stays high while the ring slips, and the sub-sampling qualifier read
+       inside whatever the ring did.
+     - serious
+     - In sub-sampling the matched delay's early and late edges clock the
+       qualifier on the sampled tap, and an edge outside the window is a
+       slip that counts as a miscount.
+     - Not built. The netlist's sub-sampling qualifier still reads inside and the RTL has no slip path (row miscount_recovery holds only the FLL's count; pending pll:spec rows and slip_detection).
+   * - R34
+     - One missing reference edge stretches the end-code count into a
+       recalibration.
+     - serious
+     - The end-code count is taken as two 16-cycle halves that must agree.
+     - Not built. The gain counts are taken in halves (pll_cal.sv), the end-code count is not (end_code_halves).
+   * - R35, R46
+     - gm's tails run in triode, so its gain follows the transistors and
+       the trim is bypassed; a 4-bit trim cannot span 0.6 to 1.6 in fine
+       steps.
+     - serious
+     - A pfet_01v8_lvt pair in source-tied wells with pfet tails, and a
+       5-bit trim of 0.6 to 1.6 with no step above 6 %.
+     - Not built (circuit_repairs); rows bandwidth and peaking stay open.
+   * - R36
+     - The model uses one proportional gain at every divide ratio.
+     - serious
+     - Oscillator gain and kick measured at the lock codes of N = 12, 16
+       and 20, and the gain count run at the target's band.
+     - Not built (model_gain_by_ratio); rows bandwidth and peaking stay open.
+   * - R37, R44
+     - Peaking rests on a typed comparator noise, and half a unit of the
+       integral step floors to one.
+     - serious
+     - sigma from the noise budget, printed beside the figure; four more
+       fraction bits in the accumulator.
+     - Not built (model_gain_by_ratio, jitter); rows bandwidth and peaking stay open.
+   * - R38
+     - gm beyond +-0.2 V and its asymmetry are typed, not measured.
+     - moderate
+     - The gm sweep covers +-0.8 V and keeps early and late charges apart.
+     - Not built (model_gain_by_ratio).
+   * - R39
+     - The ring's switched-off band capacitors float, so the band drifts by
+       hundreds of ppm through a run.
+     - serious
+     - Each off plate is tied to its stage output through res_xhigh_po
+       (about 21 ns), and the band switches are standard-Vt (design note
+       "Ring: switched-off band plates float").
+     - Ring bench figure drift_ppm at all five corners (-15 to -43 ppm over 400 ns at band 3, code 48, against +2742 ppm before; ring bench on 21 December); rows switch_to_sampling, switch_to_subsampling and model_agreement (loop bench) at tt, ss and ff.
+   * - R40
+     - The static phase error follows the ring's period because nothing in
+       the reference path does.
+     - serious
+     - A reference-path delay of about 2.5 % of the period less 20 ps.
+     - Not built; row static_phase_error_range stays open.
+   * - R41
+     - The phase bench spends most of its points on a 5 ps step cap.
+     - moderate
+     - A secant search from the held voltage, with the fine step only near
+       the aperture.
+     - The phase bench prints its CPU time a sample (rows static_phase_error and static_phase_error_range at tt, ss and ff); design note "Phase bench: cost of the balance search".
+   * - R42
+     - The logic misses timing at the slow corner before placement.
+     - serious
+     - Registered step, ΔΣ output pipelined one cycle, full-cycle
+       captures on the falling edge.
+     - Not built (flow rows pending).
+   * - R45, R51
+     - The loop bench alone filled the CI budget, and a transistor run
+       that carried the switches and the step in series was 38 to 43 CPU
+       minutes.
+     - serious
+     - Two benches that run side by side: settle (fit and settling run)
+       and loop (block measurements, the model's lock, and a switch deck
+       and a step deck at once from that state).
+     - Benches settle and loop in signoff/pll.toml; ``make check`` prints the start and CPU time of each bench's runs after sign-off (.ci/bench_times.py, design note "Sign-off run: the loop bench waited behind the phase samples").
+   * - Lesser
+     - Benches fed by ideal DAC and vmid sources, the ring benches loaded
+       by a two-inverter stand-in, a 6 ns enable dip that no clock sees,
+       end-code and trim laws typed from tt alone, and smaller items.
+     - minor
+     - The ring and oscgain benches now load the taps with tapbuf; the
+       rest is open.
+     - Ring bench at all five corners; the other items are not built (circuit_repairs).
+
+6 Findings of the loop measures review
+--------------------------------------
+
+The loop bench's decks, its post-processing and CI's own output files were
+reviewed, and short decks checked the sign of ngspice's device currents,
+gm's charge and the ring's band plates. The changed measures were reviewed
+once more. The table gives each finding with its fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R47, R54
+     - lock_correction took minus the sum of gm's source and sink currents
+       and had no size test, so it could not fail; a fixed share of the
+       step's charge would only measure gm's clip.
+     - serious
+     - The charge into V_ctl is the source current less the sink current.
+       Each of the three cycles after the step is judged against gm's
+       table for its own edge error at the pre-step operating point,
+       Q(v + S e) - Q(v), and must have that sign and at least half that
+       size.
+     - Row lock_correction (loop bench, step deck); tests/test_loop_transistor.py checks the charge sign in ngspice against 0 V series sources on a kit pfet and nfet; tests/test_loop_post.py gives known answers for a factor of 2, a swapped sign and garbled input, and applies the planted sign slip tests/faults/loop_post_charge_sign.patch to a copy, where the known answer fails.
+   * - R48
+     - fit_error_ppm compared one fitted deck with another.
+     - moderate
+     - epsilon from the run's own edges at its mean V_ctl, against the
+       stand-in's frequency (settle) or the model's (loop).
+     - Figure fit_error_ppm of both benches, with known-answer tests in tests/test_settle_post.py and tests/test_loop_post.py.
+   * - R49
+     - The first sample after entering sampling mode sees no window and
+       draws a full-scale kick.
+     - serious
+     - The sampling path masks the qualifier for one reference cycle from
+       the mode's retiming (design note "Sampling path: full-scale kick on
+       entry to sampling mode").
+     - Window design bench entry case at tt, ss and ff, 0.6 and 1.0 GHz (inside at the first sample in all 18 runs); model tests in tests/test_loop_model.py; logic bench case forced_sampling_entry; rows switch_to_sampling at tt, ss and ff, with early and late saved in the loop bench's decks.
+   * - R50, R53
+     - The loop's pulse, switch and power figures missed what they name,
+       and a transistor run started in lock cannot see the logic open the
+       gate.
+     - moderate
+     - The settle bench checks clk_out through the logic's own opening of
+       the gate and its switch to sub-sampling; the loop bench keeps the
+       gate open, takes the switch figures on clk_out, and gives power in
+       each mode with a stated 0.5 mW for the logic.
+     - Rows min_pulse_settle (settle bench), min_pulse_loop, switch_to_sampling, switch_to_subsampling and power (loop bench).
+   * - R52
+     - Nothing bounded the fit error, so the balance point could sit past
+       gm's clip.
+     - serious
+     - The figures count only when the fit error over the first ten
+       cycles is within 100 ppm; otherwise the start code moves and both
+       decks start again once.
+     - Figures fit_error_ppm, restarts and restart_code of the loop bench at tt, ss and ff.

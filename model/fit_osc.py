@@ -139,9 +139,16 @@ def ring_deck(header, netlist, vdd, band, vctl, loaded, standin=None, save_all=F
     sampler_open sets refs high to take the lighter load of the holding phase.
     """
     if standin is None:
+        # Started with every tap at mid-rail, so that each off band plate
+        # begins near its stage's mean, and kicked into oscillation. With
+        # .ic at the rails the plates start 0.9 V off and settle over about
+        # 100 ns, far past the measured span. The free DC balance is no
+        # start either, because at ff with the loads in place its operating
+        # point needed ngspice's transient op.
         oscillator = ("xring vdd 0 vctl band2 band1 band0 tap2 tap1 tap0 ring\n"
                       "xtapbuf vdd 0 tap2 tap1 tap0 taps clkr1 clkr0 clkd clko tapbuf\n"
-                      f".ic v(tap0)=0 v(tap1)={vdd} v(tap2)=0")
+                      f".ic v(tap0)={vdd / 2:.4g} v(tap1)={vdd / 2:.4g} v(tap2)={vdd / 2:.4g}\n"
+                      "ikick 0 tap0 pwl(0 0 50p 1m 250p 1m 300p 0)")
         probes = " ".join(f"v(xtapbuf.{node})" for node in DRIVES.values()) + " v(tap0)"
     else:
         parameters = " ".join(f"{name}={value:.9g}" for name, value in standin.items())

@@ -446,6 +446,41 @@ def test_settle_end_window():
             settle.settle_end(dumped, end)
 
 
+GATE_CORE = """\
+.subckt clockgate vdd vss clko en clk_out ack bias_en
+xf1m  en m1  clko vdd cell
+xf1mi m1 m1b vss  vdd cell
+xf1s  m1 q1  clko vdd cell
+xf1si q1 q1b vss  vdd cell
+xf2m  q1 m2  clko vdd cell
+xf2mi m2 m2b vss  vdd cell
+xf2s  m2 q2  clko vdd cell
+xf2si q2 q2b vss  vdd cell
+xlc   q2 lb  clko vdd cell
+xli   lb g   vss  vdd cell
+xgn   g  clk_out clko vdd cell
+.ends clockgate
+.subckt cell a y b vdd
+.ends cell
+.subckt pll_core vdd vss clko gate_en clk_out ack bias_en
+xgate vdd vss clko gate_en clk_out ack bias_en clockgate
+.ends pll_core
+"""
+
+
+def test_gate_closed_start():
+    state = settle.gate_closed(GATE_CORE, "", "pll_core", VDD)
+    assert state["xcore.xgate.g"] == 0.0 and state["xcore.xgate.lb"] == VDD
+    assert [state[f"xcore.xgate.{node}"] for node in ("m1", "q1", "m2", "q2")] == [VDD, 0.0, VDD, 0.0]
+    assert all(state[f"xcore.xgate.{node}b"] == VDD - state[f"xcore.xgate.{node}"]
+               for node in ("m1", "q1", "m2", "q2"))
+
+
+def test_gate_closed_start_without_its_nodes():
+    with pytest.raises(SpiceError, match="lb"):
+        settle.gate_closed(GATE_CORE.replace(" lb ", " latch "), "", "pll_core", VDD)
+
+
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 STATE_TB  = ROOT / "tests" / "cases" / "logic_state_tb.sv"
 MODE_BIT  = 15

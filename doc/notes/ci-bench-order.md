@@ -1,0 +1,28 @@
+# Sign-off run: the loop bench waited behind the phase samples
+
+CI on 21 December took 79 minutes of wall time on 8 cores, and a run on a
+2.0 GHz host went past the landing's 120 minutes. The loop bench, which then
+ran its fit, its settling run and its transistor run one after another,
+started only after the phase bench's 270 mismatch samples had run, about
+53 minutes in on the slower host, and then held the last hour on three cores.
+
+`signoff run` gathers the runs of every row in the order of the [[spec]]
+rows, the included limits first (a bench and corner is listed where a row
+first names it), and hands them to a pool of as many workers as it has cores,
+first come first served. The locked limits list the ring and phase rows
+first, so the ring's five corners and the phase bench's 270 samples are
+taken before the first loop run, then refloss and clockgate, then `settle`,
+the model bench and the logic benches. The planted faults run only after
+every row has been judged. The order cannot be changed by the project,
+because the rows live in the locked file.
+
+The repair is therefore to make what comes first short and to split the
+critical path. The phase bench now searches the balance point by a secant
+step from the held voltage (design note "Phase bench: cost of the balance
+search"), so its samples clear the pool sooner. The loop
+bench became two benches that run side by side: `settle` fits the stand-ins
+and runs the settling run, and `loop` measures the blocks, locks the model
+and runs its switch and step decks at once, each on its own core. After
+every sign-off run `make check` prints when each bench's runs started and
+ended, from the run folders that signoff leaves, with the CPU minutes that
+the heavy benches print (.ci/bench_times.py).
