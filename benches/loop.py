@@ -307,16 +307,9 @@ class LoopBench(loop_deck.CoreBench):
         print(f"loop: {run}: the transistor ring alone at {vctl:.5f} V runs "
               f"{1e6 * (RATIO / REF_PERIOD * ring_period - 1):+.0f} ppm from "
               f"{RATIO / REF_PERIOD / 1e6:g} MHz", file=sys.stderr)
-        # The sampled edge comes while the sampler holds, when taps is lightly
-        # loaded and crosses earlier (73.5 ps at ss), so the tap delay is
-        # taken from the ring with the sampler open.
-        holding = fitter.oscillator(int(state["band"]), vctl, sampler_open=True)
-        tap_delay = (1.0 - holding["tap0"]["rise"]) % 1.0 * holding["period"]
+        tap_delay = (1.0 - timing["tap0"]["rise"]) % 1.0 * ring_period
         pin = FIRST_EDGE + loop_deck.REF_EDGE / 2 + loop_deck.REF_BUFFER
         phase = (-(pin + tap_delay) / ring_period) % 1.0
-        print(f"loop: {run}: tap delay {1e12 * tap_delay:.1f} ps with the sampler open, "
-              f"{1e12 * ((1.0 - timing['tap0']['rise']) % 1.0) * ring_period:.1f} ps tracking",
-              file=sys.stderr)
         raw = loop_deck.read_raw_ascii(timing["folder"] / "state.raw")
         start = {f"xcore.{node}": value
                  for node, value in loop_deck.ring_snapshot(raw, ring_period, phase,

@@ -48,3 +48,11 @@ Runs: `signoff sim` of the loop bench at ss on a copy of the configuration,
 development run at ss before the mask gave the same start and restart
 (+301 and +345 ppm); the transistor ring alone through model/fit_osc.py at
 1.04029 V, band 1, sampler tracking and open.
+
+A start phase taken from the tap buffer's delay with the sampler open was
+tried on the same bench on 21 December (`signoff sim signoff/pll.toml loop
+--corner tt|ss`, stopped after the first ten cycles of the restart). It
+placed the ring 66 ps (tt) and 78 ps (ss) later. At ss the first start
+still read +289.8 ppm and the restart +335.7 ppm, so the start phase is not
+what holds the fit error there. At tt the fit error rose from +6.3 to
++74.1 ppm, so the change was taken out again and the tracking delay stays.
