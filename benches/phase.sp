@@ -144,6 +144,7 @@ let supply   = 0
 let mid      = 0
 let tries    = 0
 let done     = 0
+let stretch  = 0
 let tfirst   = 0
 let tsecond  = 0
 let tlast    = 0
@@ -244,7 +245,7 @@ while done = 0
 
   * A run lengthened for a slow ring is not kept long once the ring is
   * near fout.
-  if (fring > 0) and (abs(fring/fo - 1) < 0.1)
+  if (fring > 0) and (abs(fring/fo - 1) < 0.1) and (stretch = 0)
     let tstop = 1n + 2.2/fo
   end
   let windowed = 0
@@ -281,6 +282,14 @@ while done = 0
   meas tran tfirst when v(tap0)=$&mid rise=1 td=1n
   meas tran tlast when v(tap0)=$&mid rise=last
   meas tran tap_last when v(tap0)=$&mid rise=2
+  * A ring that starts slowly from .ic can miss the short run's second
+  * edge, so that run is repeated longer, and later runs keep the length.
+  if ((tfirst > 1) or (tlast > 1) or (tap_last > 1)) and (tstop < 12n)
+    let stretch = 1
+    let tstop = 1.5*tstop
+    let tries = tries - 1
+    continue
+  end
   if (tfirst > 1) or (tlast > 1) or (tap_last > 1) or (tstop > 12n)
     echo "error: the ring does not run at band $&band, sink $&current A"
     quit 1

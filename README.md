@@ -15,35 +15,36 @@ laostep-pll is an integer-N clock multiplier IP for SkyWater SKY130. It takes a 
 
 The analog top is `ip/pll_core.sp`, one subcircuit a block in `ip/`. The logic is SystemVerilog in `rtl/`. In the loop bench the same RTL runs in Icarus through ngspice's d_cosim.
 
-The closed loop is signed off at tt, ss and ff by two runs of one bench (`benches/loop.py`), because the whole core on transistors costs about 100 CPU minutes a corner. The settling run locks the loop from a 200 ps phase error with the ring, tap buffers and divider replaced by stand-ins fitted to the transistor blocks at that corner, every other block on transistors. The transistor run then starts every block on transistors from the settling run's end and goes through forced switches of mode and a 50 ps reference step. The datasheet, Section 6, gives the details.
+The closed loop is signed off at tt, ss and ff by the specification's two runs, made by two benches that run side by side, because the whole core on transistors costs about 100 CPU minutes a corner. The settle bench (`benches/settle.py`) fits stand-ins for the ring, tap buffers and divider to the transistor blocks at the corner and locks the loop from a 200 ps phase error with every other block on transistors, through the logic's own opening of the output gate and its switch to sub-sampling. The loop bench (`benches/loop.py`) measures the blocks, locks the sampled model, and starts every block on transistors from the model's locked state in two decks at once, one through forced switches of mode and one through a 50 ps reference step that the model runs beside it. The datasheet, Section 6, gives the details.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads, and from the same benches run with `signoff sim` on 21 December. A row on the pending list is open, and its reason stands in `signoff/pending`. The datasheet gives each bench's runs (loop bench, Section 6; loop model, Section 7; logic bench, Section 8; agreement run, Section 9). The flow, the jitter budget and the drawn sampling path are not built yet, so their rows are open.
+The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads, and from the same benches run with `signoff sim` on 21 December. A row on the pending list is open, and its reason stands in `signoff/pending`. The datasheet gives each bench's runs (settle and loop benches, Section 6; loop model, Section 7; logic bench, Section 8; model against transistors, Section 9). The flow, the jitter budget and the drawn sampling path are not built yet, so their rows are open.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
-| range_low, lowest frequency | at most 0.6 GHz | 0.30 to 0.56 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
-| range_high, highest frequency | at least 1.0 GHz | 1.10 to 2.16 GHz | all five | ring bench, transistors |
-| band_overlap | at least 5 % | 14.7 to 33.8 % | all five | ring bench, transistors |
-| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -39.7 to 1.6 (tt), -36.5 to 15.1 (ss), -35.2 to -2.2 (ff) | tt, ss, ff | phase bench, transistors |
-| static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open: -51.9 (tt), -54.4 (ss), -44.9 ps (ff) at 0.6 GHz; 1.0 GHz meets | tt, ss, ff | phase bench, transistors |
+| range_low, lowest frequency | at most 0.6 GHz | 0.31 to 0.57 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
+| range_high, highest frequency | at least 1.0 GHz | 1.09 to 2.14 GHz | all five | ring bench, transistors |
+| band_overlap | at least 5 % | 15.5 to 34.3 % | all five | ring bench, transistors |
+| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -39.3 to -0.3 (tt), SSPHASE (ss), -36.3 to -4.4 (ff) | tt, ss, ff | phase bench, transistors |
+| static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open: -52.6 ps at 0.6 GHz (tt); 1.0 GHz at tt -32.6 to 4.8 | tt, ss, ff | phase bench, transistors |
 | loss_flag_delay | at most 60 ns | 26.8 to 46.9 ns | all five | refloss bench, transistors |
 | loss_no_false_flag | 0 | 0 | all five | refloss bench, transistors |
 | prop_without_ref | at most 1 % | at most 0.19 % | all five | refloss bench, transistors |
 | min_pulse_gate | at least 40 % | 44.1 to 46.3 % | all five | clockgate bench, transistors |
-| lock_typical, settled edge error in sub-sampling | at most 20 ps | 0.79 ps | tt | loop bench, settling run (fitted oscillator and divider, other blocks transistors) |
-| lock_corners | at most 20 ps | 0.79 (tt), 2.40 (ss), 3.75 ps (ff) | tt, ss, ff | loop bench, settling run |
-| lock_count, lock_correction | 0, 0 | 0, 0 | tt, ss, ff | loop bench, transistor run |
-| switch_to_sampling, switch_to_subsampling | at most 50 ps | 16.7 and 2.8 ps (tt), 23.2 and 15.3 ps (ff); open at ss, 120.3 and 74.8 ps | tt, ss, ff | loop bench, transistor run |
-| min_pulse_loop | at least 40 % | 45.2 to 49.3 % | tt, ss, ff | loop bench, transistor run |
-| power | at most 14 mW | 8.44 mW | tt | loop bench, transistor run |
+| lock_typical, settled edge error in sub-sampling | at most 20 ps | 1.13 ps | tt | settle bench, settling run (fitted oscillator and divider, other blocks transistors) |
+| lock_corners | at most 20 ps | 1.13 (tt), 1.73 (ss), 4.76 ps (ff) | tt, ss, ff | settle bench, settling run |
+| lock_count, lock_correction | 0, 0 | 0, 0 (tt); open at ss, where the fit-error gate holds every loop figure back | tt, ss, ff | loop bench, transistors from the model's lock |
+| switch_to_sampling, switch_to_subsampling | at most 50 ps | 5.5 and 5.2 ps (tt); open at ss (8.6 and 11.9 ps, not counted) | tt, ss, ff | loop bench, switch deck |
+| min_pulse_loop | at least 40 % | 48.1 % (tt); open at ss (49.4 %, not counted) | tt, ss, ff | loop bench, both decks |
+| min_pulse_settle, as the logic opens the gate | at least 40 % | 48.1 (tt), 49.5 (ss), 45.6 % (ff) | tt, ss, ff | settle bench, settling run |
+| power, every supply with 0.5 mW estimated for the logic | at most 14 mW | 8.44 mW (sampling mode), 8.20 mW (sub-sampling) | tt | loop bench, switch deck |
 | lock_time | at most 20 us | 13.5 (tt), 13.9 (ss), 15.1 us (ff) | tt, ss, ff | model bench, sampled model on measured blocks |
 | relock_time, after a 5 us dropout | at most 8 us | 3.1 (tt), 3.8 (ss), 3.9 us (ff) | tt, ss, ff | model bench |
 | bandwidth, after trim | 1 to 3 MHz | 2.10 MHz (ss); open at tt and ff, 3.21 and 3.39 MHz | tt, ss, ff | model bench |
 | peaking, after trim | at most 2 dB | 1.64 dB (tt); open at ss and ff, 2.81 and 2.14 dB | tt, ss, ff | model bench |
 | jitter | at most 12 ps | open: noise budget not built | ss | model bench |
-| model_agreement | at most 20 % | open: no figure from the model's own lock (datasheet, Section 9) | tt, ss, ff | agreement bench |
+| model_agreement | at most 20 % | 13.9 % (tt); open at ss (59.2 %, not counted) | tt, ss, ff | loop bench, step deck |
 | logic_bench, failed cases | 0 | 0 of 34 | none (Icarus) | logic bench, RTL against the model |
 | miscount_recovery | 0 | 0 | none (Icarus) | logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | none (Icarus) | reset bench, RTL |
@@ -60,11 +61,11 @@ These commands do all the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make lock` | runs the loop bench at typical (`signoff sim signoff/pll.toml loop --corner tt`) and writes `doc/plots/lock_transient.png` from its settling run |
+| `make lock` | runs the settle bench at typical (`signoff sim signoff/pll.toml settle --corner tt`) and writes `doc/plots/lock_transient.png` from its settling run |
 | `make lock-full` | runs the whole loop on transistors at typical from the preset error, about 100 CPU minutes (datasheet, Section 6) |
-| `make agreement CORNER=tt` | runs the model against the whole transistor loop on a 50 ps phase step (datasheet, Section 9) |
+| `make agreement CORNER=tt` | runs the loop bench alone at one corner: the model against the whole transistor core on a 50 ps phase step, and the forced switches (datasheet, Sections 6.2 and 9) |
 | `make model-cases` | runs the model bench at tt, ss and ff and writes the measured tables in `tests/cases/` that the logic bench and the tests read |
-| `make check` | installs the Python packages, builds the logic, runs the tests (pytest and cocotb) and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | installs the Python packages, builds the logic, runs the tests (pytest and cocotb) and then `signoff run` on every configuration in `signoff/`, prints when each bench run started and ended with the CPU minutes the heavy benches give (`.ci/bench_times.py`), and prints `signoff/pending` |
 
 `make check` is the test command that `.ci/run` calls. `make design DESIGN_BENCHES="oscgain window gm ctrl divider"` runs the blocks' design benches outside sign-off.
 

@@ -66,48 +66,67 @@ The supply power of the whole core in the locked loop is the loop bench's figure
 
 The table in README.md gives every row of the specification with its limit, result, corners and source. Rows that are open stand with their reasons in signoff/pending.
 
-## 6 Loop bench
+## 6 Loop benches
 
-The closed loop is signed off by two runs at each of tt, ss and ff, both made by one command bench (benches/loop.py), because the whole core on transistors costs about 100 CPU minutes a corner. Both runs use N = 16 and the logic's own RTL in Icarus through d_cosim. The reference comes from a sky130_fd_sc_hd__clkbuf_4 fed through 100 ohm from a source with 200 ps edges, and clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 50 fF.
+The closed loop is signed off at tt, ss and ff by the specification's two runs, made by two command benches that run side by side in the sign-off run, because the whole core on transistors costs about 100 CPU minutes a corner. Both use N = 16 and the logic's own RTL in Icarus through d_cosim. The reference comes from a sky130_fd_sc_hd__clkbuf_4 fed through 100 ohm from a source with 200 ps edges, and clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 50 fF. Each bench prints the CPU minutes of its parts and a line with its start time, and `make check` prints when every bench's runs started and ended after the sign-off run.
 
-The bench first fits its stand-ins at the corner from the transistor blocks. The ring with its tap buffers and loads (sampling path, clock gate, divider input) is run at fixed control voltages to give the frequency against V_ctl near 800 MHz in the band whose middle code lies nearest it, and the edge phases, duties and slopes of the five tap-buffer outputs. The DAC, bias and ctrl blocks give V_ctl against the DAC code, which sets the preset code and its fraction. The divider is run on its own to give its clock-to-output delays and restart latency (model/fit_divider.py).
+### 6.1 Settle bench
 
-The settling run replaces the ring, the tap buffers and the divider by these stand-ins (model/standins/osc.sp, and model/standins/divider.sv in Verilator) and keeps every other block on transistors. The logic is taken through its register writes (manual calibration, the fitted band, trim 8, the preset code and fraction, the shortest start wait) to the edge before acquisition, alone in Icarus, and its state is loaded at the start of the run. The ring starts 200 ps late of the balance point as the fit estimates it, and the edge error at the first sampled edge is reported as start_error_ps. The run goes through acquisition, the logic's own lock detection and its switch to sub-sampling, and ends 16 ns after the eleventh reference edge in sub-sampling mode, when the logic has saved its state (the logic's wrapper counts those edges, and `stop when` on a node that a copy of the count raises ends the transient), or after 180 reference cycles if the switch does not come. It gives lock_error_ps, the peak deviation from its mean of the locked edge over the last ten cycles, printed only when all ten are in sub-sampling mode with exactly 16 ring edges each.
+The settle bench (benches/settle.py) first fits its stand-ins at the corner from the transistor blocks. The ring with its tap buffers and loads is run at fixed control voltages to give the frequency against V_ctl near 800 MHz in the band whose middle code lies nearest it, and the edge phases, duties and slopes of the five tap-buffer outputs. The DAC, bias and ctrl blocks give V_ctl against the DAC code, which sets the preset code and its fraction. The divider is run on its own to give its delays and restart latency (model/fit_divider.py).
 
-The transistor run starts from the settling run's end. The logic's registers, V_ctl, the mirror's filter node and every node of the transistor blocks are carried over, the ring and tap buffers are set to the state of a transistor ring at the carried V_ctl at the carried phase, and the divider starts from its own operating point. The logic's outputs reach the core through one sky130_fd_sc_hd__buf_1 each, with 2 ns of routed delay. The run has ten cycles in sub-sampling mode, a register-forced switch to sampling mode, ten cycles, a forced switch back, eleven cycles, a 50 ps delay of the reference edge through its source, and four cycles more. The figures are defined in the table below.
+The settling run replaces the ring, the tap buffers and the divider by these stand-ins (model/standins/osc.sp, and model/standins/divider.sv in Verilator) and keeps every other block on transistors. The logic is taken through its register writes (manual calibration, the fitted band, trim 8, the preset code and fraction, the shortest start wait) to the edge before acquisition, and its state is loaded at the start of the run, with the clock gate closed. The ring starts 200 ps late of the balance point. The run goes through acquisition, the logic's own lock detection, its opening of the output gate and its switch to sub-sampling, and ends 16 ns after the eleventh reference edge in sub-sampling mode, or after 180 reference cycles if the switch does not come. The next table defines its figures.
 
-| Figure | Run | Definition |
-|---|---|---|
-| lock_error_ps | settling | peak deviation of the locked edge from its mean over the last 10 cycles in sub-sampling mode |
-| count_error | transistor | largest difference from 16 of the ring's rising edges in a reference cycle, and in a divider period while the divider runs, leaving out a period that overlaps a restart |
-| correction_errors | transistor | cycles among the three after the 50 ps step whose proportional charge, against its mean over four cycles before the step, does not oppose the step |
-| to_sampling_ps, to_subsampling_ps | transistor | peak edge error in the ten cycles after each forced switch, from the mean of the three cycles before it |
-| min_pulse_pct | transistor | shortest clk_out pulse over the run, as a share of the local ring period |
-| power_mw | transistor | core supply power over the first ten cycles, in sub-sampling mode |
-| fit_error_ppm | transistor | stand-in frequency against the transistor ring's at the carried V_ctl |
+| Figure | Definition |
+|---|---|
+| lock_error_ps | peak deviation of the locked edge from its mean over the last 10 cycles, all in sub-sampling mode with exactly 16 ring edges each |
+| min_pulse_pct | shortest clk_out pulse over the run as a share of the local ring period, printed only when the run shows gate_en rising, clk_out starting within a reference period and the switch to sub-sampling after it |
+| fit_error_ppm | the ring's frequency from its own edges over the last ten cycles against the stand-in's at the mean V_ctl there |
 
-The bench prints the CPU time of each run. `make lock` runs it at typical and writes doc/plots/lock_transient.png from the settling run.
-
-`make lock-full` runs the same logic and core with every block on transistors, the whole loop at typical from the preset error, for 170 reference cycles. It starts the ring and tap buffers from a transistor ring at the preset V_ctl at the phase that puts the first sampled edge 200 ps late, the control path at the preset, the loss detector cleared and the divider from its own operating point, and the logic's outputs reach the core through sky130_fd_sc_hd__buf_1 cells. It prints the settling run's figures with the prefix full_ and its CPU time.
-
-The results below come from `signoff sim signoff/pll.toml loop --corner C` on 21 December, the same command bench that CI runs, with the settling run ended by the logic. The ff run was made with a fit that started the ring's floating bank nodes at 0.91 of vdd, which makes no difference in band 7, where no band capacitor is switched off. CPU times were taken on 8 shared cores with other runs beside them.
+The results below come from `signoff sim` of the settle bench at each corner on 21 December, after the ring's plate hold and the qualifier mask. CPU times were taken on 8 shared cores with other runs beside them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset code | 4, 83.85 | 1, 56.99 | 7, 60.60 |
-| start error at the first sampled edge | 194 ps | 149 ps | 216 ps |
-| lock declared | 2.31 us | 2.45 us | 1.35 us |
-| switch to sub-sampling, end of the settling run | 2.65, 2.88 us | 2.79, 3.02 us | 1.69, 1.92 us |
-| lock_error_ps | 0.79 ps | 2.40 ps | 3.75 ps |
-| count_error, correction_errors | 0, 0 | 0, 0 | 0, 0 |
-| to_sampling_ps, to_subsampling_ps | 16.7 ps, 2.8 ps | 120.3 ps, 74.8 ps | 23.2 ps, 15.3 ps |
-| min_pulse_pct, power_mw | 47.8 %, 8.44 mW | 49.3 %, 5.99 mW | 45.2 %, 11.00 mW |
-| fit_error_ppm at the carried V_ctl | 2.2 ppm | 6.3 ppm | 9.5 ppm |
-| CPU: fit, settling run, transistor run | 2.5, 15.8, 11.2 min | 3.5, 17.9, 10.9 min | 3.5, 19.8, 21.5 min |
+| band, preset code | 4, 83.77 | 1, 59.40 | 7, 59.79 |
+| start error at the first sample | 189.9 ps | 134.6 ps | 211.4 ps |
+| lock declared, gate opened | 2.149 us | 2.149 us | 2.348 us |
+| switch to sub-sampling, end of run | 2.489, 2.722 us | 2.489, 2.722 us | 2.689, 2.922 us |
+| lock_error_ps | 1.13 ps | 1.73 ps | 4.76 ps |
+| min_pulse_pct | 48.05 % | 49.54 % | 45.56 % |
+| fit_error_ppm | -0.09 ppm | -0.31 ppm | +4.56 ppm |
+| CPU: fit, settling run | 4.1, 20.0 min | 3.9, 19.5 min | 4.7, 31.9 min |
 
-The loop locks and settles in sub-sampling mode at every corner. At ss both forced switches read above their limit. The transistor ring's switched-off band capacitors float, and the fit's short ring runs leave them unsettled, so the stand-in is fitted up to 0.5 % slow at ss and the transistor ring speeds up through the run. A fit with those nodes settled met both switch rows at ss (13.9 and 28.9 ps) but left the transistor ring 450 to 650 ppm off the stand-in under gm's kicks and reversed one correction after the step, so it is held back (design note "Transistor run at ss: edge drifts after the hand-over").
+`make lock` runs the settle bench at typical and writes doc/plots/lock_transient.png from its settling run. `make lock-full` runs the same logic and core with every block on transistors, the whole loop at typical from the preset error, for 170 reference cycles (`benches/settle.py --stage full`). It printed lock at 2.45 us, sub-sampling at 2.79 us, a start error of 213 ps and lock_error_ps of 2.58 ps in 71.8 CPU minutes on 20 December, before the ring's plate hold and the qualifier mask, and it has not been rerun since.
 
-`make lock-full` on 20 December (the whole loop on transistors at typical, 170 cycles) declared lock at 2.45 us and switched to sub-sampling at 2.79 us, with a start error of 213 ps and lock_error_ps of 2.58 ps. The run took 71.8 CPU minutes, with 3.7 more for the fit.
+### 6.2 Loop bench
+
+The loop bench (benches/loop.py) is the model bench's script gone on to the whole transistor core. It measures the blocks that the model's lock at N = 16 needs through the sign-off netlist at the corner (benches/model_bench.py, the lock subset), locks the model, and takes the logic alone in Icarus to lock in sub-sampling mode at the model's band, trim, code and fraction (benches/loop_lock.sv). Every block then starts on transistors in sub-sampling mode from that state: V_ctl and the filter node from the transistor DAC at the locked code, the ring's phase from a transistor ring run at that V_ctl, the divider from its own operating point, and the output gate open as the locked state has it. The logic's outputs reach the core through one sky130_fd_sc_hd__buf_1 each, with 2 ns of routed delay.
+
+Two decks run at once from that state, each one ngspice thread in its own folder. The switch deck runs ten cycles, a register-forced switch to sampling mode, ten cycles, a forced switch back and ten cycles. The step deck runs ten cycles, a 50 ps delay of the reference edge through its source, and 30 cycles. Both decks pause after their first ten cycles, and the figures count only when the fit error over those cycles is within 100 ppm. Otherwise the start code moves by the fit error over the counted gain and both decks start once more, and the bench prints restarts and restart_code. The model runs the step from the transistors' state at the step with the measured fit error. The next table defines the figures.
+
+| Figure | Deck | Definition |
+|---|---|---|
+| count_error | both | largest difference from 16 of the ring's rising edges in a reference cycle, and in a divider period while the divider runs, leaving out a period that overlaps a restart |
+| correction_errors | step | cycles among the three after the step in which gm's charge into V_ctl (source current less sink current, as ngspice signs them), against its mean before the step, lacks the sign or half the size of Q(v + S e) - Q(v), gm's table charge for that cycle's own edge error e at the held voltage v and slope S measured before the step |
+| to_sampling_ps, to_subsampling_ps | switch | peak error of clk_out's edge in the ten cycles after each forced switch, from the mean of the three cycles before it |
+| min_pulse_pct | both | shortest clk_out pulse, as a share of the local ring period |
+| power_mw | switch | every supply of the IP over ten cycles in each mode, the larger of the two, with 0.5 mW for the logic (the plan's estimate, printed as power_logic_mw, until the flow gives its power) |
+| fit_error_ppm | both | the ring's frequency from its own edges over the first ten cycles against the model's at the mean V_ctl there |
+| model_error_pct | step | largest difference between model and transistors in edge error over the 30 cycles after the step, as a share of the step |
+
+The results below come from `signoff sim` of the loop bench on 21 December, after the ring's plate hold and the qualifier mask. At ss the fit error stays beyond 100 ppm after the restart, so the bench prints its fit error and CPU times and fails, and the figures that its decks gave are printed on its log as not counted (design note "Loop bench at ss: the fit error holds every figure back"). The ff figures come from CI alone.
+
+| Figure | tt | ss, not counted |
+|---|---|---|
+| band, trim, lock code | 3, 7, 45.19 | 1, 15, 59.54 |
+| fit_error_ppm, restarts | +6.3 ppm, 0 | +301.5 then +347.0 ppm, 1 |
+| count_error, correction_errors | 0, 0 | 0, 0 |
+| to_sampling_ps, to_subsampling_ps | 5.52 ps, 5.18 ps | 8.55 ps, 11.92 ps |
+| min_pulse_pct | 48.1 % | 49.4 % |
+| power in sub-sampling and sampling mode, with the logic | 8.20, 8.44 mW | 6.52, 6.74 mW |
+| model_error_pct | 13.9 % | 59.2 % |
+| CPU: blocks, switch deck, step deck, whole bench | 4.1, 10.3, 14.1, 28.9 min | 5.2, 10.9, 13.1, 39.0 min |
+
+`make agreement CORNER=C` runs the loop bench alone at corner C.
 
 ## 7 Loop model
 
@@ -150,6 +169,6 @@ Lock and relock are met at every corner. Bandwidth misses at tt and ff and peaki
 
 The logic bench (benches/logic.py, bench logic) runs the RTL in Icarus under cocotb against the model's analog blocks at tt (tests/cases/model_parameters_tt.json). The bench drives the reference itself, so it can stop it and return with a runt edge, and makes divout from the model's ring. Every case checks its own outcome, and the bench counts the divout edges of every frequency-check window itself and prints failures and miscount_escapes (a count other than 16 not followed by sampling mode in the next cycle). It checks in every case that band, DAC and bias change only after the gate's acknowledge. Its 34 cases are cold start at N = 12, 16 and 20 with targets at band edges; targets above every band, below every band and in a gap (cal_fail, gate closed); a 5 us dropout in the band search, in each gain count and in lock, each with a runt returning edge; N - 1 and N + 1 at every N in sub-sampling; the ratio changed in a count with skewed bits; enable toggled in a count; a register write in the miscount cycle; the ring drifting to each end code and relocks from codes within 16 of each end; enable falling at every phase of the gate request; lock held for 20,000 cycles with 7 ps rms on every edge; calibration at one temperature extreme and running at the other, with the drift of tests/cases/ring_drift.json (written by benches/ring_drift.py from ring runs at ss_cold and ss); and the trim at each end of the gain spread. `python3 benches/logic.py` on 21 December gave failures = 0 and miscount_escapes = 0 in about 3 CPU minutes.
 
-## 9 Agreement run
+## 9 Model against transistors
 
-The agreement bench (benches/agreement.py, `make agreement CORNER=tt`) compares the model with the whole transistor loop on a 50 ps reference phase step at N = 16. The logic is taken to lock in sub-sampling mode at the model's band, trim, code and fraction (benches/agreement_lock.sv). V_ctl and the filter node are set from the transistor DAC at that code, and the ring's phase from a ring run at that V_ctl. Ten cycles settle, the reference source moves by 50 ps, and 30 cycles follow. The edge error is the ring's own tap against the reference pin, from the mean of the three cycles before the step, and model_error_pct is the largest difference from the model's response as a share of the step. From the model's own lock at tt the transistor ring starts about 2600 ppm off and slips a ring cycle, so the bench gives no figure (design note "Agreement run: the model's ring is fitted with unsettled bank nodes"). From a lock code set by hand so that the transistor ring runs at 800 MHz it read 44.0 % at tt on 21 December, with the transistor loop correcting about twice as fast as the model near lock. The bench is not in CI, and ss and ff were not run.
+The model's agreement with the transistors is taken by the loop bench's step deck (Section 6.2) on a 50 ps reference phase step at N = 16, from the model's own lock. The model runs the step from the transistor state at the step, with the fit error measured over the deck's first ten cycles. The edge error is the ring's own tap against the reference pin, from the mean of the three cycles before the step, and model_error_pct is the largest difference as a share of the step. At tt on 21 December it read 13.9 % (17.5 % on taps, which the sampler loads while it holds). At ss the figure is not counted, because the fit error stays beyond 100 ppm, and the decks gave 59.2 %, with the transistor loop correcting the step faster than the model.
