@@ -26,7 +26,7 @@ The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make c
 | range_low, lowest frequency | at most 0.6 GHz | 0.31 to 0.57 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
 | range_high, highest frequency | at least 1.0 GHz | 1.09 to 2.14 GHz | all five | ring bench, transistors |
 | band_overlap | at least 5 % | 15.5 to 34.3 % | all five | ring bench, transistors |
-| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -39.3 to -0.3 (tt), SSPHASE (ss), -36.3 to -4.4 (ff) | tt, ss, ff | phase bench, transistors |
+| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -39.3 to -0.3 (tt), -36.3 to -4.4 (ff); open at ss, where sample 26 gives no figure (the other 29 give -35.1 to 13.5) | tt, ss, ff | phase bench, transistors |
 | static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open: -52.6 ps at 0.6 GHz (tt); 1.0 GHz at tt -32.6 to 4.8 | tt, ss, ff | phase bench, transistors |
 | loss_flag_delay | at most 60 ns | 26.8 to 46.9 ns | all five | refloss bench, transistors |
 | loss_no_false_flag | 0 | 0 | all five | refloss bench, transistors |
