@@ -4,8 +4,8 @@
 # ----------------------------------------------------------------------------
 """Prints when each bench run of a sign-off run started and ended, from the
 run folders that signoff leaves, and the CPU figures that the heavy benches
-print. A run folder holds cells.spice, written as the run starts, and
-run.log, closed as it ends."""
+print. A run folder holds cells.spice, written as the run starts, and its
+log, closed as it ends."""
 
 import argparse
 import pathlib
@@ -14,6 +14,8 @@ import statistics
 import sys
 
 HEAVY = ("settle", "loop", "model", "logic")
+# a deck writes run.log, a command command.log
+LOGS  = ("run.log", "command.log")
 CPU   = re.compile(r"^(cpu_\w+_min)\s*=\s*(\S+)", re.M)
 START = re.compile(r"^\w+: started at (\S+)", re.M)
 
@@ -22,9 +24,10 @@ def runs(spec):
     """{bench: [(point, start, end, log text)]} of every run folder."""
     found = {}
     for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
-        begun, log = folder / "cells.spice", folder / "run.log"
-        if not begun.is_file() or not log.is_file():
-            raise SystemExit(f"bench_times: {folder} lacks cells.spice or run.log")
+        begun = folder / "cells.spice"
+        log = next((folder / name for name in LOGS if (folder / name).is_file()), None)
+        if not begun.is_file() or log is None:
+            raise SystemExit(f"bench_times: {folder} lacks cells.spice or a log ({', '.join(LOGS)})")
         found.setdefault(folder.parent.name, []).append(
             (folder.name, begun.stat().st_mtime, log.stat().st_mtime, log.read_text(errors="replace")))
     return found

@@ -14,13 +14,13 @@ bench_times = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench_times)
 
 
-def run_folder(spec, bench, point, start, end, log="done\n"):
+def run_folder(spec, bench, point, start, end, log="done\n", name="run.log"):
     folder = spec / bench / point
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("* cells\n")
-    (folder / "run.log").write_text(log)
+    (folder / name).write_text(log)
     os.utime(folder / "cells.spice", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    os.utime(folder / name, (end, end))
 
 
 def test_starts_and_cpu_from_the_folders(tmp_path, capsys):
@@ -28,7 +28,8 @@ def test_starts_and_cpu_from_the_folders(tmp_path, capsys):
     run_folder(spec, "phase", "tt_s1", 1000.0, 1010.0)
     run_folder(spec, "phase", "tt_s2", 1005.0, 1025.0)
     run_folder(spec, "loop", "tt", 1120.0, 2920.0,
-               "loop: started at 2026-12-21T12:00:00Z\ncpu_step_min = 24.5\ncpu_switch_min = 19\n")
+               "loop: started at 2026-12-21T12:00:00Z\ncpu_step_min = 24.5\ncpu_switch_min = 19\n",
+               name="command.log")
     assert bench_times.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "loop tt: started 2.0 min (2026-12-21T12:00:00Z), ended 32.0 min" in out
