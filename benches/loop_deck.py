@@ -194,7 +194,7 @@ def fill(template, values):
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
-        raise SpiceError(f"unfilled placeholders {left}")
+        raise SpiceError(f"unfilled placeholders {sorted(set(left))}")
     return text
 
 

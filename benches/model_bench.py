@@ -7,7 +7,6 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import resource
 import sys
 
@@ -24,6 +23,7 @@ if str(ROOT) not in sys.path:
 from model import parameters as table
 from model import fit_divider, spice
 from model.spice import SpiceError
+from benches.loop_deck import fill
 
 KIT = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1")
 
@@ -367,16 +367,6 @@ def start_times(time, waves, vdd, edge, vctl_final, tail=10e-9):
 # ============================================================================
 # Deck text
 # ============================================================================
-
-def fill(template, values):
-    text = template
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise SpiceError(f"unfilled placeholders {sorted(set(left))}")
-    return text
-
 
 def code_levels(code):
     if not 0 <= code <= 127:
