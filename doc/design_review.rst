@@ -373,7 +373,7 @@ covers it. A fix that is not built yet names the part on the pending list.
      - Each off plate is tied to its stage output through res_xhigh_po
        (about 21 ns), and the band switches are standard-Vt (design note
        "Ring: switched-off band plates float").
-     - Ring bench figure drift_ppm at all five corners (-15 to -43 ppm over 400 ns at band 3, code 48, against +2742 ppm before; ring bench on 21 December); rows switch_to_sampling, switch_to_subsampling and model_agreement (loop bench) at tt, ss and ff.
+     - Ring bench figure drift_ppm at all five corners (-15 to -43 ppm over 400 ns at band 3, code 48, ring bench); rows switch_to_sampling, switch_to_subsampling and model_agreement (loop bench) at tt, ss and ff.
    * - R40
      - The static phase error follows the ring's period because nothing in
        the reference path does.
