@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import loop_post
+from tests.wavefiles import figures_printed, write_wrdata
 
 VDD    = 1.8
 RATIO  = 16
@@ -609,23 +610,11 @@ def test_power_missing_without_a_sampling_mode(capsys):
 # Files and command line
 # ----------------------------------------------------------------------------
 
-def write_wrdata(path, time, waves, names):
-    columns = []
-    for name in names:
-        columns += [time, waves[name]]
-    np.savetxt(path, np.column_stack(columns), fmt="%.8e")
-
-
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     return tmp_path
-
-
-def figures_printed(text):
-    lines = [line.split(" = ") for line in text.strip().splitlines()]
-    return {name: float(value) for name, value in lines}
 
 
 def test_settle_command(folder, capsys):

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import loop_post
+from tests.wavefiles import figures_printed, write_wrdata
 
 VDD       = 1.8
 RATIO     = 16
@@ -225,28 +226,16 @@ def test_fit_error_bad_stand_in_fails():
 # Files and command line
 # ----------------------------------------------------------------------------
 
-def write(path, time, waves, names):
-    columns = []
-    for name in names:
-        columns += [time, waves[name]]
-    np.savetxt(path, np.column_stack(columns), fmt="%.8e")
-
-
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     time, waves = run(clock=runts(0.30, 0.45), period=TRING / (1 + 50e-6))
-    write(tmp_path / "settle.dat", time, waves, loop_post.SETTLE_COLUMNS)
-    write(tmp_path / "gate.dat", time, waves, loop_post.SETTLE_GATE)
+    write_wrdata(tmp_path / "settle.dat", time, waves, loop_post.SETTLE_COLUMNS)
+    write_wrdata(tmp_path / "gate.dat", time, waves, loop_post.SETTLE_GATE)
     parameters = {"vcentre": 0.7, "fcentre": 800e6, "gain1": 1e9, "gain2": 0.0}
     (tmp_path / "standin.json").write_text(json.dumps(parameters))
     return tmp_path
-
-
-def printed(text):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in text.strip().splitlines())}
 
 
 def test_settle_files(folder):
@@ -259,7 +248,7 @@ def test_settle_files(folder):
 def test_settle_command(folder, capsys):
     assert loop_post.main(["settle", "--ratio", "16", "--gate-data", "gate.dat",
                            "--standin", str(folder / "standin.json")]) == 0
-    result = printed(capsys.readouterr().out)
+    result = figures_printed(capsys.readouterr().out)
     assert result["min_pulse_pct"] == pytest.approx(30.0, abs=0.5)
     assert result["fit_error_ppm"] == pytest.approx(50.0, abs=0.5)
     assert result["lock_error_ps"] >= 0
