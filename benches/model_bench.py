@@ -4,11 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
+import functools
 import math
 import os
 import pathlib
 import resource
 import sys
+import threading
 
 import numpy as np
 
@@ -26,6 +29,8 @@ from model.spice import SpiceError
 from benches.loop_deck import fill
 
 KIT = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1")
+
+WIDTH           = 3             # ngspice runs at a time, each on one thread
 
 TARGET_HZ       = 800e6
 REF_PERIOD      = 20e-9
@@ -431,6 +436,35 @@ class ModelBench:
         self.kit = self.folder / "kit.sp"
         self.kit.write_text(spice.kit_cells(KIT, self.netlist.read_text()))
         self.cpu = {}
+        self.lock = threading.Lock()
+        self.slots = threading.BoundedSemaphore(WIDTH)
+        self.pool = concurrent.futures.ThreadPoolExecutor(WIDTH)
+        self.side = concurrent.futures.ThreadPoolExecutor(1)
+        self.queued = {}
+
+    def close(self):
+        """Cancel the runs not yet started and wait for those that are."""
+        for pool in (self.side, self.pool):
+            pool.shutdown(wait=True, cancel_futures=True)
+
+    def each(self, jobs):
+        """Run jobs side by side, WIDTH at a time; returns their results in order.
+
+        Only the main thread calls this: a job runs its decks itself. The first
+        failure in order is raised once the queued jobs are cancelled and the
+        running ones have ended.
+        """
+        futures = [self.pool.submit(job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        finally:
+            for future in futures:
+                future.cancel()
+            concurrent.futures.wait(futures)
+
+    def add_cpu(self, part, seconds):
+        with self.lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + seconds
 
     def simulate(self, part, name, template, values, vectors):
         """One deck in its own folder; returns time and the named vectors."""
@@ -442,8 +476,25 @@ class ModelBench:
             "DATA": "wave.dat", "VECTORS": probes, **values})
         deck = folder / "deck.sp"
         deck.write_text(text)
-        self.cpu[part] = self.cpu.get(part, 0.0) + spice.run(deck, folder)
+        with self.slots:
+            self.add_cpu(part, spice.run(deck, folder))
         return spice.read_wrdata(folder / "wave.dat", tuple(vectors))
+
+    def early(self):
+        """Queue the runs that need nothing measured, loss, start and divider,
+        one after another on a side thread; their parts take the results up.
+
+        They fill the slot that the two band chains leave free, and every run
+        takes one of the WIDTH slots, so no more than WIDTH run at a time.
+        """
+        for part, job in (("loss", self.loss_run), ("start", self.start_run),
+                          ("divider", self.divider_run)):
+            self.queued[part] = self.side.submit(job)
+
+    def taken(self, part, job):
+        """The result of a part's queued run, or of the run made now."""
+        future = self.queued.pop(part, None)
+        return future.result() if future is not None else job()
 
     def base_levels(self, band, code, acq=1):
         levels = {"bias_en": 1, "acq": acq}
@@ -472,16 +523,18 @@ class ModelBench:
     def bands(self, parameters):
         low, high = [0.0] * 8, [0.0] * 8
 
-        # Each run is sized from the last one, band 0 at code 0 from a guess
-        # that holds at every corner. Lower bands run about 13 % slower.
-        guess = {0: (2.1e9, 0.5e9)}
-        for band in range(8):
-            for code, result in ((0, low), (127, high)):
-                fast, slow = guess[code]
+        # Each run is sized from the last one of its code, band 0 at code 0
+        # from a guess that holds at every corner, band 0 at code 127 from
+        # that run. Lower bands run about 13 % slower. The chains of codes 0
+        # and 127 then run side by side.
+        def chain(code, result, bands, fast, slow):
+            for band in bands:
                 result[band] = self.ring("bands", band, code, fast, slow, BAND_SETTLE, BAND_PERIODS)[0]
-                guess[code] = (1.2 * result[band], 0.8 * result[band])
-                if band == 0 and code == 0:
-                    guess[127] = (2.0 * result[band], result[band])
+                fast, slow = 1.2 * result[band], 0.8 * result[band]
+
+        chain(0, low, [0], 2.1e9, 0.5e9)
+        self.each([lambda: chain(0, low, range(1, 8), 1.2 * low[0], 0.8 * low[0]),
+                   lambda: chain(127, high, range(8), 2.0 * low[0], low[0])])
         parameters.band_low_hz = low
         parameters.band_high_hz = high
         parameters.band = preset_band(low, high, TARGET_HZ)
@@ -492,18 +545,23 @@ class ModelBench:
             parameters.band_high_hz[band] - parameters.band_low_hz[band])
         return self.ring("dac", band, code, 1.2 * estimate, 0.85 * estimate)
 
+    def dac_points(self, parameters, codes):
+        """dac_point at each code, side by side."""
+        codes = list(codes)
+        return dict(zip(codes, self.each([functools.partial(self.dac_point, parameters, code)
+                                          for code in codes])))
+
     def dac_sweep(self, parameters):
-        points = {code: self.dac_point(parameters, code) for code in CODES}
+        points = self.dac_points(parameters, CODES)
         self.lock_code = code_for(CODES, [points[code][0] for code in CODES], TARGET_HZ)
 
         # The ring's frequency bends with V_ctl, and a chord over 16 codes lies
         # up to about 500 ppm below it at tt, which moves the model's lock code
         # off the ring's. Codes two apart around the lock take that out.
         centre = int(round(self.lock_code))
-        for step in LOCK_CODES:
-            code = centre + step
-            if 0 < code < 127 and code not in points:
-                points[code] = self.dac_point(parameters, code)
+        points.update(self.dac_points(parameters, [
+            centre + step for step in LOCK_CODES
+            if 0 < centre + step < 127 and centre + step not in points]))
         codes = sorted(points)
         hz = [points[code][0] for code in codes]
         vctl = [points[code][1] for code in codes]
@@ -542,7 +600,7 @@ class ModelBench:
 
     def slopes(self, parameters, targets=SLOPE_HZ):
         low, high = parameters.band_low_hz, parameters.band_high_hz
-        measured, slopes = [], []
+        jobs = []
         for target in targets:
             if target == TARGET_HZ:
                 band, code = parameters.band, int(round(self.lock_code))
@@ -556,11 +614,14 @@ class ModelBench:
                     print(f"model: {target / 1e9:.1f} GHz outside every band, slope taken at "
                           f"band {band} code {code}", file=sys.stderr)
             levels = self.osc_levels(band, code)
-            window = target == TARGET_HZ
-            if window:
+            if target == TARGET_HZ:
                 rise = LOADED_SETTLE + 2.3 / target
                 levels["divout"] = [(0.0, 0), (rise, 0), (rise + 50e-12, 1)]
-            time, waves = self.loaded("slopes", f"f{target / 1e9:.1f}", target, levels)
+            jobs.append(functools.partial(self.loaded, "slopes", f"f{target / 1e9:.1f}", target,
+                                          levels))
+        measured, slopes = [], []
+        for target, (time, waves) in zip(targets, self.each(jobs)):
+            window = target == TARGET_HZ
             hz = frequency(time, waves["tap0"], self.vdd / 2, LOADED_SETTLE)
             keep = time >= LOADED_SETTLE
             vmid = float(np.mean(waves["vmid"][keep]))
@@ -583,10 +644,12 @@ class ModelBench:
         band, code = parameters.band, int(round(self.lock_code))
         rise = KICK_AT
         stop = KICK_AT + KICK_AFTER
-        runs = {}
-        for name, divout, prop_en in (("none", 0, 0), ("early", 0, 1), ("late", 1, 1)):
-            levels = self.osc_levels(band, code, acq=0, divout=divout, prop_en=prop_en)
-            runs[name] = self.loaded("kick", name, TARGET_HZ, levels, rises=[rise], stop=stop)
+        cases = (("none", 0, 0), ("early", 0, 1), ("late", 1, 1))
+        jobs = [functools.partial(self.loaded, "kick", name, TARGET_HZ,
+                                  self.osc_levels(band, code, acq=0, divout=divout, prop_en=prop_en),
+                                  rises=[rise], stop=stop)
+                for name, divout, prop_en in cases]
+        runs = dict(zip([name for name, _, _ in cases], self.each(jobs)))
         result = kick_response(runs, self.vdd, rise, stop)
         parameters.kick_s_per_c = result["kick_s_per_c"]
         parameters.vctl_tau_s = result["vctl_tau_s"]
@@ -624,10 +687,8 @@ class ModelBench:
         # error that was actually held.
         pilot = self.gm_case("pilot", code, TRIM, middle)
         self.gm_offset = offset = pilot["error_v"]
-        points = []
-        for error in GM_ERRORS:
-            name = f"trim{TRIM:02d}_{error * 1e3:+04.0f}mv"
-            points.append(self.gm_case(name, code, TRIM, middle + error - offset))
+        points = self.gm_cases([(f"trim{TRIM:02d}_{error * 1e3:+04.0f}mv", code, TRIM,
+                                 middle + error - offset) for error in GM_ERRORS])
         errors = [point["error_v"] for point in points]
         charges = [point["charge_c"] for point in points]
         order = np.argsort(errors)
@@ -642,17 +703,28 @@ class ModelBench:
 
         trims = list(trims)
         if trims:
-            pairs = {trim: self.gm_pair(trim) for trim in trims}
+            others = [trim for trim in trims if trim != TRIM]
+            found = self.gm_cases([case for trim in others for case in self.pair_cases(trim)])
+            pairs = {trim: found[2 * index:2 * index + 2] for index, trim in enumerate(others)}
+            if TRIM in trims:
+                pairs[TRIM] = self.gm_reference
             parameters.gm_trim_gain = trim_gains(pairs, TRIM)
 
-    def gm_pair(self, trim):
+    def gm_cases(self, cases):
+        """gm_case at each (name, code, trim, taps), side by side."""
+        return self.each([functools.partial(self.gm_case, *case) for case in cases])
+
+    def pair_cases(self, trim):
         """Two held errors either side of zero at one trim."""
-        if trim == TRIM:
-            return self.gm_reference
         code = int(round(self.lock_code))
         middle = self.vdd / 2
-        return [self.gm_case(f"trim{trim:02d}_{sign * TRIM_ERROR * 1e3:+04.0f}mv", code, trim,
-                             middle + sign * TRIM_ERROR - self.gm_offset) for sign in (-1, 1)]
+        return [(f"trim{trim:02d}_{sign * TRIM_ERROR * 1e3:+04.0f}mv", code, trim,
+                 middle + sign * TRIM_ERROR - self.gm_offset) for sign in (-1, 1)]
+
+    def gm_pair(self, trim):
+        if trim == TRIM:
+            return self.gm_reference
+        return self.gm_cases(self.pair_cases(trim))
 
     def gm_trim(self, trim):
         """gm's small-signal gain at one trim against trim 8's."""
@@ -672,27 +744,35 @@ class ModelBench:
                 del levels[pin]
 
         # mirror pole, acq low
-        values = {"DRIVERS": drivers(step_levels(before, after, CTRL_EDGE), self.vdd),
-                  "STEP": "0.1n", "STOP": f"{CTRL_EDGE + MIRROR_RUN:.4e}", "TMAX": "1n"}
-        time, waves = self.simulate("ctrl", "mirror", "model_ctrl.sp", values, vectors)
+        mirror_values = {"DRIVERS": drivers(step_levels(before, after, CTRL_EDGE), self.vdd),
+                         "STEP": "0.1n", "STOP": f"{CTRL_EDGE + MIRROR_RUN:.4e}", "TMAX": "1n"}
+
+        # bypass, acq high
+        before["acq"] = after["acq"] = 1
+        bypass_values = {"DRIVERS": drivers(step_levels(before, after, CTRL_EDGE), self.vdd),
+                         "STEP": "5p", "STOP": f"{CTRL_EDGE + BYPASS_RUN:.4e}", "TMAX": "50p"}
+
+        # release of the bypass at a steady code
+        levels = dict(before)
+        levels["acq"] = [(0.0, 1), (CTRL_EDGE, 1), (CTRL_EDGE + 50e-12, 0)]
+        release_values = {"DRIVERS": drivers(levels, self.vdd),
+                          "STEP": "5p", "STOP": f"{CTRL_EDGE + RELEASE_AFTER:.4e}", "TMAX": "50p"}
+
+        mirror_run, bypass_run, release_run = self.each([
+            functools.partial(self.simulate, "ctrl", name, "model_ctrl.sp", values, vectors)
+            for name, values in (("mirror", mirror_values), ("bypass", bypass_values),
+                                 ("release", release_values))])
+
+        time, waves = mirror_run
         mirror = step_response(time, waves["vctl"], CTRL_EDGE, MIRROR_RUN)
         lpg = step_response(time, waves["lpg"], CTRL_EDGE, MIRROR_RUN)
         parameters.mirror_tau_s = mirror["tau_s"]
         lpg_lsb = (lpg["final"] - lpg["initial"]) / (upper - code)
 
-        # bypass, acq high
-        before["acq"] = after["acq"] = 1
-        values = {"DRIVERS": drivers(step_levels(before, after, CTRL_EDGE), self.vdd),
-                  "STEP": "5p", "STOP": f"{CTRL_EDGE + BYPASS_RUN:.4e}", "TMAX": "50p"}
-        time, waves = self.simulate("ctrl", "bypass", "model_ctrl.sp", values, vectors)
+        time, waves = bypass_run
         parameters.bypass_tau_s = step_response(time, waves["vctl"], CTRL_EDGE, BYPASS_RUN)["tau_s"]
 
-        # release of the bypass at a steady code
-        levels = dict(before)
-        levels["acq"] = [(0.0, 1), (CTRL_EDGE, 1), (CTRL_EDGE + 50e-12, 0)]
-        values = {"DRIVERS": drivers(levels, self.vdd),
-                  "STEP": "5p", "STOP": f"{CTRL_EDGE + RELEASE_AFTER:.4e}", "TMAX": "50p"}
-        time, waves = self.simulate("ctrl", "release", "model_ctrl.sp", values, vectors)
+        time, waves = release_run
         moved = float(np.interp(CTRL_EDGE + RELEASE_AFTER, time, waves["lpg"])
                       - np.interp(CTRL_EDGE - 1e-9, time, waves["lpg"]))
         parameters.release_step_lsb = moved / lpg_lsb
@@ -702,6 +782,10 @@ class ModelBench:
     # ------------------------------------------------------------------------
 
     def loss(self, parameters):
+        time, waves = self.taken("loss", self.loss_run)
+        parameters.loss_delay_s = loss_delay(time, waves["ref"], waves["loss"], self.vdd)
+
+    def loss_run(self):
         rises = [LOSS_FIRST + cycle * REF_PERIOD for cycle in range(LOSS_CYCLES)]
         clear_until = LOSS_FIRST + REF_HIGH / 2
         levels = {"loss_clear": [(0.0, 1), (clear_until, 1), (clear_until + 50e-12, 0)]}
@@ -709,46 +793,47 @@ class ModelBench:
         values = {"DRIVERS": drivers(levels, self.vdd),
                   "REFERENCE": reference_points(self.vdd, rises, start_high=False),
                   "STEP": "10p", "STOP": f"{stop:.4e}", "TMAX": "100p"}
-        time, waves = self.simulate("loss", "dropout", "model_loss.sp", values,
-                                    {"ref": "v(ref)", "loss": "v(loss)"})
-        parameters.loss_delay_s = loss_delay(time, waves["ref"], waves["loss"], self.vdd)
+        return self.simulate("loss", "dropout", "model_loss.sp", values,
+                             {"ref": "v(ref)", "loss": "v(loss)"})
 
     # ------------------------------------------------------------------------
     # Start from enable
     # ------------------------------------------------------------------------
 
     def startup(self, parameters):
-        levels = self.base_levels(START_BAND, START_CODE)
-        levels["bias_en"] = [(0.0, 0), (START_EDGE, 0), (START_EDGE + 50e-12, 1)]
-        values = {"DRIVERS": drivers(levels, self.vdd), "START": ".ic v(tap0)=0",
-                  "STEP": "10p", "STOP": f"{START_EDGE + START_RUN:.4e}", "TMAX": "100p"}
-        time, waves = self.simulate("start", "enable", "model_ring.sp", values,
-                                    {"tap0": "v(tap0)", "vctl": "v(vctl)", "ibias": "v(ibias)"})
+        time, waves = self.taken("start", self.start_run)
         steady = float(np.interp(START_CODE, parameters.dac_codes, parameters.dac_vctl_v))
         result = start_times(time, waves, self.vdd, START_EDGE, steady)
         parameters.startup_s = result["ring_s"]
         self.start = result
+
+    def start_run(self):
+        levels = self.base_levels(START_BAND, START_CODE)
+        levels["bias_en"] = [(0.0, 0), (START_EDGE, 0), (START_EDGE + 50e-12, 1)]
+        values = {"DRIVERS": drivers(levels, self.vdd), "START": ".ic v(tap0)=0",
+                  "STEP": "10p", "STOP": f"{START_EDGE + START_RUN:.4e}", "TMAX": "100p"}
+        return self.simulate("start", "enable", "model_ring.sp", values,
+                             {"tap0": "v(tap0)", "vctl": "v(vctl)", "ibias": "v(ibias)"})
 
     # ------------------------------------------------------------------------
     # Divider restart
     # ------------------------------------------------------------------------
 
     def divider(self, parameters):
-        before = children_cpu()
+        edges = self.taken("divider", self.divider_run)
+        parameters.divider_latency_cycles = (edges.rise_times[0] - edges.load) * fit_divider.CLOCK_HZ
+
+    def divider_run(self):
         folder = self.folder / "divider"
         folder.mkdir(exist_ok=True)
         try:
-            edges = fit_divider.measure(folder, "divider", self.header, self.netlist, self.vdd,
-                                        RATIO, "divider")
+            with self.slots:
+                edges = fit_divider.measure(folder, "divider", self.header, self.netlist,
+                                            self.vdd, RATIO, "divider")
         except fit_divider.DividerFitError as error:
             raise MeasureError(f"divider: {error}") from error
-        self.cpu["divider"] = children_cpu() - before
-        parameters.divider_latency_cycles = (edges.rise_times[0] - edges.load) * fit_divider.CLOCK_HZ
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+        self.add_cpu("divider", edges.cpu_s)
+        return edges
 
 
 # ============================================================================
@@ -784,12 +869,14 @@ def measure(folder, header, netlist, vdd, corner, cpu=None, command=None):
     """Every block at one corner; returns the filled and checked Parameters."""
     bench = ModelBench(folder, header, netlist, vdd)
     parameters = table.Parameters(corner=corner, vdd=float(vdd))
-    for part, method in PARTS:
-        try:
+    try:
+        bench.early()
+        for part, method in PARTS:
             getattr(bench, method)(parameters)
-        finally:
-            if cpu is not None:
-                cpu.update(bench.cpu)
+    finally:
+        bench.close()
+        if cpu is not None:
+            cpu.update({part: bench.cpu[part] for part, _ in PARTS if part in bench.cpu})
     parameters.runs = dict(SOURCES)
     parameters.runs["command"] = command or f"benches/model_bench.py at corner {corner}"
     parameters.runs["startup"] = (f"bias at 90 % after {bench.start['bias_s'] * 1e9:.1f} ns, "
@@ -815,6 +902,7 @@ def measure_lock(folder, header, netlist, vdd, corner, cpu=None, ratio=RATIO):
              bench.kick, lambda values: bench.gm(values, ()), bench.ctrl, bench.loss,
              bench.startup, bench.divider)
     try:
+        bench.early()
         for part in parts:
             part(parameters)
         parameters.gm_trim_gain = [value / 256 for value in loop_model.RTL_TRIM_LAW]
@@ -824,6 +912,7 @@ def measure_lock(folder, header, netlist, vdd, corner, cpu=None, ratio=RATIO):
             raise MeasureError(f"the model does not lock at N = {ratio}: {error}") from error
         parameters.gm_trim_gain[trim] = bench.gm_trim(trim)
     finally:
+        bench.close()
         if cpu is not None:
             cpu.update(bench.cpu)
     parameters.runs = dict(SOURCES)

@@ -68,6 +68,7 @@ class DividerEdges:
     count: int
     count_rise_delays: list
     count_fall_delays: list
+    cpu_s: float = 0.0          # the run's own CPU seconds
 
 
 def instance_parameters(parameters):
@@ -321,6 +322,7 @@ def write_deck(folder, name, header, netlist, vdd, ratio, device, extra_include=
 
 
 def run_ngspice(folder, deck):
+    """Returns the result file and the run's own CPU seconds."""
     folder = pathlib.Path(folder)
     if shutil.which("ngspice") is None:
         raise DividerFitError("ngspice not found")
@@ -329,17 +331,19 @@ def run_ngspice(folder, deck):
     result_file = folder / (pathlib.Path(deck).stem + ".dat")
     if result_file.exists():
         result_file.unlink()
-    run = subprocess.run(["ngspice", "-b", str(pathlib.Path(deck).resolve())], cwd=folder,
-                         env=environment, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / (pathlib.Path(deck).stem + ".log")).write_text(log)
-    if run.returncode != 0:
-        raise DividerFitError(f"{deck}: ngspice exit code {run.returncode}")
+    path = folder / (pathlib.Path(deck).stem + ".log")
+    with open(path, "w") as stream:
+        status, cpu = spice.call(["ngspice", "-b", str(pathlib.Path(deck).resolve())],
+                                 cwd=folder, env=environment, stdout=stream,
+                                 stderr=subprocess.STDOUT)
+    log = path.read_text(errors="replace")
+    if status != 0:
+        raise DividerFitError(f"{deck}: ngspice exit code {status}")
     faults = [line for line in log.splitlines()
               if FAILURE.search(line) and not GMIN_STEP.search(line)]
     if faults:
         raise DividerFitError(f"{deck}: " + " | ".join(faults[:5]))
-    return result_file
+    return result_file, cpu
 
 
 # ----------------------------------------------------------------------------
@@ -415,15 +419,20 @@ def model_line(fit, folder=None):
 
 def measure(folder, name, header, netlist, vdd, ratio, device, extra_include=None):
     deck = write_deck(folder, name, header, netlist, vdd, ratio, device, extra_include)
-    time, waves = read_waves(run_ngspice(folder, deck))
+    result_file, cpu = run_ngspice(folder, deck)
+    time, waves = read_waves(result_file)
     times = schedule(ratio)
     edges = divider_edges(time, waves, vdd, refs_edge=2,
                           count_from=times["gate_on"], count_read=times["stop"])
     check_structure(edges, ratio, count=ratio)
+    edges.cpu_s = cpu
     return edges
 
 
 def children_cpu():
+    """CPU seconds of every reaped child, the builds included; fit_divider()
+    takes a difference of it, right while it runs alone in its process, as
+    in the settle bench. measure() gives each run's own in edges.cpu_s."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 

@@ -5,7 +5,6 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 
 import numpy as np
@@ -40,26 +39,42 @@ def environment(folder):
     return env
 
 
+def call(command, **options):
+    """Run a program to its end; returns its exit status and the CPU seconds
+    of that process alone (with any children it waited for).
+
+    The process is reaped with wait4, so the figure stays its own while other
+    runs start and end beside it, which a RUSAGE_CHILDREN delta would not.
+    """
+    process = subprocess.Popen(command, **options)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(deck, folder, log=None):
     """Run one deck in batch mode; any error line or a non-zero exit raises.
 
-    Returns the CPU seconds that the run took.
+    Returns the CPU seconds that this run took, even while others run beside it.
     """
     folder = pathlib.Path(folder)
     deck = pathlib.Path(deck)
     log = pathlib.Path(log or deck.with_suffix(".log"))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT,
-                                env=environment(folder))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        status, cpu = call(["ngspice", "-b", str(deck)], cwd=folder,
+                           stdout=stream, stderr=subprocess.STDOUT,
+                           env=environment(folder))
     text = log.read_text(errors="replace")
     match = ERROR.search(text)
-    if result.returncode != 0 or match:
-        reason = match.group(0).strip() if match else f"exit {result.returncode}"
+    if status != 0 or match:
+        reason = match.group(0).strip() if match else f"exit {status}"
         raise SpiceError(f"{deck.name}: {reason} (see {log})")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return cpu
 
 
 def read_wrdata(path, names):

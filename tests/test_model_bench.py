@@ -2,7 +2,11 @@
 # test_model_bench.py   Tests of the model bench's measures
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import math
+import shutil
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -10,6 +14,8 @@ import pytest
 from benches import model_bench as bench
 from benches.model_bench import MeasureError
 from model import parameters as table
+from model import spice
+from model.spice import SpiceError
 
 VDD = 1.8
 
@@ -390,6 +396,12 @@ class TableBench:
         self.asked.append(("gm_trim", trim))
         return 1.25
 
+    def early(self):
+        self.asked.append(("early",))
+
+    def close(self):
+        self.asked.append(("close",))
+
 
 def test_lock_subset_measures_one_slope_and_the_locked_trim(monkeypatch, tmp_path):
     from model import loop_model
@@ -399,6 +411,7 @@ def test_lock_subset_measures_one_slope_and_the_locked_trim(monkeypatch, tmp_pat
     cpu = {}
     parameters, trim = bench.measure_lock(tmp_path, "h", "n", VDD, "tt", cpu)
     asked = TableBench.asked
+    assert asked[0] == ("early",) and asked[-1] == ("close",)
     assert ("slopes", (800e6,)) in asked and ("gm", ()) in asked
     assert [entry for entry in asked if entry[0] == "gm_trim"] == [("gm_trim", trim)]
     assert cpu == {"gm": 60.0}
@@ -428,6 +441,7 @@ def test_dac_sweep_adds_codes_around_the_lock():
         return 600e6 + 294.08e6 / 56 * code - 0.03e6 * code ** 2
 
     model = bench.ModelBench.__new__(bench.ModelBench)
+    model.pool = concurrent.futures.ThreadPoolExecutor(bench.WIDTH)
     asked = []
     model.ring = lambda part, band, code, fast, slow: (asked.append(code) or ring_hz(code),
                                                       0.9 + 1e-3 * code, 1.0)
@@ -442,3 +456,94 @@ def test_dac_sweep_adds_codes_around_the_lock():
     assert set(range(centre - 4, centre + 5, 2)) <= set(parameters.dac_codes)
     assert parameters.dac_codes == sorted(set(asked))
     assert parameters.vctl_lock_v == pytest.approx(0.9 + 1e-3 * model.lock_code, abs=1e-9)
+    model.pool.shutdown()
+
+
+# ----------------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------------
+
+BUSY_DECK = """* a long loop in the control section
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+let i = 0
+while i < 20000
+  let i = i + 1
+end
+.endc
+.end
+"""
+
+IDLE_DECK = """* waits, without work, until after the busy run has ended
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+shell sleep 2
+.endc
+.end
+"""
+
+
+def write_deck(folder, text):
+    folder.mkdir()
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    return deck
+
+
+def test_runs_side_by_side_keep_their_own_cpu(tmp_path):
+    """The idle run spans the busy one's end, so a RUSAGE_CHILDREN delta
+    would give it the busy run's CPU time."""
+    assert shutil.which("ngspice"), "ngspice not found"
+    busy = write_deck(tmp_path / "busy", BUSY_DECK)
+    idle = write_deck(tmp_path / "idle", IDLE_DECK)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(spice.run, deck, deck.parent) for deck in (busy, idle)]
+        busy_cpu, idle_cpu = [run.result() for run in runs]
+    assert busy_cpu > 0.2
+    assert idle_cpu < 0.1 * busy_cpu
+
+
+def test_each_keeps_order_and_width():
+    model = bench.ModelBench.__new__(bench.ModelBench)
+    model.pool = concurrent.futures.ThreadPoolExecutor(bench.WIDTH)
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def job(value):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05 * (5 - value))
+        with lock:
+            running[0] -= 1
+        return value
+
+    assert model.each([lambda value=value: job(value) for value in range(5)]) == list(range(5))
+    assert most[0] == bench.WIDTH
+    model.pool.shutdown()
+
+
+def test_each_raises_the_first_failure_and_cancels_the_rest():
+    """Job 1 fails; job 2, already running, ends before the failure is
+    raised, and job 3, still queued, never starts."""
+    model = bench.ModelBench.__new__(bench.ModelBench)
+    model.pool = concurrent.futures.ThreadPoolExecutor(1)
+    started, ended = [], []
+
+    def job(value):
+        started.append(value)
+        if value == 1:
+            raise SpiceError("deck1.sp: error")
+        time.sleep(0.3 if value == 2 else 0.0)
+        ended.append(value)
+        return value
+
+    with pytest.raises(SpiceError, match="deck1.sp"):
+        model.each([lambda value=value: job(value) for value in range(4)])
+    assert 3 not in started
+    assert set(ended) == set(started) - {1}
+    model.pool.shutdown()
