@@ -117,7 +117,7 @@ let failures = 0
 foreach code 0 40 48 56 63 64 127
   alterparam code = $code
   reset
-  tran 5p 22n 0 5p
+  tran 5p 25n 0 5p
   let vhalf = v(vdd)[0]/2
   let tfirst = -1
   let tlast = -1

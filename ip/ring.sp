@@ -48,12 +48,13 @@ xninv    out  in   bot vss  sky130_fd_pr__nfet_01v8_lvt  w=23   l=0.3   ad=6.67 
 * fixed load, sets the top of band 0
 xcfix    out  vss  sky130_fd_pr__cap_mim_m3_1  w=5.18 l=5.18
 
-* band bank, 81 fF unit
-xcap0    out  sw0  sky130_fd_pr__cap_mim_m3_1  w=6.38 l=6.38
-xcap1    out  sw1  sky130_fd_pr__cap_mim_m3_1  w=6.38 l=12.76
-xcap2    out  sw2  sky130_fd_pr__cap_mim_m3_1  w=12.76 l=12.76
+* Band bank, 86 fF unit. Band 7 at ff must reach 600 MHz at code 8 or
+* below with margin, which an 81 fF unit missed by 3 MHz.
+xcap0    out  sw0  sky130_fd_pr__cap_mim_m3_1  w=6.57 l=6.57
+xcap1    out  sw1  sky130_fd_pr__cap_mim_m3_1  w=6.57 l=13.14
+xcap2    out  sw2  sky130_fd_pr__cap_mim_m3_1  w=13.14 l=13.14
 
-* Switches, 22 ohm per 330 fF at ss (7 ps). Standard Vt, because an lvt
+* Switches, 22 ohm per 345 fF at ss (8 ps). Standard Vt, because an lvt
 * switch leaks 85 nA at ff_hot and would hold its plate 5 mV off the mean.
 xsw0     sw0  band0 vss vss sky130_fd_pr__nfet_01v8      w=12.5 l=0.15  ad=3.625 as=3.625 pd=26.16  ps=26.16
 xsw1     sw1  band1 vss vss sky130_fd_pr__nfet_01v8      w=25   l=0.15  ad=7.25  as=7.25  pd=51.16  ps=51.16

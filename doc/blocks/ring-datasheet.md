@@ -14,7 +14,7 @@ vctl noise reaches the frequency attenuated, and the range comes from the band
 bank.
 
 Every stage output carries a fixed 54 fF sky130_fd_pr__cap_mim_m3_1 load and a
-binary-weighted bank of 81, 163 and 326 fF MIM capacitors. Each bank capacitor
+binary-weighted bank of 86, 172 and 345 fF MIM capacitors. Each bank capacitor
 is switched to ground by a nfet_01v8 switch (12.5, 25 and 50 um, L = 0.15 um)
 on band0, band1 and band2. Band 0 (all switches open) is the fastest band and
 band 7 the slowest. At ss the 50 um switch has 22 ohm, the same as the lvt
@@ -75,24 +75,24 @@ tt on 21 December. At code 0 the power rises by 0.09 mW from band 0 to band
 
 | Band | Code 0    | Code 127  | Span   | Power, code 0 | Power, code 127 |
 |------|-----------|-----------|--------|---------------|-----------------|
-| 0    | 1.027 GHz | 1.544 GHz | 50.4 % | 4.37 mW       | 7.05 mW         |
-| 1    | 0.844 GHz | 1.288 GHz | 52.5 % | 4.39 mW       | 7.11 mW         |
-| 2    | 0.719 GHz | 1.106 GHz | 53.9 % | 4.40 mW       | 7.14 mW         |
-| 3    | 0.625 GHz | 0.968 GHz | 54.8 % | 4.41 mW       | 7.17 mW         |
-| 4    | 0.557 GHz | 0.865 GHz | 55.4 % | 4.43 mW       | 7.20 mW         |
-| 5    | 0.499 GHz | 0.778 GHz | 55.9 % | 4.44 mW       | 7.22 mW         |
-| 6    | 0.453 GHz | 0.708 GHz | 56.2 % | 4.45 mW       | 7.24 mW         |
-| 7    | 0.414 GHz | 0.648 GHz | 56.4 % | 4.46 mW       | 7.25 mW         |
+| 0    | 1.026 GHz | 1.543 GHz | 50.4 % | 4.37 mW       | 7.05 mW         |
+| 1    | 0.834 GHz | 1.274 GHz | 52.7 % | 4.39 mW       | 7.11 mW         |
+| 2    | 0.705 GHz | 1.086 GHz | 54.1 % | 4.40 mW       | 7.15 mW         |
+| 3    | 0.609 GHz | 0.945 GHz | 55.0 % | 4.41 mW       | 7.18 mW         |
+| 4    | 0.541 GHz | 0.841 GHz | 55.6 % | 4.43 mW       | 7.20 mW         |
+| 5    | 0.483 GHz | 0.754 GHz | 56.1 % | 4.44 mW       | 7.22 mW         |
+| 6    | 0.437 GHz | 0.684 GHz | 56.4 % | 4.45 mW       | 7.24 mW         |
+| 7    | 0.399 GHz | 0.625 GHz | 56.6 % | 4.46 mW       | 7.26 mW         |
 
-800 MHz lies near code 45 of band 3 (808.7 MHz measured at code 48 by the
-oscgain bench), leaving 37 codes below and 74 codes above inside the
+800 MHz lies near code 52 of band 3 (789.1 MHz measured at code 48 by the
+oscgain bench), leaving 44 codes below and 67 codes above inside the
 calibrated range of 8 to 119.
 
 The band spans are wide, about 50 % at tt. They are set by two facts. The ring
 runs about 30 % slower at ss and 37 % faster at ff than at tt, so the eight
-bands together must cover a ratio of at least 3.2 at tt (3.7 is reached). And
+bands together must cover a ratio of at least 3.2 at tt (3.9 is reached). And
 a binary-weighted bank gives equal steps of capacitance, so the step from band
-0 to band 1 is the largest (22 % at tt, 23 % at ss and 27 % at ss_cold, where
+0 to band 1 is the largest (23 % at tt, 24 % at ss and 29 % at ss_cold, where
 the MIM capacitors are high). The hot corners have the narrowest spans (40 %
 at ss, 34 % at ff_hot), and their overlap at that first step is what sets the
 dac ratio.
@@ -118,18 +118,19 @@ the mean frequency of the rising edges from 380 to 400 ns against that from
 f_drift_start_mhz is the latter. A negative value is a ring that slows down.
 
 The figures below are from `signoff sim signoff/pll.toml ring --corner CORNER`
-on 21 December, schematic with estimated wire loads, with the CPU time of each
-run on 8 shared cores with other runs beside them. The specification's limits
-are fmin_ghz at most 0.6, fmax_ghz at least 1.0 and overlap_pct at least 5.
-drift_ppm has no limit of its own. The architecture asks for 50 ppm.
+on 21 December, after the bank unit was raised to 86 fF (design note "Ring:
+band 7 at ff missed 600 MHz inside the preset codes"), schematic with
+estimated wire loads. The specification's limits are fmin_ghz at most 0.6,
+fmax_ghz at least 1.0 and overlap_pct at least 5. drift_ppm has no limit of
+its own. The architecture asks for 50 ppm.
 
-| Corner  | fmin_ghz | fmax_ghz | overlap_pct | Least span | drift_ppm | f_drift_start_mhz | CPU time |
-|---------|----------|----------|-------------|------------|-----------|-------------------|----------|
-| tt      | 0.415    | 1.544    | 25.4        | 50.4 %     | -24.8     | 808.0             | 90 s     |
-| ss      | 0.305    | 1.088    | 15.5        | 40.2 %     | -17.9     | 573.0             | 82 s     |
-| ff      | 0.568    | 2.141    | 34.3        | 58.8 %     | -15.4     | 1125.5            | 132 s    |
-| ss_cold | 0.314    | 1.393    | 26.9        | 57.4 %     | -43.4     | 652.7             | 117 s    |
-| ff_hot  | 0.482    | 1.405    | 15.6        | 34.2 %     | -20.7     | 834.0             | 118 s    |
+| Corner  | fmin_ghz | fmax_ghz | overlap_pct | Least span | drift_ppm | f_drift_start_mhz |
+|---------|----------|----------|-------------|------------|-----------|-------------------|
+| tt      | 0.399    | 1.543    | 24.2        | 50.4 %     | -16.8     | 788.4             |
+| ss      | 0.294    | 1.087    | 14.3        | 40.2 %     | -34.5     | 558.8             |
+| ff      | 0.547    | 2.139    | 33.1        | 58.8 %     | -21.3     | 1099.0            |
+| ss_cold | 0.301    | 1.392    | 25.5        | 57.4 %     | -41.2     | 635.2             |
+| ff_hot  | 0.465    | 1.404    | 14.6        | 34.2 %     | -22.1     | 816.0             |
 
 The drift that remains is the start's. At the DC balance each off plate sits
 at the stage's trip point, about 28 mV above the running mean at tt, and the
@@ -137,12 +138,13 @@ part of that step which does not pass through the capacitor settles with the
 hold's time constant. It is largest at ss_cold. The same bench with the
 floating plates read +2742 ppm at tt and was still rising at 400 ns.
 
-The drift run takes about half of each run's CPU time, so the bench takes
-1.4 to 2.2 CPU minutes a corner against the one minute of the architecture.
+The drift run takes about half of each run's time. The four corners other
+than ff took 406 s of wall time one after another on a shared host, about
+1.7 minutes a corner against the one CPU minute of the architecture.
 
 ## 5 Gains for the loop
 
-The oscgain bench sets band 3 and the dac code (through kit buffers) for 800
+The oscgain bench sets band 3 and dac code 48 (through kit buffers), near 800
 MHz at the typical corner, with the taps loaded by the tap buffers as in the
 ring bench and the ring started from its balance. The phase gain K is the
 advance of the tap0 rising edges about 36 to 40 ns after a 2.5 fC charge (10
@@ -151,21 +153,22 @@ The vctl time constant is the time at which that advance reaches 63 % of its
 final value. The mirror figures come from a second bias, dac and ctrl without
 a ring whose code steps from 64 to 80.
 
-The figures below are from the oscgain bench at tt on 21 December, run with
+The figures below are from the oscgain bench at tt on 21 December, with the
+86 fF bank unit, run with
 `signoff sim` on the configuration that benches/design_config.py writes for
 `make design DESIGN_BENCHES=oscgain`, schematic.
 
 | Figure                                 | Name                 | Value       |
 |----------------------------------------|----------------------|-------------|
-| Frequency at band 3, code 48           | f_code48_mhz         | 808.7 MHz   |
-| Phase gain, positive charge            | k_plus_ps_per_fc     | 2.18 ps/fC  |
+| Frequency at band 3, code 48           | f_code48_mhz         | 789.1 MHz   |
+| Phase gain, positive charge            | k_plus_ps_per_fc     | 2.17 ps/fC  |
 | Phase gain, negative charge            | k_minus_ps_per_fc    | 2.19 ps/fC  |
-| vctl time constant                     | vctl_tau_ns          | 3.23 ns     |
-| Frequency step per LSB, codes 40-56    | lsb_step_mhz         | 2.91 MHz    |
-| Step from code 63 to 64                | step_63_64_mhz       | 1.88 MHz    |
+| vctl time constant                     | vctl_tau_ns          | 3.37 ns     |
+| Frequency step per LSB, codes 40-56    | lsb_step_mhz         | 2.84 MHz    |
+| Step from code 63 to 64                | step_63_64_mhz       | 1.83 MHz    |
 | Mirror time constant, acq = 0          | mirror_tau_acq0_ns   | 171 ns      |
 | Mirror 10-90 % rise, acq = 0           | mirror_rise_acq0_ns  | 372 ns      |
-| Mirror time constant, acq = 1          | mirror_tau_acq1_ns   | 3.7 ns      |
+| Mirror time constant, acq = 1          | mirror_tau_acq1_ns   | 3.71 ns     |
 | Mirror 10-90 % rise, acq = 1           | mirror_rise_acq1_ns  | 4.9 ns      |
 | Ring and ctrl power at band 3, code 48 | p_osc_mw             | 5.75 mW     |
 
