@@ -12,9 +12,6 @@ phase bench: static phase error against the transistor ring at fout
 
 vdd    vdd   0  {vdd}
 
-* fout in GHz, read back by the control block
-vfout  fsel  0  {fout*1e-9}
-
 * 50 MHz with 100 ps edges through the kit clock buffer that drives the pin.
 * The search moves this edge, so the ring runs the same in every run.
 vref   rsrc  0  pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
@@ -43,10 +40,25 @@ xring  vdd 0 vctl band2 band1 band0 tap2 tap1 tap0 ring
 * estimate: pll_core route of vctl
 cwvctl vctl  0  8f
 
-* Start the ring away from its balance point, and the sign latch low. The
-* latch's state loads on and op unequally and moves the comparator's balance
-* by about 2 ps at tt, so it must not be left to the operating point.
-.ic v(tap0)=0 v(sign)=0
+* Start the ring from its DC balance, where every off band plate sits at
+* its stage's mean, and kick it into oscillation, as the ring bench does. A
+* rail .ic on tap0 left the plates at the rails, and the operating point it
+* forced has a second, false solution that holds the ring (design note
+* "Phase bench: the ring does not start in one sample at ss"). Start the
+* sign latch low: its state loads on and op unequally and moves the
+* comparator's balance by about 2 ps at tt, so it must not be left to the
+* operating point.
+.ic v(sign)=0
+ikick  0  tap0  pwl(0 0 50p 1m 250p 1m 300p 0)
+
+* The taps' nodeset lets Newton find the balance directly at tt and ss. At
+* ff, -40 C, the operating point needs a homotopy, and source stepping
+* takes about half the iterations of gmin stepping there.
+.nodeset v(tap0)={vdd/2} v(tap1)={vdd/2} v(tap2)={vdd/2}
+.option gminsteps=0
+
+* supply and fout for the control block, which then needs no op of its own
+.csparam supply_v={vdd} fout_hz={fout}
 
 * ----------------------------------------------------------------------------
 * Blocks under test
@@ -210,22 +222,25 @@ let shown_split = 0
 let cpu_s       = -1
 
 * supply and fout of this run
-op
-let supply = v(vdd)
-let fo = v(fsel)*1e9
+let supply = supply_v
+let fo = fout_hz
 let mid = supply/2
 let tstop = 1n + 2.2/fo
 let tstep = 0.02/fo
-let guess = -29e-12 + 40e-21*(fo - 600e6)
 
 * ----------------------------------------------------------------------------
 * Frequency search
 * ----------------------------------------------------------------------------
-* Each run starts the ring from .ic and takes its period over whole cycles
+* Each run starts the ring from its kick and takes its period over whole cycles
 * from 1 ns to the end, at 50 steps a cycle. The first run, at the typical
 * code-64 current in band 3, picks the band as the logic's search does, the
 * slowest whose code-64 frequency reaches fout. The later runs move the sink
 * by the ring's power law, refitted from the last two runs in the same band.
+* Its first exponent, and the balance search's first guess, follow the
+* first run's frequency f, which tells the corner: the exponent is about
+* 0.29 at ss, 0.43 at tt and 0.58 at ff, and the balance offset is about
+* -24 ps at 0.6 GHz and rises (1 GHz/f)^2 * 28 ps a GHz of fout (fitted to
+* the runs of 21 December).
 *
 * The reference edge does not reach the ring. The first run places it at
 * 2 ns to time the reference path. A run in the band of the last one, which
@@ -282,7 +297,7 @@ while done = 0
   meas tran tfirst when v(tap0)=$&mid rise=1 td=1n
   meas tran tlast when v(tap0)=$&mid rise=last
   meas tran tap_last when v(tap0)=$&mid rise=2
-  * A ring that starts slowly from .ic can miss the short run's second
+  * A ring that starts slowly can miss the short run's second
   * edge, so that run is repeated longer, and later runs keep the length.
   if ((tfirst > 1) or (tlast > 1) or (tap_last > 1)) and (tstop < 12n)
     let stretch = 1
@@ -322,12 +337,16 @@ while done = 0
     let tstop = 1.5*tstop
     let tries = tries - 1
   end
+  if (tries = 1) and (fring > 0)
+    let guess = -24e-12 + 28e-21*(fo - 600e6)*(1e9/fring)^2
+  end
   if (fring > 0) and (abs(fring/fo - 1) < 0.005)
     let done = 1
   end
 
   if (fring > 0) and (done = 0)
     if tries = 1
+      let alpha = 0.29 + 0.67e-9*(fring - 623e6)
       let est = fring*ratio/ratio[band]
       let best = 0
       let k = 0

@@ -70,3 +70,52 @@ stepping, about 2 s each on this host at -40 C, and ring, ctrl and tap
 buffers alone already need dynamic gmin stepping there. At ss the frequency
 search takes four runs at 0.8 and 1.0 GHz. The 30-sample run at tt took
 8.1 to 18.9 CPU s a sample, 12.6 s on average.
+
+After the ring's start was mended on 21 December (design note "Phase bench:
+the ring does not start in one sample at ss"), four changes cut the work:
+- The deck reads the supply and fout through `.csparam` and runs no op of
+  its own.
+- A `.nodeset` of the taps at vdd/2 lets each transient's operating point
+  converge directly at tt and ss, in about 90 Newton iterations. From the
+  balance start alone, it took 200 to 400 with dynamic gmin stepping.
+- `gminsteps=0` sends ff, -40 C, to source stepping, which takes 500 to
+  1,000 iterations where gmin stepping took about 1,100. It converged in all
+  90 trial operating points: samples 1 to 30, bands 3, 5 and 7.
+- The search's first power-law exponent and the balance search's first guess
+  follow the first run's frequency. The frequency search now takes 2 or 3
+  runs at ss and ff, against 3 or 4 before.
+
+The next table gives samples 1 to 4, mean (lowest to highest) CPU s a sample.
+The runs were `signoff sim signoff/pll.toml phase --corner C --samples 4 -j 3`,
+run on 21 December: the earlier deck from 18:00 to 18:10, the new one from
+18:28 to 18:36. The host was shared, at a load of 4 to 7. At tt, 0.6 GHz,
+the earlier deck's sample 1 did not run, so its mean is of 3 samples.
+
+| Corner | fout | earlier, CPU s | new, CPU s |
+|---|---|---|---|
+| tt | 0.6 GHz | 13.7 (11.3 to 15.3) | 15.4 (12.7 to 20.5) |
+| tt | 0.8 GHz | 12.3 (10.1 to 14.5) | 12.6 (11.4 to 13.9) |
+| tt | 1.0 GHz | 13.4 (10.8 to 15.2) | 15.4 (13.1 to 19.8) |
+| ss | 0.6 GHz | 17.6 (14.4 to 20.9) | 12.2 (9.3 to 13.8) |
+| ss | 0.8 GHz | 22.4 (20.4 to 24.4) | 15.9 (15.0 to 16.3) |
+| ss | 1.0 GHz | 23.0 (19.2 to 30.0) | 18.4 (16.5 to 20.1) |
+| ff | 0.6 GHz | 35.3 (28.7 to 44.1) | 24.3 (18.5 to 28.1) |
+| ff | 0.8 GHz | 32.4 (23.2 to 46.6) | 23.1 (19.2 to 28.6) |
+| ff | 1.0 GHz | 27.4 (21.9 to 38.5) | 13.0 (10.0 to 17.2) |
+
+The CPU time follows the host's load, so the Newton iterations are the
+firmer measure. Both decks were run in turn on samples 1 and 2 at every
+corner and fout, each with an rusage line added. Against the earlier deck,
+the new one takes 4 % more iterations at tt, 25 % fewer at ss and 38 % fewer
+at ff (mean of the six runs of each corner, five at tt).
+`signoff sim signoff/pll.toml phase --corner ss --samples 27 -j 3` ran every
+sample and took 13.6 CPU s a sample at 0.8 GHz, 17.1 s at 0.6 GHz and 19.2 s
+at 1.0 GHz.
+
+The aim of 8 CPU s a sample is not met. About 1.5 s goes to reading the
+netlist and models. A balance run takes about 1,200 transient iterations,
+over 300 points, of which the fine window holds about half, and a sample
+needs three to five. At tt the new start puts the sampled edge, the second
+tap0 rise, 2.0 ns into each run instead of 1.4 ns. That lengthens every
+balance run and uses up the other savings there. A kick that pulls tap0 low
+would keep the earlier 1.4 ns, but it moved the figure by up to 0.76 ps.
