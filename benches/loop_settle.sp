@@ -26,9 +26,13 @@ vrefsrc  refsrc    0 pulse(0 {vdd} @REF_DELAY@ 200p 200p 9.8n 20n)
 * keeps the run's device count down. The logic's routed delay stays. The
 * co-simulation's outputs read 0 until 1 ns after time 0, so each pin holds
 * the logic's loaded state until then.
+* The bridge node has no element of its own but the bridge's output, and
+* KLU lost convergence on such nodes once the entry mask was added to the
+* sampling path. 1 Mohm on each bridge restores it without moving any level.
 .subckt logic_driver d_in out vdd init=0
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
 adrive [d_in] [bridge] fromlogic
+rbridge bridge 0 1meg
 bhold out 0 v = time < 2n ? {init}*v(vdd) : v(bridge)
 .ends logic_driver
 
@@ -43,10 +47,7 @@ bhold out 0 v = time < 2n ? {init}*v(vdd) : v(bridge)
 
 .include @START@
 
-* With the sampling path's entry mask, KLU lost convergence 8 ns into the
-* run at tt and the step fell to 1e-23 s. A 100 Tohm shunt on every node
-* restores it and moves the stand-in's phase node by 0.03 ppm at most.
-.option method=trap klu rshunt=1e14
+.option method=trap klu
 .save v(ref) v(xcore.taps) v(mode) v(lock) v(prop_en) v(clk_out) v(xcore.vctl) i(vcore)
 + v(gate_en) v(done)
 .tran 25p @STOP@

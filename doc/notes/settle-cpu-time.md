@@ -29,3 +29,13 @@ acquisition step.
 
 Runs: `signoff sim` of the settle bench at tt, ss and ff, 21 December, on a
 copy of the configuration with the settle bench alone.
+
+After the ring's bank unit was raised to 86 fF and the solver shunt gave way
+to resistors on the logic's bridge nodes (design note "Settling run: KLU
+loses convergence with the entry mask"), the same bench took 18.1 CPU
+minutes at tt, 26.3 at ss and 24.8 at ff (fit 3.9, 3.8 and 4.5, settling
+run 14.2, 22.5 and 20.2). Lock came at 1.35 us at tt and ff, so those runs
+were 1.92 us long, with 79,700 and 84,300 time points. At ss the preset code
+is 64.14, on the DAC's segment boundary, and lock came only at 2.65 us, for
+a run of 3.22 us and 133,000 points. A time point cost 10.7, 10.1 and 14.4
+ms at tt, ss and ff.

@@ -17,12 +17,16 @@ path lacks a DC path. The same 20 ns deck converged at 25 ps steps with the
 default sparse solver in place of KLU, or with KLU and a shunt of 10, 100 or
 1 Tohm from every node to ground (`.option rshunt`).
 
-The settling run now uses KLU with rshunt=1e14. Sparse would cost about a
-third more CPU time. The shunt carries 10 fA per volt, well below the kit's
-junction leakage, and the largest voltage in the run is the stand-in's phase
-node (about 2400 V after 3 us), where it takes 0.03 ppm of the charging
-current, so fit_error_ppm is not moved.
+The shunt on every node has since been replaced by a narrower repair. The
+nodes that lacked a path of their own were the outputs of the dac_bridge
+models that carry the logic's outputs into the core, which drive only the
+behavioural hold source after them. A 1 Mohm resistor from each of those
+nodes to ground, inside the logic driver, restores convergence with KLU and
+no shunt, and it moves no level, because a bridge is an ideal source. The
+cost of a time point did not change with it (10.7 ms at tt against 10.6 ms
+with the shunt, on a shared host).
 
 Runs: the settle bench's deck at tt, 21 December, rerun for 20 ns on the
 sampling path of that day with each option; then the settle bench at tt, ss
-and ff with the option in place.
+and ff with the shunt, and again with the bridge resistors in its place
+(`signoff sim signoff/pll.toml settle --corner C`, 21 December).
