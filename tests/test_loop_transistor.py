@@ -312,7 +312,7 @@ def synthetic_bench(tmp_path, monkeypatch, step=50e-12):
                         lambda path, flops: (0, {"u_integrator.acc": format(acc, "016b")}))
     bench.runs = {}
     for name, (time, waves) in (("switch", decks.switch_deck()),
-                                ("step", decks.step_deck(step=step,
+                                ("step", decks.step_deck(step=step, vctl=float(state["vctl_v"]),
                                                          phase=decks.followed(decks.RESPONSE, step)))):
         folder = tmp_path / name
         folder.mkdir()
@@ -366,8 +366,10 @@ def test_model_frequency_across_a_segment_step_back(tmp_path):
     bench.parameters.dac_vctl_v = volts
     bench.blocks = loop_model.Blocks(bench.parameters)
     bench.state = {"band": bench.parameters.band}
-    between = 0.5 * (volts[codes.index(48)] + volts[codes.index(63)])
-    assert bench.table_code(between) == pytest.approx(55.5, abs=1e-9)
-    assert bench.model_hz(between) == pytest.approx(bench.blocks.ring_hz(bench.parameters.band, 55.5))
+    below = codes[codes.index(63) - 1]
+    between = 0.5 * (volts[codes.index(below)] + volts[codes.index(63)])
+    middle = 0.5 * (below + 63)
+    assert bench.table_code(between) == pytest.approx(middle, abs=1e-9)
+    assert bench.model_hz(between) == pytest.approx(bench.blocks.ring_hz(bench.parameters.band, middle))
     with pytest.raises(loop.LoopError):
         bench.table_code(10.0)

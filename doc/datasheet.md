@@ -132,42 +132,42 @@ The results below come from `signoff sim` of the loop bench on 21 December, afte
 
 The sampled loop model (model/loop_model.py) steps the analog blocks and a reference-cycle copy of the logic once a reference cycle, in both modes, with the frequency check every 64 cycles, the loss latch and start-up. The edge error moves each cycle by N/f - T_ref at the ring's mean frequency, less the advance of the proportional kick. The kick is the transconductor's measured charge against the held error (the sampled slope, clipped at the sampler's rails), scaled by the trim, and the ring advances by the measured edge advance per charge. The DAC code reaches the ring through the bypass in acquisition and through the mirror pole in lock, and the frequency against code is the measured curve of the preset band. The logic's constants (counts, lock detection, steps, trim law and nominal gain) are those of the RTL.
 
-The model bench (benches/model_bench.py, bench model) measures every block through the sign-off netlist at the corner, writes the parameter table and runs the model. Lock time is the worst from enable into sub-sampling mode over N = 12, 16 and 20, 31 start phases across a reference period and the calibration's worst preset error in the band that each phase calibrates to. Relock time is timed from the first returning edge after a 5 us dropout. Bandwidth and peaking come from the linear loop after the logic's own trim, worst over N, with the comparator and accumulator linearised as a bang-bang detector behind 8.7 ps rms of edge jitter (the total of the jitter budget). The block parameters of the next table come from `make model-cases` on 21 December, which runs the model bench at tt, ss and ff and writes tests/cases/model_parameters_tt.json, _ss.json and _ff.json (schematics with estimated wire loads).
+The model bench (benches/model_bench.py, bench model) measures every block through the sign-off netlist at the corner, writes the parameter table and runs the model. Lock time is the worst from enable into sub-sampling mode over N = 12, 16 and 20, 31 start phases across a reference period and the calibration's worst preset error in the band that each phase calibrates to. Relock time is timed from the first returning edge after a 5 us dropout. Bandwidth and peaking come from the linear loop after the logic's own trim, worst over N, with the comparator and accumulator linearised as a bang-bang detector behind 8.7 ps rms of edge jitter (the total of the jitter budget). The block parameters of the next table come from `make model-cases` on 21 December, after the ring's bank unit was raised to 86 fF, which runs the model bench at tt, ss and ff and writes tests/cases/model_parameters_tt.json, _ss.json and _ff.json (schematics with estimated wire loads).
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
 | preset band | 3 | 1 | 6 |
-| ring at codes 0 and 127, preset band | 624 to 968 MHz | 637 to 902 MHz | 615 to 1026 MHz |
-| mean DAC gain, codes 32 to 96 | 2.52 MHz a code | 1.92 MHz a code | 3.08 MHz a code |
-| 63-to-64 step | 0.75 LSB | 1.34 LSB | -0.11 LSB |
-| V_ctl at 800 MHz | 0.998 V | 1.036 V | 0.986 V |
-| mirror pole and bypass, time constants | 172 ns, 4.29 ns | 218 ns, 4.91 ns | 133 ns, 3.20 ns |
-| V_ctl decay of a kick | 3.50 ns | 4.82 ns | 2.58 ns |
-| edge advance per charge | 2.24 ps/fC | 1.85 ps/fC | 2.24 ps/fC |
-| held slope at 0.8 GHz | 5.07 mV/ps | 4.19 mV/ps | 7.16 mV/ps |
+| ring at codes 0 and 127, preset band | 609 to 944 MHz | 625 to 886 MHz | 597 to 992 MHz |
+| mean DAC gain, codes 32 to 96 | 2.46 MHz a code | 1.89 MHz a code | 2.96 MHz a code |
+| 63-to-64 step | 0.75 LSB | 1.35 LSB | -0.09 LSB |
+| V_ctl at 800 MHz | 1.012 V | 1.051 V | 1.001 V |
+| mirror pole and bypass, time constants | 172 ns, 4.22 ns | 217 ns, 4.85 ns | 133 ns, 3.11 ns |
+| V_ctl decay of a kick | 3.47 ns | 4.77 ns | 2.52 ns |
+| edge advance per charge | 2.06 ps/fC | 1.72 ps/fC | 2.00 ps/fC |
+| held slope at 0.8 GHz | 5.10 mV/ps | 4.20 mV/ps | 7.19 mV/ps |
 | gm pulse start and width | 0.77, 1.01 ns | 1.10, 1.41 ns | 0.59, 0.77 ns |
-| gm small-signal charge, trim 8 | 31.1 fC/V | 32.2 fC/V | 27.3 fC/V |
-| gm charge at zero error, trim 8 | -0.72 fC | -0.32 fC | -1.14 fC |
+| gm small-signal charge within 20 mV, trim 8 | 31.3 fC/V | 32.5 fC/V | 27.4 fC/V |
+| gm charge at zero error, trim 8 | -0.74 fC | -0.33 fC | -1.16 fC |
 | gm at trims 0 and 15 against trim 8 | 0.84, 1.14 | 0.94, 1.02 | 0.78, 1.20 |
-| window edges A and B from the target edge | 327, 495 ps | 285, 536 ps | 348, 475 ps |
+| window edges A and B from the target edge | 327, 495 ps | 286, 537 ps | 345, 476 ps |
 | loss delay | 35.7 ns | 47.2 ns | 26.9 ns |
-| enable to first ring edge | 30.5 ns | 30.5 ns | 25.6 ns |
+| enable to first ring edge | 31.8 ns | 31.0 ns | 26.4 ns |
 
-The same runs give the model's figures in the next table, worst over N (the N in parentheses).
+The same runs give the model's figures in the next table, worst over N.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lock_time_us | 13.48 (16) | 13.86 (12) | 15.06 (12) | at most 20 |
-| relock_time_us | 3.06 (12) | 3.76 (12) | 3.94 (12) | at most 8 |
-| bandwidth_mhz | 3.21 (12) | 2.10 (20) | 3.39 (16) | 1 to 3 |
-| peaking_db | 1.64 (20) | 2.81 (12) | 2.14 (12) | at most 2 |
-| beta_trimmed at N = 16, trim | 0.330, 7 | 0.236, 15 | 0.352, 2 | |
+| lock_time_us | 13.78 | 17.70 | 15.10 | at most 20 |
+| relock_time_us | 3.20 | 4.40 | 4.64 | at most 8 |
+| bandwidth_mhz | 3.07 | 1.92 | 2.89 | 1 to 3 |
+| peaking_db | 1.89 | 3.15 | 2.59 | at most 2 |
+| beta_trimmed at N = 16, trim | 0.311, 9 | 0.220, 15 | 0.289, 0 | |
 
-Lock and relock are met at every corner. Bandwidth misses at tt and ff and peaking at ss and ff, because gm's small-signal gain is about 1.7 times what the plan needs and its trim spans far less than the corners move (design note "Model: proportional gain above the plan, trim too narrow to correct it"). The model bench takes 5.4 to 7.2 CPU minutes a corner. The trim law in rtl/pll_trim_law.sv and the nominal gain in rtl/pll_cal.sv are typed from the tt table.
+Lock and relock are met at every corner. Bandwidth misses at tt and peaking at ss and ff, with the trim at the end of its range at both, because gm's small-signal gain is about 1.7 times what the plan needs and its trim spans far less than the corners move (design note "Model: proportional gain above the plan, trim too narrow to correct it"). The model bench takes 7.3 to 9.3 CPU minutes a corner, and runs three of its ngspice runs at once, so at tt it took 3.2 minutes of wall time. The trim law in rtl/pll_trim_law.sv and the nominal gain in rtl/pll_cal.sv are typed from the tt table of an earlier ring and were not retyped.
 
 ## 8 Logic bench
 
-The logic bench (benches/logic.py, bench logic) runs the RTL in Icarus under cocotb against the model's analog blocks at tt (tests/cases/model_parameters_tt.json). The bench drives the reference itself, so it can stop it and return with a runt edge, and makes divout from the model's ring. Every case checks its own outcome, and the bench counts the divout edges of every frequency-check window itself and prints failures and miscount_escapes (a count other than 16 not followed by sampling mode in the next cycle). It checks in every case that band, DAC and bias change only after the gate's acknowledge. Its 34 cases are cold start at N = 12, 16 and 20 with targets at band edges; targets above every band, below every band and in a gap (cal_fail, gate closed); a 5 us dropout in the band search, in each gain count and in lock, each with a runt returning edge; N - 1 and N + 1 at every N in sub-sampling; the ratio changed in a count with skewed bits; enable toggled in a count; a register write in the miscount cycle; the ring drifting to each end code and relocks from codes within 16 of each end; enable falling at every phase of the gate request; lock held for 20,000 cycles with 7 ps rms on every edge; calibration at one temperature extreme and running at the other, with the drift of tests/cases/ring_drift.json (written by benches/ring_drift.py from ring runs at ss_cold and ss); and the trim at each end of the gain spread. `python3 benches/logic.py` on 21 December gave failures = 0 and miscount_escapes = 0 in about 3 CPU minutes.
+The logic bench (benches/logic.py, bench logic) runs the RTL in Icarus under cocotb against the model's analog blocks at tt (tests/cases/model_parameters_tt.json). The bench drives the reference itself, so it can stop it and return with a runt edge, and makes divout from the model's ring. Every case checks its own outcome, and the bench counts the divout edges of every frequency-check window itself and prints failures and miscount_escapes (a count other than 16 not followed by sampling mode in the next cycle). It checks in every case that band, DAC and bias change only after the gate's acknowledge. Its 34 cases are cold start at N = 12, 16 and 20 with targets at band edges; targets above every band, below every band and in a gap (cal_fail, gate closed); a 5 us dropout in the band search, in each gain count and in lock, each with a runt returning edge; N - 1 and N + 1 at every N in sub-sampling; the ratio changed in a count with skewed bits; enable toggled in a count; a register write in the miscount cycle; the ring drifting to each end code and relocks from codes within 16 of each end; enable falling at every phase of the gate request; lock held for 20,000 cycles with 7 ps rms on every edge; calibration at one temperature extreme and running at the other, with the drift of tests/cases/ring_drift.json (written by benches/ring_drift.py from ring runs at ss_cold and ss); and the trim at each end of the gain spread. `signoff sim signoff/pll.toml logic` on 21 December, on the tables of the 86 fF ring bank and the drift of the same ring, gave failures = 0 and miscount_escapes = 0 in about 3 CPU minutes.
 
 ## 9 Model against transistors
 

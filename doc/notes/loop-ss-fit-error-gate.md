@@ -56,3 +56,22 @@ placed the ring 66 ps (tt) and 78 ps (ss) later. At ss the first start
 still read +289.8 ppm and the restart +335.7 ppm, so the start phase is not
 what holds the fit error there. At tt the fit error rose from +6.3 to
 +74.1 ppm, so the change was taken out again and the tracking delay stays.
+
+A fourth attempt started the model bench's ring runs, which give the
+model's table of frequency against code and V_ctl, from mid-rail taps and a
+kick, as the ring bench and the stand-in fit do, in place of `.ic v(tap0)=0`.
+A 300 ns run of the table's deck at ss, band 1, code 60 showed why: from the
+rail start the ring ran 217 ppm slow over the table's 6 to 16 ns span and
+V_ctl sat 0.26 mV above its settled mean, while from the kick start both
+were within 40 ppm and 5 uV of their settled values. With that table the
+loop bench read -252.7 ppm at ss (and -255.9 ppm after the restart) and
+-226.6 ppm at tt (-242.7 ppm after the restart), so the change was taken
+out again, because tt then failed the gate too. The table's ring, with its
+estimated loads on the tap buffers and acq high, runs 230 to 250 ppm faster
+at the same mean V_ctl than the ring in the core at both corners, and the
+rail start's corner-dependent error had hidden that at tt. A table taken on
+the core's own loads, in the loop's acq state, is the next step.
+
+Runs: the table deck of `signoff sim signoff/pll.toml model --corner ss`
+rerun for 300 ns from each start, and `signoff sim signoff/pll.toml loop
+--corner tt|ss` with the kick start in the model bench, 21 December.
