@@ -373,6 +373,22 @@ def start_times(time, waves, vdd, edge, vctl_final, tail=10e-9):
 # Deck text
 # ============================================================================
 
+def rail_start(vdd):
+    """tap0 held low for the operating point, with every other tap and band
+    plate seeded at the level that tap0 low gives it.
+
+    The hold resistors' body (res_xhigh_po) turns negative above about
+    115 V, which gives the ring a second operating point with one plate at
+    over 100 V, where the transient then rests. The seeds keep Newton from
+    it and leave the operating point unchanged where it was found before.
+    """
+    levels = {0: 0.0, 1: vdd, 2: 0.0}
+    seeds = [f"v(tap1)={vdd:.4g}", "v(tap2)=0"]
+    seeds += [f"v(xring.xstage{stage}.sw{bit})={level:.4g}"
+              for stage, level in levels.items() for bit in range(3)]
+    return ".ic v(tap0)=0\n.nodeset " + " ".join(seeds)
+
+
 def code_levels(code):
     if not 0 <= code <= 127:
         raise MeasureError(f"DAC code {code} outside 0 to 127")
@@ -511,7 +527,7 @@ class ModelBench:
         stop = settle + (periods + 1) / slow_hz
         values = {
             "DRIVERS": drivers(self.base_levels(band, code), self.vdd),
-            "START": ".ic v(tap0)=0",
+            "START": rail_start(self.vdd),
             "STEP": "5p", "STOP": f"{stop:.4e}", "TMAX": f"{1 / (STEPS_PER_CYCLE * fast_hz):.4e}",
         }
         time, waves = self.simulate(part, f"band{band}_code{code:03d}", "model_ring.sp", values,
@@ -584,7 +600,7 @@ class ModelBench:
         values = {
             "DRIVERS": drivers(levels, self.vdd),
             "REFERENCE": reference_points(self.vdd, rises),
-            "START": ".ic v(tap0)=0",
+            "START": rail_start(self.vdd),
             "STEP": "5p", "STOP": f"{stop:.4e}", "TMAX": f"{1 / (STEPS_PER_CYCLE * 1.1 * hz):.4e}",
         }
         vectors = {"tap0": "v(tap0)", "taps": "v(taps)", "vs": "v(vs)", "vmid": "v(vmid)",
@@ -810,7 +826,7 @@ class ModelBench:
     def start_run(self):
         levels = self.base_levels(START_BAND, START_CODE)
         levels["bias_en"] = [(0.0, 0), (START_EDGE, 0), (START_EDGE + 50e-12, 1)]
-        values = {"DRIVERS": drivers(levels, self.vdd), "START": ".ic v(tap0)=0",
+        values = {"DRIVERS": drivers(levels, self.vdd), "START": rail_start(self.vdd),
                   "STEP": "10p", "STOP": f"{START_EDGE + START_RUN:.4e}", "TMAX": "100p"}
         return self.simulate("start", "enable", "model_ring.sp", values,
                              {"tap0": "v(tap0)", "vctl": "v(vctl)", "ibias": "v(ibias)"})
