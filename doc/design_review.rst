@@ -373,7 +373,7 @@ covers it. A fix that is not built yet names the part on the pending list.
      - Each off plate is tied to its stage output through res_xhigh_po
        (about 21 ns), and the band switches are standard-Vt (design note
        "Ring: switched-off band plates float").
-     - Ring bench figure drift_ppm at all five corners (-15 to -43 ppm over 400 ns at band 3, code 48, ring bench); rows switch_to_sampling, switch_to_subsampling and model_agreement (loop bench) at tt, ss and ff.
+     - Ring bench figure drift_ppm at all five corners (-17 to -41 ppm over 400 ns at band 3, code 48, with the 86 fF bank unit); rows switch_to_sampling, switch_to_subsampling and model_agreement (loop bench) at tt, ss and ff.
    * - R40
      - The static phase error follows the ring's period because nothing in
        the reference path does.
@@ -385,7 +385,7 @@ covers it. A fix that is not built yet names the part on the pending list.
      - moderate
      - A secant search from the held voltage, with the fine step only near
        the aperture.
-     - The phase bench prints its CPU time a sample (rows static_phase_error and static_phase_error_range at tt, ss and ff); design note "Phase bench: cost of the balance search".
+     - The phase bench prints its CPU time a sample (rows static_phase_error and static_phase_error_range at tt, ss and ff). With the ring started from its DC balance it took 11 to 21 CPU s a sample on average over the nine corners and frequencies on 21 December, against the aim of 10 s (phase_cpu_time); design notes "Phase bench: cost of the balance search" and "Phase bench: the ring does not start in one sample at ss".
    * - R42
      - The logic misses timing at the slow corner before placement.
      - serious
@@ -470,4 +470,4 @@ that covers it.
      - The figures count only when the fit error over the first ten
        cycles is within 100 ppm; otherwise the start code moves and both
        decks start again once.
-     - Figures fit_error_ppm, restarts and restart_code of the loop bench at tt, ss and ff.
+     - Figures fit_error_ppm, restarts and restart_code of the loop bench at tt, ss and ff. At ss the gate holds every figure back after four recorded attempts, because the model's table and the ring in the core differ by more than 100 ppm at the same mean V_ctl (loop_fit_gate; design note "Loop bench at ss: the fit error holds every figure back").

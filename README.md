@@ -23,28 +23,28 @@ The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make c
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
-| range_low, lowest frequency | at most 0.6 GHz | 0.31 to 0.57 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
+| range_low, lowest frequency | at most 0.6 GHz | 0.29 to 0.55 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
 | range_high, highest frequency | at least 1.0 GHz | 1.09 to 2.14 GHz | all five | ring bench, transistors |
-| band_overlap | at least 5 % | 15.5 to 34.3 % | all five | ring bench, transistors |
-| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -39.3 to -0.3 (tt), -36.3 to -4.4 (ff); open at ss, where sample 26 gives no figure (the other 29 give -35.1 to 13.5) | tt, ss, ff | phase bench, transistors |
-| static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open: -52.6 ps at 0.6 GHz (tt); 1.0 GHz at tt -32.6 to 4.8 | tt, ss, ff | phase bench, transistors |
+| band_overlap | at least 5 % | 14.3 to 33.1 % | all five | ring bench, transistors |
+| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -38.9 to 0.3 (tt), -34.2 to 14.2 (ss), -37.0 to -4.1 (ff) | tt, ss, ff | phase bench, transistors |
+| static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open at 0.6 GHz: -53.4 (tt), -52.5 (ss), -46.9 ps (ff); 1.0 GHz within -32.4 to 26.0 ps at all three | tt, ss, ff | phase bench, transistors |
 | loss_flag_delay | at most 60 ns | 26.8 to 46.9 ns | all five | refloss bench, transistors |
 | loss_no_false_flag | 0 | 0 | all five | refloss bench, transistors |
 | prop_without_ref | at most 1 % | at most 0.19 % | all five | refloss bench, transistors |
 | min_pulse_gate | at least 40 % | 44.1 to 46.3 % | all five | clockgate bench, transistors |
-| lock_typical, settled edge error in sub-sampling | at most 20 ps | 1.13 ps | tt | settle bench, settling run (fitted oscillator and divider, other blocks transistors) |
-| lock_corners | at most 20 ps | 1.13 (tt), 1.73 (ss), 4.76 ps (ff) | tt, ss, ff | settle bench, settling run |
-| lock_count, lock_correction | 0, 0 | 0, 0 (tt); open at ss, where the fit-error gate holds every loop figure back | tt, ss, ff | loop bench, transistors from the model's lock |
-| switch_to_sampling, switch_to_subsampling | at most 50 ps | 5.5 and 5.2 ps (tt); open at ss (8.6 and 11.9 ps, not counted) | tt, ss, ff | loop bench, switch deck |
-| min_pulse_loop | at least 40 % | 48.1 % (tt); open at ss (49.4 %, not counted) | tt, ss, ff | loop bench, both decks |
-| min_pulse_settle, as the logic opens the gate | at least 40 % | 48.1 (tt), 49.5 (ss), 45.6 % (ff) | tt, ss, ff | settle bench, settling run |
-| power, every supply with 0.5 mW estimated for the logic | at most 14 mW | 8.44 mW (sampling mode), 8.20 mW (sub-sampling) | tt | loop bench, switch deck |
-| lock_time | at most 20 us | 13.5 (tt), 13.9 (ss), 15.1 us (ff) | tt, ss, ff | model bench, sampled model on measured blocks |
-| relock_time, after a 5 us dropout | at most 8 us | 3.1 (tt), 3.8 (ss), 3.9 us (ff) | tt, ss, ff | model bench |
-| bandwidth, after trim | 1 to 3 MHz | 2.10 MHz (ss); open at tt and ff, 3.21 and 3.39 MHz | tt, ss, ff | model bench |
-| peaking, after trim | at most 2 dB | 1.64 dB (tt); open at ss and ff, 2.81 and 2.14 dB | tt, ss, ff | model bench |
+| lock_typical, settled edge error in sub-sampling | at most 20 ps | 1.39 ps | tt | settle bench, settling run (fitted oscillator and divider, other blocks transistors) |
+| lock_corners | at most 20 ps | 1.39 (tt), 0.69 (ss), 3.65 ps (ff) | tt, ss, ff | settle bench, settling run |
+| lock_count, lock_correction | 0, 0 | 0, 0 (tt); open at ss and ff, where the fit-error gate holds every loop figure back | tt, ss, ff | loop bench, transistors from the model's lock |
+| switch_to_sampling, switch_to_subsampling | at most 50 ps | 5.3 and 5.4 ps (tt); open at ss and ff (fit-error gate) | tt, ss, ff | loop bench, switch deck |
+| min_pulse_loop | at least 40 % | 48.1 % (tt); open at ss and ff (fit-error gate) | tt, ss, ff | loop bench, both decks |
+| min_pulse_settle, as the logic opens the gate | at least 40 % | 48.2 (tt), 49.5 (ss), 45.5 % (ff) | tt, ss, ff | settle bench, settling run |
+| power, every supply with 0.5 mW estimated for the logic | at most 14 mW | 8.60 mW (sampling mode), 8.36 mW (sub-sampling) | tt | loop bench, switch deck |
+| lock_time | at most 20 us | 13.8 (tt), 17.7 (ss), 15.1 us (ff) | tt, ss, ff | model bench, sampled model on measured blocks |
+| relock_time, after a 5 us dropout | at most 8 us | 3.2 (tt), 4.4 (ss), 4.6 us (ff) | tt, ss, ff | model bench |
+| bandwidth, after trim | 1 to 3 MHz | 1.92 (ss), 2.89 MHz (ff); open at tt, 3.05 MHz | tt, ss, ff | model bench |
+| peaking, after trim | at most 2 dB | 1.89 dB (tt); open at ss and ff, 3.15 and 2.59 dB | tt, ss, ff | model bench |
 | jitter | at most 12 ps | open: noise budget not built | ss | model bench |
-| model_agreement | at most 20 % | 13.9 % (tt); open at ss (59.2 %, not counted) | tt, ss, ff | loop bench, step deck |
+| model_agreement | at most 20 % | open: 25.8 % (tt); ss and ff held back by the fit-error gate | tt, ss, ff | loop bench, step deck |
 | logic_bench, failed cases | 0 | 0 of 34 | none (Icarus) | logic bench, RTL against the model |
 | miscount_recovery | 0 | 0 | none (Icarus) | logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | none (Icarus) | reset bench, RTL |

@@ -82,18 +82,18 @@ The settling run replaces the ring, the tap buffers and the divider by these sta
 | min_pulse_pct | shortest clk_out pulse over the run as a share of the local ring period, printed only when the run shows gate_en rising, clk_out starting within a reference period and the switch to sub-sampling after it |
 | fit_error_ppm | the ring's frequency from its own edges over the last ten cycles against the stand-in's at the mean V_ctl there |
 
-The results below come from `signoff sim` of the settle bench at each corner on 21 December, after the ring's plate hold and the qualifier mask. CPU times were taken on 8 shared cores with other runs beside them.
+The results below come from `signoff sim` of the settle bench at each corner on 21 December, with the ring's 86 fF bank unit and the resistors on the logic's bridge nodes. CPU times were taken on 8 shared cores with other runs beside them. At ss the preset code lies on the DAC's 63-to-64 segment boundary, and lock came 1.3 us later than at tt and ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset code | 4, 83.77 | 1, 59.40 | 7, 59.79 |
-| start error at the first sample | 189.9 ps | 134.6 ps | 211.4 ps |
-| lock declared, gate opened | 2.149 us | 2.149 us | 2.348 us |
-| switch to sub-sampling, end of run | 2.489, 2.722 us | 2.489, 2.722 us | 2.689, 2.922 us |
-| lock_error_ps | 1.13 ps | 1.73 ps | 4.76 ps |
-| min_pulse_pct | 48.05 % | 49.54 % | 45.56 % |
-| fit_error_ppm | -0.09 ppm | -0.31 ppm | +4.56 ppm |
-| CPU: fit, settling run | 4.1, 20.0 min | 3.9, 19.5 min | 4.7, 31.9 min |
+| band, preset code | 3, 52.15 | 1, 64.14 | 7, 70.48 |
+| start error at the first sample | 187.6 ps | 137.1 ps | 177.7 ps |
+| lock declared, gate opened | 1.349 us | 2.649 us | 1.348 us |
+| switch to sub-sampling, end of run | 1.689, 1.922 us | 2.989, 3.222 us | 1.688, 1.921 us |
+| lock_error_ps | 1.39 ps | 0.69 ps | 3.65 ps |
+| min_pulse_pct | 48.22 % | 49.49 % | 45.54 % |
+| fit_error_ppm | -1.14 ppm | +0.78 ppm | -2.57 ppm |
+| CPU: fit, settling run | 3.9, 14.2 min | 3.8, 22.5 min | 4.5, 20.2 min |
 
 `make lock` runs the settle bench at typical and writes doc/plots/lock_transient.png from its settling run. `make lock-full` runs the same logic and core with every block on transistors, the whole loop at typical from the preset error, for 170 reference cycles (`benches/settle.py --stage full`). It printed lock at 2.45 us, sub-sampling at 2.79 us, a start error of 213 ps and lock_error_ps of 2.58 ps in 71.8 CPU minutes on 20 December, before the ring's plate hold and the qualifier mask, and it has not been rerun since.
 
@@ -113,18 +113,25 @@ Two decks run at once from that state, each one ngspice thread in its own folder
 | fit_error_ppm | both | the ring's frequency from its own edges over the first ten cycles against the model's at the mean V_ctl there |
 | model_error_pct | step | largest difference between model and transistors in edge error over the 30 cycles after the step, as a share of the step |
 
-The results below come from `signoff sim` of the loop bench on 21 December, after the ring's plate hold and the qualifier mask. At ss the fit error stays beyond 100 ppm after the restart, so the bench prints its fit error and CPU times and fails, and the figures that its decks gave are printed on its log as not counted (design note "Loop bench at ss: the fit error holds every figure back"). The ff figures come from CI alone.
+The results below come from `signoff sim` of the loop bench on 21 December, with the ring's 86 fF bank unit. At ss and ff the fit error stays beyond 100 ppm after the restart, so the bench prints its fit error and CPU times and fails, and the figures that its decks give are printed on its log as not counted (design note "Loop bench at ss: the fit error holds every figure back"). With the 81 fF bank the tt fit error was +6.3 ppm and model_error_pct 13.9 %.
 
-| Figure | tt | ss, not counted |
-|---|---|---|
-| band, trim, lock code | 3, 7, 45.19 | 1, 15, 59.54 |
-| fit_error_ppm, restarts | +6.3 ppm, 0 | +301.5 then +347.0 ppm, 1 |
-| count_error, correction_errors | 0, 0 | 0, 0 |
-| to_sampling_ps, to_subsampling_ps | 5.52 ps, 5.18 ps | 8.55 ps, 11.92 ps |
-| min_pulse_pct | 48.1 % | 49.4 % |
-| power in sub-sampling and sampling mode, with the logic | 8.20, 8.44 mW | 6.52, 6.74 mW |
-| model_error_pct | 13.9 % | 59.2 % |
-| CPU: blocks, switch deck, step deck, whole bench | 4.1, 10.3, 14.1, 28.9 min | 5.2, 10.9, 13.1, 39.0 min |
+| Figure | tt |
+|---|---|
+| band, trim, lock code | 3, 9, 52.21 |
+| fit_error_ppm, restarts | -50.6 ppm, 0 |
+| count_error, correction_errors | 0, 0 |
+| to_sampling_ps, to_subsampling_ps | 5.33 ps, 5.42 ps |
+| min_pulse_pct | 48.1 % |
+| power in sub-sampling and sampling mode, with the logic | 8.36, 8.60 mW |
+| model_error_pct | 25.8 % |
+| CPU: blocks, switch deck, step deck, whole bench | 6.2, 11.4, 14.7, 32.8 min |
+
+The next table gives the fit error of the first ten cycles at ss and ff, before and after the restart.
+
+| Corner | band, lock code | first start | restart code | after the restart |
+|---|---|---|---|---|
+| ss | 1, 64.44 | +256.0 ppm | 64.33 | +279.9 ppm |
+| ff | 6, 47.47 | -218.9 ppm | 47.53 | -276.8 ppm |
 
 `make agreement CORNER=C` runs the loop bench alone at corner C.
 
@@ -159,7 +166,7 @@ The same runs give the model's figures in the next table, worst over N.
 |---|---|---|---|---|
 | lock_time_us | 13.78 | 17.70 | 15.10 | at most 20 |
 | relock_time_us | 3.20 | 4.40 | 4.64 | at most 8 |
-| bandwidth_mhz | 3.07 | 1.92 | 2.89 | 1 to 3 |
+| bandwidth_mhz | 3.05 | 1.92 | 2.89 | 1 to 3 |
 | peaking_db | 1.89 | 3.15 | 2.59 | at most 2 |
 | beta_trimmed at N = 16, trim | 0.311, 9 | 0.220, 15 | 0.289, 0 | |
 
@@ -171,4 +178,4 @@ The logic bench (benches/logic.py, bench logic) runs the RTL in Icarus under coc
 
 ## 9 Model against transistors
 
-The model's agreement with the transistors is taken by the loop bench's step deck (Section 6.2) on a 50 ps reference phase step at N = 16, from the model's own lock. The model runs the step from the transistor state at the step, with the fit error measured over the deck's first ten cycles. The edge error is the ring's own tap against the reference pin, from the mean of the three cycles before the step, and model_error_pct is the largest difference as a share of the step. At tt on 21 December it read 13.9 % (17.5 % on taps, which the sampler loads while it holds). At ss the figure is not counted, because the fit error stays beyond 100 ppm, and the decks gave 59.2 %, with the transistor loop correcting the step faster than the model.
+The model's agreement with the transistors is taken by the loop bench's step deck (Section 6.2) on a 50 ps reference phase step at N = 16, from the model's own lock. The model runs the step from the transistor state at the step, with the fit error measured over the deck's first ten cycles. The edge error is the ring's own tap against the reference pin, from the mean of the three cycles before the step, and model_error_pct is the largest difference as a share of the step. With the 86 fF ring bank, at tt on 21 December it read 25.8 % (21.2 % on taps, which the sampler loads while it holds), over the limit of 20 %. The model takes the step out in about the same eight cycles as the transistors, at most 9.4 ps apart there, and the largest difference comes at cycle 14, in the bang-bang dither that follows, where the model runs about 5 ps above the transistors with the measured fit error of -50.6 ppm. With the 81 fF bank the fit error was +6.3 ppm and the figure 13.9 %. At ss and ff the figure is not counted, because the fit error stays beyond 100 ppm (Section 6.2).

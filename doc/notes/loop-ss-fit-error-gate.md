@@ -75,3 +75,13 @@ the core's own loads, in the loop's acq state, is the next step.
 Runs: the table deck of `signoff sim signoff/pll.toml model --corner ss`
 rerun for 300 ns from each start, and `signoff sim signoff/pll.toml loop
 --corner tt|ss` with the kick start in the model bench, 21 December.
+
+With the ring's bank unit raised to 86 fF and the table's rail start kept,
+the loop bench read -50.6 ppm at tt, which passes, +256.0 ppm at ss and
++279.9 ppm after the restart, and -218.9 ppm at ff and -276.8 ppm after the
+restart, so ff now fails the gate as well. At ff the ring in the core ran at
+801.10 MHz over the first ten cycles, 1,380 ppm above the target, at the
+model's lock code (band 6, 47.47), while the transistor ring alone at the
+transistor DAC's V_ctl for that code ran 1,214 ppm below it. Runs: `signoff
+sim signoff/pll.toml loop --corner tt|ss|ff`, 21 December, stopped after the
+restart's first ten cycles at ss and ff.
