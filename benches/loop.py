@@ -390,7 +390,7 @@ class LoopBench(loop_deck.CoreBench):
                 self.fit_errors[name] = ppm
             if self.fit_cycles < SETTLE_CYCLES:
                 return False
-            return attempt > 0 or max(map(abs, self.fit_errors.values())) <= FIT_LIMIT_PPM
+            return max(map(abs, self.fit_errors.values())) <= FIT_LIMIT_PPM
 
         decks = [entry["deck"] for entry in runs.values()]
         finished = run_side_by_side(decks, first_check)
@@ -410,7 +410,8 @@ class LoopBench(loop_deck.CoreBench):
 
     def transistor(self):
         """Both decks from the model's lock, started again once from a moved
-        code when the first cycles miss the fit limit."""
+        code when the first cycles miss the fit limit. Decks that miss it
+        again stop there, because none of their figures would count."""
         runs = self.decks(0, self.state)
         self.figures["restarts"] = 0
         if self.fit_cycles < SETTLE_CYCLES:
@@ -584,10 +585,9 @@ def main(argv=None):
             status = 2
         else:
             print(f"loop: the fit error stays beyond {FIT_LIMIT_PPM:g} ppm after the restart, "
-                  f"so no loop figure counts", file=sys.stderr)
+                  f"so both decks stopped after its first {SETTLE_CYCLES} cycles and no loop "
+                  f"figure counts", file=sys.stderr)
             status = 2
-            for name, value in bench.figures_of_runs().items():
-                print(f"loop: not counted: {name} = {value:.6g}", file=sys.stderr)
     except failures as error:
         print(f"loop: {type(error).__name__}: {error}", file=sys.stderr)
         status = 2
