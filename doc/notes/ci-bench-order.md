@@ -26,3 +26,27 @@ and runs its switch and step decks at once, each on its own core. After
 every sign-off run `make check` prints when each bench's runs started and
 ended, from the run folders that signoff leaves, with the CPU minutes that
 the heavy benches print (.ci/bench_times.py).
+
+`.ci/run` on a fresh clone on 21 December, after the phase bench's start
+from the ring's balance, the settle bench's bridge resistors and the model
+bench's three runs at a time, took 51.6 minutes on 8 cores: 45.2 minutes of
+sign-off rows, 5.5 minutes of planted faults and about a minute of set-up
+and pytest. The next table gives when each bench ran, from the times that
+`make check` printed (minutes from the start of the sign-off run).
+
+| Bench | Runs | First start | Last end | CPU minutes a run |
+|---|---|---|---|---|
+| ring | 5 | 0.0 | 2.3 | |
+| phase | 270 | 0.0 | 9.6 | |
+| loop | 3 | 9.3 | 45.2 | 34.8 (tt), 23.3 (ss), 59.3 (ff) |
+| settle | 3 | 13.9 | 42.6 | 17.2 (tt), 23.6 (ss), 23.6 (ff) |
+| model | 3 | 14.1 | 26.3 | 8.8 (tt), 8.0 (ss), 10.9 (ff) |
+| logic | 1 | 19.9 | 23.9 | |
+
+The loop bench at ff set the end. Its fit error missed the 100 ppm limit in
+the first ten cycles and again after the restart, and both tries ran at
+3.8 CPU s a simulated ns, against 1.2 s at tt, because the ring in the core
+started 1,380 ppm above the target (design note "Loop bench at ss: the fit
+error holds every figure back"). The phase samples still take the pool
+first, at 11 to 21 CPU s a sample. The clock gate bench took 3.5 minutes a
+corner at five corners.
