@@ -85,3 +85,24 @@ model's lock code (band 6, 47.47), while the transistor ring alone at the
 transistor DAC's V_ctl for that code ran 1,214 ppm below it. Runs: `signoff
 sim signoff/pll.toml loop --corner tt|ss|ff`, 21 December, stopped after the
 restart's first ten cycles at ss and ff.
+
+A look at ff after the CI run of 21 December split the error into parts.
+The model table's ring deck at band 6, code 48 was rerun for 100 ns four
+ways: as the table takes it (rail start, acq high), from a kick, with acq
+low, and with the core's sampling path and clock gate on the tap buffers in
+place of the estimated loads. All four settle to 801.14 to 801.18 MHz at a
+mean V_ctl of 1.00124 V, so the start, acq and the loads move the table by
+at most 44 ppm there. The same ring on an ideal V_ctl source at 1.00136 V
+runs at 800.97 MHz, about 400 ppm slower than the ring on ctrl at the same
+mean V_ctl, so the table must keep V_ctl driven by ctrl. The ring in the
+core ran at 801.10 MHz at a mean V_ctl of 1.00133 V, about 225 ppm below
+the table's deck at that voltage. What is left lies in what only the core
+has: gm's pulses on V_ctl, the sampler's hold phase on taps, the open output
+gate, and the band pins driven by the logic. Note also that the loop
+bench's line "the transistor ring alone at V runs X ppm from 800 MHz"
+prints the error of the period, not of the frequency, so its sign is the
+opposite of the frequency's (at ff the ring alone ran 1,214 ppm fast); it is
+to be mended with the next change to the bench.
+
+Runs: ngspice on copies of the loop bench's table deck at ff (band 6, code
+48) and of its ring start deck, 100 ns each, 21 December.
