@@ -117,15 +117,6 @@ def lock_logic(folder, state):
     return saved, levels, flops
 
 
-def shifted_state(state, fit_error, gain_hz):
-    """The locked state with its code moved by -fit_error over the counted gain."""
-    target = RATIO / REF_PERIOD
-    acc = accumulator(state) - round(fit_error * target / gain_hz * (1 << FRACTION_BITS))
-    if not 0 <= acc < 128 << FRACTION_BITS:
-        raise LoopError(f"the moved code {acc / (1 << FRACTION_BITS):.3f} lies outside the DAC")
-    return {**state, "code": acc >> FRACTION_BITS, "fraction": acc & ((1 << FRACTION_BITS) - 1)}
-
-
 # ----------------------------------------------------------------------------
 # Decks side by side
 # ----------------------------------------------------------------------------
@@ -265,8 +256,6 @@ class LoopBench(loop_deck.CoreBench):
                             f"measured at trim {self.measured_trim}")
         self.figures.update({"lock_band": self.state["band"], "lock_trim": self.state["trim"],
                              "lock_code": accumulator(self.state) / (1 << FRACTION_BITS)})
-        band = self.state["band"]
-        self.gain_hz = (self.blocks.ring_hz(band, 96) - self.blocks.ring_hz(band, 32)) / 64
 
     def table_code(self, vctl):
         """The model table's code at a control voltage. V_ctl may step back
@@ -305,7 +294,7 @@ class LoopBench(loop_deck.CoreBench):
         timing = fitter.oscillator(int(state["band"]), vctl, save_all=True)
         ring_period = timing["period"]
         print(f"loop: {run}: the transistor ring alone at {vctl:.5f} V runs "
-              f"{1e6 * (RATIO / REF_PERIOD * ring_period - 1):+.0f} ppm from "
+              f"{1e6 * (REF_PERIOD / (RATIO * ring_period) - 1):+.0f} ppm from "
               f"{RATIO / REF_PERIOD / 1e6:g} MHz", file=sys.stderr)
         tap_delay = (1.0 - timing["tap0"]["rise"]) % 1.0 * ring_period
         pin = FIRST_EDGE + loop_deck.REF_EDGE / 2 + loop_deck.REF_BUFFER
@@ -328,16 +317,15 @@ class LoopBench(loop_deck.CoreBench):
                                 for node, value in sorted(start.items())))
         return path
 
-    def decks(self, attempt, state):
+    def decks(self, state):
         """Both decks from one locked state; returns them, or None when the
         first cycles miss the fit limit."""
-        suffix = "" if attempt == 0 else "_again"
-        saved, levels, self.flops = lock_logic(self.path(f"lock{suffix}", "x").parent, state)
+        saved, levels, self.flops = lock_logic(self.path("lock", "x").parent, state)
         if not hasattr(self, "image"):
             logic = loop_deck.plain_folder(self.path("logic", "x").parent)
             self.image = logic / "loop_logic.vvp"
             logic_state.build(logic, self.image)
-        start = self.start_file(f"start{suffix}", state, levels)
+        start = self.start_file("start", state, levels)
         netlist_text = self.netlist.read_text()
         template = (ROOT / "benches" / "loop_transistor.sp").read_text()
         rise = [FIRST_EDGE + cycle * REF_PERIOD for cycle in range(SETTLE_CYCLES + STEP_CYCLES)]
@@ -353,7 +341,7 @@ class LoopBench(loop_deck.CoreBench):
             "step": (step_edges, SETTLE_CYCLES, []),
         }
         for name, (edges, step_cycle, writes) in plans.items():
-            run = f"{name}{suffix}"
+            run = name
             stop = FIRST_EDGE + (edges - 1) * REF_PERIOD + (STEP if step_cycle else 0.0) + TAIL
             points = loop_deck.reference_edges(FIRST_EDGE, edges, step_cycle, STEP, stop)
             self.path(run, "stimulus.txt").write_text(loop_deck.stimulus(writes, stop))
@@ -396,8 +384,7 @@ class LoopBench(loop_deck.CoreBench):
         finished = run_side_by_side(decks, first_check)
         for entry in runs.values():
             deck = entry["deck"]
-            key = deck.name.replace(suffix, "") if suffix else deck.name
-            label = key if finished else f"{key}_stopped"
+            label = deck.name if finished else f"{deck.name}_stopped"
             self.cpu[label] = self.cpu.get(label, 0.0) + deck.cpu_s
         if not finished:
             return None
@@ -409,30 +396,22 @@ class LoopBench(loop_deck.CoreBench):
     # ------------------------------------------------------------------------
 
     def transistor(self):
-        """Both decks from the model's lock, started again once from a moved
-        code when the first cycles miss the fit limit. Decks that miss it
-        again stop there, because none of their figures would count."""
-        runs = self.decks(0, self.state)
-        self.figures["restarts"] = 0
-        if self.fit_cycles < SETTLE_CYCLES:
-            self.figures["fit_error_ppm"] = max(self.fit_errors.values(), key=abs)
-            return False
-        if runs is None:
-            fit_error = float(np.mean(list(self.fit_errors.values()))) * 1e-6
-            moved = shifted_state(self.state, fit_error, self.gain_hz)
-            print(f"loop: fit error {1e6 * fit_error:+.1f} ppm over the first {SETTLE_CYCLES} "
-                  f"cycles, beyond {FIT_LIMIT_PPM:g} ppm: both decks start again from code "
-                  f"{accumulator(moved) / (1 << FRACTION_BITS):.3f}", file=sys.stderr)
-            self.figures["restarts"] = 1
-            self.figures["restart_code"] = accumulator(moved) / (1 << FRACTION_BITS)
-            self.start_state = moved
-            runs = self.decks(1, moved)
-        else:
-            self.start_state = self.state
+        """Both decks from the model's lock; they stop after their first
+        cycles when those miss the fit limit.
+
+        No restart from a moved code is tried. The fit error compares the
+        ring with the model at the same mean V_ctl, and a code move shifts
+        both, so a restart cannot bring it inside the limit (design note
+        "Loop bench at ss: the fit error holds every figure back").
+        """
+        runs = self.decks(self.state)
+        self.start_state = self.state
         self.runs = runs
         worst = max(self.fit_errors.values(), key=abs)
         self.figures["fit_error_ppm"] = worst
-        return abs(worst) <= FIT_LIMIT_PPM
+        if self.fit_cycles < SETTLE_CYCLES:
+            return False
+        return runs is not None and abs(worst) <= FIT_LIMIT_PPM
 
     def figures_of_runs(self):
         """The loop figures of both decks. A group whose premise fails is left
@@ -584,9 +563,9 @@ def main(argv=None):
             print(f"loop: slice of {args.slice} cycles, no loop figure", file=sys.stderr)
             status = 2
         else:
-            print(f"loop: the fit error stays beyond {FIT_LIMIT_PPM:g} ppm after the restart, "
-                  f"so both decks stopped after its first {SETTLE_CYCLES} cycles and no loop "
-                  f"figure counts", file=sys.stderr)
+            print(f"loop: the fit error is beyond {FIT_LIMIT_PPM:g} ppm, so both decks "
+                  f"stopped after their first {SETTLE_CYCLES} cycles and no loop figure counts",
+                  file=sys.stderr)
             status = 2
     except failures as error:
         print(f"loop: {type(error).__name__}: {error}", file=sys.stderr)

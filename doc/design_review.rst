@@ -468,6 +468,8 @@ that covers it.
        gm's clip.
      - serious
      - The figures count only when the fit error over the first ten
-       cycles is within 100 ppm; otherwise the start code moves and both
-       decks start again once.
-     - Figures fit_error_ppm, restarts and restart_code of the loop bench at tt, ss and ff. At ss the gate holds every figure back after four recorded attempts, because the model's table and the ring in the core differ by more than 100 ppm at the same mean V_ctl (loop_fit_gate; design note "Loop bench at ss: the fit error holds every figure back").
+       cycles is within 100 ppm; otherwise both decks stop. The restart
+       from a moved code was dropped, because a code move shifts the ring
+       and the model's frequency together, and four recorded restarts at
+       ss and ff left the error outside the limit.
+     - Figure fit_error_ppm of the loop bench at tt, ss and ff. At ss and ff the gate holds every figure back after four recorded attempts, because the model's table and the ring in the core differ by more than 100 ppm at the same mean V_ctl (loop_fit_gate; design note "Loop bench at ss: the fit error holds every figure back").

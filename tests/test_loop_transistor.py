@@ -63,25 +63,6 @@ def test_decks_end_before_the_fll_wakes():
 
 
 # ----------------------------------------------------------------------------
-# Restart from a moved code
-# ----------------------------------------------------------------------------
-
-def test_code_moves_against_the_fit_error():
-    state = {"band": 3, "trim": 7, "code": 45, "fraction": 281}
-    # +200 ppm of 800 MHz over 2.5 MHz a code is 0.064 codes, 32.8 fraction units
-    fast = loop.shifted_state(state, 200e-6, 2.5e6)
-    slow = loop.shifted_state(state, -200e-6, 2.5e6)
-    assert loop.accumulator(fast) == 45 * 512 + 281 - 33
-    assert loop.accumulator(slow) == 45 * 512 + 281 + 33
-    assert fast["band"] == 3 and fast["trim"] == 7
-
-
-def test_code_moved_out_of_the_dac_fails():
-    with pytest.raises(loop.LoopError):
-        loop.shifted_state({"band": 3, "trim": 7, "code": 0, "fraction": 3}, 0.01, 2.5e6)
-
-
-# ----------------------------------------------------------------------------
 # Deck text
 # ----------------------------------------------------------------------------
 

@@ -101,7 +101,7 @@ The results below come from `signoff sim` of the settle bench at each corner on 
 
 The loop bench (benches/loop.py) is the model bench's script gone on to the whole transistor core. It measures the blocks that the model's lock at N = 16 needs through the sign-off netlist at the corner (benches/model_bench.py, the lock subset), locks the model, and takes the logic alone in Icarus to lock in sub-sampling mode at the model's band, trim, code and fraction (benches/loop_lock.sv). Every block then starts on transistors in sub-sampling mode from that state: V_ctl and the filter node from the transistor DAC at the locked code, the ring's phase from a transistor ring run at that V_ctl, the divider from its own operating point, and the output gate open as the locked state has it. The logic's outputs reach the core through one sky130_fd_sc_hd__buf_1 each, with 2 ns of routed delay.
 
-Two decks run at once from that state, each one ngspice thread in its own folder. The switch deck runs ten cycles, a register-forced switch to sampling mode, ten cycles, a forced switch back and ten cycles. The step deck runs ten cycles, a 50 ps delay of the reference edge through its source, and 30 cycles. Both decks pause after their first ten cycles, and the figures count only when the fit error over those cycles is within 100 ppm. Otherwise the start code moves by the fit error over the counted gain and both decks start once more, and the bench prints restarts and restart_code. Decks that miss the limit again stop after their first ten cycles, because none of their figures would count. The model runs the step from the transistors' state at the step with the measured fit error. The next table defines the figures.
+Two decks run at once from that state, each one ngspice thread in its own folder. The switch deck runs ten cycles, a register-forced switch to sampling mode, ten cycles, a forced switch back and ten cycles. The step deck runs ten cycles, a 50 ps delay of the reference edge through its source, and 30 cycles. Both decks pause after their first ten cycles, and the figures count only when the fit error over those cycles is within 100 ppm. Otherwise both decks stop there and the bench fails. The restart from a moved code that the design review first gave (R52) is not made, because the fit error compares the ring with the model at the same mean V_ctl and a code move shifts both, which four recorded pairs of starts confirmed. The model runs the step from the transistors' state at the step with the measured fit error. The next table defines the figures.
 
 | Figure | Deck | Definition |
 |---|---|---|
@@ -113,12 +113,12 @@ Two decks run at once from that state, each one ngspice thread in its own folder
 | fit_error_ppm | both | the ring's frequency from its own edges over the first ten cycles against the model's at the mean V_ctl there |
 | model_error_pct | step | largest difference between model and transistors in edge error over the 30 cycles after the step, as a share of the step |
 
-The results below come from `signoff sim` of the loop bench on 21 December, with the ring's 86 fF bank unit. At ss and ff the fit error stays beyond 100 ppm after the restart, so both decks stop after the restart's first ten cycles, and the bench prints its fit error and CPU times and fails (design note "Loop bench at ss: the fit error holds every figure back"). With the 81 fF bank the tt fit error was +6.3 ppm and model_error_pct 13.9 %.
+The results below come from `signoff sim` of the loop bench on 21 December, with the ring's 86 fF bank unit. At ss and ff the fit error is beyond 100 ppm, so both decks stop after their first ten cycles, and the bench prints its fit error and CPU times and fails (design note "Loop bench at ss: the fit error holds every figure back"). With the 81 fF bank the tt fit error was +6.3 ppm and model_error_pct 13.9 %.
 
 | Figure | tt |
 |---|---|
 | band, trim, lock code | 3, 9, 52.21 |
-| fit_error_ppm, restarts | -50.6 ppm, 0 |
+| fit_error_ppm | -50.6 ppm |
 | count_error, correction_errors | 0, 0 |
 | to_sampling_ps, to_subsampling_ps | 5.33 ps, 5.42 ps |
 | min_pulse_pct | 48.1 % |
@@ -126,7 +126,7 @@ The results below come from `signoff sim` of the loop bench on 21 December, with
 | model_error_pct | 25.8 % |
 | CPU: blocks, switch deck, step deck, whole bench | 6.2, 11.4, 14.7, 32.8 min |
 
-The next table gives the fit error of the first ten cycles at ss and ff, before and after the restart.
+The next table gives the fit error of the first ten cycles at ss and ff, in the runs of 21 December that still started again once from a moved code, which shows that the restart left it outside the limit.
 
 | Corner | band, lock code | first start | restart code | after the restart |
 |---|---|---|---|---|

@@ -101,8 +101,15 @@ has: gm's pulses on V_ctl, the sampler's hold phase on taps, the open output
 gate, and the band pins driven by the logic. Note also that the loop
 bench's line "the transistor ring alone at V runs X ppm from 800 MHz"
 prints the error of the period, not of the frequency, so its sign is the
-opposite of the frequency's (at ff the ring alone ran 1,214 ppm fast); it is
-to be mended with the next change to the bench.
+opposite of the frequency's (at ff the ring alone ran 1,214 ppm fast). It
+now prints the frequency's error.
 
 Runs: ngspice on copies of the loop bench's table deck at ff (band 6, code
 48) and of its ring start deck, 100 ns each, 21 December.
+
+The restart from a moved code was then taken out of the bench. Four pairs
+of starts (+301 then +347 ppm, +253 then +256 ppm and +256 then +280 ppm at
+ss, -219 then -277 ppm at ff) left the error outside the limit, as the
+comparison at the same mean V_ctl predicts, and at ff the two tries were
+the last heavy runs of CI. Both decks now stop after their first ten cycles
+when the error is beyond 100 ppm, and the gate itself is unchanged.
