@@ -2,8 +2,10 @@
 # fit_osc.py   Fit of the oscillator stand-in at one corner
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import math
 import pathlib
+import threading
 
 import numpy as np
 
@@ -18,6 +20,7 @@ DRIVES = {"taps": "t5", "clkr0": "r05", "clkr1": "r15", "clkd": "k6", "clko": "o
 TARGET_HZ = 800e6
 RUN_NS = 30
 SETTLED_NS = 12
+WIDTH = 3          # ngspice runs at a time, each on one thread
 
 
 # ----------------------------------------------------------------------------
@@ -208,14 +211,21 @@ class Fitter:
         self.vdd = float(vdd)
         self.cpu = 0.0
         self.count = 0
+        self.lock = threading.Lock()
 
-    def run(self, text):
+    def folder_for(self):
         self.count += 1
         folder = self.folder / f"run{self.count:02d}"
         folder.mkdir(exist_ok=True)
+        return folder
+
+    def run(self, text, folder=None):
+        folder = folder or self.folder_for()
         deck = folder / "deck.sp"
         deck.write_text(text)
-        self.cpu += spice.run(deck, folder)
+        cpu = spice.run(deck, folder)
+        with self.lock:
+            self.cpu += cpu
         return folder
 
     def dac(self):
@@ -229,9 +239,22 @@ class Fitter:
             raise SpiceError("control voltage not monotonic in the dac code")
         return {"code": code, **waves, "rising": np.maximum.accumulate(vctl)}
 
-    def oscillator(self, band, vctl, loaded=True, standin=None, save_all=False, sampler_open=False):
+    def oscillators(self, points, **options):
+        """oscillator() at each (band, vctl), WIDTH runs at a time, in order.
+
+        Folders are numbered before the runs start, so they follow the
+        order of the points as in a run one after another.
+        """
+        folders = [self.folder_for() for _ in points]
+        with concurrent.futures.ThreadPoolExecutor(WIDTH) as pool:
+            jobs = [pool.submit(self.oscillator, band, vctl, folder=folder, **options)
+                    for (band, vctl), folder in zip(points, folders)]
+            return [job.result() for job in jobs]
+
+    def oscillator(self, band, vctl, loaded=True, standin=None, save_all=False, sampler_open=False,
+                   folder=None):
         folder = self.run(ring_deck(self.header, self.netlist, self.vdd, band, vctl,
-                                    loaded, standin, save_all, sampler_open))
+                                    loaded, standin, save_all, sampler_open), folder)
         names = OUTPUTS + tuple(DRIVES.values()) + (("tap0",) if standin is None else ())
         time, waves = spice.read_wrdata(folder / "point.dat", names)
         timing = edge_timing(time, waves, self.vdd, names, (RUN_NS - SETTLED_NS) * 1e-9)
@@ -289,18 +312,18 @@ def fit_oscillator(folder, header, netlist, vdd, target=TARGET_HZ):
 
     # band whose middle code lies nearest the target
     middle = float(np.interp(64, dac["code"], dac["vctl"]))
-    scan = {}
-    for band in range(8):
-        scan[band] = 1.0 / fitter.oscillator(band, middle, loaded=False)["period"]
+    runs = fitter.oscillators([(band, middle) for band in range(8)], loaded=False)
+    scan = {band: 1.0 / timing["period"] for band, timing in enumerate(runs)}
     band = min(scan, key=lambda b: abs(math.log(scan[b] / target)))
 
     # frequency against control voltage near the target
     guesses = [float(np.interp(code, dac["code"], dac["vctl"])) for code in (32, 64, 96)]
-    frequencies = [1.0 / fitter.oscillator(band, v)["period"] for v in guesses]
+    frequencies = [1.0 / timing["period"]
+                   for timing in fitter.oscillators([(band, v) for v in guesses])]
     estimate = float(np.interp(target, frequencies, guesses))
     step = 4 * float(np.mean(np.diff(dac["vctl"])))
     points = [estimate - step, estimate, estimate + step]
-    timings = [fitter.oscillator(band, v) for v in points]
+    timings = fitter.oscillators([(band, v) for v in points])
     frequencies = [1.0 / timing["period"] for timing in timings]
     gain2, gain1, centre = np.polyfit(np.array(points) - estimate, frequencies, 2)
     roots = np.roots([gain2, gain1, centre - target])
