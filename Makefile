@@ -10,6 +10,11 @@ VVP      := $(BUILD)/rtl/pll_logic.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLERUN := $(BUILD)/lock/spec/settle/tt
 
+# Half again as many sign-off runs as cores, so that the settle bench, which
+# the locked row order queues behind the clock gate bench, starts as soon
+# as the phase samples are taken and not when five clock gate runs end
+JOBS      ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
 
 .PHONY: setup tools rtl test signoff check lock lock-full agreement model-cases design clean
@@ -45,7 +50,7 @@ test: rtl
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; done; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; \
 	echo "== bench start and CPU times"; \
 	$(PYTHON) .ci/bench_times.py $(BUILD)/signoff/pll || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -50,3 +50,16 @@ started 1,380 ppm above the target (design note "Loop bench at ss: the fit
 error holds every figure back"). The phase samples still take the pool
 first, at 11 to 21 CPU s a sample. The clock gate bench took 3.5 minutes a
 corner at five corners.
+
+Two repairs followed that run. The loop bench no longer starts its decks
+again from a moved code, which never brought the fit error inside its limit
+and at ff made the loop bench the last run of CI (design note "Loop bench
+at ss: the fit error holds every figure back"). And `make check` now gives
+`signoff run` half again as many workers as the host has cores (`-j`, 12
+here). With eight workers the settle bench, which the locked rows queue
+after the five clock gate runs, waited until 13.9 minutes for a worker to
+come free, although the phase samples were all taken by 9.6. The extra
+workers share the same cores, so the total throughput is unchanged, but
+the settling runs, the longest runs of the sign-off, start about as soon as
+the loop bench does. Running the clock gate bench with a coarser step was
+tried and dropped, because its figure moved by up to 0.9 % of the period.
