@@ -39,3 +39,9 @@ were 1.92 us long, with 79,700 and 84,300 time points. At ss the preset code
 is 64.14, on the DAC's segment boundary, and lock came only at 2.65 us, for
 a run of 3.22 us and 133,000 points. A time point cost 10.7, 10.1 and 14.4
 ms at tt, ss and ff.
+
+A step limit of 40 ps in place of 25 ps was tried on 21 December
+(`signoff sim signoff/pll.toml settle --corner tt|ss` on a copy of the
+deck). At tt the settling run took 6.6 CPU minutes against 14.2, but
+lock_error_ps rose from 1.39 to 7.88 ps, and at ss the loop did not lock
+within the run, so the limit stays at 25 ps.
