@@ -63,3 +63,11 @@ workers share the same cores, so the total throughput is unchanged, but
 the settling runs, the longest runs of the sign-off, start about as soon as
 the loop bench does. Running the clock gate bench with a coarser step was
 tried and dropped, because its figure moved by up to 0.9 % of the period.
+
+`.ci/run` on a fresh clone with both repairs took 32.3 minutes on 21
+December: 28.3 minutes of sign-off rows and 3.3 of planted faults. The
+phase samples were taken by 8.2 minutes, the loop and settle benches
+started at 7.7 and 9.0, and the settle bench at ss and ff ended last, at
+28.3. The figures were the same as in the run before. The CPU time of each
+run fell with the lighter load: the settling run at ss took 12.1 CPU
+minutes against 19.4, and the loop bench at tt 21.8 against 34.8.
