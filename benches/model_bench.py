@@ -41,7 +41,7 @@ START_BAND      = 4
 START_CODE      = 64
 
 CODES           = (0, 32, 48, 63, 64, 96, 127)
-LOCK_CODES      = (-4, -2, 0, 2, 4)
+LOCK_CODES      = (-4, -2, -1, 0, 1, 2, 4)
 SLOPE_HZ        = (0.6e9, 0.8e9, 1.0e9)
 GM_ERRORS       = (-0.2, -0.1, -0.04, -0.02, 0.0, 0.02, 0.04, 0.1, 0.2)
 TRIM_ERROR      = 0.04
@@ -573,11 +573,19 @@ class ModelBench:
 
         # The ring's frequency bends with V_ctl, and a chord over 16 codes lies
         # up to about 500 ppm below it at tt, which moves the model's lock code
-        # off the ring's. Codes two apart around the lock take that out.
+        # off the ring's. Codes around the lock take that out. The two codes
+        # that the delta-sigma dithers between must both be in the table,
+        # because the DAC's step at a 16-code boundary can be far from one
+        # LSB (code 47 to 48 steps back at ff).
         centre = int(round(self.lock_code))
         points.update(self.dac_points(parameters, [
             centre + step for step in LOCK_CODES
             if 0 < centre + step < 127 and centre + step not in points]))
+        lock_code = code_for(sorted(points), [points[code][0] for code in sorted(points)],
+                             TARGET_HZ)
+        points.update(self.dac_points(parameters, [
+            code for code in (math.floor(lock_code), math.floor(lock_code) + 1)
+            if 0 <= code <= 127 and code not in points]))
         codes = sorted(points)
         hz = [points[code][0] for code in codes]
         vctl = [points[code][1] for code in codes]
@@ -860,7 +868,7 @@ SOURCES = {
     "band_low_hz, band_high_hz, band":
         "benches/model_ring.sp, ring with tap buffers, DAC, ctrl and bias, codes 0 and 127 in every band, acq high",
     "dac_codes, ring_hz, dac_vctl_v, dac_iint_v, dac_lsb_hz, dac_step_63_64_lsb, vctl_lock_v":
-        "benches/model_ring.sp in the preset band, acq high, codes two apart around the lock code",
+        "benches/model_ring.sp in the preset band, acq high, codes around the lock code with both codes next to it",
     "slope_hz, slope_v_per_s, held_min_v, held_max_v, window_early_s, window_late_s, window_hz":
         "benches/model_osc.sp, loaded ring tracked by the sampler at about 0.6, 0.8 and 1.0 GHz",
     "kick_s_per_c, vctl_tau_s, gm_full_scale_c":
