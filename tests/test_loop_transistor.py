@@ -63,6 +63,49 @@ def test_decks_end_before_the_fll_wakes():
 
 
 # ----------------------------------------------------------------------------
+# Restart with the measured fit error
+# ----------------------------------------------------------------------------
+
+def test_code_moves_against_the_fit_error():
+    state = {"band": 3, "trim": 7, "code": 45, "fraction": 281}
+    # +200 ppm of 800 MHz over 2.5 MHz a code is 0.064 codes
+    one = 1 << loop.FRACTION_BITS
+    fast = loop.shifted_state(state, 200e-6, 2.5e6)
+    slow = loop.shifted_state(state, -200e-6, 2.5e6)
+    assert loop.accumulator(fast) == 45 * one + 281 - round(0.064 * one)
+    assert loop.accumulator(slow) == 45 * one + 281 + round(0.064 * one)
+    assert fast["band"] == 3 and fast["trim"] == 7
+
+
+def test_code_moved_out_of_the_dac_fails():
+    with pytest.raises(loop.LoopError):
+        loop.shifted_state({"band": 3, "trim": 7, "code": 0, "fraction": 3}, 0.01, 2.5e6)
+
+
+def test_restart_model_carries_the_measured_error(tmp_path):
+    bench = loop.LoopBench(tmp_path, tmp_path / "h", tmp_path / "n", 1.8)
+    bench.parameters = model_parameters.load(TT_CASE)
+    bench.blocks = loop_model.Blocks(bench.parameters)
+    bench.state = loop_model.locked_state(bench.parameters, ratio=16)
+    vctl = float(bench.state["vctl_v"])
+    table = bench.model_hz(vctl)
+    bench.carried = -250e-6
+    assert bench.model_hz(vctl) == pytest.approx(table * (1 - 250e-6), rel=1e-12)
+
+    # the moved code puts the carrying model back near the table's frequency
+    # at the lock; the chord gain differs from the local slope by 11 % here
+    moved = loop.shifted_state(bench.state, bench.carried,
+                               (bench.blocks.ring_hz(bench.state["band"], 96) -
+                                bench.blocks.ring_hz(bench.state["band"], 32)) / 64)
+    code = loop.accumulator(moved) / (1 << loop.FRACTION_BITS)
+    carried = (1 + bench.carried) * bench.blocks.ring_hz(bench.state["band"], code)
+    locked = bench.blocks.ring_hz(bench.state["band"], loop.accumulator(bench.state) /
+                                  (1 << loop.FRACTION_BITS))
+    assert carried == pytest.approx(locked, rel=0.15 * 250e-6)
+    assert abs(carried / locked - 1) < abs(bench.model_hz(vctl) / table - 1)
+
+
+# ----------------------------------------------------------------------------
 # Deck text
 # ----------------------------------------------------------------------------
 
