@@ -19,8 +19,11 @@ Assumptions, each a simplification of the transistor loop:
   measured trim gain, and the charge never exceeds the ends of its table.
 - The sampling-mode window edges are a fixed share of the ring period, as
   measured at window_hz. A restart loads the divider after the next sample,
-  on the ring edge nearest it. In sub-sampling mode both window edges
-  follow the reference, so every sample is inside.
+  on the ring edge nearest it. In sub-sampling mode the qualifier samples
+  the ring's tap subsampling_window_s before and after the sampling
+  instant, with the tap high for half a ring period after each rising
+  edge. An edge outside that window reads early or late, which the logic
+  takes as a slip.
 - The sampling path retimes mode on the reference's falling edge. For one
   reference cycle from a retimed change to sampling mode the window is
   masked, so the first sample in sampling mode is inside.
@@ -28,7 +31,9 @@ Assumptions, each a simplification of the transistor loop:
   every state. In acquisition the ring follows the code through
   bypass_tau_s instead, and the release adds release_step_lsb.
 - Without a reference the logic stops, so the DAC holds its last
-  instantaneous code.
+  instantaneous code. The loss latch sets once the time since the last
+  edge reaches loss_delay_s, checked up to the next edge or the end of a
+  reference period without one.
 - The logic follows the RTL at the level of reference cycles, and its
   constants and register defaults are those of LogicSettings.
 - The linear closed loop takes the comparator and accumulator as a gain,
@@ -184,6 +189,16 @@ class Blocks:
         return (error > self.p.window_early_s * scale,
                 error < -self.p.window_late_s * scale)
 
+    def tap_window(self, error, period):
+        """(early, late) of the sub-sampling qualifier: the tap must be low
+        at the window's early edge and high at its late edge."""
+        window = self.p.subsampling_window_s
+
+        def high(time):
+            return (time - error) % period < period / 2
+
+        return (not high(window), high(-window))
+
     def beta(self, trim, fout):
         """Proportional correction per cycle as a share of the edge error."""
         p = self.p
@@ -223,6 +238,7 @@ class Analog:
         self.ring_hz = 0.0
         self.error_s = 0.0
         self.carry_s = 0.0
+        self.wrapped_s = 0.0
         self.ring_cycles = 0.0
 
         self.sample = None
@@ -271,9 +287,10 @@ class Analog:
         error = self.error_s
         if self.jitter_s:
             error += self.jitter_s * float(self.random.standard_normal())
-        # The entry mask reads inside, as sub-sampling does
-        if mode or self.entry_mask:
+        if self.entry_mask:
             early = late = False
+        elif mode:
+            early, late = self.blocks.tap_window(error, period)
         elif div_en and self.divider_on:
             early, late = self.blocks.window(error, period)
         else:
@@ -376,12 +393,11 @@ class Analog:
         # Reference loss latch
         if pins["loss_clear"]:
             self.loss = False
+        self.since_edge_s += period_s
+        if self.since_edge_s >= p.loss_delay_s:
+            self.loss = True
         if reference:
             self.since_edge_s = 0.0
-        else:
-            self.since_edge_s += period_s
-            if self.since_edge_s >= p.loss_delay_s:
-                self.loss = True
 
         # Sample at the next edge
         result = {"sign": 0, "early": 0, "late": 0, "loss": int(self.loss),
@@ -398,7 +414,9 @@ class Analog:
         # Divider load on the first falling edge after the sample
         if self.restart_armed and reference and self.running:
             self.divout_base = self.divout_edges(self.ring_cycles)
-            self.error_s = wrap(self.error_s, 1.0 / self.ring_hz)
+            wrapped = wrap(self.error_s, 1.0 / self.ring_hz)
+            self.wrapped_s += self.error_s - wrapped
+            self.error_s = wrapped
             self.divider_on = True
             self.divider_start = self.ring_cycles
             self.restart_armed = False
@@ -438,6 +456,8 @@ class LogicSettings:
     cal_read:       int   = 3
     count_cycles:   int   = 32
     gain_halves:    int   = 2
+    check_cycles:   int   = 16
+    check_attempts: int   = 3
     code_search:    int   = 64
     code_low:       int   = 32
     code_high:      int   = 96
@@ -621,11 +641,17 @@ class Calibration:
 
 
 class BandCheck:
-    """One 32-cycle count at a held end code."""
+    """A count at a held end code, taken as two halves that must agree.
+
+    Halves that differ by more than N/2 are counted again, and the third
+    disagreement in a row ends the check as inside.
+    """
 
     def __init__(self, settings, ratio, top):
         self.s, self.ratio, self.top = settings, ratio, top
         self.step_name, self.timer, self.gate = "settle", 0, 0
+        self.halves = []
+        self.retries = 0
 
     def step(self, count):
         """Returns 'outside', 'inside' or None."""
@@ -633,11 +659,21 @@ class BandCheck:
         self.timer += 1
         if self.step_name == "settle" and self.timer == s.cal_settle:
             self.step_name, self.timer, self.gate = "gate", 0, 1
-        elif self.step_name == "gate" and self.timer == s.count_cycles:
+        elif self.step_name == "gate" and self.timer == s.check_cycles:
             self.step_name, self.timer, self.gate = "read", 0, 0
         elif self.step_name == "read" and self.timer == s.cal_read:
-            target = s.count_cycles * self.ratio
-            return "outside" if (count < target if self.top else count > target) else "inside"
+            self.step_name, self.timer = "settle", 0
+            self.halves.append(count)
+            if len(self.halves) < 2:
+                return None
+            first, second = self.halves
+            self.halves = []
+            if abs(first - second) > self.ratio // 2:
+                self.retries += 1
+                return "inside" if self.retries == s.check_attempts else None
+            target = 2 * s.check_cycles * self.ratio
+            total = first + second
+            return "outside" if (total < target if self.top else total > target) else "inside"
         return None
 
 
@@ -676,11 +712,12 @@ class Logic:
         self.limit_count = 0
         self.detect_clear = True
 
-        self.fall = {"sign": 0, "early": 0, "late": 0, "loss": 0}
+        self.fall = {"sign": 0, "early": 0, "late": 0, "loss": 0, "mode": 0}
         self.loss_sync = [0, 0]
         self.count_sync = 0
         self.fll_phase = 0
         self.count_open = 0
+        self.recount = False
 
         self.pins = {"bias_en": 0, "band": self.band, "code": self.code, "acq": 1, "mode": 0,
                      "prop_en": 0, "trim": self.trim, "div_en": 0, "div_restart": 0,
@@ -742,17 +779,33 @@ class Logic:
         limit_held = self.limit_count == s.limit_hold
         lock_lost = self.run_length == s.loss_run or limit_held
 
-        # FLL
+        # FLL, with a count of one too many taken again, since a missing
+        # reference edge gives it once and the N + 1 harmonic every time
         fll_active = state in (ACQ, LOCK) and pins["mode"] and not loss_sync and not loss_fall
         miscount = False
+        phase_next = (self.fll_phase + 1) % 64
         if fll_active:
             if self.fll_phase == s.fll_open:
                 self.count_open = count_sync
             if self.fll_phase == s.fll_close:
-                miscount = (count_sync - self.count_open) != s.fll_target
+                edges = count_sync - self.count_open
+                if edges == s.fll_target:
+                    self.recount = False
+                elif edges == s.fll_target + 1 and not self.recount:
+                    self.recount = True
+                    phase_next = s.fll_wake
+                else:
+                    self.recount = False
+                    miscount = True
+        else:
+            self.recount = False
         fll_wake = fll_active and self.fll_phase == s.fll_wake
         fll_on = fll_active and s.fll_wake <= self.fll_phase < s.fll_sleep
-        self.fll_phase = (self.fll_phase + 1) % 64 if fll_active else 0
+        self.fll_phase = phase_next if fll_active else 0
+
+        # A sample outside the sub-sampling window is a slip
+        if fall["mode"] and not in_window and not loss_sync and not loss_fall:
+            miscount = True
 
         # Calibration and end-code check
         cal_active = state == CAL and not loss_sync and not loss_fall
@@ -870,7 +923,8 @@ class Logic:
             self.restarted = True
 
         div_restart = div_en and ((not pins["div_en"]) or (pins["mode"] and not mode) or
-                                  fll_wake or (nxt == ACQ and state != ACQ))
+                                  fll_wake or (nxt == ACQ and (state != ACQ or
+                                                               check_result is not None)))
         if nxt in (START, FAIL, CAL, CLOSE):
             gate_en = 0
         elif nxt == LOCK:
@@ -891,7 +945,7 @@ class Logic:
         # Flops on the falling edge after this one
         self.loss_sync = [inputs["loss"], self.loss_sync[0]]
         self.fall = {"sign": inputs["sign"], "early": inputs["early"], "late": inputs["late"],
-                     "loss": inputs["loss"]}
+                     "loss": inputs["loss"], "mode": pins["mode"]}
         self.count_sync = inputs["divout_edges"]
         return self.pins
 

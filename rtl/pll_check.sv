@@ -21,8 +21,9 @@ module pll_check (
   localparam logic [1:0] K_DONE   = 2'd3;
 
   localparam logic [5:0] SETTLE_CYCLES = 6'd4;
-  localparam logic [5:0] GATE_CYCLES   = 6'd32;
+  localparam logic [5:0] GATE_CYCLES   = 6'd16;
   localparam logic [5:0] READ_CYCLES   = 6'd3;
+  localparam logic [1:0] ATTEMPTS      = 2'd3;
 
   logic [1:0]  step;
   logic [5:0]  timer;
@@ -31,15 +32,34 @@ module pll_check (
   assign target = 12'(ratio) << 5;
 
   // ==========================================================================
-  // One 32-cycle count
+  // Two 16-cycle halves
   // ==========================================================================
+
+  // A missing reference edge that does not trip the loss detector stretches
+  // one half by about N ring cycles, so halves that differ by more than N/2
+  // are counted again. After the third disagreement in a row the target is
+  // taken as inside, so acquisition resumes and the held end code starts
+  // another check.
+  logic        second_half;
+  logic [10:0] first_half;
+  logic [1:0]  retries;
+  logic [10:0] half_difference;
+  logic        halves_agree;
+  logic [11:0] count_total;
+
+  assign half_difference = (count > first_half) ? count - first_half : first_half - count;
+  assign halves_agree    = half_difference <= 11'(ratio >> 1);
+  assign count_total     = {1'b0, first_half} + {1'b0, count};
 
   always_ff @(posedge clk) begin
     if (!active) begin
-      step    <= K_SETTLE;
-      timer   <= '0;
-      gate    <= 1'b0;
-      outside <= 1'b0;
+      step        <= K_SETTLE;
+      timer       <= '0;
+      gate        <= 1'b0;
+      outside     <= 1'b0;
+      second_half <= 1'b0;
+      first_half  <= '0;
+      retries     <= '0;
     end else begin
       timer <= timer + 6'd1;
       case (step)
@@ -59,9 +79,19 @@ module pll_check (
 
         K_READ:
           if (timer == READ_CYCLES - 6'd1) begin
-            // Outside when even the end code cannot reach the target
-            outside <= top ? ({1'b0, count} < target) : ({1'b0, count} > target);
-            step    <= K_DONE;
+            timer       <= '0;
+            step        <= K_SETTLE;
+            second_half <= !second_half;
+            first_half  <= count;
+            if (second_half && !halves_agree) begin
+              retries <= retries + 2'd1;
+              if (retries == ATTEMPTS - 2'd1)
+                step <= K_DONE;
+            end else if (second_half) begin
+              // Outside when even the end code cannot reach the target
+              outside <= top ? (count_total < target) : (count_total > target);
+              step    <= K_DONE;
+            end
           end
 
         default:

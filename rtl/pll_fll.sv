@@ -73,7 +73,16 @@ module pll_fll (
   // window, and their samples reach this domain at P3 and P19.
   logic [5:0] phase;
   logic [5:0] count_open;
+  logic [5:0] count;
+  logic       recount;
 
+  assign count = count_sync - count_open;
+
+  // A reference edge that goes missing without tripping the loss detector
+  // stretches one window by a divider period, so it reads 17. So does the
+  // N + 1 harmonic, but only the harmonic reads 17 again. A count of 17 is
+  // therefore taken again at once, and only a second wrong count is a
+  // miscount. Any other wrong count is a miscount at once.
   always_ff @(posedge clk) begin
     if (!run)
       edges <= '0;
@@ -82,14 +91,23 @@ module pll_fll (
       phase      <= '0;
       count_open <= '0;
       miscount   <= 1'b0;
+      recount    <= 1'b0;
     end else begin
       phase    <= phase + 6'd1;
       miscount <= 1'b0;
       if (phase == OPEN_PHASE)
         count_open <= count_sync;
       if (phase == CLOSE_PHASE) begin
-        edges    <= count_sync - count_open;
-        miscount <= (count_sync - count_open) != TARGET;
+        edges <= count;
+        if (count == TARGET) begin
+          recount <= 1'b0;
+        end else if (count == TARGET + 6'd1 && !recount) begin
+          recount <= 1'b1;
+          phase   <= WAKE_PHASE;
+        end else begin
+          recount  <= 1'b0;
+          miscount <= 1'b1;
+        end
       end
     end
   end

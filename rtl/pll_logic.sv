@@ -47,6 +47,32 @@ module pll_logic (
   logic ack_sync;
   logic loss_sync;
 
+  // Enable dip
+  // A dip between two clock edges never reaches enable_sync, so enable low
+  // also sets a flag at once, which then crosses two flops. The sequencer
+  // sees it two edges after the dip, as it sees a longer low, which is the
+  // latency the gate acknowledge relies on. The flag clears while the logic
+  // is in reset.
+  logic run;
+  logic dip;
+  logic dip_meta;
+  logic dip_sync;
+  logic enable_seen;
+
+  always_ff @(posedge clk or negedge enable) begin
+    if (!enable)
+      dip <= 1'b1;
+    else if (!run)
+      dip <= 1'b0;
+  end
+
+  always_ff @(posedge clk) begin
+    dip_meta <= run && dip;
+    dip_sync <= run && dip_meta;
+  end
+
+  assign enable_seen = enable_sync && !dip_sync;
+
   pll_sync u_enable_sync (.clk(clk), .d(enable),   .q(enable_sync));
   pll_sync u_ack_sync    (.clk(clk), .d(gate_ack), .q(ack_sync));
   pll_sync u_loss_sync   (.clk(clk), .d(loss),     .q(loss_sync));
@@ -76,11 +102,26 @@ module pll_logic (
   assign up     = early_fall || (!late_fall && !sign_fall);
   assign in_window = !early_fall && !late_fall;
 
+  // Slip in sub-sampling
+  // The decision in hand was sampled in the mode that the sampling path
+  // retimed one cycle before, so the mode is delayed to match it. Early or
+  // late against the ring's own tap in sub-sampling is a slip, which counts
+  // as a miscount.
+  logic mode_sampled;
+  logic slip;
+  logic fll_miscount;
+  logic miscount;
+
+  always_ff @(posedge clk)
+    mode_sampled <= mode;
+
+  assign slip     = mode_sampled && !in_window && !loss_sync && !loss_fall;
+  assign miscount = fll_miscount || slip;
+
   // ==========================================================================
   // Ratio
   // ==========================================================================
 
-  logic run;
   logic ratio_valid;
   logic ratio_changed;
 
@@ -160,7 +201,6 @@ module pll_logic (
   logic       lock_found;
   logic       lock_lost;
   logic       limit_held;
-  logic       miscount;
   logic       fll_divider_on;
   logic       fll_wake;
   logic       cal_done;
@@ -168,7 +208,7 @@ module pll_logic (
 
   pll_seq u_seq (
     .clk            (clk),
-    .enable_sync    (enable_sync),
+    .enable_sync    (enable_seen),
     .ack_sync       (ack_sync),
     .loss_sync      (loss_sync),
     .loss_fall      (loss_fall),
@@ -387,7 +427,7 @@ module pll_logic (
     .active     (fll_active),
     .divider_on (fll_divider_on),
     .wake       (fll_wake),
-    .miscount   (miscount),
+    .miscount   (fll_miscount),
     .edges      (fll_edges)
   );
 

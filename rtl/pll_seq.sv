@@ -323,7 +323,7 @@ module pll_seq (
       prop_en     <= running_next && !checking_next;
       div_en      <= div_en_next;
       div_restart <= div_en_next && (!div_en || (mode && !mode_next) || fll_wake ||
-                                     (state_next == S_ACQ && state != S_ACQ));
+                                     (state_next == S_ACQ && (state != S_ACQ || check_end)));
       bias_en     <= 1'b1;
       cal_fail    <= (state_next == S_FAIL) || (cal_fail && state_next == S_LOSS);
       ref_loss    <= loss_sync;

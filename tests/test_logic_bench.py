@@ -103,7 +103,8 @@ def test_case_names(tmp_path):
 # Cases
 # ============================================================================
 
-QUICK = ["target_above_every_band", "dropout_in_lock", "harmonics_n16"]
+QUICK = ["target_above_every_band", "dropout_in_lock", "harmonics_n16", "ring_step_half_percent",
+         "missing_edge_in_fll_window"]
 
 
 def test_quick_subset(tmp_path):
@@ -119,4 +120,14 @@ def test_planted_miscount_bug_escapes(tmp_path):
     failed, escapes = logic.bench(tmp_path / "run", ["harmonics_n16"], logic.parameter_table(),
                                   tmp_path / "rtl")
     assert [name for name, _ in failed] == ["harmonics_n16"]
+    assert escapes >= 2
+
+
+def test_planted_slip_bug_escapes(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    patch = ROOT / "tests" / "faults" / "slip_ignored.patch"
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    failed, escapes = logic.bench(tmp_path / "run", ["ring_step_half_percent"],
+                                  logic.parameter_table(), tmp_path / "rtl")
+    assert [name for name, _ in failed] == ["ring_step_half_percent"]
     assert escapes >= 2

@@ -591,3 +591,103 @@ def test_figures_keys_and_time():
                 "beta_trimmed", "trim"):
         assert math.isfinite(figures[key])
     assert 0 <= figures["trim"] <= 15
+
+
+# ============================================================================
+# Slips, band check halves, FLL recount and loss timing
+# ============================================================================
+
+@pytest.mark.parametrize("error, expected", [
+    (0.0, (False, False)), (95e-12, (False, False)), (-95e-12, (False, False)),
+    (105e-12, (True, False)), (-105e-12, (False, True)),
+    # a whole period later the next edge sits in the window again
+    (1.25e-9 + 50e-12, (False, False)),
+    # near half a period the tap is high at both window edges
+    (-600e-12, (True, True)), (600e-12, (True, True)),
+])
+def test_subsampling_window_reads_the_tap(error, expected):
+    p = linear()
+    p.subsampling_window_s = 100e-12
+    assert lm.Blocks(p).tap_window(error, 1.25e-9) == expected
+
+
+def test_slip_leaves_subsampling():
+    p = linear()
+    _, loop = lm.lock_run(p, 16, 0.0, settings_for(p))
+    for _ in range(100):
+        loop.step()
+    assert lm.in_subsampling(loop)
+    # sampled at the next edge, taken on its falling edge, acted on at the
+    # edge after
+    loop.analog.error_s += 150e-12
+    steps = loop.run_until(lambda run: run.logic.pins["mode"] == 0, 10)
+    assert steps is not None and steps <= 3
+    assert loop.logic.state == lm.ACQ
+
+
+def test_sampling_mode_sample_is_no_slip():
+    logic = lm.Logic(16, lm.LogicSettings())
+    logic.state, logic.pins["mode"] = lm.LOCK, 0
+    logic.fall = {"sign": 0, "early": 1, "late": 0, "loss": 0, "mode": 0}
+    logic.inside_count = 0
+    logic.step({"sign": 0, "early": 0, "late": 0, "loss": 0, "count": 0, "divout_edges": 0})
+    assert logic.state == lm.LOCK
+
+
+def test_band_check_halves_must_agree():
+    settings = lm.LogicSettings()
+    check = lm.BandCheck(settings, 16, top=False)
+    half = 16 * 16 - 3
+    results = []
+    # the first half stretched by one reference period
+    for count in (half + 16, half, half, half):
+        for _ in range(settings.cal_settle + settings.check_cycles + settings.cal_read - 1):
+            assert check.step(count) is None
+        results.append(check.step(count))
+    assert results == [None, None, None, "inside"]
+
+
+def test_band_check_gives_up_inside_after_three_disagreements():
+    settings = lm.LogicSettings()
+    check = lm.BandCheck(settings, 16, top=False)
+    results = []
+    for count in (300, 250) * 3:
+        for _ in range(settings.cal_settle + settings.check_cycles + settings.cal_read - 1):
+            check.step(count)
+        results.append(check.step(count))
+    assert results == [None] * 5 + ["inside"]
+
+
+def test_fll_count_of_seventeen_is_taken_again():
+    p = linear()
+    _, loop = lm.lock_run(p, 16, 0.0, settings_for(p))
+    logic = loop.logic
+    loop.run_until(lambda run: run.logic.fll_phase == logic.s.fll_close, 200)
+    # one divout edge more, as a window stretched by a missing edge gives
+    logic.count_sync += 1
+    loop.analog.divout_base += 1
+    loop.step()
+    assert logic.recount and logic.state == lm.LOCK
+    assert logic.fll_phase == logic.s.fll_wake
+    for _ in range(100):
+        loop.step()
+        assert lm.in_subsampling(loop)
+    assert not logic.recount
+
+
+def test_loss_trips_within_a_period():
+    p = linear()
+    p.loss_delay_s = 35e-9
+    analog = lm.Analog(p, ratio=16)
+    code = ideal_code(p)
+    analog.start_running(3, code)
+    pins = locked_pins(code)
+    # one missing edge, 40 ns from edge to edge, passes 35 ns
+    assert analog.cycle(pins, reference=False)["loss"] == 0
+    assert analog.cycle(pins, reference=True)["loss"] == 1
+
+    p.loss_delay_s = 47e-9
+    analog = lm.Analog(p, ratio=16)
+    analog.start_running(3, code)
+    assert analog.cycle(pins, reference=False)["loss"] == 0
+    assert analog.cycle(pins, reference=True)["loss"] == 0

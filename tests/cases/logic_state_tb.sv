@@ -99,9 +99,10 @@ module logic_state_tb;
     endcase
 
     // Phase detector: a quarter early, a quarter late, the rest inside
-    // with a random sign
-    early = (cycle >= 20) && (hash[17:16] == 2'd0);
-    late  = (cycle >= 20) && (hash[17:16] == 2'd1);
+    // with a random sign. Early or late in sub-sampling is a slip, which
+    // would end the forced mode, so from cycle 40 every sample is inside.
+    early = (cycle >= 20) && (cycle < 40) && (hash[17:16] == 2'd0);
+    late  = (cycle >= 20) && (cycle < 40) && (hash[17:16] == 2'd1);
     sign  = (cycle >= 20) && hash[19];
   endtask
 

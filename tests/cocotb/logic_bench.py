@@ -13,7 +13,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Event, Timer
 
-from harness import CONTROL, FORCE_ENABLE, FORCE_MODE, acc, read, write
+from harness import CONTROL, FORCE_ENABLE, FORCE_MODE, S_ACQ, S_LOCK, acc, read, state, write
 
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
@@ -24,6 +24,7 @@ from model import parameters as model_parameters              # noqa: E402
 
 CASES          = ROOT / "tests" / "cases"
 DRIFT_FILE     = CASES / "ring_drift.json"
+SLOW_TABLE     = CASES / "model_parameters_ss.json"
 RESULTS        = os.environ.get("LOGIC_BENCH_RESULTS")
 
 # ============================================================================
@@ -56,11 +57,27 @@ TRACKED_DRIFT   = 2e-6
 
 # FLL window in edges after the wake edge P0: the divider loads after P1,
 # the count runs from the falling edge after P1 to the one after P17, the
-# logic reads it at P19 and must be in sampling mode after P20.
-WINDOW_OPEN  = 1
-WINDOW_CLOSE = 17
-MODE_EDGE    = 20
-FLL_TARGET   = 16
+# logic reads it at P19 and must be in sampling mode after P20. A count of
+# 17 is taken again from P20, so after that one the deadline is P40.
+WINDOW_OPEN   = 1
+WINDOW_CLOSE  = 17
+MODE_EDGE     = 20
+RECOUNT_EDGE  = 40
+FLL_TARGET    = 16
+
+# A slip sampled at edge k is taken on the falling edge after it and acted
+# on at k + 1, so sampling mode and lock low show after that edge.
+SLIP_EDGES    = 1
+
+# Slip cases: steps of the ring or the reference in lock, and a ramp
+SLIP_STEPS        = (0.005, 0.01, 0.02, 0.03)
+SLIP_LIMIT        = 2.0      # ring periods the edge may slip before sampling mode
+SLIP_EXIT_EDGES   = 20       # step to sampling mode, a hang rather than the limit
+RAMP_SHARE        = 0.01
+RAMP_EDGES        = 1000
+
+# Band check: two halves of 4 + 16 + 3 edges, counted three times at most
+CHECK_EDGES       = 150
 
 # ============================================================================
 # Parameters
@@ -173,11 +190,16 @@ class Loop:
         self.missing = 0
         self.runt = False
 
+        self.reference_ps = REF_PS
+
         self.divout_total = 0
         self.divout_model = 0
         self.windows = []
         self.miscounts = []
         self.escapes = []
+        self.slips = []
+        self.slip_escapes = []
+        self.pending_slips = []
 
         for name in ("enable", "reg_we", "reg_addr", "reg_wdata", "sign", "early", "late",
                      "count", "divout", "loss", "gate_ack", "clk"):
@@ -190,6 +212,8 @@ class Loop:
     def new_analog(self, ratio):
         self.analog = loop_model.Analog(self.table, ratio=ratio, seed=self.seed,
                                         jitter_s=self.jitter_s)
+        if self.reference_ps != REF_PS:
+            self.analog.reference_s = self.reference_ps * 1e-12
         self.blocks = ScaledBlocks(self.table)
         self.analog.blocks = self.blocks
         self.result = None
@@ -200,6 +224,7 @@ class Loop:
         case's own watchers end here."""
         self.watchers = self.watchers[:1]
         self.set_enable(0)
+        self.reference_ps = REF_PS
         await self.edges(edges)
         if table is not None:
             self.table = table
@@ -238,7 +263,7 @@ class Loop:
                 dut.clk.value = 0
                 self._falling()
                 elapsed = HIGH_PS
-            await Timer(REF_PS - elapsed, unit="ps")
+            await Timer(self.reference_ps - elapsed, unit="ps")
 
     async def _pulses(self, count):
         """divout edges that the model's divider gives before the falling
@@ -271,7 +296,7 @@ class Loop:
             self.result = self.analog.cycle(self.pins, reference=reference)
             self.dut.loss.value = self.result["loss"]
             elapsed = await self._pulses(self._divout())
-            await Timer(REF_PS - elapsed, unit="ps")
+            await Timer(self.reference_ps - elapsed, unit="ps")
         self.missing = 0
 
     def _read(self):
@@ -279,6 +304,8 @@ class Loop:
         pins["code"] = 16 * bin(pins.pop("therm")).count("1") + pins.pop("bin")
         pins["acc"] = acc(self.dut)
         pins["ack"] = self.ack
+        pins["state"] = state(self.dut)
+        pins["freeze"] = int(self.dut.u_seq.freeze.value)
         return pins
 
     def _exchange(self):
@@ -309,8 +336,12 @@ class Loop:
         self.missing, self.stopping = self.stopping, 0
         pins["ring_hz"] = self.result["ring_hz"]
         pins["error_s"] = self.result["edge_error_s"]
+        pins["unwrapped_s"] = self.analog.error_s + self.analog.wrapped_s
+        pins["early"] = self.result["early"]
+        pins["late"] = self.result["late"]
 
         self._monitor(pins)
+        self._slips(pins)
         for watcher in list(self.watchers):
             watcher(self, previous, pins)
         for waiter in list(self.waiters):
@@ -330,17 +361,43 @@ class Loop:
         if pins["div_restart"] and pins["mode"] and pins["div_en"]:
             self.windows.append({"wake": self.edge, "open": None, "close": None, "void": False})
         for window in list(self.windows):
-            if self.edge - window["wake"] < MODE_EDGE:
+            since = self.edge - window["wake"]
+            if since < MODE_EDGE:
                 continue
-            self.windows.remove(window)
             if window["void"] or window["open"] is None or window["close"] is None:
+                self.windows.remove(window)
                 continue
             count = window["close"] - window["open"]
             if count == FLL_TARGET:
+                self.windows.remove(window)
                 continue
-            self.miscounts.append((window["wake"], count))
+            if since == MODE_EDGE:
+                self.miscounts.append((window["wake"], count))
+            if count == FLL_TARGET + 1 and since < RECOUNT_EDGE and pins["mode"]:
+                continue
+            self.windows.remove(window)
             if pins["mode"]:
                 self.escapes.append((window["wake"], count))
+
+    # ------------------------------------------------------------------------
+    # Slips
+
+    def _slips(self, pins):
+        """Samples of the next edge outside the sub-sampling window, taken
+        while the logic runs the loop with the loss latch clear, and whether
+        the logic is back in sampling mode with lock low in time."""
+        for slip in list(self.pending_slips):
+            if self.edge < slip + SLIP_EDGES:
+                continue
+            self.pending_slips.remove(slip)
+            running = pins["state"] in (S_ACQ, S_LOCK) and not pins["freeze"]
+            if running and (pins["mode"] or pins["lock"]):
+                self.slip_escapes.append(slip)
+        if pins["mode"] and (pins["early"] or pins["late"]) and not self.result["loss"] and \
+                pins["state"] in (S_ACQ, S_LOCK) and not pins["freeze"] and not self.stopping \
+                and not self.missing:
+            self.slips.append(self.edge + 1)
+            self.pending_slips.append(self.edge + 1)
 
     def _falling(self):
         for window in self.windows:
@@ -386,6 +443,11 @@ class Loop:
     def set_ratio(self, ratio):
         self.dut.ratio.value = ratio
 
+    def set_reference(self, factor):
+        """Reference frequency times factor from the next edge, to a whole ps."""
+        self.reference_ps = int(round(REF_PS / factor))
+        self.analog.reference_s = self.reference_ps * 1e-12
+
     def check(self, failures=()):
         problems = list(failures) + self.violations[:3]
         assert not problems, "; ".join(problems)
@@ -424,7 +486,7 @@ def harmonic_guard(ratio):
     """Sub-sampling mode only with the ring within half a harmonic of N."""
 
     def watcher(loop, previous, pins):
-        off = abs(pins["ring_hz"] / (ratio * loop.table.ref_hz) - 1)
+        off = abs(pins["ring_hz"] * loop.reference_ps * 1e-12 / ratio - 1)
         if pins["mode"] and off > 0.5 / ratio:
             loop.violation(f"sub-sampling with the ring {100 * off:.1f} % off N f_ref")
 
@@ -488,13 +550,18 @@ def bench_case(function):
             record["reason"] = f"{type(error).__name__}: " + (lines[0].strip() if lines else "")
             raise
         finally:
-            record["miscounts"] = sum(len(loop.miscounts) for loop in OPEN_LOOPS)
-            record["escapes"] = sum(len(loop.escapes) for loop in OPEN_LOOPS)
+            record["miscounts"] = sum(len(loop.miscounts) + len(loop.slips)
+                                      for loop in OPEN_LOOPS)
+            record["escapes"] = sum(len(loop.escapes) + len(loop.slip_escapes)
+                                    for loop in OPEN_LOOPS)
             record["edges"] = sum(loop.edge for loop in OPEN_LOOPS)
             for loop in OPEN_LOOPS:
                 for wake, count in loop.escapes:
                     dut._log.warning(f"miscount escape: count {count} in the window "
                                      f"woken at edge {wake}")
+                for edge in loop.slip_escapes:
+                    dut._log.warning(f"miscount escape: slip sampled at edge {edge} kept "
+                                     "sub-sampling or lock")
             if RESULTS:
                 with open(RESULTS, "a") as stream:
                     stream.write(json.dumps(record) + "\n")
@@ -748,7 +815,7 @@ async def harmonics(dut, ratio):
         await fll_wake(loop)
         loop.blocks.scale = (ratio + step) / ratio
         miscounts = len(loop.miscounts)
-        await loop.edges(MODE_EDGE + 1)
+        await loop.edges(RECOUNT_EDGE + 1)
         if len(loop.miscounts) == miscounts:
             failures.append(f"N {ratio} {step:+d}: no miscount in the window after the move")
         if loop.pins["mode"]:
@@ -902,13 +969,14 @@ async def enable_toggled_in_fll_count(dut):
 
 @bench_case
 async def control_write_in_miscount_cycle(dut):
-    # The logic reads the count at P19 and acts at P20. The same forcing
-    # value is written so that it lands at P19 and then at P20.
+    # A count of 17 is taken again from P20, so the logic reads the second
+    # count at P39 and acts at P40. The same forcing value is written so that
+    # it lands at P39 and then at P40.
     table = parameters()
     loop = await open_loop(dut, table)
     forced = FORCE_ENABLE | FORCE_MODE
     failures = []
-    for landing in (MODE_EDGE - 1, MODE_EDGE):
+    for landing in (RECOUNT_EDGE - 1, RECOUNT_EDGE):
         await loop.reset()
         loop.watch(never_cal_fail)
         await cold_start(loop)
@@ -919,7 +987,7 @@ async def control_write_in_miscount_cycle(dut):
         loop.blocks.scale = 17 / 16
         await loop.edges(landing - 1)
         await write(dut, CONTROL, forced)
-        await loop.edges(wake + MODE_EDGE + 1 - loop.edge)
+        await loop.edges(wake + RECOUNT_EDGE + 1 - loop.edge)
         loop.watch(harmonic_guard(16))
         control = await read(dut, CONTROL)
         if control & FORCE_ENABLE:
@@ -1273,3 +1341,234 @@ async def calibrated_cold_running_hot(dut):
 @bench_case
 async def calibrated_hot_running_cold(dut):
     await across_extremes(dut, False)
+
+
+# ============================================================================
+# Slips in sub-sampling
+# ============================================================================
+
+class SlipWatch:
+    """Exits from sub-sampling lock to sampling mode with lock low, each with
+    the edge's slip in ring periods from its place at the last sample that
+    read inside while locked."""
+
+    def __init__(self, loop):
+        self.anchor = None
+        self.outside = False
+        self.exits = []
+        self(loop, None, loop.pins)
+        loop.watch(self)
+
+    def __call__(self, loop, previous, pins):
+        # An edge that has slipped a whole period reads inside again, so the
+        # place is kept from the first sample outside until the exit.
+        if previous is not None and locked(previous) and not pins["mode"] and not pins["lock"]:
+            slipped = abs(previous["unwrapped_s"] - self.anchor) * pins["ring_hz"] \
+                if self.anchor is not None else float("inf")
+            self.exits.append((loop.edge, slipped))
+            self.outside = False
+        if locked(pins):
+            if pins["early"] or pins["late"]:
+                self.outside = True
+            elif not self.outside:
+                self.anchor = pins["unwrapped_s"]
+
+
+def slip_failures(name, watch, exits_before=0):
+    return [f"{name}: edge slipped {slipped:.2f} ring periods before sampling mode at edge {edge}"
+            for edge, slipped in watch.exits[exits_before:] if not slipped < SLIP_LIMIT]
+
+
+async def relock_and_hold(loop, name, watch, since):
+    """Relock and hold it; returns failures."""
+    edges = await loop.until(locked, LOCK_LIMIT)
+    if edges is None:
+        return [f"{name}: no relock within {LOCK_LIMIT} edges of {since}"]
+    loop.dut._log.info(f"{name}: locked {edges} edges after {since}")
+    exits = len(watch.exits)
+    loop.watch(harmonic_guard(loop.analog.ratio))
+    await loop.edges(HOLD_EDGES)
+    if not locked(loop.pins) or len(watch.exits) != exits:
+        return [f"{name}: lock not held for {HOLD_EDGES} edges after the relock"]
+    return []
+
+
+async def slip_steps(dut, reference, share):
+    # Each sign from its own cold start, after 100 edges of lock
+    table = parameters()
+    loop = await open_loop(dut, table)
+    failures = []
+    for sign in (1, -1):
+        factor = 1 + sign * share
+        name = f"{'reference' if reference else 'ring'} step of {100 * (factor - 1):+.1f} %"
+        await loop.reset()
+        loop.watch(never_cal_fail)
+        await cold_start(loop)
+        await loop.edges(100)
+        watch = SlipWatch(loop)
+        escapes = len(loop.slip_escapes)
+        if reference:
+            loop.set_reference(factor)
+        else:
+            loop.blocks.scale = factor
+        edges = await loop.until(lambda p: not p["mode"] and not p["lock"], SLIP_EXIT_EDGES)
+        if edges is None or not watch.exits:
+            failures.append(f"{name}: sub-sampling or lock kept for {SLIP_EXIT_EDGES} edges")
+            continue
+        dut._log.info(f"{name}: sampling mode {edges} edges after the step, edge slipped "
+                      f"{watch.exits[0][1]:.2f} ring periods")
+        failures += slip_failures(name, watch)
+        failures += await relock_and_hold(loop, name, watch, "sampling mode")
+        if len(loop.slip_escapes) != escapes:
+            failures.append(f"{name}: {len(loop.slip_escapes) - escapes} slips kept "
+                            "sub-sampling or lock")
+    loop.check(failures)
+
+
+@bench_case
+async def ring_step_half_percent(dut):
+    await slip_steps(dut, False, 0.005)
+
+
+@bench_case
+async def ring_step_one_percent(dut):
+    await slip_steps(dut, False, 0.01)
+
+
+@bench_case
+async def ring_step_two_percent(dut):
+    await slip_steps(dut, False, 0.02)
+
+
+@bench_case
+async def ring_step_three_percent(dut):
+    await slip_steps(dut, False, 0.03)
+
+
+@bench_case
+async def reference_step_half_percent(dut):
+    await slip_steps(dut, True, 0.005)
+
+
+@bench_case
+async def reference_step_one_percent(dut):
+    await slip_steps(dut, True, 0.01)
+
+
+@bench_case
+async def reference_step_two_percent(dut):
+    await slip_steps(dut, True, 0.02)
+
+
+@bench_case
+async def reference_step_three_percent(dut):
+    await slip_steps(dut, True, 0.03)
+
+
+@bench_case
+async def ring_ramp_one_percent(dut):
+    # The ring slows by 1 % over 1,000 edges from lock. Every exit from
+    # sub-sampling on the way must come before the edge has slipped two ring
+    # periods, and the loop must be locked and holding after the ramp.
+    table = parameters()
+    loop = await open_loop(dut, table)
+    loop.watch(never_cal_fail)
+    await cold_start(loop)
+    await loop.edges(100)
+    watch = SlipWatch(loop)
+    drift_to(loop, 1 - RAMP_SHARE, RAMP_SHARE / RAMP_EDGES)
+    await loop.edges(RAMP_EDGES)
+    name = "1 % ramp"
+    slipped = ", ".join(f"{periods:.2f}" for _, periods in watch.exits)
+    dut._log.info(f"{name}: {len(watch.exits)} exits from sub-sampling during the ramp, "
+                  f"edge slipped {slipped} ring periods")
+    failures = slip_failures(name, watch)
+    failures += await relock_and_hold(loop, name, watch, "the end of the ramp")
+    if loop.slip_escapes:
+        failures.append(f"{name}: {len(loop.slip_escapes)} slips kept sub-sampling or lock")
+    loop.check(failures)
+
+
+# ============================================================================
+# One missing reference edge
+# ============================================================================
+
+def slow_detector(table):
+    """The table with the slow corner's loss delay, under which one missing
+    edge (40 ns) does not trip the detector."""
+    slow = model_parameters.load(SLOW_TABLE).loss_delay_s
+    assert slow > 2 * REF_PS * 1e-12, \
+        f"the slow corner's loss delay {slow * 1e9:.1f} ns trips on one missing edge"
+    return dataclasses.replace(table, loss_delay_s=slow)
+
+
+def never_flagged(loop, previous, pins):
+    if pins["ref_loss"]:
+        loop.violation("ref_loss raised by one missing edge")
+
+
+@bench_case
+async def missing_edge_in_fll_window(dut):
+    # One edge goes missing in the middle of an FLL window, which then
+    # spans 17 reference periods. Lock and sub-sampling must hold.
+    table = slow_detector(parameters())
+    loop = await open_loop(dut, table)
+    loop.watch(never_cal_fail)
+    await cold_start(loop)
+    await fll_wake(loop)
+    loop.watch(never_flagged)
+    await loop.edges(8)
+    loop.drop(edges=1, runt=False)
+    drops = []
+    loop.watch(lambda loop, previous, pins: drops.append(loop.edge) if not locked(pins) else None)
+    await loop.edges(MODE_EDGE)
+    stretched = int(dut.u_fll.edges.value)
+    dut._log.info(f"FLL count {stretched} in the window with the missing edge")
+    await loop.edges(HOLD_EDGES)
+    failures = []
+    if stretched != FLL_TARGET + 1:
+        failures.append(f"the window with the missing edge counted {stretched}, not 17")
+    if drops:
+        failures.append(f"lock or sub-sampling lost {len(drops)} times, first at edge {drops[0]}")
+    loop.check(failures)
+
+
+@bench_case
+async def missing_edge_in_end_code_count(dut):
+    # The ring drifts in lock until code 0 is 0.1 % fast for the target, so
+    # the loop slips and the code is held at 0 until the band check starts.
+    # Once the count runs, the ring moves so that the target lies at code 4,
+    # 2.6 % above code 0, where a 32-cycle count stretched by one edge would
+    # pass the target. One edge then goes missing in the count. The check
+    # must resume acquisition in the same band with the gate open.
+    table = slow_detector(parameters())
+    loop = await open_loop(dut, table)
+    loop.watch(never_cal_fail)
+    await cold_start(loop)
+    band = loop.pins["band"]
+    target = 16 * table.ref_hz
+    plain = loop_model.Blocks(table)
+    ramp = drift_to(loop, 1.001 * target / plain.ring_hz(band, 0), TRACKED_DRIFT)
+    edges = await loop.until(lambda p: p["div_gate"] and p["state"] == S_ACQ, ramp + LOCK_LIMIT)
+    assert edges is not None, "no end-code count after the drift"
+    # Drift stops here
+    loop.watchers = [watcher for watcher in loop.watchers
+                     if getattr(watcher, "__name__", "") != "drift"]
+    loop.blocks.scale = target / plain.ring_hz(band, 4)
+    loop.watch(never_flagged)
+    loop.watch(lambda loop, previous, pins:
+               loop.violation("output gate closed") if not pins["gate_en"] else None)
+    await loop.edges(6)
+    loop.drop(edges=1, runt=False)
+    edges = await loop.until(lambda p: p["prop_en"] or p["state"] != S_ACQ, CHECK_EDGES)
+    assert edges is not None, f"band check not over within {CHECK_EDGES} edges"
+    assert loop.pins["state"] == S_ACQ and loop.pins["band"] == band, \
+        f"state {loop.pins['state']} band {loop.pins['band']} after the check, not acquisition " \
+        f"in band {band}"
+    loop.check()
+    edges = await loop.until(locked, LOCK_LIMIT)
+    assert edges is not None, f"no relock within {LOCK_LIMIT} edges of the check"
+    dut._log.info(f"relock in band {loop.pins['band']} code {loop.pins['acc'] >> 9}, "
+                  f"{edges} edges after the check")
+    assert loop.pins["band"] == band, f"band moved from {band} to {loop.pins['band']}"
+    loop.check()

@@ -86,3 +86,28 @@ async def short_enable_dip_restarts(dut):
     n = await cycles_until(dut, lambda d: state(d) == S_START, 5)
     assert n is not None, "no restart after the dip"
     assert bit(dut.gate_en) == 0 and bit(dut.lock) == 0
+
+
+@cocotb.test()
+async def enable_dip_between_edges_restarts(dut):
+    # A 6 ns dip that no clock edge sees still resets the logic
+    await start(dut)
+    Divider(dut)
+    cocotb.start_soon(clock_gate(dut, close_cycles=1))
+    await lock_up(dut)
+    await FallingEdge(dut.clk)
+    await Timer(3, unit="ns")
+    dut.enable.value = 0
+    await Timer(6, unit="ns")
+    dut.enable.value = 1
+
+    for _ in range(20):
+        await Timer(1, unit="ns")
+        assert bit(dut.gate_en) == 0, "gate reopened after a 6 ns dip of enable"
+        await FallingEdge(dut.clk)
+        if state(dut) == S_OFF:
+            break
+    assert state(dut) == S_OFF, "a 6 ns dip of enable did not reset the logic"
+    n = await cycles_until(dut, lambda d: state(d) == S_START, 5)
+    assert n is not None, "no restart after the dip"
+    assert bit(dut.gate_en) == 0 and bit(dut.lock) == 0

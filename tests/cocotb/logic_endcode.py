@@ -34,6 +34,7 @@ class Counter:
         self.dut = dut
         self.mhz = mhz
         self.windows = []
+        self.stretch_ns = 0
         cocotb.start_soon(self._count())
 
     async def _count(self):
@@ -48,7 +49,8 @@ class Counter:
             await FallingEdge(dut.div_gate)
             width = get_sim_time("ns") - opened
             self.windows.append((round(width / REF_NS), held, acc(dut)))
-            dut.count.value = min(2047, int(width * self.mhz / 1000))
+            dut.count.value = min(2047, int((width + self.stretch_ns) * self.mhz / 1000))
+            self.stretch_ns = 0
 
 
 async def setup(dut, preset, mhz):
@@ -63,15 +65,20 @@ async def setup(dut, preset, mhz):
     return counter, decisions
 
 
-async def band_check(dut, counter, limit):
-    """Waits for one end-code count and checks the clamp around it."""
+async def band_check(dut, counter, limit, halves=2):
+    """Waits for the halves of one end-code count and checks the clamp
+    around each."""
     n = await cycles_until(dut, lambda d: bit(d.div_gate) and state(d) == S_ACQ, limit)
     assert n is not None, "no count with the DAC held at an end code"
-    await cycles_until(dut, lambda d: not bit(d.div_gate), 40)
-    width, before, after = counter.windows[-1]
-    assert width == 32, f"end-code count of {width} cycles"
-    assert before == after and (before >> 9) in (0, 127), \
-        f"accumulator {before:#x} to {after:#x} during the count"
+    for half in range(halves):
+        if half:
+            n = await cycles_until(dut, lambda d: bit(d.div_gate), 10)
+            assert n is not None, f"no half {half + 1} of the end-code count"
+        await cycles_until(dut, lambda d: not bit(d.div_gate), 40)
+        width, before, after = counter.windows[-1]
+        assert width == 16, f"end-code half of {width} cycles"
+        assert before == after and (before >> 9) in (0, 127), \
+            f"accumulator {before:#x} to {after:#x} during the count"
 
 
 async def restart(dut):
@@ -145,3 +152,20 @@ async def lock_clears_restart_count(dut):
     await band_check(dut, counter, 240)
     await restart(dut)
     assert bit(dut.cal_fail) == 0, "cal_fail after a lock between restarts"
+
+
+@cocotb.test()
+async def missing_edge_repeats_end_code_count(dut):
+    # One reference period more in the first half, as a missing edge gives
+    # it, would take a single 32-cycle count at 790 MHz past the 800 MHz
+    # target. The halves disagree, so both are counted again.
+    counter, decisions = await setup(dut, preset=1, mhz=790)
+    decisions.sign = 1
+    n = await cycles_until(dut, lambda d: not bit(d.lock), 200)
+    assert n is not None, "lock kept at the bottom code"
+    counter.stretch_ns = REF_NS
+    await band_check(dut, counter, 40, halves=4)
+    for _ in range(6):
+        await FallingEdge(dut.clk)
+        assert state(dut) == S_ACQ and bit(dut.gate_en) == 1, "the stretched count restarted"
+    assert bit(dut.prop_en) == 1, "acquisition not resumed after the second count"

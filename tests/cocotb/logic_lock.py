@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from harness import (S_ACQ, S_LOCK, Divider, acc, bit, cycles_until,
                      drive_decisions, lock_up, manual_start, start, state,
@@ -162,3 +162,102 @@ async def fll_slow_miscount(dut):
     n = await expect_sampling(dut, 100)
     assert n is not None, "a slow ring kept lock"
     assert int(dut.u_fll.edges.value) == 15
+
+
+# ============================================================================
+# Slips in sub-sampling
+# ============================================================================
+
+async def one_outside(dut, early, late):
+    """Toggling signs with one early or late decision at the next edge."""
+    await FallingEdge(dut.clk)
+    cocotb.start_soon(drive_decisions(dut, [(0, early, late)] +
+                                      [(n % 2, 0, 0) for n in range(200)]))
+
+
+@cocotb.test()
+async def early_in_subsampling_is_a_slip(dut):
+    await start(dut)
+    Divider(dut)
+    toggler = await lock_up(dut)
+    toggler.cancel()
+    await one_outside(dut, 1, 0)
+    n = await expect_sampling(dut, 10)
+    assert n is not None and n <= 2, f"lock fell {n} cycles after a slip"
+
+
+@cocotb.test()
+async def late_in_subsampling_is_a_slip(dut):
+    await start(dut)
+    Divider(dut)
+    toggler = await lock_up(dut)
+    toggler.cancel()
+    await one_outside(dut, 0, 1)
+    n = await expect_sampling(dut, 10)
+    assert n is not None and n <= 2, f"lock fell {n} cycles after a slip"
+
+
+async def outside_at_mode_switch(dut, first_subsampling):
+    """Lock, then early on the last sample in sampling mode or on the first
+    one in sub-sampling. Returns whether lock fell."""
+    await start(dut)
+    Divider(dut)
+    await manual_start(dut)
+    toggle = 0
+    mode_edge = None
+    for cycle in range(300):
+        await RisingEdge(dut.clk)
+        await Timer(500, unit="ps")
+        toggle ^= 1
+        dut.sign.value = toggle
+        # The sample of the edge at which mode rises is still taken in
+        # sampling mode; the next one is the first in sub-sampling.
+        if mode_edge is None and bit(dut.mode):
+            mode_edge = cycle
+        outside = mode_edge is not None and cycle == mode_edge + int(first_subsampling)
+        dut.early.value = int(outside)
+        if mode_edge is not None and cycle > mode_edge + 8:
+            break
+    assert mode_edge is not None, "no sub-sampling after lock"
+    return not bit(dut.lock)
+
+
+@cocotb.test()
+async def early_on_last_sampling_sample_is_no_slip(dut):
+    fell = await outside_at_mode_switch(dut, False)
+    assert not fell, "a sample taken in sampling mode counted as a slip"
+
+
+@cocotb.test()
+async def early_on_first_subsampling_sample_is_a_slip(dut):
+    fell = await outside_at_mode_switch(dut, True)
+    assert fell, "the first sample in sub-sampling was not a slip"
+
+
+# ============================================================================
+# FLL count stretched by a missing reference edge
+# ============================================================================
+
+@cocotb.test()
+async def fll_extra_edge_counts_again(dut):
+    # One divout edge more in a window, as a window stretched by a missing
+    # reference edge gives it, is counted again at once and is no miscount.
+    await start(dut)
+    Divider(dut)
+    await lock_up(dut)
+    n = await cycles_until(dut, lambda d: bit(d.div_restart) and bit(d.mode), 100)
+    assert n is not None, "no FLL wake"
+    for _ in range(8):
+        await RisingEdge(dut.clk)
+    await Timer(12, unit="ns")
+    dut.divout.value = 1
+    await Timer(1, unit="ns")
+    dut.divout.value = 0
+
+    n = await cycles_until(dut, lambda d: bit(d.div_restart), 20)
+    assert n is not None, "the stretched window was not counted again at once"
+    assert int(dut.u_fll.edges.value) == 17
+    for _ in range(24):
+        await FallingEdge(dut.clk)
+        assert bit(dut.lock) and bit(dut.mode), "lock lost after one extra edge"
+    assert int(dut.u_fll.edges.value) == 16

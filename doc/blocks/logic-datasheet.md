@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-pll_logic is the reference-rate controller of laostep-pll. It runs on refl (clk, 50 MHz) and holds the start-up sequencer, the automatic band and gain calibration, the integral accumulator with its second-order delta-sigma modulator and DAC decoder, lock and loss-of-lock detection, a band check at the end codes, the duty-cycled FLL, the reference-loss recovery and an eight-register block. The only other clock is divout, which drives a 6-bit edge counter whose Gray code is read in the reference domain. The RTL is synthesisable SystemVerilog with no latches, no initial blocks and no delays, and every reset is synchronous apart from the divout counter and the three flops that allow gate_en, which enable low clears at once.
+pll_logic is the reference-rate controller of laostep-pll. It runs on refl (clk, 50 MHz) and holds the start-up sequencer, the automatic band and gain calibration, the integral accumulator with its second-order delta-sigma modulator and DAC decoder, lock and loss-of-lock detection, a band check at the end codes, the duty-cycled FLL, the reference-loss recovery and an eight-register block. The only other clock is divout, which drives a 6-bit edge counter whose Gray code is read in the reference domain. The RTL is synthesisable SystemVerilog with no latches, no initial blocks and no delays, and every reset is synchronous apart from the divout counter, the three flops that allow gate_en, which enable low clears at once, and the enable dip flag, which enable low sets at once.
 
 The module hierarchy is given in the next table.
 
@@ -12,12 +12,12 @@ The module hierarchy is given in the next table.
 | pll_seq | rtl/pll_seq.sv | enable and gate shutdown, state machine, loop outputs |
 | pll_cal | rtl/pll_cal.sv | band search, gain counts, preset division, trim search |
 | pll_trim_law | rtl/pll_trim_law.sv | measured Gm against trim, relative to trim 8 |
-| pll_check | rtl/pll_check.sv | band check at a held end code |
+| pll_check | rtl/pll_check.sv | band check at a held end code, in two halves |
 | pll_integrator | rtl/pll_integrator.sv | 16-bit saturating accumulator, end-code flag |
 | pll_dsm | rtl/pll_dsm.sv | second-order error-feedback modulator, registered DAC cells |
 | pll_thermo | rtl/pll_thermo.sv | code to thermometer and binary cells |
 | pll_lockdet | rtl/pll_lockdet.sv | lock count, equal-sign run, end-code hold |
-| pll_fll | rtl/pll_fll.sv | divout counter, Gray crossing, window timing, miscount |
+| pll_fll | rtl/pll_fll.sv | divout counter, Gray crossing, window timing, recount, miscount |
 | pll_ratio | rtl/pll_ratio.sv | ratio synchroniser and registered copy |
 | pll_regs | rtl/pll_regs.sv | register file and read-back |
 | pll_sync | rtl/pll_sync.sv | two-flop synchroniser |
@@ -51,7 +51,7 @@ Every output apart from gate_en is a flop on clk rising, so it changes just afte
 | loss_clear | out | 1 | clears the refloss latch |
 | gate_en | out | 1 | output clock gate request |
 
-The sampling path updates sign, early and late at the sampling instant, which falls at refl rising. They are therefore taken on clk falling, in the middle of their valid time, and act on the accumulator at the next rising edge.
+The sampling path updates sign, early and late at the sampling instant, which falls at refl rising. They are therefore taken on clk falling, in the middle of their valid time, and act on the accumulator at the next rising edge. In sampling mode early and late come from the divider's window. In sub-sampling mode they come from the ring's own sampled tap, read by the matched delay's edges either side of the sampling instant, so either one high means the ring edge has left that window (Section 3.5).
 
 ## 3 Operation
 
@@ -117,19 +117,25 @@ Lock is lost on any of the following, and each returns the loop to acquisition i
 
 - 512 consecutive equal decisions (early counts as speed up, late as slow down),
 - the accumulator's code held at 0 or 127 for 16 cycles,
-- an FLL miscount.
+- an FLL miscount or a slip in sub-sampling mode (Section 3.5).
 
 The gate stays open through a loss of lock and a reference loss, so the core clock keeps running at the held DAC code.
 
 ### 3.4 End-code check
 
-An accumulator code held at 0 or 127 for 16 cycles in acquisition starts a band check (pll_check). The accumulator is clamped at the end code, prop_en falls and the divider runs in either mode. One 32-cycle count is taken as in Section 3.2. The target is outside the band when the count is below 32 * N at code 127, or above it at code 0.
+An accumulator code held at 0 or 127 for 16 cycles in acquisition starts a band check (pll_check). The accumulator is clamped at the end code, prop_en falls and the divider runs in either mode. The count is taken as two 16-cycle halves, each with 4 settling cycles before its window and 3 cycles before count is read, as in Section 3.2. Halves that differ by more than N/2 (N/2 rounded down) are counted again, because a reference edge that goes missing without tripping the loss detector stretches one half by about N ring cycles. The target is outside the band when the sum of two agreeing halves is below 32 * N at code 127, or above it at code 0. After the third disagreement in a row the target is taken as inside.
 
-A target inside the band resumes acquisition with the lock detector cleared. A target outside the band closes the gate (Section 3.9) and restarts from START, which calibrates again unless MANUAL is set. A second such restart without a lock between them leads to FAIL with cal_fail high instead. Lock and a ratio change clear the count of restarts.
+A target inside the band resumes acquisition with the lock detector cleared and a divider restart. The ring has run without the proportional path for the whole count, so the restart puts the window back on the ring edge nearest the sampling instant. A target outside the band closes the gate (Section 3.9) and restarts from START, which calibrates again unless MANUAL is set. A second such restart without a lock between them leads to FAIL with cal_fail high instead. Lock and a ratio change clear the count of restarts.
 
-### 3.5 FLL
+### 3.5 FLL and slips
 
 In sub-sampling mode the FLL wakes the divider 45 cycles after entry and then every 64 cycles. The wake cycle (P0) raises div_en and div_restart. The divider loads after P1 and gives its first divout edge one ring cycle before P2. The counter is sampled on the falling edges P1.5 and P17.5, half a reference period from any divout edge in lock, and exactly 16 edges between them mean the frequency is right. div_en falls at P18, and the result is taken at P19.
+
+A reference edge that goes missing without tripping the loss detector stretches a window to 17 reference periods, which reads 17. The N + 1 harmonic also reads 17 at every N from 12 to 20, but in every window. A count of 17 is therefore taken again at once, with a new wake at P20, and only a second wrong count is a miscount, which the logic acts on at P40. Every other wrong count is a miscount at P20. Because the restart puts the first divout edge in phase, the harmonic reads 15 for N - 1 and 17 for N + 1, and no divout edge comes within 2.3 ns of a window edge (N = 12, N + 1).
+
+The count cannot see a frequency error between about -3 % and +2.4 %, so the sub-sampling window catches those errors instead. In sub-sampling mode the matched delay's early and late edges, 100 to 150 ps either side of the sampling instant, read the sampled ring tap, which must be low at the first and high at the second. In lock both read inside. A ring edge that leaves the window reads early or late within a cycle, and such a decision in sub-sampling mode is a slip. A slip counts as a miscount. The decision in hand was sampled in the mode that the sampling path retimed one cycle earlier, so the logic compares it with its mode output delayed by one cycle. The last sample before the switch to sub-sampling is therefore judged by the divider's window, and the first sample after it by the tap. Decisions that the loss flag masks (Section 3.8) are never slips.
+
+A slip sampled at a reference edge is taken on the falling edge after it and acted on at the next rising edge, which lowers lock and mode and restarts the divider. At 3 % and N = 20 the edge moves 600 ps a cycle, so it has slipped about 1.8 ring periods when the logic is back in sampling mode. A ring edge that has slipped exactly one period reads inside again, which is why the harmonics are left to the count.
 
 ### 3.6 Forced modes
 
@@ -137,7 +143,7 @@ CONTROL bit 1 forces the mode given by bit 2 while the loop is in acquisition or
 
 ### 3.7 Divider restart
 
-div_restart is high for exactly one cycle, on every rise of div_en, every entry into sampling mode, every entry into acquisition and every FLL wake. It is never high while div_en is low.
+div_restart is high for exactly one cycle, on every rise of div_en, every entry into sampling mode, every entry into acquisition, every return to acquisition after a band check and every FLL wake. It is never high while div_en is low.
 
 ### 3.8 Reference loss
 
@@ -147,7 +153,7 @@ In LOSS the accumulator holds, counts and calibration stop, prop_en and lock fal
 
 ### 3.9 Enable fall and closing
 
-gate_en falls as soon as enable falls, without a clock. When enable is seen low after its two flops, the logic freezes. Band, DAC code, bias and the other outputs hold until gate_ack, through two flops, shows the gate closed, or for four reference cycles without an acknowledge, and the logic is then reset. A ring that is not running cannot produce a short pulse, so a missing acknowledge is taken as closed. gate_en can rise again only after enable has been high for two clk edges and the sequencer runs, so a short low pulse on enable cannot reopen the gate while the logic resets. Such a pulse still completes the shutdown and restarts from START.
+gate_en falls as soon as enable falls, without a clock. When enable is seen low after its two flops, the logic freezes. Band, DAC code, bias and the other outputs hold until gate_ack, through two flops, shows the gate closed, or for four reference cycles without an acknowledge, and the logic is then reset. A ring that is not running cannot produce a short pulse, so a missing acknowledge is taken as closed. gate_en can rise again only after enable has been high for two clk edges and the sequencer runs, so a short low pulse on enable cannot reopen the gate while the logic resets. Such a pulse still completes the shutdown and restarts from START. A dip that falls between two clk edges, which the synchroniser never sees, sets a flag without a clock. The flag reaches the sequencer through two flops, two edges after the dip as a longer low would, so the dip also completes the shutdown. The flag clears while the logic is in reset.
 
 Every restart passes through the closing state (state 7). A ratio change, or an end-code check that finds the target outside the band, lowers gate_en, turns the divider and prop_en off and holds band and DAC code until the acknowledge shows the gate closed or four cycles have passed without one. The logic then enters START, or FAIL after a second end-code restart.
 
@@ -189,7 +195,7 @@ The state field is coded as in the next table.
 
 ## 6 Timing
 
-The logic has two clocks, clk (20 ns) and divout (about 110 MHz at most, at N = 12 in the fastest band). They are asynchronous. The only crossing is the Gray-coded 6-bit count, sampled by two flops on clk falling. The divout counter is cleared asynchronously from the run flop while the logic is in reset, when the divider is off. Flops on clk falling are used for sign, early, late and loss and for the Gray synchroniser, which gives half-cycle paths of 10 ns. count is read only after it has been stable for 3 cycles. enable, ratio, loss and gate_ack enter through two-flop synchronisers. enable also reaches gate_en through one AND gate and clears the three flops that allow gate_en asynchronously, so gate_en falls without a clock edge.
+The logic has two clocks, clk (20 ns) and divout (about 110 MHz at most, at N = 12 in the fastest band). They are asynchronous. The only crossing is the Gray-coded 6-bit count, sampled by two flops on clk falling. The divout counter is cleared asynchronously from the run flop while the logic is in reset, when the divider is off. Flops on clk falling are used for sign, early, late and loss and for the Gray synchroniser, which gives half-cycle paths of 10 ns. count is read only after it has been stable for 3 cycles. enable, ratio, loss and gate_ack enter through two-flop synchronisers. enable also reaches gate_en through one AND gate and clears the three flops that allow gate_en asynchronously, so gate_en falls without a clock edge. enable low sets the dip flag asynchronously, and the flag crosses into the clk domain through two flops.
 
 ## 7 Co-simulation
 
@@ -227,20 +233,20 @@ The cocotb benches drive the ports of pll_logic directly in Icarus and are run f
 | Test | Cases |
 |---|---|
 | tests/test_logic_dsm.py | mean_follows_accumulator, second_order_shaping, thermometer_decode, decision_direction |
-| tests/test_logic_lock.py | lock_after_64_toggling, runs_of_seventeen_never_lock, runs_of_sixteen_lock, early_restarts_lock_count, run_of_512_loses_lock, limit_hold_loses_lock, fll_counts_and_miscount, fll_slow_miscount |
+| tests/test_logic_lock.py | lock_after_64_toggling, runs_of_seventeen_never_lock, runs_of_sixteen_lock, early_restarts_lock_count, run_of_512_loses_lock, limit_hold_loses_lock, fll_counts_and_miscount, fll_slow_miscount, early_in_subsampling_is_a_slip, late_in_subsampling_is_a_slip, early_on_last_sampling_sample_is_no_slip, early_on_first_subsampling_sample_is_a_slip, fll_extra_edge_counts_again |
 | tests/test_logic_modes.py | forced_modes_from_lock, forced_sampling_in_fll_window, forced_modes_in_acquisition, miscount_ends_forced_subsampling, miscount_beats_control_write, register_read_back, preset_fraction_loads_below_the_code |
-| tests/test_logic_enable.py | gate_closes_before_reset, gate_timeout_without_ring, short_enable_dip_restarts |
+| tests/test_logic_enable.py | gate_closes_before_reset, gate_timeout_without_ring, short_enable_dip_restarts, enable_dip_between_edges_restarts |
 | tests/test_logic_ratio.py | skewed_bits_never_taken, illegal_ratio_fails_and_gates, new_ratio_gates_and_restarts |
 | tests/test_logic_loss.py | dropout_in_lock, loss_set_again_waits, dropout_in_calibration_resumes, returning_decisions_masked, loss_cleared_in_failure |
 | tests/test_logic_cal.py | search_and_preset, preset_out_of_range_moves_band, unreachable_target_fails, low_target_in_slowest_band, high_target_in_fastest_band, middle_target_off_the_line, high_gain_keeps_lock_step, low_gain_scales_steps_up, missing_edge_repeats_gain_count, loss_in_gain_count_holds_dac |
-| tests/test_logic_endcode.py | target_above_band_restarts_then_fails, target_inside_band_resumes, lock_clears_restart_count |
+| tests/test_logic_endcode.py | target_above_band_restarts_then_fails, target_inside_band_resumes, lock_clears_restart_count, missing_edge_repeats_end_code_count |
 | tests/test_logic_reset.py | parsing of the reset test's log, known answers and malformed logs |
-| tests/test_logic_bench.py | parsing of the logic bench's results, the cases target_above_every_band, dropout_in_lock and harmonics_n16 on the RTL, and harmonics_n16 on the RTL with the planted fault fll_miscount_ignored, which must fail with miscount escapes |
+| tests/test_logic_bench.py | parsing of the logic bench's results, the cases target_above_every_band, dropout_in_lock, harmonics_n16, ring_step_half_percent and missing_edge_in_fll_window on the RTL, harmonics_n16 on the RTL with the planted fault fll_miscount_ignored and ring_step_half_percent with the planted fault slip_ignored, each of which must fail with miscount escapes |
 | tests/test_logic_cosim.py | register write, read-back and mode change through d_cosim in ngspice |
 
 The reset test (benches/reset.py with benches/reset_tb.sv) builds eight instances of the RTL, each from the unknown power-up state, and holds enable low in all of them with the reference running. The other inputs are all low, all high, gate_ack high, gate_ack and loss high, two alternating bit patterns, and two random patterns that change twice a cycle from fixed seeds. After eight reference cycles the 43 output bits of every instance are checked on each of the next 24 falling edges of clk, and the test prints `unknown_outputs = N`, the number of instance and bit pairs that were unknown on any of them.
 
-The logic bench (benches/logic.py with tests/cocotb/logic_bench.py) runs the RTL in Icarus against the sampled loop model on the measured block table at tt (tests/cases/model_parameters_tt.json). Its 35 cases are listed in the next table.
+The logic bench (benches/logic.py with tests/cocotb/logic_bench.py) runs the RTL in Icarus against the sampled loop model on the measured block table at tt (tests/cases/model_parameters_tt.json). In sub-sampling mode the model reads the ring's tap 100 ps either side of the sampling instant (subsampling_window_s), which stands for the sampling path's window until its bench gives the figure. The missing-edge cases take the loss delay of the ss table (47.2 ns), under which one missing edge (40 ns) does not trip the detector. Its 46 cases are listed in the next table.
 
 | Group | Cases |
 |---|---|
@@ -255,7 +261,20 @@ The logic bench (benches/logic.py with tests/cocotb/logic_bench.py) runs the RTL
 | end codes | drift_to_top_code, drift_to_bottom_code, relock_near_top_code, relock_near_bottom_code |
 | trim | trim_at_high_gain_end, trim_at_low_gain_end |
 | jitter and drift | lock_held_with_ring_jitter, calibrated_cold_running_hot, calibrated_hot_running_cold |
+| slips | ring_step_half_percent, ring_step_one_percent, ring_step_two_percent, ring_step_three_percent, reference_step_half_percent, reference_step_one_percent, reference_step_two_percent, reference_step_three_percent, ring_ramp_one_percent |
+| missing edge | missing_edge_in_fll_window, missing_edge_in_end_code_count |
 
-The bench prints `failures = N`, the number of failed cases, and `miscount_escapes = N`, the number of FLL windows with a wrong count after which the logic stayed in sub-sampling mode. The run of `signoff sim signoff/pll.toml logic` on 21 December gave failures = 0 and miscount_escapes = 0.
+Each step case steps the ring or the reference by the named share in both directions, each from its own cold start after 100 cycles of sub-sampling lock. The ramp slows the ring by 1 % over 1,000 cycles from lock. The logic must be back in sampling mode with lock low before the ring edge has slipped two ring periods from its place at the last sample inside the window, and must then relock and hold lock for 200 cycles. missing_edge_in_fll_window drops one edge in the middle of an FLL window, and lock and sub-sampling must hold. missing_edge_in_end_code_count drifts the ring in lock until the code is held at 0, then moves the target to code 4, 2.6 % above code 0, and drops one edge in the first half of the band check. The check must resume acquisition in the same band with the gate open, and the loop must relock.
+
+The bench prints `failures = N`, the number of failed cases, each listed as a miss with its reason, and `miscount_escapes = N`. The escapes are the FLL windows with a wrong count after which the logic stayed in sub-sampling mode (past P20, or past P40 for a count of 17), and the slips, samples outside the sub-sampling window while the logic runs acquisition or lock with the loss latch clear, after which the logic still showed lock or sub-sampling one edge later. The run of `signoff sim signoff/pll.toml logic` on 21 December gave failures = 0 and miscount_escapes = 0. The step cases of that run are given in the next table, with the slip in ring periods when the logic was back in sampling mode and the cycles from there to sub-sampling lock. Every step left sub-sampling 3 or 4 cycles after it. The ramp left sub-sampling four times, each time with the edge slipped at most 0.02 ring periods past its last sample inside the window, and was locked when the ramp ended. missing_edge_in_fll_window read 17 in the stretched window and held lock, and missing_edge_in_end_code_count relocked at code 4 of band 3, 720 cycles after the check.
+
+| Step | Ring slip, + | Ring slip, - | Ring relock, + | Ring relock, - | Reference slip, + | Reference slip, - | Reference relock, + | Reference relock, - |
+|---|---|---|---|---|---|---|---|---|
+| 0.5 % | 0.13 | 0.13 | 197  | 173  | 0.12 | 0.14 | 172  | 177  |
+| 1 %   | 0.29 | 0.29 | 386  | 391  | 0.28 | 0.30 | 388  | 396  |
+| 2 %   | 0.61 | 0.60 | 1146 | 1213 | 0.59 | 0.63 | 1173 | 1172 |
+| 3 %   | 0.99 | 0.92 | 2239 | 2668 | 0.90 | 1.02 | 2412 | 2457 |
+
+The relocks after 2 and 3 % steps take 1,100 to 2,700 cycles in the model, whose sampling-mode window keeps the whole phase error accumulated since the last divider restart. The divider's window in silicon repeats every divider period, so these relock times are not yet a property of the circuit.
 
 forced_sampling_entry forces sampling mode twice from a sub-sampling lock and checks the first 32 samples after each entry. The sampling path masks the first of them, whose divider window is not yet running, so every sample reads inside. The RTL takes the masked sample like any sample inside the window, as a decision by sign alone. On the loop model without the mask the case fails at the first sample of each entry.

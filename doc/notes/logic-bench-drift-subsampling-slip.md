@@ -27,3 +27,5 @@ case passes (`python3 benches/logic.py`, 21 December, failures = 0), but the
 dead band itself is unchanged, so the pass may again rest on the timing of a
 count. A window longer than 16 cycles, or a lock step scaled with the local
 gain, would close the gap, and neither is built.
+
+The slip rule now closes the gap. In sub-sampling mode the qualifier reads the ring's own tap either side of the sampling instant, and a sample outside that window counts as a miscount (logic datasheet, Section 3.5).
