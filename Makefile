@@ -17,7 +17,7 @@ JOBS      ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: setup tools rtl test signoff check lock lock-full agreement model-cases design clean
+.PHONY: setup tools rtl sta test signoff check lock lock-full agreement model-cases design clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -39,6 +39,11 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s pll_logic $(RTL)
+
+# Yosys map on sky130_fd_sc_hd and OpenSTA at ss_100C_1v60 and ff_n40C_1v95,
+# before placement and with no wire load
+sta:
+	flow/run_sta.sh $(BUILD)/sta
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

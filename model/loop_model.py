@@ -30,7 +30,11 @@ Assumptions, each a simplification of the transistor loop:
 - Without a reference the logic stops, so the DAC holds its last
   instantaneous code.
 - The logic follows the RTL at the level of reference cycles, and its
-  constants and register defaults are those of LogicSettings.
+  constants and register defaults are those of LogicSettings. A sample
+  reaches the accumulator two edges after the one that took it, because
+  the falling-edge capture is retimed on the rising edge, and the DAC one
+  edge later, because the modulator takes the registered accumulator. The
+  step is registered, so it follows the state and trim one edge late.
 - The linear closed loop takes the comparator and accumulator as a gain,
   the bang-bang gain sqrt(2/pi)/sigma at an edge jitter sigma of
   BANG_BANG_SIGMA_S (the total of the loop's jitter budget), because a sign
@@ -49,8 +53,10 @@ from model.parameters import Parameters
 # Constants
 # ============================================================================
 
-ACC_BITS          = 16
-FRACTION_BITS     = 9
+ACC_BITS          = 20
+FRACTION_BITS     = 13
+# The acquisition step register counts in 1/512 LSB, sixteen accumulator units
+ACQUIRE_STEP_SHIFT = 4
 ACC_MAX           = (1 << ACC_BITS) - 1
 CODE_MAX          = 127
 LINEAR_SPAN_V     = 0.15
@@ -427,8 +433,8 @@ class LogicSettings:
 
     start_wait:     int   = 50
     start_min:      int   = 4
-    step_acquire:   int   = 16
-    step_lock:      int   = 1
+    step_acquire:   int   = 8
+    step_lock:      int   = 8
     gain_nominal:   float = 52 / 256
     trim_law:       tuple = tuple(value / 256 for value in RTL_TRIM_LAW)
 
@@ -677,6 +683,8 @@ class Logic:
         self.detect_clear = True
 
         self.fall = {"sign": 0, "early": 0, "late": 0, "loss": 0}
+        self.held = dict(self.fall)
+        self.step_held = 0
         self.loss_sync = [0, 0]
         self.count_sync = 0
         self.fll_phase = 0
@@ -693,7 +701,8 @@ class Logic:
         value = self.s.step_lock if lock_step else self.s.step_acquire
         if value == 0:
             return 0
-        return max(1, int(math.floor(value * self.s.trim_law[self.trim] + 0.5)))
+        scaled = max(1, int(math.floor(value * self.s.trim_law[self.trim] + 0.5)))
+        return scaled if lock_step else scaled << ACQUIRE_STEP_SHIFT
 
     def dsm(self):
         # Error feedback, NTF (1 - z^-1)^2, clipped at the output only
@@ -728,12 +737,12 @@ class Logic:
         s = self.s
         pins = self.pins
 
-        # Input capture
+        # Input capture, retimed on the rising edge
         loss_sync = self.loss_sync[1]
-        fall = self.fall
-        loss_fall = fall["loss"]
-        up = 1 if fall["early"] or (not fall["late"] and not fall["sign"]) else 0
-        in_window = not fall["early"] and not fall["late"]
+        held = self.held
+        loss_fall = held["loss"]
+        up = 1 if held["early"] or (not held["late"] and not held["sign"]) else 0
+        in_window = not held["early"] and not held["late"]
         count_sync = self.count_sync
         state = self.state
         checking = self.check is not None
@@ -824,7 +833,12 @@ class Logic:
             div_en = False
 
         # Integral path
+        # The modulator takes the accumulator as it was before this edge, and
+        # the step register what this edge's state and trim chose.
         integrate = state in (ACQ, LOCK) and not loss_sync and not loss_fall and not checking
+        step_next = self.step_size(state == LOCK)
+        at_limit = (self.acc >> FRACTION_BITS) in (0, CODE_MAX)
+        self.dsm()
         if state == START:
             self.acc = 64 << FRACTION_BITS
         elif cal_active:
@@ -834,10 +848,10 @@ class Logic:
                 self.cal.code = code
             self.acc = code << FRACTION_BITS
         elif integrate:
-            step = self.step_size(state == LOCK)
+            step = self.step_held
             self.acc = min(self.acc + step, ACC_MAX) if up else max(self.acc - step, 0)
-        self.dsm()
-        self.lockdet(up, in_window, (self.acc >> FRACTION_BITS) in (0, CODE_MAX),
+        self.step_held = step_next
+        self.lockdet(up, in_window, at_limit,
                      hold=checking or loss_sync or loss_fall)
 
         # Registers
@@ -888,7 +902,8 @@ class Logic:
                      "trim": self.trim, "div_en": int(div_en), "div_restart": int(div_restart),
                      "div_gate": int(gate), "gate_en": gate_en, "loss_clear": int(loss_clear)}
 
-        # Flops on the falling edge after this one
+        # Flops on the falling edge after this one, and their retiming here
+        self.held = self.fall
         self.loss_sync = [inputs["loss"], self.loss_sync[0]]
         self.fall = {"sign": inputs["sign"], "early": inputs["early"], "late": inputs["late"],
                      "loss": inputs["loss"]}
@@ -990,14 +1005,15 @@ def closed_loop(beta, integral, mirror_tau_s, reference_s, kick_share=1.0):
     beta is the proportional correction per cycle, integral the code move
     per cycle and second of error times the edge move per cycle and code
     (step * bang-bang gain * G). The decision at edge k reaches the
-    accumulator at k + 1, and the code acts through the mirror from there.
+    accumulator at k + 2 and the DAC at k + 3, and the code acts through the
+    mirror from there.
     """
     z = control.tf([1, 0], [1], reference_s)
     decay = math.exp(-reference_s / mirror_tau_s)
     share = mirror_tau_s / reference_s * (1 - decay)
     mirror = (1 - share) + share * (1 - decay) * z ** -1 / (1 - decay * z ** -1)
     proportional = beta * (kick_share + (1 - kick_share) * z ** -1)
-    correction = proportional + integral * mirror * z ** -1 / (1 - z ** -1)
+    correction = proportional + integral * mirror * z ** -3 / (1 - z ** -1)
     return control.minreal(correction / (z - 1 + correction), verbose=False)
 
 

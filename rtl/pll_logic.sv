@@ -59,8 +59,7 @@ module pll_logic (
   logic late_fall;
 
   // The loss latch is set while the reference is missing, so the falling
-  // edge after the first returning edge sees it settled. It masks that
-  // edge's decision two cycles before loss_sync can.
+  // edge after the first returning edge sees it settled.
   logic loss_fall;
 
   always_ff @(negedge clk) begin
@@ -70,11 +69,27 @@ module pll_logic (
     loss_fall  <= loss;
   end
 
+  // Every falling-edge sample is taken again on clk rising, so no logic
+  // hangs on a half-cycle path. The decision is one cycle later, and the
+  // loss sample still masks the first returning edge's decision, which
+  // is delayed with it.
+  logic sign_held;
+  logic early_held;
+  logic late_held;
+  logic loss_held;
+
+  always_ff @(posedge clk) begin
+    sign_held  <= sign_fall;
+    early_held <= early_fall;
+    late_held  <= late_fall;
+    loss_held  <= loss_fall;
+  end
+
   logic up;
   logic in_window;
 
-  assign up     = early_fall || (!late_fall && !sign_fall);
-  assign in_window = !early_fall && !late_fall;
+  assign up        = early_held || (!late_held && !sign_held);
+  assign in_window = !early_held && !late_held;
 
   // ==========================================================================
   // Ratio
@@ -97,6 +112,11 @@ module pll_logic (
   // Registers
   // ==========================================================================
 
+  // Accumulator and step widths
+  localparam int ACC_BITS      = 20;
+  localparam int FRACTION_BITS = 13;
+  localparam int STEP_BITS     = 13;
+
   logic       writes_open;
   logic       clear_force;
   logic [7:0] status;
@@ -111,8 +131,7 @@ module pll_logic (
   logic [7:0] reg_preset_fraction;
   logic [7:0] reg_step_acquire;
   logic [7:0] reg_step_lock;
-  logic [15:0] acc;
-  logic [15:0] acc_next;
+  logic [ACC_BITS-1:0] acc;
 
   pll_regs u_regs (
     .clk          (clk),
@@ -124,7 +143,7 @@ module pll_logic (
     .status       (status),
     .band_active  (band),
     .trim_active  (trim),
-    .code_active  (acc[15:9]),
+    .code_active  (acc[ACC_BITS-1 -: 7]),
     .read_data    (reg_rdata),
     .manual       (manual),
     .force_enable (force_enable),
@@ -171,7 +190,7 @@ module pll_logic (
     .enable_sync    (enable_sync),
     .ack_sync       (ack_sync),
     .loss_sync      (loss_sync),
-    .loss_fall      (loss_fall),
+    .loss_fall      (loss_held),
     .ratio_valid    (ratio_valid),
     .ratio_changed  (ratio_changed),
     .manual         (manual),
@@ -269,7 +288,7 @@ module pll_logic (
   pll_check u_check (
     .clk     (clk),
     .active  (check_active),
-    .top     (acc[15]),
+    .top     (acc[ACC_BITS-1]),
     .ratio   (div_ratio),
     .count   (count),
     .gate    (check_gate),
@@ -287,10 +306,11 @@ module pll_logic (
   localparam logic [2:0] BAND_RESET = 3'd4;
   localparam logic [3:0] TRIM_RESET = 4'd8;
 
-  logic       scaled;
-  logic [8:0] trim_scale;
-  logic [7:0] step_register;
-  logic [7:0] step;
+  logic                 scaled;
+  logic [8:0]           trim_scale;
+  logic [7:0]           step_register;
+  logic [8:0]           step_scaled;
+  logic [STEP_BITS-1:0] step;
 
   always_ff @(posedge clk) begin
     if (!run) begin
@@ -315,21 +335,30 @@ module pll_logic (
   // every trim.
   pll_trim_law u_law (.trim(trim), .scale(trim_scale));
 
-  function automatic logic [7:0] scale_step(input logic [7:0] value, input logic [8:0] scale);
+  function automatic logic [8:0] scale_step(input logic [7:0] value, input logic [8:0] scale);
     logic [16:0] product;
     product = 17'(value) * 17'(scale) + 17'd128;
     if (value == 8'd0)
-      return 8'd0;
-    else if (product[16])
-      return 8'd255;
-    else if (product[15:8] == 8'd0)
-      return 8'd1;
+      return 9'd0;
+    else if (product[16:8] == 9'd0)
+      return 9'd1;
     else
-      return product[15:8];
+      return product[16:8];
   endfunction
 
   assign step_register = use_lock_step ? reg_step_lock : reg_step_acquire;
-  assign step          = scaled ? scale_step(step_register, trim_scale) : step_register;
+  assign step_scaled   = scaled ? scale_step(step_register, trim_scale) : 9'(step_register);
+
+  // Step register
+  // The select and the multiply end here, so the step reaches the
+  // accumulator one cycle after the state and trim that chose it. The
+  // acquisition step counts in 1/512 LSB, sixteen accumulator units.
+  always_ff @(posedge clk) begin
+    if (!run)
+      step <= '0;
+    else
+      step <= use_lock_step ? STEP_BITS'(step_scaled) : STEP_BITS'({step_scaled, 4'd0});
+  end
 
   // ==========================================================================
   // Integral path
@@ -337,7 +366,11 @@ module pll_logic (
 
   logic at_limit;
 
-  pll_integrator u_integrator (
+  pll_integrator #(
+    .ACC_BITS      (ACC_BITS),
+    .FRACTION_BITS (FRACTION_BITS),
+    .STEP_BITS     (STEP_BITS)
+  ) u_integrator (
     .clk       (clk),
     .run       (run),
     .hold      (freeze),
@@ -348,15 +381,17 @@ module pll_logic (
     .up        (up),
     .step      (step),
     .acc       (acc),
-    .acc_next  (acc_next),
     .at_limit  (at_limit)
   );
 
-  pll_dsm u_dsm (
+  pll_dsm #(
+    .ACC_BITS      (ACC_BITS),
+    .FRACTION_BITS (FRACTION_BITS)
+  ) u_dsm (
     .clk   (clk),
     .run   (run),
     .hold  (freeze),
-    .acc   (acc_next),
+    .acc   (acc),
     .code  (code),
     .therm (therm),
     .bin   (bin)

@@ -45,8 +45,8 @@ module pll_regs (
   localparam logic [2:0] BAND_RESET     = 3'd4;
   localparam logic [3:0] TRIM_RESET     = 4'd8;
   localparam logic [6:0] PRESET_RESET   = 7'd64;
-  localparam logic [7:0] STEP_ACQ_RESET = 8'd16;
-  localparam logic [7:0] STEP_LCK_RESET = 8'd1;
+  localparam logic [7:0] STEP_ACQ_RESET = 8'd8;
+  localparam logic [7:0] STEP_LCK_RESET = 8'd8;
 
   // ==========================================================================
   // Writes

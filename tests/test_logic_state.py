@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic_state  # noqa: E402
 from logic_state import StateError  # noqa: E402
+from model import loop_model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TESTBENCH = CASES / "logic_state_tb.sv"
@@ -126,7 +127,7 @@ def test_flop_list_covers_every_clocked_block(tmp_path):
     flops, _ = logic_state.read_rtl(logic_state.rtl_sources(), tmp_path)
     listed = {flop.name: flop.width for flop in flops}
     for name, width in (("sign_fall", 1), ("u_fll.gray_sync", 6), ("u_fll.divout_binary", 6),
-                        ("u_seq.state", 3), ("u_integrator.acc", 16),
+                        ("u_seq.state", 3), ("u_integrator.acc", 20),
                         ("u_regs.preset_fraction", 8)):
         assert listed.get(name) == width, name
 
@@ -239,8 +240,10 @@ def test_changed_flop_changes_the_run(bench, saved):
     run = bench[0]
 
     # Code LSB of the accumulator
+    bit = -(loop_model.FRACTION_BITS + 1)
+
     def flip(lines):
-        return [line[:-10] + ("1" if line[-10] == "0" else "0") + line[-9:]
+        return [line[:bit] + ("1" if line[bit] == "0" else "0") + line[bit + 1:]
                 if line.startswith("u_integrator.acc ") else line for line in lines]
 
     changed = rewrite(saved, run / "changed.state", flip)

@@ -333,12 +333,13 @@ def test_mask_waits_for_the_next_falling_edge():
 
 def test_dsm_mean_is_the_accumulator():
     logic = lm.Logic(16, lm.LogicSettings())
-    logic.acc = (46 << 9) + 300
+    unit = 1 << lm.FRACTION_BITS
+    logic.acc = 46 * unit + 4811
     codes = []
     for _ in range(4096):
         logic.dsm()
         codes.append(logic.code)
-    assert np.mean(codes[16:]) == pytest.approx(logic.acc / 512, abs=1 / 256)
+    assert np.mean(codes[16:]) == pytest.approx(logic.acc / unit, abs=1 / 256)
     assert set(codes[16:]) <= set(range(44, 50))
 
 
@@ -347,7 +348,80 @@ def test_step_is_never_below_one():
     logic.trim = 0
     assert logic.step_size(lock_step=True) == 1
     logic.trim = 15
-    assert logic.step_size(lock_step=False) == 5
+    assert logic.step_size(lock_step=False) == 5 << lm.ACQUIRE_STEP_SHIFT
+
+
+def test_fraction_width():
+    """Thirteen fraction bits under a 7-bit code, so the default lock step
+    of 8 units is 1/1024 LSB and stays 7 to 9 units over the trim law."""
+    assert lm.FRACTION_BITS == 13
+    assert lm.ACC_MAX == (128 << lm.FRACTION_BITS) - 1
+    settings = lm.LogicSettings()
+    logic = lm.Logic(16, settings)
+    steps = []
+    for trim in range(16):
+        logic.trim = trim
+        steps.append(logic.step_size(lock_step=True))
+    assert steps[8] == 8
+    assert min(steps) == 7 and max(steps) == 9
+    logic.trim = 8
+    assert logic.step_size(lock_step=False) == settings.step_acquire << lm.ACQUIRE_STEP_SHIFT
+
+
+def decisions_to_code(cycles, up_at):
+    """Accumulator and DAC code after each edge, for a logic held in lock
+    with an up decision sampled at edge up_at and down decisions elsewhere."""
+    logic = lm.Logic(16, lm.LogicSettings())
+    logic.state, logic.trim = lm.LOCK, 8
+    logic.acc = 64 << lm.FRACTION_BITS
+    logic.step_held = logic.step_size(lock_step=True)
+    accs, codes = [], []
+    for edge in range(cycles):
+        inputs = {"sign": 0 if edge == up_at else 1, "early": 0, "late": 0, "loss": 0,
+                  "count": 0, "divout_edges": 0}
+        logic.step(inputs)
+        accs.append(logic.acc)
+        codes.append(logic.code)
+    return accs, codes
+
+
+def test_decision_reaches_accumulator_two_edges_after_its_sample():
+    accs, _ = decisions_to_code(12, up_at=5)
+    moves = np.diff(accs)
+    step = lm.Logic(16).step_size(lock_step=True)
+    assert list(moves[5:10]) == [-step, +step, -step, -step, -step]
+
+
+def test_modulator_takes_the_registered_accumulator():
+    """The code after an edge comes from the accumulator before it."""
+    logic = lm.Logic(16, lm.LogicSettings())
+    logic.state = lm.LOCK
+    logic.acc = (70 << lm.FRACTION_BITS)
+    logic.step_held = 1 << lm.FRACTION_BITS
+    inputs = {"sign": 1, "early": 0, "late": 0, "loss": 0, "count": 0, "divout_edges": 0}
+    logic.fall = logic.held = {"sign": 1, "early": 0, "late": 0, "loss": 0}
+    logic.step(inputs)
+    assert logic.acc == 69 << lm.FRACTION_BITS
+    assert logic.code == 70
+    logic.step(inputs)
+    assert logic.code == 69
+
+
+def test_step_register_follows_the_state_one_edge_late():
+    logic = lm.Logic(16, lm.LogicSettings())
+    logic.state, logic.trim = lm.ACQ, 8
+    logic.acc = 64 << lm.FRACTION_BITS
+    acquire = logic.step_size(lock_step=False)
+    logic.step_held = acquire
+    inputs = {"sign": 0, "early": 0, "late": 0, "loss": 0, "count": 0, "divout_edges": 0}
+    logic.step(inputs)
+    logic.state = lm.LOCK
+    before = logic.acc
+    logic.step(inputs)
+    assert logic.acc - before == acquire
+    before = logic.acc
+    logic.step(inputs)
+    assert logic.acc - before == logic.step_size(lock_step=True)
 
 
 @pytest.mark.parametrize("scale, expected", [(1.0, 8), (1.25, 5), (0.8, 12)])
@@ -442,8 +516,8 @@ def test_target_beyond_end_count_moves_band():
     p = curved(3, 16, 4, spacing=0.75)
     loop = lm.Loop(p, 16, 0.0, settings_for(p))
     codes = []
-    loop.run_until(lambda run: codes.append((run.logic.band, run.logic.pins["code"])) or
-                   run.logic.state in (lm.ACQ, lm.FAIL), 1500)
+    loop.run_until(lambda run: codes.append((run.logic.band, run.logic.acc >> lm.FRACTION_BITS))
+                   or run.logic.state in (lm.ACQ, lm.FAIL), 1500)
     assert loop.logic.state == lm.ACQ and loop.logic.band == 4
     assert (3, 8) in codes and (4, 8) not in codes and (4, 119) not in codes
     assert abs(loop.logic.cal.preset - lm.Blocks(p).code_for(4, 800e6)) <= 1.5
@@ -466,7 +540,7 @@ def test_lock_from_a_preset_off_target(shift):
     code = round(ideal_code(p)) + shift
     loop = lm.Loop(p, 16, 0.0, settings_for(p), preset_code=code)
     loop.run_until(lambda run: run.logic.state == lm.ACQ, 600)
-    assert loop.logic.acc >> 9 == code
+    assert loop.logic.acc >> lm.FRACTION_BITS == code
     cycles = loop.run_until(lm.in_subsampling, 3000)
     assert cycles is not None
 
@@ -560,7 +634,7 @@ def test_locked_state_and_edge_response():
     settings = settings_for(p)
     state = lm.locked_state(p, 16, settings)
     assert set(state) >= {"code", "fraction", "vctl_v", "iint_v", "trim", "band"}
-    assert abs(state["code"] + state["fraction"] / 512 - ideal_code(p)) < 1.0
+    assert abs(state["code"] + state["fraction"] / (1 << lm.FRACTION_BITS) - ideal_code(p)) < 1.0
     assert 0.9 < state["vctl_v"] < 1.15
 
     # A later reference puts the ring's edge early, and the loop pulls it

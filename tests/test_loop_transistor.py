@@ -26,12 +26,15 @@ SINK    = "@m.xn.msky130_fd_pr__nfet_01v8[id]"
 # Locked logic
 # ----------------------------------------------------------------------------
 
+UNIT = 1 << loop_model.FRACTION_BITS
+
+
 def test_accumulator_of_a_locked_state():
-    assert loop.accumulator({"code": 83, "fraction": 410}) == 83 * 512 + 410
-    assert loop.accumulator({"code": 5.0, "fraction": 0.0}) == 5 * 512
+    assert loop.accumulator({"code": 83, "fraction": 4101}) == 83 * UNIT + 4101
+    assert loop.accumulator({"code": 5.0, "fraction": 0.0}) == 5 * UNIT
 
 
-@pytest.mark.parametrize("code, fraction", [(128, 0), (-1, 0), (83, 512), (83, 0.8),
+@pytest.mark.parametrize("code, fraction", [(128, 0), (-1, 0), (83, UNIT), (83, 0.8),
                                             (83.5, 10), ("83", 10)])
 def test_accumulator_out_of_range_fails(code, fraction):
     with pytest.raises(loop.LoopError):
@@ -39,10 +42,13 @@ def test_accumulator_out_of_range_fails(code, fraction):
 
 
 def test_logic_saved_in_lock_at_the_target(tmp_path):
-    target = {"band": 5, "trim": 11, "code": 70, "fraction": 301}
+    target = {"band": 5, "trim": 11, "code": 70, "fraction": 4811}
     saved, levels, flops = loop.lock_logic(tmp_path, target)
     _, values = logic_state.read_state(saved, flops)
-    assert int(values["u_integrator.acc"], 2) == 70 * 512 + 301
+    assert int(values["u_integrator.acc"], 2) == 70 * UNIT + 4811
+
+    # The lock step that calibration gives at trim 11, 8 units scaled by 275/256
+    assert int(values["step"], 2) == 9 and int(values["u_regs.step_lock"], 2) == 9
     assert int(values["band"], 2) == 5 and int(values["trim"], 2) == 11
     assert values["u_seq.mode"] == "1" and values["u_seq.lock"] == "1"
     assert values["u_seq.acq"] == "0" and values["u_seq.div_en"] == "0"
@@ -262,7 +268,7 @@ def test_step_from_a_held_error_starts_off_the_balance(tt_lock):
     assert np.max(np.abs(held - balanced)) > 1e-12
 
 
-@pytest.mark.parametrize("change", [{"acc": -1}, {"acc": 1 << 16}, {"code": float("nan")},
+@pytest.mark.parametrize("change", [{"acc": -1}, {"acc": 1 << 20}, {"code": float("nan")},
                                     {"held_v": None}, {"fit_error": "x"}])
 def test_step_from_a_garbled_lock_fails(tt_lock, change):
     parameters, start = tt_lock
@@ -290,7 +296,7 @@ def synthetic_bench(tmp_path, monkeypatch, step=50e-12):
     bench.flops = []
     acc = state["code"] << loop_model.FRACTION_BITS | state["fraction"]
     monkeypatch.setattr(logic_state, "read_state",
-                        lambda path, flops: (0, {"u_integrator.acc": format(acc, "016b")}))
+                        lambda path, flops: (0, {"u_integrator.acc": format(acc, "020b")}))
     bench.runs = {}
     for name, (time, waves) in (("switch", decks.switch_deck()),
                                 ("step", decks.step_deck(step=step, vctl=float(state["vctl_v"]),

@@ -13,6 +13,11 @@ REF_NS = 20.0
 # ============================================================================
 
 CONTROL, WAIT, BAND, PRESET, STEP_ACQ, STEP_LOCK, STATUS, CODE = range(8)
+
+# Accumulator: a 7-bit DAC code over 13 fraction bits. The acquisition step
+# register counts 16 accumulator units, the lock step register one.
+FRACTION_BITS = 13
+ACQUIRE_UNITS = 16
 MANUAL, FORCE_ENABLE, FORCE_MODE = 0x01, 0x02, 0x04
 
 S_OFF, S_START, S_CAL, S_ACQ, S_LOCK, S_LOSS, S_FAIL, S_CLOSE = range(8)

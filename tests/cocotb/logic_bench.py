@@ -13,7 +13,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Event, Timer
 
-from harness import CONTROL, FORCE_ENABLE, FORCE_MODE, acc, read, write
+from harness import CONTROL, FORCE_ENABLE, FORCE_MODE, FRACTION_BITS, acc, read, write
 
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
@@ -125,9 +125,9 @@ class GateOrder:
     """Band, DAC and bias change only once the logic can have seen the gate shut.
 
     A band change, a fall of bias_en or a load of the accumulator (a jump
-    larger than any integral step) needs the acknowledge low at the three
-    edges before it, the latency of its two flops, or the request gone for
-    four edges.
+    of a whole code or more, above any integral step) needs the acknowledge
+    low at the three edges before it, the latency of its two flops, or the
+    request gone for four edges.
     """
 
     def __init__(self):
@@ -141,8 +141,9 @@ class GateOrder:
                 changes.append(f"band {previous['band']} to {pins['band']}")
             if previous["bias_en"] and not pins["bias_en"]:
                 changes.append("bias off")
-            if previous["bias_en"] and abs(pins["acc"] - previous["acc"]) > 255:
-                changes.append(f"DAC {previous['acc'] >> 9} to {pins['acc'] >> 9}")
+            if previous["bias_en"] and abs(pins["acc"] - previous["acc"]) >= 1 << FRACTION_BITS:
+                changes.append(f"DAC {previous['acc'] >> FRACTION_BITS} to "
+                               f"{pins['acc'] >> FRACTION_BITS}")
             if changes and any(self.acks) and any(self.requests):
                 loop.violation(", ".join(changes) + " before the gate's acknowledge")
         self.acks = self.acks[1:] + [pins["ack"]]
@@ -448,9 +449,9 @@ class Hold:
             return
         self.flagged |= bool(pins["ref_loss"])
 
-        # The returning edge integrates the decision sampled before the
-        # reference stopped, which is a valid one.
-        if loop.edge == self.edge + 1:
+        # The first two returning edges integrate the two decisions sampled
+        # before the reference stopped, which are valid ones.
+        if loop.edge <= self.edge + 2:
             self.acc = pins["acc"]
         if pins["acc"] != self.acc:
             loop.violation(f"accumulator moved from {self.acc} to {pins['acc']}, "
@@ -516,7 +517,7 @@ async def cold_start(loop, limit=LOCK_LIMIT):
     edges = await loop.until(locked, limit)
     assert edges is not None, f"no lock within {limit} edges of enable"
     loop.dut._log.info(f"sub-sampling {edges} edges after enable, band {loop.pins['band']} "
-                       f"code {loop.pins['acc'] >> 9} trim {loop.pins['trim']}")
+                       f"code {loop.pins['acc'] >> FRACTION_BITS} trim {loop.pins['trim']}")
     return edges
 
 
@@ -526,7 +527,7 @@ async def calibration(loop, limit=CAL_LIMIT):
     assert edges is not None, f"calibration did not end within {limit} edges"
     pins = loop.pins
     assert not pins["cal_fail"], "cal_fail on a reachable target"
-    return pins["band"], pins["trim"], pins["acc"] >> 9
+    return pins["band"], pins["trim"], pins["acc"] >> FRACTION_BITS
 
 
 def same_calibration(clean, again):
@@ -593,7 +594,7 @@ async def band_edge_starts(dut, ratio):
             reason = "cal_fail" if loop.pins["cal_fail"] else f"no lock within {LOCK_LIMIT} edges"
             failures.append(f"{name}: {reason}")
             continue
-        code_locked = loop.pins["acc"] >> 9
+        code_locked = loop.pins["acc"] >> FRACTION_BITS
         dut._log.info(f"N {ratio}, {name}: sub-sampling {edges} edges after enable, "
                       f"band {loop.pins['band']} code {code_locked}")
         if not 8 <= code_locked <= 119:
@@ -1010,7 +1011,7 @@ async def drift_to_end(dut, top):
         1.03 * target / plain.ring_hz(band, 0)
     ramp = drift_to(loop, final)
     end = 127 if top else 0
-    edges = await loop.until(lambda p: p["acc"] >> 9 == end, ramp + LOCK_LIMIT)
+    edges = await loop.until(lambda p: p["acc"] >> FRACTION_BITS == end, ramp + LOCK_LIMIT)
     assert edges is not None, f"code never reached {end}"
     edges = await loop.until(lambda p: locked(p) and p["band"] != band, 2 * LOCK_LIMIT)
     assert edges is not None, \
@@ -1044,14 +1045,14 @@ async def relock_near_end(dut, top):
     ramp = drift_to(loop, 16 * table.ref_hz / plain.ring_hz(band, aim), TRACKED_DRIFT)
 
     def near(pins):
-        code = pins["acc"] >> 9
+        code = pins["acc"] >> FRACTION_BITS
         return (127 - code if top else code) <= 16
 
     await loop.edges(ramp)
     edges = await loop.until(lambda p: locked(p) and near(p), LOCK_LIMIT)
     assert edges is not None, "no lock within 16 codes of the end after the drift"
     await loop.edges(HOLD_EDGES)
-    locked_code = loop.pins["acc"] >> 9
+    locked_code = loop.pins["acc"] >> FRACTION_BITS
     assert locked(loop.pins) and near(loop.pins), \
         f"lock not held within 16 codes of the end (code {locked_code})"
     assert loop.pins["band"] == band, "band changed during the drift"

@@ -9,9 +9,9 @@ from cocotb.clock import Clock
 from cocotb.triggers import Edge, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from harness import (REF_NS, S_ACQ, S_CAL, S_FAIL, S_LOCK, S_LOSS, WAIT, Divider,
-                     acc, bit, cycles_until, dac_code, start, state,
-                     toggling_lock, write)
+from harness import (ACQUIRE_UNITS, FRACTION_BITS, REF_NS, S_ACQ, S_CAL, S_FAIL, S_LOCK,
+                     S_LOSS, WAIT, Divider, acc, bit, cycles_until, dac_code, start,
+                     state, toggling_lock, write)
 
 # Gm against trim relative to trim 8, times 256, and the nominal ring gain
 # over 64 codes, times 256, as pll_trim_law and pll_cal hold them (model
@@ -19,7 +19,8 @@ from harness import (REF_NS, S_ACQ, S_CAL, S_FAIL, S_LOCK, S_LOSS, WAIT, Divider
 TRIM_SCALE = [215, 224, 229, 238, 238, 247, 251, 259,
               256, 264, 267, 275, 275, 282, 285, 292]
 GAIN_NOMINAL = 52
-STEP_ACQUIRE = 16
+STEP_ACQUIRE = 8
+STEP_LOCK    = 8
 
 
 class Ring:
@@ -104,7 +105,7 @@ async def search_and_preset(dut):
     assert int(dut.band.value) == 5, f"band {int(dut.band.value)}"
 
     preset = 64 + (800 / ring.mhz(5, 64) - 1) / ring.gain
-    code = acc(dut) >> 9
+    code = acc(dut) >> FRACTION_BITS
     assert abs(code - preset) <= 1, f"preset {code} against {preset:.1f}"
 
     # Every count is 32 cycles, the gain counts taken in two halves
@@ -123,7 +124,7 @@ async def search_and_preset(dut):
     await FallingEdge(dut.clk)
     before = acc(dut)
     await FallingEdge(dut.clk)
-    expected = scaled(STEP_ACQUIRE, int(dut.trim.value))
+    expected = scaled(STEP_ACQUIRE, int(dut.trim.value)) * ACQUIRE_UNITS
     assert acc(dut) - before == expected, f"acquisition step {acc(dut) - before}, not {expected}"
 
 
@@ -135,7 +136,7 @@ async def preset_out_of_range_moves_band(dut):
     assert n is not None and state(dut) == S_ACQ, "calibration did not finish"
     assert int(dut.band.value) == 4, f"band {int(dut.band.value)}"
     preset = 64 + (650 / ring.mhz(4, 64) - 1) / ring.gain
-    code = acc(dut) >> 9
+    code = acc(dut) >> FRACTION_BITS
     assert 8 <= code <= 119 and abs(code - preset) <= 1, f"preset {code} against {preset:.1f}"
     assert [(w[1], w[2]) for w in ring.windows[3:]] == \
         [(3, 32)] * 2 + [(3, 96)] * 2 + [(3, 8)] * 2 + \
@@ -170,7 +171,7 @@ async def curved_preset(dut, ratio, band, code, third):
     n = await calibrate(dut, ratio, ring)
     assert n is not None and state(dut) == S_ACQ, "calibration did not finish"
     assert int(dut.band.value) == band, f"band {int(dut.band.value)}"
-    preset = acc(dut) >> 9
+    preset = acc(dut) >> FRACTION_BITS
     assert abs(preset - ring.code_for(band, target)) <= 1.5, \
         f"preset {preset} against {ring.code_for(band, target):.1f}"
     assert [(w[1], w[2]) for w in ring.windows[3:]] == \
@@ -220,7 +221,7 @@ async def high_gain_keeps_lock_step(dut):
     assert_nearest_trim(dut, counted_gain(ring, 5, 16))
     assert int(dut.trim.value) == 0
     step = await lock_step(dut)
-    assert step == scaled(1, 0) == 1, f"lock step {step} at trim 0"
+    assert step == scaled(STEP_LOCK, 0) == 7, f"lock step {step} at trim 0"
 
 
 @cocotb.test()
@@ -234,10 +235,10 @@ async def low_gain_scales_steps_up(dut):
     await FallingEdge(dut.clk)
     before = acc(dut)
     await FallingEdge(dut.clk)
-    assert acc(dut) - before == scaled(STEP_ACQUIRE, 15) == 18, \
+    assert acc(dut) - before == scaled(STEP_ACQUIRE, 15) * ACQUIRE_UNITS == 9 * 16, \
         f"acquisition step {acc(dut) - before}"
     step = await lock_step(dut)
-    assert step == scaled(1, 15) == 1, f"lock step {step} at trim 15"
+    assert step == scaled(STEP_LOCK, 15) == 9, f"lock step {step} at trim 15"
 
 
 # ============================================================================
@@ -271,7 +272,7 @@ async def missing_edge_repeats_gain_count(dut):
     low = [w for w in ring.windows if w[2] == 32]
     assert len(low) == 4, f"counts at code 32: {low}, the stretched pair not repeated"
     preset = 64 + (800 / ring.mhz(5, 64) - 1) / ring.gain
-    code = acc(dut) >> 9
+    code = acc(dut) >> FRACTION_BITS
     assert abs(code - preset) <= 1, f"preset {code} against {preset:.1f}"
     assert_nearest_trim(dut, counted_gain(ring, 5, 16))
 
@@ -308,11 +309,13 @@ async def loss_in_gain_count_holds_dac(dut):
             "band or DAC moved during the loss"
         await FallingEdge(dut.clk)
     assert state(dut) == S_CAL, f"state {state(dut)} after the loss"
-    assert (acc(dut) >> 9, int(dut.band.value)) == (96, 5), "calibration did not resume"
+    assert (acc(dut) >> FRACTION_BITS, int(dut.band.value)) == (96, 5), \
+        "calibration did not resume"
 
     n = await cycles_until(dut, lambda d: state(d) in (S_ACQ, S_FAIL), 1500)
     assert n is not None and state(dut) == S_ACQ, "calibration did not finish"
     high = [w for w in ring.windows if w[2] == 96 and w[0] == 32]
     assert len(high) == 2, f"whole counts at code 96: {high}"
     preset = 64 + (800 / ring.mhz(5, 64) - 1) / ring.gain
-    assert abs((acc(dut) >> 9) - preset) <= 1, f"preset {acc(dut) >> 9} against {preset:.1f}"
+    code = acc(dut) >> FRACTION_BITS
+    assert abs(code - preset) <= 1, f"preset {code} against {preset:.1f}"

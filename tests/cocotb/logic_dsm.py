@@ -7,7 +7,10 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import STEP_ACQ, dac_code, acc, manual_start, start, write
+from harness import (ACQUIRE_UNITS, FRACTION_BITS, STEP_ACQ, dac_code, acc, manual_start,
+                     start, write)
+
+UNIT = 1 << FRACTION_BITS
 
 
 async def record(dut, cycles, decide):
@@ -32,7 +35,7 @@ async def mean_follows_accumulator(dut):
 
     # The code after edge k comes from acc after edge k - 1
     mean_code = sum(codes[1:]) / (len(codes) - 1)
-    mean_acc = sum(accs[:-1]) / (len(accs) - 1) / 512
+    mean_acc = sum(accs[:-1]) / (len(accs) - 1) / UNIT
     assert 20 < mean_acc < 107, f"accumulator wandered to {mean_acc:.2f}"
     assert abs(mean_code - mean_acc) < 1 / 512, \
         f"code mean {mean_code:.5f} against accumulator {mean_acc:.5f}"
@@ -47,14 +50,14 @@ async def second_order_shaping(dut):
     accs, codes = await record(dut, 4096, lambda n: 1)
     held = accs[-1]
     assert all(a == held for a in accs[4:]), "accumulator moved with a zero step"
-    fraction = held % 512
-    assert fraction not in (0, 256), "pick a step that leaves an odd fraction"
+    fraction = held % UNIT
+    assert fraction not in (0, UNIT // 2), "pick a step that leaves an odd fraction"
 
     # Mean, dither and the double sum of the error. With second-order
     # shaping the double sum is the quantiser error plus a straight line set
     # by the starting state, so what is left after a line fit stays inside
     # one LSB. A first-order modulator dithers over two levels only.
-    x = held / 512
+    x = held / UNIT
     error = [c - x for c in codes[8:]]
     mean = sum(codes[8:]) / len(error)
     assert abs(mean - x) < 1 / 512, f"mean {mean:.5f} against {x:.5f}"
@@ -80,12 +83,12 @@ async def thermometer_decode(dut):
     # A ring that reaches the target at either end code, so the end-code
     # check resumes the ramp instead of restarting the sequence
     dut.count.value = 16 * 32
-    await manual_start(dut, preset=0, step_acq=255)
+    await manual_start(dut, preset=0, step_acq=128)
     seen = set()
-    for n in range(700):
+    for n in range(1100):
         await RisingEdge(dut.clk)
         await Timer(500, unit="ps")
-        dut.sign.value = 0 if n < 350 else 1
+        dut.sign.value = 0 if n < 550 else 1
         await FallingEdge(dut.clk)
         therm = int(dut.therm.value)
         code = int(dut.u_dsm.code.value)
@@ -101,12 +104,17 @@ async def thermometer_decode(dut):
 async def decision_direction(dut):
     await start(dut)
     await manual_start(dut, preset=64, step_acq=100)
-    cases = [((0, 0, 0), +100), ((1, 0, 0), -100), ((1, 1, 0), +100),
-             ((0, 0, 1), -100), ((0, 1, 1), +100)]
+    step = 100 * ACQUIRE_UNITS
+    cases = [((0, 0, 0), +step), ((1, 0, 0), -step), ((1, 1, 0), +step),
+             ((0, 0, 1), -step), ((0, 1, 1), +step)]
     for decision, change in cases:
         await RisingEdge(dut.clk)
         await Timer(500, unit="ps")
         dut.sign.value, dut.early.value, dut.late.value = decision
+
+        # Taken on the falling edge, retimed on the next rising edge, and
+        # added at the rising edge after that
+        await FallingEdge(dut.clk)
         await FallingEdge(dut.clk)
         before = acc(dut)
         await FallingEdge(dut.clk)

@@ -6,8 +6,8 @@ import cocotb
 from cocotb.triggers import Edge, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from harness import (REF_NS, S_ACQ, S_CLOSE, S_FAIL, S_LOCK, S_START, Divider,
-                     acc, bit, clock_gate, cycles_until, lock_up, start, state)
+from harness import (FRACTION_BITS, REF_NS, S_ACQ, S_CLOSE, S_FAIL, S_LOCK, S_START,
+                     Divider, acc, bit, clock_gate, cycles_until, lock_up, start, state)
 
 
 class Decisions:
@@ -70,7 +70,7 @@ async def band_check(dut, counter, limit):
     await cycles_until(dut, lambda d: not bit(d.div_gate), 40)
     width, before, after = counter.windows[-1]
     assert width == 32, f"end-code count of {width} cycles"
-    assert before == after and (before >> 9) in (0, 127), \
+    assert before == after and (before >> FRACTION_BITS) in (0, 127), \
         f"accumulator {before:#x} to {after:#x} during the count"
 
 
@@ -122,7 +122,7 @@ async def target_inside_band_resumes(dut):
 
     # Decisions that follow the ring back up, then balance
     decisions.sign = 0
-    n = await cycles_until(dut, lambda d: (acc(d) >> 9) >= 3, 40)
+    n = await cycles_until(dut, lambda d: (acc(d) >> FRACTION_BITS) >= 3, 40)
     assert n is not None, "integration did not resume after the count"
     decisions.sign = None
     n = await cycles_until(dut, lambda d: state(d) == S_LOCK, 120)

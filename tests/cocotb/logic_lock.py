@@ -34,7 +34,7 @@ async def lock_after_64_toggling(dut):
     assert bit(dut.div_en) == 0 and bit(dut.prop_en) == 1
     assert state(dut) == S_LOCK
 
-    # Lock step, 16 by default
+    # Lock step, 16 as the harness writes it
     await FallingEdge(dut.clk)
     before = acc(dut)
     await FallingEdge(dut.clk)
@@ -104,13 +104,13 @@ async def run_of_512_loses_lock(dut):
     toggler.cancel()
 
     # One 0 ends the toggling, then the run of 1s starts. A decision is
-    # counted at the second rising edge after it is applied, and lock falls
+    # counted at the third rising edge after it is applied, and lock falls
     # one edge later.
     await FallingEdge(dut.clk)
     cocotb.start_soon(drive_decisions(dut, [(0, 0, 0)] + [(1, 0, 0)] * 700))
     n = await cycles_until(dut, lambda d: not bit(d.lock), 600)
     assert n is not None, "a run of 512 equal signs kept lock"
-    assert n - 1 == 512 + 2, f"lock fell after a run of {n - 3}"
+    assert n - 1 == 512 + 3, f"lock fell after a run of {n - 4}"
     await FallingEdge(dut.clk)
     assert state(dut) == S_ACQ and bit(dut.mode) == 0 and bit(dut.div_en) == 1
 
@@ -119,7 +119,7 @@ async def run_of_512_loses_lock(dut):
 async def limit_hold_loses_lock(dut):
     await start(dut)
     Divider(dut)
-    toggler = await lock_up(dut, preset=126)
+    toggler = await lock_up(dut, preset=126, step_lock=255)
     toggler.cancel()
     cocotb.start_soon(drive_decisions(dut, [(0, 0, 0)] * 400))
     n = await cycles_until(dut, lambda d: bit(d.u_integrator.at_limit), 100)

@@ -114,8 +114,10 @@ async def returning_decisions_masked(dut):
     dut.sign.value = 0
     await dropout(dut, clock, 1)
 
-    # The first returning edge may still take the last decision from before
-    # the dropout. From the next edge on the accumulator must hold.
+    # The first two returning edges may still take the last two decisions
+    # from before the dropout, which wait in the capture and retiming
+    # flops. From the next edge on the accumulator must hold.
+    await FallingEdge(dut.clk)
     await FallingEdge(dut.clk)
     held = acc(dut)
     for _ in range(12):

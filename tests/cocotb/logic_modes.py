@@ -5,7 +5,7 @@
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge
 
-from harness import (BAND, CODE, CONTROL, FORCE_ENABLE, FORCE_MODE, MANUAL,
+from harness import (BAND, CODE, CONTROL, FORCE_ENABLE, FORCE_MODE, FRACTION_BITS, MANUAL,
                      PRESET, S_ACQ, S_LOCK, STATUS, STEP_ACQ, STEP_LOCK, WAIT,
                      Divider, acc, bit, cycles_until, lock_up, manual_start,
                      read, start, state, write)
@@ -172,7 +172,7 @@ async def register_read_back(dut):
     await ClockCycles(dut.clk, 3)
 
     # Defaults
-    expected = {CONTROL: 0, WAIT: 50, BAND: 0x48, PRESET: 64, STEP_ACQ: 16, STEP_LOCK: 1}
+    expected = {CONTROL: 0, WAIT: 50, BAND: 0x48, PRESET: 64, STEP_ACQ: 8, STEP_LOCK: 8}
     for address, value in expected.items():
         got = await read(dut, address)
         assert got == value, f"register {address} reads {got:#x}, default {value:#x}"
@@ -200,12 +200,13 @@ async def register_read_back(dut):
     status = await read(dut, STATUS)
     assert status == 0x80 | (S_ACQ << 4), f"status {status:#x} in acquisition"
     code = await read(dut, CODE)
-    assert code == acc(dut) >> 9 == 0x55, f"code reads {code:#x}"
+    assert code == acc(dut) >> FRACTION_BITS == 0x55, f"code reads {code:#x}"
 
 
 @cocotb.test()
 async def preset_fraction_loads_below_the_code(dut):
     await start(dut)
     await manual_start(dut, preset=0x55, fraction=0xa7, step_acq=0, control=MANUAL)
-    assert acc(dut) == (0x55 << 9) | (0xa7 << 1), f"accumulator {acc(dut):#x} after the preset"
+    assert acc(dut) == (0x55 << FRACTION_BITS) | (0xa7 << (FRACTION_BITS - 8)), \
+        f"accumulator {acc(dut):#x} after the preset"
     assert await read(dut, CODE) == 0x55, "a fraction write changed the code read-back"

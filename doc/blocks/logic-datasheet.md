@@ -8,12 +8,12 @@ The module hierarchy is given in the next table.
 
 | Module | File | Content |
 |---|---|---|
-| pll_logic | rtl/pll_logic.sv | top, input capture, band, trim and step in use |
+| pll_logic | rtl/pll_logic.sv | top, input capture and retiming, band, trim, step register |
 | pll_seq | rtl/pll_seq.sv | enable and gate shutdown, state machine, loop outputs |
 | pll_cal | rtl/pll_cal.sv | band search, gain counts, preset division, trim search |
 | pll_trim_law | rtl/pll_trim_law.sv | measured Gm against trim, relative to trim 8 |
 | pll_check | rtl/pll_check.sv | band check at a held end code |
-| pll_integrator | rtl/pll_integrator.sv | 16-bit saturating accumulator, end-code flag |
+| pll_integrator | rtl/pll_integrator.sv | 20-bit saturating accumulator, end-code flag |
 | pll_dsm | rtl/pll_dsm.sv | second-order error-feedback modulator, registered DAC cells |
 | pll_thermo | rtl/pll_thermo.sv | code to thermometer and binary cells |
 | pll_lockdet | rtl/pll_lockdet.sv | lock count, equal-sign run, end-code hold |
@@ -78,7 +78,7 @@ The ring frequency is concave in the DAC code, so a third 64-cycle count is take
 
 The preset is interpolated linearly between the two counts either side of the target and rounded, by a restoring divider of one bit a cycle. Whether the preset lies within codes 8 to 119 is decided on the count at code 8 or 119, not on an extrapolation. A target beyond that count moves the calibration once to the adjacent band in the needed direction, where the three gain counts are taken again without a new band search. A second miss, or a move past band 0 or 7, raises cal_fail.
 
-The trim is chosen over all 16 codes. For each trim the measured Gm law of pll_trim_law, relative to trim 8, is multiplied by the counted gain (count at code 96 minus count at code 32, over 64 * N), and the trim whose product lies nearest GAIN_NOMINAL / 256 is kept, the lower trim on a tie. The first crossing is not used because the law is not monotonic (trim 7 lies above trim 8). Both integral steps are then multiplied by the same law at the trim in use and rounded. A scaled step is never below one unit, so the integral path acts at every trim, and it saturates at 255. With MANUAL set the trim and steps are taken from the registers unscaled.
+The trim is chosen over all 16 codes. For each trim the measured Gm law of pll_trim_law, relative to trim 8, is multiplied by the counted gain (count at code 96 minus count at code 32, over 64 * N), and the trim whose product lies nearest GAIN_NOMINAL / 256 is kept, the lower trim on a tie. The first crossing is not used because the law is not monotonic (trim 7 lies above trim 8). Both integral steps are then multiplied by the same law at the trim in use and rounded. A scaled step is never below one unit of its register, so the integral path acts at every trim (Section 4). With MANUAL set the trim and steps are taken from the registers unscaled.
 
 The law is listed in the next table as scale, which is Gm relative to trim 8 times 256. It comes from the model bench at tt (held level through the sampler between -40 and +40 mV, V_ctl on the ctrl block at the lock code).
 
@@ -141,7 +141,7 @@ div_restart is high for exactly one cycle, on every rise of div_en, every entry 
 
 ### 3.8 Reference loss
 
-The loss input is sampled on clk falling as well as through two flops. From the first falling edge after the reference returns, the decisions, the calibration counts and the FLL are masked until the synchronised flag takes the logic into LOSS, so no decision sampled after the reference returns reaches the accumulator. LOSS is entered from start-up, calibration, acquisition, lock and failure.
+The loss input is sampled on clk falling and retimed on the next rising edge, as the decisions are, as well as through two flops. The retimed sample masks the decisions, the calibration counts and the FLL from the second edge after the reference returns, the edge at which the decision sampled at the returning edge would reach the accumulator, until the synchronised flag takes the logic into LOSS. No decision sampled after the reference returns therefore reaches the accumulator, even when the latch was set too close to the returning edge for the synchroniser's first flop. The first two returning edges still add the last two decisions sampled before the reference stopped. LOSS is entered from start-up, calibration, acquisition, lock and failure.
 
 In LOSS the accumulator holds, counts and calibration stop, prop_en and lock fall, and the DAC code, mode, acq, band and gate hold. cal_fail stays high if it was set. loss_clear is pulsed in the ninth cycle of LOSS, and the latch is checked in the twelfth. A latch that is still set starts the count again. A cleared latch returns the logic to the state it left, with lock returning to acquisition in sampling mode with a divider restart, and a calibration resuming at its interrupted count. A ratio change seen before or during the loss leads instead through the closing state to START.
 
@@ -157,7 +157,20 @@ A new ratio, after two equal synchronised samples, updates div_ratio and restart
 
 ## 4 Integral path
 
-The accumulator is 16 bits, of which the top 7 are the DAC code and the lower 9 the fraction, so one DAC LSB is 512 steps. It saturates at both ends. The effective direction is speed up on early, slow down on late, and otherwise slow down when sign is 1. The modulator computes v = acc + 2 f1 - f2, where f1 and f2 are the last two 9-bit fractions of v, and outputs the integer part of v clipped to 0 to 127. Its noise transfer is (1 - z^-1)^2 and its mean equals the accumulator. The registered code is decoded so that therm[i] is high when code[6:4] is above i, and bin = code[3:0].
+The accumulator is 20 bits, of which the top 7 are the DAC code and the lower 13 the fraction, so one DAC LSB is 8192 units. It saturates at both ends. The effective direction is speed up on early, slow down on late, and otherwise slow down when sign is 1.
+
+The integral path is pipelined so that every stage closes in one reference period at the slow corner. Its latency is given in the next table, counted in clk rising edges from the edge at whose sampling instant the sign is taken (edge k).
+
+| Stage | Register | Edge |
+|---|---|---|
+| sign, early, late and loss taken | *_fall, on clk falling | k + 1/2 |
+| samples retimed | *_held | k + 1 |
+| step added to the accumulator | acc | k + 2 |
+| code out of the modulator | code, therm, bin | k + 3 |
+
+The step is registered too. The step register takes the lock step while the state is lock and the acquisition step otherwise, scaled by the trim law when calibration set the trim, so the accumulator changes to the lock step one edge after the state enters lock. A scaled step of a nonzero register value is never below one unit. The acquisition step register counts in 1/512 LSB, which the step register shifts up by four bits (16 units), and the lock step register counts in units. The scaled lock step at the reset value of 8 is 7 to 9 units over the trim law.
+
+The modulator takes the registered accumulator and computes v = acc + 2 f1 - f2, where f1 and f2 are the last two 13-bit fractions of v, and outputs the integer part of v clipped to 0 to 127. Its noise transfer is (1 - z^-1)^2 and its mean equals the accumulator. The registered code is decoded so that therm[i] is high when code[6:4] is above i, and bin = code[3:0].
 
 ## 5 Registers
 
@@ -169,10 +182,10 @@ The register map is given in the next table. Every register resets while enable 
 | 1 | WAIT | rw | start wait in reference cycles | 50 |
 | 2 | BAND | rw | [6:4] band, [3:0] trim, read back as the values in use | 0x48 |
 | 3 | PRESET | rw | [6:0] DAC preset code | 64 |
-| 4 | STEP_ACQ | rw | acquisition step in 1/512 DAC LSB | 16 |
-| 5 | STEP_LOCK | rw | lock step in 1/512 DAC LSB | 1 |
+| 4 | STEP_ACQ | rw | acquisition step in 1/512 DAC LSB (16 accumulator units) | 8 |
+| 5 | STEP_LOCK | rw | lock step in 1/8192 DAC LSB (accumulator units) | 8 |
 | 6 | STATUS | r | [0] lock, [1] ref_loss, [2] cal_fail, [3] mode, [6:4] state, [7] acq | |
-| 7 | CODE | r, w | read: [6:0] accumulator code. write: preset fraction, loaded below PRESET into accumulator bits [8:1] | 0 |
+| 7 | CODE | r, w | read: [6:0] accumulator code. write: preset fraction, loaded below PRESET into accumulator bits [12:5] | 0 |
 
 The state field is coded as in the next table.
 
@@ -189,7 +202,7 @@ The state field is coded as in the next table.
 
 ## 6 Timing
 
-The logic has two clocks, clk (20 ns) and divout (about 110 MHz at most, at N = 12 in the fastest band). They are asynchronous. The only crossing is the Gray-coded 6-bit count, sampled by two flops on clk falling. The divout counter is cleared asynchronously from the run flop while the logic is in reset, when the divider is off. Flops on clk falling are used for sign, early, late and loss and for the Gray synchroniser, which gives half-cycle paths of 10 ns. count is read only after it has been stable for 3 cycles. enable, ratio, loss and gate_ack enter through two-flop synchronisers. enable also reaches gate_en through one AND gate and clears the three flops that allow gate_en asynchronously, so gate_en falls without a clock edge.
+The logic has two clocks, clk (20 ns) and divout (about 110 MHz at most, at N = 12 in the fastest band). They are asynchronous. The only crossing is the Gray-coded 6-bit count, sampled by two flops on clk falling. The divout counter is cleared asynchronously from the run flop while the logic is in reset, when the divider is off. Flops on clk falling take sign, early, late and loss, and flops on the next rising edge take them again, so the only half-cycle paths there run from flop to flop. The Gray synchroniser's flops on clk falling feed the FLL's window logic directly, a half-cycle path of 10 ns. Before placement and with no wire load, every path but the calibration's preset division closes at ss_100C_1v60 with a 5 % derate (design note on integral path timing at the slow corner), and `make sta` repeats that run. count is read only after it has been stable for 3 cycles. enable, ratio, loss and gate_ack enter through two-flop synchronisers. enable also reaches gate_en through one AND gate and clears the three flops that allow gate_en asynchronously, so gate_en falls without a clock edge.
 
 ## 7 Co-simulation
 
@@ -227,6 +240,7 @@ The cocotb benches drive the ports of pll_logic directly in Icarus and are run f
 | Test | Cases |
 |---|---|
 | tests/test_logic_dsm.py | mean_follows_accumulator, second_order_shaping, thermometer_decode, decision_direction |
+| tests/test_logic_pipeline.py | accumulator_has_thirteen_fraction_bits, dac_follows_the_registered_accumulator, sample_reaches_the_dac_three_edges_later, step_follows_the_state_one_edge_late |
 | tests/test_logic_lock.py | lock_after_64_toggling, runs_of_seventeen_never_lock, runs_of_sixteen_lock, early_restarts_lock_count, run_of_512_loses_lock, limit_hold_loses_lock, fll_counts_and_miscount, fll_slow_miscount |
 | tests/test_logic_modes.py | forced_modes_from_lock, forced_sampling_in_fll_window, forced_modes_in_acquisition, miscount_ends_forced_subsampling, miscount_beats_control_write, register_read_back, preset_fraction_loads_below_the_code |
 | tests/test_logic_enable.py | gate_closes_before_reset, gate_timeout_without_ring, short_enable_dip_restarts |
