@@ -13,7 +13,8 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Event, Timer
 
-from harness import CONTROL, FORCE_ENABLE, FORCE_MODE, S_ACQ, S_LOCK, acc, read, state, write
+from harness import (CONTROL, FORCE_ENABLE, FORCE_MODE, FRACTION_BITS, S_ACQ, S_LOCK, acc, read,
+                     state, write)
 
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
@@ -65,9 +66,10 @@ MODE_EDGE     = 20
 RECOUNT_EDGE  = 40
 FLL_TARGET    = 16
 
-# A slip sampled at edge k is taken on the falling edge after it and acted
-# on at k + 1, so sampling mode and lock low show after that edge.
-SLIP_EDGES    = 1
+# A slip sampled at edge k is taken on the falling edge after it, retimed
+# at k + 1 and acted on at k + 2, so sampling mode and lock low show after
+# that edge.
+SLIP_EDGES    = 2
 
 # Slip cases: steps of the ring or the reference in lock, and a ramp
 SLIP_STEPS        = (0.005, 0.01, 0.02, 0.03)
@@ -142,9 +144,9 @@ class GateOrder:
     """Band, DAC and bias change only once the logic can have seen the gate shut.
 
     A band change, a fall of bias_en or a load of the accumulator (a jump
-    larger than any integral step) needs the acknowledge low at the three
-    edges before it, the latency of its two flops, or the request gone for
-    four edges.
+    of a whole code or more, above any integral step) needs the acknowledge
+    low at the three edges before it, the latency of its two flops, or the
+    request gone for four edges.
     """
 
     def __init__(self):
@@ -158,8 +160,9 @@ class GateOrder:
                 changes.append(f"band {previous['band']} to {pins['band']}")
             if previous["bias_en"] and not pins["bias_en"]:
                 changes.append("bias off")
-            if previous["bias_en"] and abs(pins["acc"] - previous["acc"]) > 255:
-                changes.append(f"DAC {previous['acc'] >> 9} to {pins['acc'] >> 9}")
+            if previous["bias_en"] and abs(pins["acc"] - previous["acc"]) >= 1 << FRACTION_BITS:
+                changes.append(f"DAC {previous['acc'] >> FRACTION_BITS} to "
+                               f"{pins['acc'] >> FRACTION_BITS}")
             if changes and any(self.acks) and any(self.requests):
                 loop.violation(", ".join(changes) + " before the gate's acknowledge")
         self.acks = self.acks[1:] + [pins["ack"]]
@@ -393,9 +396,10 @@ class Loop:
             running = pins["state"] in (S_ACQ, S_LOCK) and not pins["freeze"]
             if running and (pins["mode"] or pins["lock"]):
                 self.slip_escapes.append(slip)
+        # A slip sampled after enable falls belongs to the shutdown, not to the loop
         if pins["mode"] and (pins["early"] or pins["late"]) and not self.result["loss"] and \
                 pins["state"] in (S_ACQ, S_LOCK) and not pins["freeze"] and not self.stopping \
-                and not self.missing:
+                and not self.missing and int(self.dut.enable.value):
             self.slips.append(self.edge + 1)
             self.pending_slips.append(self.edge + 1)
 
@@ -510,9 +514,9 @@ class Hold:
             return
         self.flagged |= bool(pins["ref_loss"])
 
-        # The returning edge integrates the decision sampled before the
-        # reference stopped, which is a valid one.
-        if loop.edge == self.edge + 1:
+        # The first two returning edges integrate the two decisions sampled
+        # before the reference stopped, which are valid ones.
+        if loop.edge <= self.edge + 2:
             self.acc = pins["acc"]
         if pins["acc"] != self.acc:
             loop.violation(f"accumulator moved from {self.acc} to {pins['acc']}, "
@@ -583,7 +587,7 @@ async def cold_start(loop, limit=LOCK_LIMIT):
     edges = await loop.until(locked, limit)
     assert edges is not None, f"no lock within {limit} edges of enable"
     loop.dut._log.info(f"sub-sampling {edges} edges after enable, band {loop.pins['band']} "
-                       f"code {loop.pins['acc'] >> 9} trim {loop.pins['trim']}")
+                       f"code {loop.pins['acc'] >> FRACTION_BITS} trim {loop.pins['trim']}")
     return edges
 
 
@@ -593,7 +597,7 @@ async def calibration(loop, limit=CAL_LIMIT):
     assert edges is not None, f"calibration did not end within {limit} edges"
     pins = loop.pins
     assert not pins["cal_fail"], "cal_fail on a reachable target"
-    return pins["band"], pins["trim"], pins["acc"] >> 9
+    return pins["band"], pins["trim"], pins["acc"] >> FRACTION_BITS
 
 
 def same_calibration(clean, again):
@@ -660,7 +664,7 @@ async def band_edge_starts(dut, ratio):
             reason = "cal_fail" if loop.pins["cal_fail"] else f"no lock within {LOCK_LIMIT} edges"
             failures.append(f"{name}: {reason}")
             continue
-        code_locked = loop.pins["acc"] >> 9
+        code_locked = loop.pins["acc"] >> FRACTION_BITS
         dut._log.info(f"N {ratio}, {name}: sub-sampling {edges} edges after enable, "
                       f"band {loop.pins['band']} code {code_locked}")
         if not 8 <= code_locked <= 119:
@@ -1078,7 +1082,7 @@ async def drift_to_end(dut, top):
         1.03 * target / plain.ring_hz(band, 0)
     ramp = drift_to(loop, final)
     end = 127 if top else 0
-    edges = await loop.until(lambda p: p["acc"] >> 9 == end, ramp + LOCK_LIMIT)
+    edges = await loop.until(lambda p: p["acc"] >> FRACTION_BITS == end, ramp + LOCK_LIMIT)
     assert edges is not None, f"code never reached {end}"
     edges = await loop.until(lambda p: locked(p) and p["band"] != band, 2 * LOCK_LIMIT)
     assert edges is not None, \
@@ -1112,14 +1116,14 @@ async def relock_near_end(dut, top):
     ramp = drift_to(loop, 16 * table.ref_hz / plain.ring_hz(band, aim), TRACKED_DRIFT)
 
     def near(pins):
-        code = pins["acc"] >> 9
+        code = pins["acc"] >> FRACTION_BITS
         return (127 - code if top else code) <= 16
 
     await loop.edges(ramp)
     edges = await loop.until(lambda p: locked(p) and near(p), LOCK_LIMIT)
     assert edges is not None, "no lock within 16 codes of the end after the drift"
     await loop.edges(HOLD_EDGES)
-    locked_code = loop.pins["acc"] >> 9
+    locked_code = loop.pins["acc"] >> FRACTION_BITS
     assert locked(loop.pins) and near(loop.pins), \
         f"lock not held within 16 codes of the end (code {locked_code})"
     assert loop.pins["band"] == band, "band changed during the drift"
@@ -1568,7 +1572,7 @@ async def missing_edge_in_end_code_count(dut):
     loop.check()
     edges = await loop.until(locked, LOCK_LIMIT)
     assert edges is not None, f"no relock within {LOCK_LIMIT} edges of the check"
-    dut._log.info(f"relock in band {loop.pins['band']} code {loop.pins['acc'] >> 9}, "
+    dut._log.info(f"relock in band {loop.pins['band']} code {loop.pins['acc'] >> FRACTION_BITS}, "
                   f"{edges} edges after the check")
     assert loop.pins["band"] == band, f"band moved from {band} to {loop.pins['band']}"
     loop.check()
