@@ -34,7 +34,10 @@ vrefsrc  refsrc    0 pwl(@REF_EDGES@)
 
 .include @START@
 
-.option method=trap klu
+* At ff, -40 C, the operating point fails both gmin homotopies and took
+* 9 CPU minutes a deck before source stepping found it, where source
+* stepping alone takes under a minute; at ss it costs 7 s more
+.option method=trap klu gminsteps=0
 .save @SAVES@
 + @PROP@
 .tran 25p @STOP@
