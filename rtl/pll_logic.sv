@@ -233,7 +233,7 @@ module pll_logic (
     .enable_sync    (enable_seen),
     .ack_sync       (ack_sync),
     .loss_sync      (loss_sync),
-    .loss_fall      (loss_held),
+    .loss_held      (loss_held),
     .ratio_valid    (ratio_valid),
     .ratio_changed  (ratio_changed),
     .manual         (manual),

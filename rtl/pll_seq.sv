@@ -9,7 +9,7 @@ module pll_seq (
   input  logic       enable_sync,
   input  logic       ack_sync,
   input  logic       loss_sync,
-  input  logic       loss_fall,
+  input  logic       loss_held,
 
   input  logic       ratio_valid,
   input  logic       ratio_changed,
@@ -343,18 +343,19 @@ module pll_seq (
   // Datapath controls
   // ==========================================================================
 
-  // Decisions stop from the first reference edge after a dropout, which
-  // loss_fall has seen, until loss_sync takes the loop out of its state.
-  assign integrate     = (state == S_ACQ || state == S_LOCK) && !loss_sync && !loss_fall &&
+  // Decisions stop while loss_held carries the dropout, which masks the
+  // returning edge's own decision, until loss_sync takes the loop out of
+  // its state.
+  assign integrate     = (state == S_ACQ || state == S_LOCK) && !loss_sync && !loss_held &&
                          !checking;
   assign use_lock_step = (state == S_LOCK);
   assign cal_restart   = !run || (state == S_START);
-  assign cal_active    = run && (state == S_CAL) && !loss_sync && !loss_fall && !freeze;
+  assign cal_active    = run && (state == S_CAL) && !loss_sync && !loss_held && !freeze;
   assign load          = (state == S_START) || cal_active;
   assign check_active  = run && checking && !freeze;
-  assign detect_hold   = freeze || checking || loss_sync || loss_fall;
+  assign detect_hold   = freeze || checking || loss_sync || loss_held;
   assign fll_active    = (state == S_ACQ || state == S_LOCK) && mode && !freeze &&
-                         !loss_sync && !loss_fall;
+                         !loss_sync && !loss_held;
   assign state_report  = freeze ? S_CLOSE : state;
 
 endmodule
