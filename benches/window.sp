@@ -63,6 +63,12 @@ xmode  msrc  0  0  vdd  vdd  mode  sky130_fd_sc_hd__buf_2
 * the entry mask low in both steady modes
 .ic v(xsp.xfm.qn)={mval > 0.9 ? 0 : vdd}
 
+* divout starts low, as after a restart. Its flop's operating point can
+* otherwise settle near mid-rail, and when the taps start late in the run no
+* clkd edge comes before divd rises, so divout stays high and B0 reads high
+* a whole window early (seen at ff, 0.6 GHz).
+.ic v(xdivf.a_891_413#)=0
+
 * ----------------------------------------------------------------------------
 * Next stages and routes
 * ----------------------------------------------------------------------------
@@ -102,6 +108,11 @@ set failed = 0
 * A measure that fails keeps the value that its name held, so each one is
 * preceded by 9e99 and checked before use.
 
+* States are read 0.9 ns after ckn falls. The logic takes them on refs
+* falling, about 10 ns later, and the sub-sampling path settles in about
+* 0.65 ns at ss, so the settle figures below give the margin to gm's pulse.
+set read_delay = 0.9e-9
+
 foreach fname 600 1000
   let per = 1e-6/$fname
   set period = "$&per"
@@ -133,6 +144,12 @@ foreach fname 600 1000
   end
   let bal = ($lo + $hi)/2
   set balv = "$&bal"
+  let bal_ps = bal*1e12
+  echo "balance_{$fname}_ps = $&bal_ps"
+  set settle_max = 0
+  set flip_settle_max = 0
+  set sub_early = 0
+  set sub_late = 0
 
   * Clock taps against the sampled taps edge at the balance point, the first
   * one later than half a period before the sampling instant. A fixed edge
@@ -177,7 +194,7 @@ foreach fname 600 1000
   foreach modev 0 1.8
     alterparam mval = $modev
 
-    * the ring phase moves only the sampling-mode window
+    * sampling-mode window edges
     if $modev = 0
       * early edge: inside at the balance point, early half a period later
       set lo = "$balv"
@@ -188,15 +205,26 @@ foreach fname 600 1000
         set midv = "$&mid"
         alterparam tdel = $midv
         reset
-        tran 5p 5.05n 0 10p
+        tran 5p 5.5n 0 10p
         let t_ckn = 9e99
         let q_early = 9e99
         meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
-        let t_read = t_ckn + 0.6e-9
+        let t_read = t_ckn + $read_delay
         meas tran q_early find v(early) at=$&t_read
         if q_early > 9
           echo "error: early not read in the A edge search at $fname MHz"
           quit 1
+        end
+        * last move of early or late after the sampling instant
+        let n_pts = length(time)
+        let i_hi = n_pts - 1
+        let i_lo = n_pts - 2
+        let e_hi = v(early) gt 0.9
+        let l_hi = v(late) gt 0.9
+        let moves = abs(e_hi[1,$&i_hi] - e_hi[0,$&i_lo]) + abs(l_hi[1,$&i_hi] - l_hi[0,$&i_lo])
+        let s_run = vecmax(time[1,$&i_hi]*(moves gt 0)) - t_ckn
+        if s_run > $flip_settle_max
+          set flip_settle_max = "$&s_run"
         end
         if q_early > 0.9
           set hi = "$midv"
@@ -216,15 +244,26 @@ foreach fname 600 1000
         set midv = "$&mid"
         alterparam tdel = $midv
         reset
-        tran 5p 5.05n 0 10p
+        tran 5p 5.5n 0 10p
         let t_ckn = 9e99
         let q_late = 9e99
         meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
-        let t_read = t_ckn + 0.6e-9
+        let t_read = t_ckn + $read_delay
         meas tran q_late find v(late) at=$&t_read
         if q_late > 9
           echo "error: late not read in the B edge search at $fname MHz"
           quit 1
+        end
+        * last move of early or late after the sampling instant
+        let n_pts = length(time)
+        let i_hi = n_pts - 1
+        let i_lo = n_pts - 2
+        let e_hi = v(early) gt 0.9
+        let l_hi = v(late) gt 0.9
+        let moves = abs(e_hi[1,$&i_hi] - e_hi[0,$&i_lo]) + abs(l_hi[1,$&i_hi] - l_hi[0,$&i_lo])
+        let s_run = vecmax(time[1,$&i_hi]*(moves gt 0)) - t_ckn
+        if s_run > $flip_settle_max
+          set flip_settle_max = "$&s_run"
         end
         if q_late > 0.9
           set lo = "$midv"
@@ -244,26 +283,190 @@ foreach fname 600 1000
       echo "margin_b_{$fname}_ps = $&margin_b"
     end
 
-    * coarse sweep over 1.5 periods, states read 0.6 ns after the sampling instant
+    * ------------------------------------------------------------------------
+    * Sub-sampling window on taps
+    * ------------------------------------------------------------------------
+    * The window must read late a quarter period before the balance point,
+    * inside at it and early a quarter period after it. Each flip is then
+    * found between those points, so no search can land on the falling taps
+    * edge half a period away.
+    if $modev > 0.9
+      set ends = ""
+      foreach quarter -1 0 1
+        let e = $balv + $quarter*$period/4
+        set ev = "$&e"
+        alterparam tdel = $ev
+        reset
+        tran 5p 5.5n 0 10p
+        let t_ckn = 9e99
+        let q_early = 9e99
+        let q_late = 9e99
+        meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
+        let t_read = t_ckn + $read_delay
+        meas tran q_early find v(early) at=$&t_read
+        meas tran q_late find v(late) at=$&t_read
+        if (q_early > 9) or (q_late > 9)
+          echo "error: early or late not read at a quarter period in sub-sampling at $fname MHz"
+          quit 1
+        end
+        let state = (q_early gt 0.9) + 2*(q_late gt 0.9)
+        set ends = "$ends $&state"
+        if $quarter = -1
+          set state_m4 = "$&state"
+        end
+        if $quarter = 0
+          set state_0 = "$&state"
+        end
+        if $quarter = 1
+          set state_p4 = "$&state"
+        end
+      end
+      if ($state_m4 ne 2) or ($state_0 ne 0) or ($state_p4 ne 1)
+        echo "error: the sub-sampling window at $fname MHz reads$ends (early + 2 late) at -T/4, 0 and +T/4, not late, inside and early"
+        quit 1
+      end
+
+      * early flip: inside at the balance point, early a quarter period later
+      set lo = "$balv"
+      let hi = $balv + $period/4
+      set hi = "$&hi"
+      repeat 8
+        let mid = ($lo + $hi)/2
+        set midv = "$&mid"
+        alterparam tdel = $midv
+        reset
+        tran 5p 5.5n 0 10p
+        let t_ckn = 9e99
+        let q_early = 9e99
+        let q_late = 9e99
+        meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
+        let t_read = t_ckn + $read_delay
+        meas tran q_early find v(early) at=$&t_read
+        meas tran q_late find v(late) at=$&t_read
+        if (q_early > 9) or (q_late > 9)
+          echo "error: early or late not read in the sub-sampling early search at $fname MHz"
+          quit 1
+        end
+        * last move of early or late after the sampling instant
+        let n_pts = length(time)
+        let i_hi = n_pts - 1
+        let i_lo = n_pts - 2
+        let e_hi = v(early) gt 0.9
+        let l_hi = v(late) gt 0.9
+        let moves = abs(e_hi[1,$&i_hi] - e_hi[0,$&i_lo]) + abs(l_hi[1,$&i_hi] - l_hi[0,$&i_lo])
+        let s_run = vecmax(time[1,$&i_hi]*(moves gt 0)) - t_ckn
+        if s_run > $flip_settle_max
+          set flip_settle_max = "$&s_run"
+        end
+        if q_late > 0.9
+          echo "error: late read after the balance point in sub-sampling at $fname MHz"
+          quit 1
+        end
+        if q_early > 0.9
+          set hi = "$midv"
+        else
+          set lo = "$midv"
+        end
+      end
+      let sub_early = (($lo + $hi)/2 - $balv)*1e12
+      set sub_early = "$&sub_early"
+
+      * late flip: late a quarter period before the balance point, inside at it
+      let lo = $balv - $period/4
+      set lo = "$&lo"
+      set hi = "$balv"
+      repeat 8
+        let mid = ($lo + $hi)/2
+        set midv = "$&mid"
+        alterparam tdel = $midv
+        reset
+        tran 5p 5.5n 0 10p
+        let t_ckn = 9e99
+        let q_early = 9e99
+        let q_late = 9e99
+        meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
+        let t_read = t_ckn + $read_delay
+        meas tran q_early find v(early) at=$&t_read
+        meas tran q_late find v(late) at=$&t_read
+        if (q_early > 9) or (q_late > 9)
+          echo "error: early or late not read in the sub-sampling late search at $fname MHz"
+          quit 1
+        end
+        * last move of early or late after the sampling instant
+        let n_pts = length(time)
+        let i_hi = n_pts - 1
+        let i_lo = n_pts - 2
+        let e_hi = v(early) gt 0.9
+        let l_hi = v(late) gt 0.9
+        let moves = abs(e_hi[1,$&i_hi] - e_hi[0,$&i_lo]) + abs(l_hi[1,$&i_hi] - l_hi[0,$&i_lo])
+        let s_run = vecmax(time[1,$&i_hi]*(moves gt 0)) - t_ckn
+        if s_run > $flip_settle_max
+          set flip_settle_max = "$&s_run"
+        end
+        if q_early > 0.9
+          echo "error: early read before the balance point in sub-sampling at $fname MHz"
+          quit 1
+        end
+        if q_late > 0.9
+          set lo = "$midv"
+        else
+          set hi = "$midv"
+        end
+      end
+      let sub_late = ($balv - ($lo + $hi)/2)*1e12
+      set sub_late = "$&sub_late"
+
+      echo "sub_early_{$fname}_ps = $sub_early"
+      echo "sub_late_{$fname}_ps = $sub_late"
+    end
+
+    * coarse sweep over 1.5 periods
     set step = 0
     repeat 13
       let e = $balv + ($step - 6)*$period/8
       set ev = "$&e"
       alterparam tdel = $ev
       reset
-      tran 5p 5.05n 0 10p
+      tran 5p 5.5n 0 10p
       let t_ckn = 9e99
       let q_early = 9e99
       let q_late = 9e99
       let q_sign = 9e99
       meas tran t_ckn when v(xsp.ckn)=0.9 fall=1
-      let t_read = t_ckn + 0.6e-9
+      let t_read = t_ckn + $read_delay
       meas tran q_early find v(early) at=$&t_read
       meas tran q_late find v(late) at=$&t_read
       meas tran q_sign find v(sign) at=$&t_read
       if (q_early > 9) or (q_late > 9) or (q_sign > 9)
         echo "error: a state not read in the sweep at $fname MHz"
         quit 1
+      end
+      * last move of early or late after the sampling instant
+      let n_pts = length(time)
+      let i_hi = n_pts - 1
+      let i_lo = n_pts - 2
+      let e_hi = v(early) gt 0.9
+      let l_hi = v(late) gt 0.9
+      let moves = abs(e_hi[1,$&i_hi] - e_hi[0,$&i_lo]) + abs(l_hi[1,$&i_hi] - l_hi[0,$&i_lo])
+      let s_run = vecmax(time[1,$&i_hi]*(moves gt 0)) - t_ckn
+      if s_run > $settle_max
+        set settle_max = "$&s_run"
+      end
+      * in sub-sampling every phase outside the flips must read out of the
+      * window, the falling edge's half period included, and every phase
+      * between them inside
+      if $modev > 0.9
+        let x_ps = (e - $balv)*1e12 - $period*1e12*floor(((e - $balv)/$period) + 0.5)
+        let outside = (x_ps gt $sub_early) | (x_ps lt -$sub_late)
+        let inside_read = (q_early lt 0.9) & (q_late lt 0.9)
+        if outside and inside_read
+          echo "error: sub-sampling reads inside $&x_ps ps from the balance point at $fname MHz"
+          set failed = 1
+        end
+        if (outside = 0) and (inside_read = 0)
+          echo "error: sub-sampling reads out of the window $&x_ps ps from the balance point at $fname MHz"
+          set failed = 1
+        end
       end
       let e_ps = (e - $balv)*1e12
       set e_ps = "$&e_ps"
@@ -286,6 +489,13 @@ foreach fname 600 1000
     end
   end
 
+  * Latest move of early or late after ckn, in the sweeps and in the edge
+  * searches, whose last runs lie within a picosecond or two of a flip
+  let settle_ps = $settle_max*1e12
+  let flip_settle_ps = $flip_settle_max*1e12
+  echo "settle_{$fname}_ps = $&settle_ps"
+  echo "flip_settle_{$fname}_ps = $&flip_settle_ps"
+
   * --------------------------------------------------------------------------
   * Entry to sampling mode
   * --------------------------------------------------------------------------
@@ -294,7 +504,10 @@ foreach fname 600 1000
   * after a divider restart. The second must read inside with divout still
   * low, and the third must read as the steady sweep does. States are coded
   * as early + 2 late. Offsets: balance, mid-way into the early region and
-  * mid-way into the late region.
+  * mid-way into the late region. The first sample reads the sub-sampling
+  * window: inside at balance, and out of the window in both regions, which
+  * lie near half a period from balance, where the falling taps edge meets
+  * the window and either reading can come.
   alterparam mval = 1.8
   alterparam msw = 0
   alterparam tsw = 6.9e-9
@@ -314,7 +527,7 @@ foreach fname 600 1000
     set e_ps = "$&e_ps"
     alterparam tdel = $ev
     reset
-    tran 5p 45.05n 0 10p
+    tran 5p 45.5n 0 10p
 
     set states = ""
     set signs = ""
@@ -326,7 +539,7 @@ foreach fname 600 1000
       let q_div = 9e99
       let q_mode = 9e99
       meas tran t_ckn when v(xsp.ckn)=0.9 fall=1 td=$shift
-      let t_read = t_ckn + 0.6e-9
+      let t_read = t_ckn + $read_delay
       meas tran q_early find v(early) at=$&t_read
       meas tran q_late find v(late) at=$&t_read
       meas tran q_sign find v(sign) at=$&t_read
@@ -376,7 +589,15 @@ foreach fname 600 1000
       end
     end
     echo "entry: $fname MHz at $e_ps ps, states$states, signs$signs"
-    if ($state_sub ne 0) or ($state_entry ne 0) or ($state_next ne $kind)
+    if ($kind = 0) and ($state_sub ne 0)
+      set sub_wrong = 1
+    else
+      set sub_wrong = 0
+    end
+    if ($kind > 0) and ($state_sub = 0)
+      set sub_wrong = 1
+    end
+    if ($sub_wrong = 1) or ($state_entry ne 0) or ($state_next ne $kind)
       echo "entry: $fname MHz at $e_ps ps reads otherwise than expected"
       set failed = 1
     end
@@ -413,7 +634,7 @@ echo "power_tapbuf_mw = $&p_tb"
 echo "power_sampling_path_mw = $&p_sp"
 
 if $failed = 1
-  echo "error: a state read early and late at once, or the entry case failed"
+  echo "error: a state read early and late at once, a sub-sampling reading disagreed with its flips, or the entry case failed"
   quit 1
 end
 .endc

@@ -53,9 +53,17 @@ cckp   ckp  vss  2f
 xckn2  ck   ckn  vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xckp2  ck   ckn  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* late window edge D + 100 ps and comparator clock, two stages after the switches open
+* comparator clock, two stages after the switches open
 xl1    vdd vss ck   l1  sampling_path_inv
-xwb    vdd vss l1   wb  sampling_path_inv
+
+* late window edge, four stages after the qualifier clock, which puts the late
+* flip about as far after the sampling instant as the early flip lies before it
+* abutted, no route between these two
+xwd1n  wd1  l1   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xwd1p  wd1  l1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xwd2n  wd2  wd1  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xwd2p  wd2  wd1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xwb    vdd vss wd2  wb  sampling_path_inv
 xccn   ckc  l1   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xccp   ckc  l1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
@@ -131,16 +139,66 @@ xamn   vdd vss a0      maskn   a0n     sampling_path_nand
 xam    vdd vss a0n     a0m     sampling_path_inv
 xfb    vdd vss a0m     clkr1   b0      sampling_path_flop
 
-xmxa   vdd vss moder modern a0 wa wina sampling_path_mux
-xmxb   vdd vss moder modern b0 wb winb sampling_path_mux
+* sub-sampling reads inside here and is qualified on taps below
+xmxa   vdd vss moder modern a0 vdd wina sampling_path_mux
+xmxb   vdd vss moder modern b0 vss winb sampling_path_mux
 
 * ----------------------------------------------------------------------------
 * Qualifier flops
 * ----------------------------------------------------------------------------
 
+* sampling mode
 xqa    vdd vss wina ck qa  sampling_path_flop
-xqb    vdd vss winb ck late sampling_path_flop
-xqan   vdd vss qa   early  sampling_path_inv
+xqb    vdd vss winb ck qb  sampling_path_flop
+
+* sub-sampling, taps through a small pick-off at the early and late window
+* edges
+* At balance taps crosses only about 20 ps before ckn, and wa rises two
+* stages after rp, about 80 ps before ckn. The pick-off delays the early
+* flop's input, which puts its flip about 140 ps before the sampling instant
+* at tt.
+xtp1n  tpn  taps vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+xtp1p  tpn  taps vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+xtp2   vdd vss tpn  tpd  sampling_path_inv
+xqe    vdd vss tpd  wa te  sampling_path_flop
+* the late flop reads taps two stages further on, on an edge that it alone
+* loads
+xtp3   vdd vss tpd  tpen sampling_path_inv
+xtp4   vdd vss tpen tpe  sampling_path_inv
+xql    vdd vss tpe  wb tl  sampling_path_flop
+
+* copy of the pick-off and its load on the replica node, so rp and taps
+* carry the same gates and the sampling instant does not move
+xrp1n  rpn  rp   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
+xrp1p  rpn  rp   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52
+xrp2   vdd vss rpn  rpd  sampling_path_inv
+xrp3   vdd vss rpd  rpen sampling_path_inv
+xrp4   vdd vss rpen rpe  sampling_path_inv
+* input of xqe
+xrdn   vss  rpd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=2.16 ps=2.16
+xrdp   vdd  rpd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* input of xql
+xren   vss  rpe  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=2.16 ps=2.16
+xrep   vdd  rpe  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+* mode at the comparator clock, so the select moves after the logic has
+* taken early and late on refs falling, and with the sub-sampling reading
+xfq    vdd vss moder ckc modeq sampling_path_flop
+
+* ----------------------------------------------------------------------------
+* Qualifier outputs
+* ----------------------------------------------------------------------------
+
+xmqn   vdd vss modeq modeqn sampling_path_inv
+
+* early: A low at ck, or in sub-sampling taps still low at wb
+xeo    vdd vss qa modeqn tl early sampling_path_oai21
+
+* late: B high at ck, or in sub-sampling taps high at wa and at wb
+* A falling taps edge inside the window (taps high at wa, low at wb) reads
+* early only, so early and late are never high together.
+xlo    vdd vss qb modeq te tl laten sampling_path_aoi31
+xlon   vdd vss laten late sampling_path_inv
 
 .ends sampling_path
 
@@ -165,6 +223,30 @@ xnb    nm   b    vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29
 xpa    y    a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xpb    y    b    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 .ends sampling_path_nand
+
+* ----------------------------------------------------------------------------
+* Qualifier output gates, y = !(a & (b | c)) and y = !(a | b & c & d)
+* ----------------------------------------------------------------------------
+
+.subckt sampling_path_oai21 vdd vss a b c y
+xna    y    a    nm   vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xnb    nm   b    vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xnc    nm   c    vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpa    y    a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpb    y    b    pm   vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpc    pm   c    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+.ends sampling_path_oai21
+
+.subckt sampling_path_aoi31 vdd vss a b c d y
+xna    y    a    vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xnb    y    b    n1   vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xnc    n1   c    n2   vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xnd    n2   d    vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xpa    y    a    pm   vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpb    pm   b    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpc    pm   c    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpd    pm   d    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+.ends sampling_path_aoi31
 
 * ----------------------------------------------------------------------------
 * TSPC flop, rising edge
