@@ -33,11 +33,25 @@ L = 0.2 um) evaluates on ckc, two stages after the switches open, so its
 kickback stays out of the aperture. A NAND latch holds sign through the reset
 phase until the next decision.
 
-**Window.** Two TSPC flops retime divout on clkr0 (A0) and A0 on clkr1 (B0).
-mode is retimed by a TSPC flop on refs falling. Two transmission-gate muxes
-select A0 and B0 (mode = 0) or A1 and B1 (mode = 1), and two TSPC flops on ck
-sample them at the sampling instant. early is the inverse of the A flop and
-late is the B flop.
+**Window.** In sampling mode two TSPC flops retime divout on clkr0 (A0) and
+A0 on clkr1 (B0), and two TSPC flops on ck sample them at the sampling
+instant. mode is retimed by a TSPC flop on refs falling, and two
+transmission-gate muxes hold the sampling-mode flops at inside while the
+retimed mode is high.
+
+**Sub-sampling window.** In sub-sampling the qualifier reads the sampled tap
+itself. taps passes a small pick-off (n0.84/p1.68 and one chain inverter),
+and a TSPC flop takes it on the early window edge A1. Two inverters further
+on, a second flop takes it on the late window edge B1, which now comes four
+stages after ck. early is high when taps is still low at B1 (the ring
+lags), and late when taps is already high at A1 and at B1 (the ring leads).
+A falling taps edge inside the window reads early only, so early and late
+are never high together. An identical pick-off with the same flop loads sits
+on the replica node rp, so taps and the replica carry the same gates and the
+sampling instant does not move. A TSPC flop on ckc takes the retimed mode
+for the output gates, so the selection changes after the logic has taken
+early and late on refs falling. An edge that leaves the window is a slip,
+which the logic counts as a miscount.
 
 **Entry mask.** The logic restarts the divider when it enters sampling mode,
 and the divider gives its first edge about 40 ns later, after the first sample
@@ -72,8 +86,8 @@ The ports are listed in the next table in subcircuit order.
 | vmid   | out    | held comparator reference                                 |
 | vs     | out    | held tap voltage                                          |
 | sign   | out    | 1 when vs > vmid (ring leads)                             |
-| early  | out    | 1 when A was low at the sampling instant (ring lags)      |
-| late   | out    | 1 when B was high at the sampling instant (ring leads)    |
+| early  | out    | 1 when the ring lags: A low at the sampling instant, or in sub-sampling taps low at B1 |
+| late   | out    | 1 when the ring leads: B high at the sampling instant, or in sub-sampling taps high at A1 and B1 |
 
 ## 3 Timing
 
@@ -84,12 +98,26 @@ table gives the timing from the window bench, taken from ckn falling through
 
 | Item                                          | tt      | ss      | ff      |
 |-----------------------------------------------|---------|---------|---------|
-| A1 (sub-sampling) rises before ckn, ps        | 87      | 120     | 62      |
-| B1 (sub-sampling) rises after ckn, ps         | 117     | 153     | 90      |
 | slope S of taps at its crossing, mV/ps        | 12.5    | 9.6     | 12.7    |
 
-sign, early and late are read 0.6 ns after ckn in every run of the window
-bench, and every reading there matched the expected state.
+sign, early and late are read 0.9 ns after ckn in every run of the window
+bench, and every reading there matched the expected state. At ss the
+sub-sampling outputs settle about 0.65 ns after ckn, and near a flip a TSPC
+flop took up to 0.91 ns to resolve.
+
+The sub-sampling window is given in the next table as the ring phase at
+which each reading flips, measured from the comparator's balance point
+(window bench at tt, ss and ff, 21 and 22 December, steps of T/1024). The
+plan places both edges 100 to 150 ps from the sampling instant, which holds
+at tt and ff. At ss the window is 164 to 205 ps wide on each side, because
+every edge is a chain of gates that slows by 1.4 to 2.0 times from ff to ss
+(design note "Sampling path: sub-sampling window wider than 150 ps at ss").
+
+| Corner | late flip before balance, 0.6 / 1.0 GHz, ps | early flip after balance, 0.6 / 1.0 GHz, ps |
+|--------|----------------------------------------------|----------------------------------------------|
+| tt     | 137.5 / 138.2                                | 142.4 / 143.1                                |
+| ss     | 204.3 / 204.6                                | 163.6 / 163.6                                |
+| ff     | 100.1 / 101.1                                | 113.1 / 111.8                                |
 
 The sampling-mode window seen by the qualifier, with the margins of the
 design review's false-lock case, is given in the next table (window bench at
@@ -102,17 +130,19 @@ by T/512, 2 ps at 1.0 GHz.
 |----------------------------------------------|------------|------------|------------|------------|--------------|
 | A before the target edge, ps                 | 529        | 306        | 259        | 310        | about T/3    |
 | B after the target edge, ps                  | 575        | 353        | 394        | 349        | at least 100 |
-| A after the falling crossing before it, ps   | 304        | 194        | 241        | 190        | at least 100 |
-| B before the next falling crossing, ps       | 259        | 147        | 106        | 151        | at least 100 |
+| A after the falling crossing before it, ps   | 304        | 188.5      | 241        | 190        | at least 100 |
+| B before the next falling crossing, ps       | 259        | 153.3      | 112        | 151        | at least 100 |
 
-At ss and 1.0 GHz the window sits 60 ps late, and B keeps only 6 ps over the
-100 ps margin. At 0.6 GHz every margin is above 219 ps at all three corners.
+The tt 1.0 GHz margins and the ss 1.0 GHz B margin are from the runs of 21
+and 22 December with the sub-sampling window, the others from the runs
+before it. At ss and 1.0 GHz the window sits 60 ps late, and B keeps only
+12 ps over the 100 ps margin. At 0.6 GHz every margin is above 219 ps at all three corners.
 The entry mask puts one more gate input on A0, which makes A rise 3 to 10 ps
-later than without it. B and the sub-sampling window are unchanged.
+later than without it.
 
 Over 1.5 ring periods in 1/8-period steps the bench reads late, then inside,
-then early in sampling mode, and inside everywhere in sub-sampling mode, at
-both frequencies and all three corners.
+then early in both modes, at both frequencies and all three corners, and
+every sub-sampling reading agrees with the flips above.
 
 The entry case of the bench takes three samples 20 ns apart at one ring
 phase. mode falls 3.4 ns after the first, and divout stays low
@@ -124,8 +154,8 @@ table (window bench at tt, ss and ff, 0.6 and 1.0 GHz, 21 December).
 | Ring phase          | Last sub-sampling sample | First sampling sample | Second sampling sample |
 |---------------------|--------------------------|-----------------------|------------------------|
 | balance             | inside                   | inside                | inside                 |
-| in the early region | inside                   | inside                | early                  |
-| in the late region  | inside                   | inside                | late                   |
+| in the early region | early                    | inside                | early                  |
+| in the late region  | late                     | inside                | late                   |
 
 Every corner and frequency gave these states, and in the early and late
 regions sign at the first sampling sample equalled sign at the second. The
@@ -227,12 +257,12 @@ spread over the small stages of both paths.
 
 ## 5 Size and power
 
-The sampling path holds 123 transistors, 55 of them in the five TSPC flops.
-Its supply power at 800 MHz in sampling mode is given in the next table
-(window bench).
+The sampling path holds 223 transistors. Its supply power at 800 MHz in
+sampling mode is given in the next table (window bench, 21 and 22
+December).
 
 | Corner | Power, mW |
 |--------|-----------|
-| tt     | 0.092     |
-| ss     | 0.087     |
-| ff     | 0.100     |
+| tt     | 0.193     |
+| ss     | 0.183     |
+| ff     | 0.210     |
