@@ -333,13 +333,13 @@ covers it. A fix that is not built yet names the part on the pending list.
      - In sub-sampling the matched delay's early and late edges clock the
        qualifier on the sampled tap, and an edge outside the window is a
        slip that counts as a miscount.
-     - Not built. The netlist's sub-sampling qualifier still reads inside and the RTL has no slip path (row miscount_recovery holds only the FLL's count; pending pll:spec rows and slip_detection).
+     - Built. In sub-sampling the window's early and late edges clock two flops on the sampled tap (ip/sampling_path.sp; window bench at tt, ss and ff with the flips at 0.6 and 1.0 GHz, 100 to 143 ps at tt and ff and 164 to 205 ps at ss, pending subsampling_window), and early or late there is a slip that counts as a miscount (pll_logic.sv; cocotb cases early_in_subsampling_is_a_slip, late_in_subsampling_is_a_slip, early_on_last_sampling_sample_is_no_slip and early_on_first_subsampling_sample_is_a_slip; planted bug slip_ignored.patch). The logic bench's ring and reference steps of +-0.5 to +-3 % and the 1 % ramp leave sub-sampling with no escape (row miscount_recovery); the 3 % steps do not relock within its 5,000 edges (row logic_bench, pending). The loop bench's forced switches read no slip in lock (rows lock_count and switch_to_sampling at tt, ss and ff).
    * - R34
      - One missing reference edge stretches the end-code count into a
        recalibration.
      - serious
      - The end-code count is taken as two 16-cycle halves that must agree.
-     - Not built. The gain counts are taken in halves (pll_cal.sv), the end-code count is not (end_code_halves).
+     - Built (pll_check.sv): halves that differ by more than N/2 are counted again, and after the third disagreement in a row the target is taken as inside. Logic bench case missing_edge_in_end_code_count and cocotb case missing_edge_repeats_end_code_count (design note "Band check resumed from a drifted phase and repeated").
    * - R35, R46
      - gm's tails run in triode, so its gain follows the transistors and
        the trim is bypassed; a 4-bit trim cannot span 0.6 to 1.6 in fine
@@ -360,7 +360,7 @@ covers it. A fix that is not built yet names the part on the pending list.
      - serious
      - sigma from the noise budget, printed beside the figure; four more
        fraction bits in the accumulator.
-     - Not built (model_gain_by_ratio, jitter); rows bandwidth and peaking stay open.
+     - Four fraction bits are built (20-bit accumulator, lock step 8 of 1/8192 LSB at nominal gain; cocotb case accumulator_has_thirteen_fraction_bits, model tests of the fraction width). The model bench gives peaking of 0.92, 1.80 and 1.14 dB at tt, ss and ff on the stored tables of 21 December (row peaking). sigma from the noise budget is not built (model_gain_by_ratio, jitter).
    * - R38
      - gm beyond +-0.2 V and its asymmetry are typed, not measured.
      - moderate
@@ -391,7 +391,7 @@ covers it. A fix that is not built yet names the part on the pending list.
      - serious
      - Registered step, ΔΣ output pipelined one cycle, full-cycle
        captures on the falling edge.
-     - Not built (flow rows pending).
+     - Built, with both extra cycles counted in the model (cocotb cases dac_follows_the_registered_accumulator, sample_reaches_the_dac_three_edges_later and step_follows_the_state_one_edge_late). ``make sta`` (Yosys and OpenSTA, no wires, 5 % derate) gives a worst setup slack of -1.873 ns at ss_100C_1v60, from -8.889 ns before, on the calibration's preset division, and +8.742 ns at ff_n40C_1v95 (design note "Logic: integral path timing at the slow corner"); the flow rows stay pending until the division closes and the flow runs.
    * - R45, R51
      - The loop bench alone filled the CI budget, and a transistor run
        that carried the switches and the step in series was 38 to 43 CPU
@@ -406,9 +406,18 @@ covers it. A fix that is not built yet names the part on the pending list.
        by a two-inverter stand-in, a 6 ns enable dip that no clock sees,
        end-code and trim laws typed from tt alone, and smaller items.
      - minor
-     - The ring and oscgain benches now load the taps with tapbuf; the
+     - The ring and oscgain benches now load the taps with tapbuf, and
+       enable low between two clock edges now completes the shutdown; the
        rest is open.
-     - Ring bench at all five corners; the other items are not built (circuit_repairs).
+     - Ring bench at all five corners; cocotb case enable_dip_between_edges_restarts (design note "Enable dip between clock edges"); the other items are not built (circuit_repairs).
+   * - Lesser
+     - One missing reference edge inside an FLL window stretches the count
+       to 17 and drops lock for a relock.
+     - minor
+     - A count of N + 1 is taken again at once, and only a second wrong
+       count is a miscount, since a missing edge gives it once and the
+       N + 1 harmonic every time.
+     - Logic bench case missing_edge_in_fll_window and cocotb case fll_extra_edge_counts_again; the harmonic cases of the logic bench (row miscount_recovery).
 
 6 Findings of the loop measures review
 --------------------------------------
@@ -468,8 +477,11 @@ that covers it.
        gm's clip.
      - serious
      - The figures count only when the fit error over the first ten
-       cycles is within 100 ppm; otherwise both decks stop. The restart
-       from a moved code was dropped, because a code move shifts the ring
-       and the model's frequency together, and four recorded restarts at
-       ss and ff left the error outside the limit.
-     - Figure fit_error_ppm of the loop bench at tt, ss and ff. At ss and ff the gate holds every figure back after four recorded attempts, because the model's table and the ring in the core differ by more than 100 ppm at the same mean V_ctl (loop_fit_gate; design note "Loop bench at ss: the fit error holds every figure back").
+       cycles is within 100 ppm. Otherwise both decks start again once,
+       from the code moved by the ring's own frequency error over the
+       counted gain, and the restart's fit error is taken against the
+       model carrying the first start's error, which the model's step run
+       uses too. A move by the fit error itself, as first planned, cannot
+       change a fit error taken at the same mean V_ctl, and it moved the
+       ring away from the target at ss and ff.
+     - Figures fit_error_first_ppm, restarts, restart_code, ring_error_first_ppm, fit_error_carried_ppm, fit_error_ppm and ring_error_ppm of the loop bench at tt, ss and ff (design notes "Loop bench at ss: the fit error holds every figure back" and "Model table: the DAC's step at code 48 hidden between table codes at ff").
