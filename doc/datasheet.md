@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-laostep-pll multiplies a 50 MHz reference to a 0.6 to 1.0 GHz core clock (N = 12 to 20) on SKY130 from one 1.8 V supply (+-5 %), -40 to 125 C. A three-stage current-starved ring with a 3-bit MIM band bank is locked by a sampling loop. The reference edge samples a buffered ring tap onto a capacitor. A gated transconductor turns the held error into a charge on the ring's control node (the proportional path), and a comparator's sign drives a 16-bit accumulator, a second-order delta-sigma modulator and a segmented 7-bit current DAC (the integral path).
+laostep-pll multiplies a 50 MHz reference to a 0.6 to 1.0 GHz core clock (N = 12 to 20) on SKY130 from one 1.8 V supply (+-5 %), -40 to 125 C. A three-stage current-starved ring with a 3-bit MIM band bank is locked by a sampling loop. The reference edge samples a buffered ring tap onto a capacitor. A gated transconductor turns the held error into a charge on the ring's control node (the proportional path), and a comparator's sign drives a 20-bit accumulator, a second-order delta-sigma modulator and a segmented 7-bit current DAC (the integral path).
 
 At start-up and after any frequency error the loop runs in sampling mode, in which a window from the divider, retimed on two ring taps one stage apart, selects the ring edge to be locked. Once lock is detected the window comes from a matched delay of the reference, the divider stops, and the sampling instant stays where it was, so the change of mode is seamless. A duty-cycled frequency check wakes the divider every 64 reference cycles.
 
@@ -31,8 +31,8 @@ The register block holds eight 8-bit registers, reset while enable is low. Write
 | 1 | WAIT | rw | start wait for bias and ring, reference cycles (at least 4) | 50 |
 | 2 | BAND | rw | [6:4] band, [3:0] transconductor trim; reads back the values in use | 0x48 |
 | 3 | PRESET | rw | [6:0] DAC preset code | 64 |
-| 4 | STEP_ACQ | rw | integral step in acquisition, 1/512 DAC LSB | 16 |
-| 5 | STEP_LOCK | rw | integral step in lock, 1/512 DAC LSB | 1 |
+| 4 | STEP_ACQ | rw | integral step in acquisition, 1/512 DAC LSB | 8 |
+| 5 | STEP_LOCK | rw | integral step in lock, 1/8192 DAC LSB | 8 |
 | 6 | STATUS | r | [0] lock, [1] ref_loss, [2] cal_fail, [3] mode, [6:4] state, [7] acquisition | |
 | 7 | CODE | r, w | read: [6:0] DAC code in use. write: preset fraction, loaded below PRESET | 0x00 |
 
@@ -101,7 +101,7 @@ The results below come from `signoff sim` of the settle bench at each corner on 
 
 The loop bench (benches/loop.py) is the model bench's script gone on to the whole transistor core. It measures the blocks that the model's lock at N = 16 needs through the sign-off netlist at the corner (benches/model_bench.py, the lock subset), locks the model, and takes the logic alone in Icarus to lock in sub-sampling mode at the model's band, trim, code and fraction (benches/loop_lock.sv). Every block then starts on transistors in sub-sampling mode from that state: V_ctl and the filter node from the transistor DAC at the locked code, the ring's phase from a transistor ring run at that V_ctl, the divider from its own operating point, and the output gate open as the locked state has it. The logic's outputs reach the core through one sky130_fd_sc_hd__buf_1 each, with 2 ns of routed delay.
 
-Two decks run at once from that state, each one ngspice thread in its own folder. The switch deck runs ten cycles, a register-forced switch to sampling mode, ten cycles, a forced switch back and ten cycles. The step deck runs ten cycles, a 50 ps delay of the reference edge through its source, and 30 cycles. Both decks pause after their first ten cycles, and the figures count only when the fit error over those cycles is within 100 ppm. Otherwise both decks stop there and the bench fails. The restart from a moved code that the design review first gave (R52) is not made, because the fit error compares the ring with the model at the same mean V_ctl and a code move shifts both, which four recorded pairs of starts confirmed. The model runs the step from the transistors' state at the step with the measured fit error. The next table defines the figures.
+Two decks run at once from that state, each one ngspice thread in its own folder. The switch deck runs ten cycles, a register-forced switch to sampling mode, ten cycles, a forced switch back and ten cycles. The step deck runs ten cycles, a 50 ps delay of the reference edge through its source, and 30 cycles. Both decks pause after their first ten cycles, and the figures count only when the fit error over those cycles is within 100 ppm. Otherwise both decks start again once. The start code moves by the ring's own frequency error over those cycles, over the counted gain, and the model takes the first start's fit error as an offset of the ring's frequency, so the restart's fit error is the ring's offset from that model. A move by the fit error itself, as the design review first gave it (R52), cannot change a fit error taken at the same mean V_ctl, and in four recorded pairs of starts at ss and ff it moved the ring away from the target. If the restart misses the limit too, both decks stop and the bench fails. The model runs the step from the transistors' state at the step with both fit errors. The next table defines the figures.
 
 | Figure | Deck | Definition |
 |---|---|---|
@@ -110,7 +110,8 @@ Two decks run at once from that state, each one ngspice thread in its own folder
 | to_sampling_ps, to_subsampling_ps | switch | peak error of clk_out's edge in the ten cycles after each forced switch, from the mean of the three cycles before it |
 | min_pulse_pct | both | shortest clk_out pulse, as a share of the local ring period |
 | power_mw | switch | every supply of the IP over ten cycles in each mode, the larger of the two, with 0.5 mW for the logic (the plan's estimate, printed as power_logic_mw, until the flow gives its power) |
-| fit_error_ppm | both | the ring's frequency from its own edges over the first ten cycles against the model's at the mean V_ctl there |
+| fit_error_ppm | both | the ring's frequency from its own edges over the first ten cycles against the model's at the mean V_ctl there, with the first start's error carried after a restart (fit_error_first_ppm is the first start's) |
+| ring_error_ppm | both | the ring's frequency over the first ten cycles against 800 MHz (ring_error_first_ppm for the first start) |
 | model_error_pct | step | largest difference between model and transistors in edge error over the 30 cycles after the step, as a share of the step |
 
 The results below come from `signoff sim` of the loop bench on 21 December, with the ring's 86 fF bank unit. At ss and ff the fit error is beyond 100 ppm, so both decks stop after their first ten cycles, and the bench prints its fit error and CPU times and fails (design note "Loop bench at ss: the fit error holds every figure back"). With the 81 fF bank the tt fit error was +6.3 ppm and model_error_pct 13.9 %.
@@ -174,7 +175,7 @@ Lock and relock are met at every corner. Bandwidth misses at tt and peaking at s
 
 ## 8 Logic bench
 
-The logic bench (benches/logic.py, bench logic) runs the RTL in Icarus under cocotb against the model's analog blocks at tt (tests/cases/model_parameters_tt.json). The bench drives the reference itself, so it can stop it and return with a runt edge, and makes divout from the model's ring. Every case checks its own outcome, and the bench counts the divout edges of every frequency-check window itself and prints failures and miscount_escapes (a count other than 16 not followed by sampling mode in the next cycle). It checks in every case that band, DAC and bias change only after the gate's acknowledge. Its 34 cases are cold start at N = 12, 16 and 20 with targets at band edges; targets above every band, below every band and in a gap (cal_fail, gate closed); a 5 us dropout in the band search, in each gain count and in lock, each with a runt returning edge; N - 1 and N + 1 at every N in sub-sampling; the ratio changed in a count with skewed bits; enable toggled in a count; a register write in the miscount cycle; the ring drifting to each end code and relocks from codes within 16 of each end; enable falling at every phase of the gate request; lock held for 20,000 cycles with 7 ps rms on every edge; calibration at one temperature extreme and running at the other, with the drift of tests/cases/ring_drift.json (written by benches/ring_drift.py from ring runs at ss_cold and ss); and the trim at each end of the gain spread. `signoff sim signoff/pll.toml logic` on 21 December, on the tables of the 86 fF ring bank and the drift of the same ring, gave failures = 0 and miscount_escapes = 0 in about 3 CPU minutes.
+The logic bench (benches/logic.py, bench logic) runs the RTL in Icarus under cocotb against the model's analog blocks at tt (tests/cases/model_parameters_tt.json). The bench drives the reference itself, so it can stop it and return with a runt edge, and makes divout from the model's ring. Every case checks its own outcome, and the bench counts the divout edges of every frequency-check window itself and prints failures and miscount_escapes (a count other than 16 not followed by sampling mode in the next cycle, or a sample outside the sub-sampling window not followed by sampling mode and lock low two edges later). It checks in every case that band, DAC and bias change only after the gate's acknowledge. Its 46 cases are cold start at N = 12, 16 and 20 with targets at band edges; targets above every band, below every band and in a gap (cal_fail, gate closed); a 5 us dropout in the band search, in each gain count and in lock, each with a runt returning edge; N - 1 and N + 1 at every N in sub-sampling; the ratio changed in a count with skewed bits; enable toggled in a count; a register write in the miscount cycle; the ring drifting to each end code and relocks from codes within 16 of each end; enable falling at every phase of the gate request; lock held for 20,000 cycles with 7 ps rms on every edge; calibration at one temperature extreme and running at the other, with the drift of tests/cases/ring_drift.json (written by benches/ring_drift.py from ring runs at ss_cold and ss); and the trim at each end of the gain spread; ring steps and reference steps of +-0.5, +-1, +-2 and +-3 % in sub-sampling lock and a 1 % ring ramp, each of which must leave sub-sampling with lock low before the edge has slipped two ring periods and then relock within 5,000 edges; and one missing reference edge in the end-code count and in an FLL window. @LOGICRESULT@
 
 ## 9 Model against transistors
 
