@@ -60,6 +60,10 @@ KICK_AT         = 7e-9
 KICK_AFTER      = 30e-9
 GM_EDGE         = 3e-9
 GM_AFTER        = 4e-9
+# the level is held this long either side of the sampling instant, inside
+# the sub-sampling window's narrowest side (100 ps at ff)
+GM_HOLD         = 60e-12
+GM_RAMP         = 10e-12
 
 # integral path steps
 CTRL_STEP       = 16
@@ -282,8 +286,10 @@ def kick_response(runs, vdd, rise, stop):
             "early_c": found["early"]["charge"], "late_c": found["late"]["charge"]}
 
 
-def gm_point(time, waves, vdd, edge, stop):
-    """Held error at the gm pulse, the charge into V_ctl, and the pulse timing."""
+def gm_point(time, waves, vdd, edge, stop, qualified=True):
+    """Held error at the gm pulse, the charge into V_ctl, the pulse timing
+    and the sampling instant. Unless qualified is False the qualifier must
+    read inside."""
     level = vdd / 2
     start = first_crossing(time, waves["pulse"], level, edge)
     end = first_crossing(time, waves["pulse"], level, start, rising=False)
@@ -291,12 +297,22 @@ def gm_point(time, waves, vdd, edge, stop):
     if not sample < start:
         raise MeasureError("the gm pulse starts before the sampling instant")
     for flag in ("early", "late"):
-        if np.interp(start, time, waves[flag]) > level:
+        if qualified and np.interp(start, time, waves[flag]) > level:
             raise MeasureError(f"the qualifier reads {flag} in sub-sampling mode")
     vmid = float(np.interp(start, time, waves["vmid"]))
     return {"error_v": float(np.interp(start, time, waves["vs"])) - vmid,
             "charge_c": integral(time, waves["prop"], edge, stop),
-            "vmid_v": vmid, "pulse_start_s": start - sample, "pulse_width_s": end - start}
+            "vmid_v": vmid, "pulse_start_s": start - sample, "pulse_width_s": end - start,
+            "sample_s": sample}
+
+
+def held_level(level, sample, vdd):
+    """taps for one held level: low before the sampling instant and high after
+    it, so the sub-sampling window reads inside, with the level held across
+    the aperture."""
+    points = [(0.0, 0.0), (sample - GM_HOLD - GM_RAMP, 0.0), (sample - GM_HOLD, level),
+              (sample + GM_HOLD, level), (sample + GM_HOLD + GM_RAMP, vdd)]
+    return "pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
 
 
 def trim_slope(trim, points):
@@ -684,7 +700,10 @@ class ModelBench:
     # Transconductor at the loop's operating point
     # ------------------------------------------------------------------------
 
-    def gm_case(self, name, code, trim, taps):
+    def gm_case(self, name, code, trim, taps, sample=None):
+        """One gm run. With the sampling instant known, taps holds the level
+        across it inside the sub-sampling window; without it (the pilot) taps
+        is a steady level and the qualifier is not read."""
         levels = self.base_levels(0, code, acq=0)
         for pin in ("band0", "band1", "band2"):
             del levels[pin]
@@ -693,26 +712,30 @@ class ModelBench:
         values = {
             "DRIVERS": drivers(levels, self.vdd),
             "REFERENCE": reference_points(self.vdd, [GM_EDGE]),
-            "TAPS": f"{taps:.6f}",
+            "TAPS": f"{taps:.6f}" if sample is None else held_level(taps, sample, self.vdd),
             "STEP": "5p", "STOP": f"{GM_EDGE + GM_AFTER:.4e}", "TMAX": "20p",
         }
         vectors = {"vs": "v(vs)", "vmid": "v(vmid)", "ckn": "v(xsampling.ckn)", "pulse": "v(pulse)",
                    "prop": "i(vprop)", "early": "v(early)", "late": "v(late)"}
         time, waves = self.simulate("gm", name, "model_gm.sp", values, vectors)
-        return gm_point(time, waves, self.vdd, GM_EDGE, GM_EDGE + GM_AFTER)
+        return gm_point(time, waves, self.vdd, GM_EDGE, GM_EDGE + GM_AFTER,
+                        qualified=sample is not None)
 
     def gm(self, parameters, trims=range(16)):
         """gm's table at trim 8, and the gain of the given trims against trim 8's."""
         code = int(round(self.lock_code))
         middle = self.vdd / 2
 
-        # The held error differs from the tracked one by the pedestals, so a
-        # pilot edge at mid-rail centres the sweep. Each point keeps the
+        # A steady pilot gives the sampling instant. The held error differs
+        # from the tracked one by the pedestals, so a second pilot at mid-rail,
+        # held across that instant, centres the sweep. Each point keeps the
         # error that was actually held.
-        pilot = self.gm_case("pilot", code, TRIM, middle)
+        self.gm_sample = self.gm_case("pilot", code, TRIM, middle)["sample_s"]
+        pilot = self.gm_case("centre", code, TRIM, middle, self.gm_sample)
         self.gm_offset = offset = pilot["error_v"]
         points = self.gm_cases([(f"trim{TRIM:02d}_{error * 1e3:+04.0f}mv", code, TRIM,
-                                 middle + error - offset) for error in GM_ERRORS])
+                                 middle + error - offset, self.gm_sample)
+                                for error in GM_ERRORS])
         errors = [point["error_v"] for point in points]
         charges = [point["charge_c"] for point in points]
         order = np.argsort(errors)
@@ -735,7 +758,7 @@ class ModelBench:
             parameters.gm_trim_gain = trim_gains(pairs, TRIM)
 
     def gm_cases(self, cases):
-        """gm_case at each (name, code, trim, taps), side by side."""
+        """gm_case at each (name, code, trim, taps, sample), side by side."""
         return self.each([functools.partial(self.gm_case, *case) for case in cases])
 
     def pair_cases(self, trim):
@@ -743,7 +766,7 @@ class ModelBench:
         code = int(round(self.lock_code))
         middle = self.vdd / 2
         return [(f"trim{trim:02d}_{sign * TRIM_ERROR * 1e3:+04.0f}mv", code, trim,
-                 middle + sign * TRIM_ERROR - self.gm_offset) for sign in (-1, 1)]
+                 middle + sign * TRIM_ERROR - self.gm_offset, self.gm_sample) for sign in (-1, 1)]
 
     def gm_pair(self, trim):
         if trim == TRIM:
