@@ -60,10 +60,8 @@ KICK_AT         = 7e-9
 KICK_AFTER      = 30e-9
 GM_EDGE         = 3e-9
 GM_AFTER        = 4e-9
-# the level is held this long either side of the sampling instant, inside
-# the sub-sampling window's narrowest side (100 ps at ff)
-GM_HOLD         = 60e-12
-GM_RAMP         = 10e-12
+# taps edge of gm's runs, about the ring's slope at the sampler
+GM_SLOPE        = 12e-3 / 1e-12
 
 # integral path steps
 CTRL_STEP       = 16
@@ -307,11 +305,10 @@ def gm_point(time, waves, vdd, edge, stop, qualified=True):
 
 
 def held_level(level, sample, vdd):
-    """taps for one held level: low before the sampling instant and high after
-    it, so the sub-sampling window reads inside, with the level held across
-    the aperture."""
-    points = [(0.0, 0.0), (sample - GM_HOLD - GM_RAMP, 0.0), (sample - GM_HOLD, level),
-              (sample + GM_HOLD, level), (sample + GM_HOLD + GM_RAMP, vdd)]
+    """taps as a rising edge that passes level at the sampling instant, as
+    the ring's tap does near lock, so the sub-sampling window reads inside."""
+    start = sample - level / GM_SLOPE
+    points = [(0.0, 0.0), (start, 0.0), (start + vdd / GM_SLOPE, vdd)]
     return "pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
 
 
@@ -701,9 +698,9 @@ class ModelBench:
     # ------------------------------------------------------------------------
 
     def gm_case(self, name, code, trim, taps, sample=None):
-        """One gm run. With the sampling instant known, taps holds the level
-        across it inside the sub-sampling window; without it (the pilot) taps
-        is a steady level and the qualifier is not read."""
+        """One gm run. With the sampling instant known, taps is an edge that
+        passes the level there, inside the sub-sampling window; without it
+        (the pilot) taps is a steady level and the qualifier is not read."""
         levels = self.base_levels(0, code, acq=0)
         for pin in ("band0", "band1", "band2"):
             del levels[pin]
@@ -727,9 +724,9 @@ class ModelBench:
         middle = self.vdd / 2
 
         # A steady pilot gives the sampling instant. The held error differs
-        # from the tracked one by the pedestals, so a second pilot at mid-rail,
-        # held across that instant, centres the sweep. Each point keeps the
-        # error that was actually held.
+        # from the tracked one by the pedestals and the sampler's lag on the
+        # edge, so a second pilot, an edge through mid-rail at that instant,
+        # centres the sweep. Each point keeps the error that was actually held.
         self.gm_sample = self.gm_case("pilot", code, TRIM, middle)["sample_s"]
         pilot = self.gm_case("centre", code, TRIM, middle, self.gm_sample)
         self.gm_offset = offset = pilot["error_v"]

@@ -549,12 +549,10 @@ def test_each_raises_the_first_failure_and_cancels_the_rest():
     model.pool.shutdown()
 
 
-def test_held_level_is_low_before_and_high_after_the_sample():
+def test_held_level_edge_passes_the_level_at_the_sample():
     text = bench.held_level(0.4, 3.5e-9, VDD)
     values = [float(item) for item in text[len("pwl("):-1].split()]
     times, volts = values[0::2], values[1::2]
     assert times == sorted(times)
     assert volts[0] == 0.0 and volts[-1] == VDD
-    held = [volt for time, volt in zip(times, volts)
-            if abs(time - 3.5e-9) <= bench.GM_HOLD + 1e-15]
-    assert held == [0.4, 0.4]
+    assert np.interp(3.5e-9, times, volts) == pytest.approx(0.4, abs=1e-4)
