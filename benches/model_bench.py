@@ -60,8 +60,10 @@ KICK_AT         = 7e-9
 KICK_AFTER      = 30e-9
 GM_EDGE         = 3e-9
 GM_AFTER        = 4e-9
-# taps edge of gm's runs, about the ring's slope at the sampler
+# taps edge of gm's runs, about the ring's slope at the sampler, and the
+# edge delay of the probe that gives the held slope
 GM_SLOPE        = 12e-3 / 1e-12
+GM_PROBE        = 20e-12
 
 # integral path steps
 CTRL_STEP       = 16
@@ -304,10 +306,11 @@ def gm_point(time, waves, vdd, edge, stop, qualified=True):
             "sample_s": sample}
 
 
-def held_level(level, sample, vdd):
-    """taps as a rising edge that passes level at the sampling instant, as
-    the ring's tap does near lock, so the sub-sampling window reads inside."""
-    start = sample - level / GM_SLOPE
+def tap_edge(sample, delay, vdd):
+    """taps as a rising edge that passes mid-rail delay after the sampling
+    instant, as the ring's tap does near lock, so the sub-sampling window
+    reads inside."""
+    start = sample + delay - vdd / 2 / GM_SLOPE
     points = [(0.0, 0.0), (start, 0.0), (start + vdd / GM_SLOPE, vdd)]
     return "pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
 
@@ -698,9 +701,10 @@ class ModelBench:
     # ------------------------------------------------------------------------
 
     def gm_case(self, name, code, trim, taps, sample=None):
-        """One gm run. With the sampling instant known, taps is an edge that
-        passes the level there, inside the sub-sampling window; without it
-        (the pilot) taps is a steady level and the qualifier is not read."""
+        """One gm run. With the sampling instant known, taps is the delay in
+        seconds after it at which a tap edge passes mid-rail, inside the
+        sub-sampling window; without it (the pilot) taps is a steady level and
+        the qualifier is not read."""
         levels = self.base_levels(0, code, acq=0)
         for pin in ("band0", "band1", "band2"):
             del levels[pin]
@@ -709,7 +713,7 @@ class ModelBench:
         values = {
             "DRIVERS": drivers(levels, self.vdd),
             "REFERENCE": reference_points(self.vdd, [GM_EDGE]),
-            "TAPS": f"{taps:.6f}" if sample is None else held_level(taps, sample, self.vdd),
+            "TAPS": f"{taps:.6f}" if sample is None else tap_edge(sample, taps, self.vdd),
             "STEP": "5p", "STOP": f"{GM_EDGE + GM_AFTER:.4e}", "TMAX": "20p",
         }
         vectors = {"vs": "v(vs)", "vmid": "v(vmid)", "ckn": "v(xsampling.ckn)", "pulse": "v(pulse)",
@@ -723,15 +727,20 @@ class ModelBench:
         code = int(round(self.lock_code))
         middle = self.vdd / 2
 
-        # A steady pilot gives the sampling instant. The held error differs
-        # from the tracked one by the pedestals and the sampler's lag on the
-        # edge, so a second pilot, an edge through mid-rail at that instant,
-        # centres the sweep. Each point keeps the error that was actually held.
+        # A steady pilot gives the sampling instant. The held error then
+        # follows the delay of a tap edge through it, with the sampler's lag
+        # and pedestals, so an edge at that instant and one GM_PROBE later give
+        # the offset and the held slope, from which each target error gets
+        # its edge delay. Each point keeps the error that was actually held.
         self.gm_sample = self.gm_case("pilot", code, TRIM, middle)["sample_s"]
-        pilot = self.gm_case("centre", code, TRIM, middle, self.gm_sample)
-        self.gm_offset = offset = pilot["error_v"]
+        pilot, probe = self.gm_cases([("centre", code, TRIM, 0.0, self.gm_sample),
+                                      ("probe", code, TRIM, GM_PROBE, self.gm_sample)])
+        self.gm_offset = pilot["error_v"]
+        self.gm_held_slope = (pilot["error_v"] - probe["error_v"]) / GM_PROBE
+        if not self.gm_held_slope > 0:
+            raise MeasureError("the held error does not fall as the tap edge comes later")
         points = self.gm_cases([(f"trim{TRIM:02d}_{error * 1e3:+04.0f}mv", code, TRIM,
-                                 middle + error - offset, self.gm_sample)
+                                 self.gm_delay(error), self.gm_sample)
                                 for error in GM_ERRORS])
         errors = [point["error_v"] for point in points]
         charges = [point["charge_c"] for point in points]
@@ -755,15 +764,18 @@ class ModelBench:
             parameters.gm_trim_gain = trim_gains(pairs, TRIM)
 
     def gm_cases(self, cases):
-        """gm_case at each (name, code, trim, taps, sample), side by side."""
+        """gm_case at each (name, code, trim, delay or level, sample), side by side."""
         return self.each([functools.partial(self.gm_case, *case) for case in cases])
+
+    def gm_delay(self, error):
+        """Tap edge delay after the sampling instant for a held error."""
+        return (self.gm_offset - error) / self.gm_held_slope
 
     def pair_cases(self, trim):
         """Two held errors either side of zero at one trim."""
         code = int(round(self.lock_code))
-        middle = self.vdd / 2
         return [(f"trim{trim:02d}_{sign * TRIM_ERROR * 1e3:+04.0f}mv", code, trim,
-                 middle + sign * TRIM_ERROR - self.gm_offset, self.gm_sample) for sign in (-1, 1)]
+                 self.gm_delay(sign * TRIM_ERROR), self.gm_sample) for sign in (-1, 1)]
 
     def gm_pair(self, trim):
         if trim == TRIM:
