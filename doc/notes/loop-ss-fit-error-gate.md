@@ -113,3 +113,39 @@ ss, -219 then -277 ppm at ff) left the error outside the limit, as the
 comparison at the same mean V_ctl predicts, and at ff the two tries were
 the last heavy runs of CI. Both decks now stop after their first ten cycles
 when the error is beyond 100 ppm, and the gate itself is unchanged.
+
+## Restart by the ring's own error
+
+Three pairs of starts on 21 and 22 December showed why the restart moved the
+ring the wrong way. At ss the first start ran 123 ppm slow against 800 MHz
+while its fit error read +269 ppm, and at ff the ring ran 22 ppm fast while
+its fit error read -153 ppm. The model's lock code and the transistor DAC
+did not give the same V_ctl there (0.29 mV apart at ss, and 0.75 mV at ff
+before the model table took both codes next to the lock, design note
+"Model table: the DAC's step at code 48 hidden between table codes at
+ff"), so the fit error, taken at the same mean V_ctl, says nothing about how
+far the ring runs from the target at the start code.
+
+The restart now moves the start code by the ring's own frequency error over
+the first ten cycles, over the counted gain, and the model takes the first
+start's fit error as an offset of the ring's frequency, as the model's step
+run already did. The restart's fit error is then the ring's offset from that
+model, and the gate of 100 ppm is unchanged. With the logic of 21 December
+the restarts read -24.3 ppm at ss and +3.8 ppm at ff, every loop row but
+model_agreement was met at both corners, and the held error before the step
+fell from -106 mV to +19 mV at ss. With the retimed logic of 22 December the
+ff start moved to trim 1 and code 46.875, the ring ran 325 ppm fast, the
+restart from 46.788 ran 145 ppm slow and its fit error read +356 ppm, so the
+decks stopped; the fit error there changed with the mean V_ctl by more than
+an offset.
+
+Runs: `signoff sim signoff/pll.toml loop --corner ss|ff` on 21 December
+(after the table change) and on 22 December (after the logic's retiming).
+
+## Operating point at ff
+
+At ff, -40 C, the decks' operating point failed both gmin homotopies and
+took 552 CPU s a deck before source stepping found it, against 42 s with
+gmin stepping left out (`.option gminsteps=0`); at ss it costs 7 s more.
+The decks now skip gmin stepping. Runs: 40 ns and 20 ns slices of the
+restart step decks at ff and ss, 22 December, with `rusage all`.
