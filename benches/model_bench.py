@@ -60,10 +60,11 @@ KICK_AT         = 7e-9
 KICK_AFTER      = 30e-9
 GM_EDGE         = 3e-9
 GM_AFTER        = 4e-9
-# taps edge of gm's runs, about the ring's slope at the sampler, and the
-# edge delay of the probe that gives the held slope
-GM_SLOPE        = 12e-3 / 1e-12
-GM_PROBE        = 20e-12
+# gm's runs set the divider window inside before the sample: divout low
+# then high, and clkr1 once before clkr0 takes divout high
+GM_WINDOW       = ((0.5e-9, "clkr0"), (1.0e-9, "clkr1"), (2.0e-9, "clkr0"))
+GM_DIVOUT       = 1.5e-9
+GM_CLOCK        = 0.2e-9
 
 # integral path steps
 CTRL_STEP       = 16
@@ -286,10 +287,8 @@ def kick_response(runs, vdd, rise, stop):
             "early_c": found["early"]["charge"], "late_c": found["late"]["charge"]}
 
 
-def gm_point(time, waves, vdd, edge, stop, qualified=True):
-    """Held error at the gm pulse, the charge into V_ctl, the pulse timing
-    and the sampling instant. Unless qualified is False the qualifier must
-    read inside."""
+def gm_point(time, waves, vdd, edge, stop):
+    """Held error at the gm pulse, the charge into V_ctl, and the pulse timing."""
     level = vdd / 2
     start = first_crossing(time, waves["pulse"], level, edge)
     end = first_crossing(time, waves["pulse"], level, start, rising=False)
@@ -297,22 +296,12 @@ def gm_point(time, waves, vdd, edge, stop, qualified=True):
     if not sample < start:
         raise MeasureError("the gm pulse starts before the sampling instant")
     for flag in ("early", "late"):
-        if qualified and np.interp(start, time, waves[flag]) > level:
-            raise MeasureError(f"the qualifier reads {flag} in sub-sampling mode")
+        if np.interp(start, time, waves[flag]) > level:
+            raise MeasureError(f"the qualifier reads {flag} at the gm pulse")
     vmid = float(np.interp(start, time, waves["vmid"]))
     return {"error_v": float(np.interp(start, time, waves["vs"])) - vmid,
             "charge_c": integral(time, waves["prop"], edge, stop),
-            "vmid_v": vmid, "pulse_start_s": start - sample, "pulse_width_s": end - start,
-            "sample_s": sample}
-
-
-def tap_edge(sample, delay, vdd):
-    """taps as a rising edge that passes mid-rail delay after the sampling
-    instant, as the ring's tap does near lock, so the sub-sampling window
-    reads inside."""
-    start = sample + delay - vdd / 2 / GM_SLOPE
-    points = [(0.0, 0.0), (start, 0.0), (start + vdd / GM_SLOPE, vdd)]
-    return "pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
+            "vmid_v": vmid, "pulse_start_s": start - sample, "pulse_width_s": end - start}
 
 
 def trim_slope(trim, points):
@@ -700,48 +689,45 @@ class ModelBench:
     # Transconductor at the loop's operating point
     # ------------------------------------------------------------------------
 
-    def gm_case(self, name, code, trim, taps, sample=None):
-        """One gm run. With the sampling instant known, taps is the delay in
-        seconds after it at which a tap edge passes mid-rail, inside the
-        sub-sampling window; without it (the pilot) taps is a steady level and
-        the qualifier is not read."""
+    def gm_case(self, name, code, trim, taps):
         levels = self.base_levels(0, code, acq=0)
         for pin in ("band0", "band1", "band2"):
             del levels[pin]
-        levels.update({"mode": 1, "prop_en": 1, "loss": 0, "divout": 0, "clkr0": 0, "clkr1": 0})
+        # Sampling mode with the divider window set inside, because in
+        # sub-sampling the window reads the level on taps itself
+        levels.update({"mode": 0, "prop_en": 1, "loss": 0,
+                       "divout": [(0.0, 0), (GM_DIVOUT, 0), (GM_DIVOUT + 50e-12, 1)]})
+        for pin in ("clkr0", "clkr1"):
+            points = [(0.0, 0)]
+            for when, clock in GM_WINDOW:
+                if clock == pin:
+                    points += [(when, 0), (when + 50e-12, 1), (when + GM_CLOCK, 1),
+                               (when + GM_CLOCK + 50e-12, 0)]
+            levels[pin] = points
         levels.update(bits("trim", trim, 4))
         values = {
             "DRIVERS": drivers(levels, self.vdd),
             "REFERENCE": reference_points(self.vdd, [GM_EDGE]),
-            "TAPS": f"{taps:.6f}" if sample is None else tap_edge(sample, taps, self.vdd),
+            "TAPS": f"{taps:.6f}",
             "STEP": "5p", "STOP": f"{GM_EDGE + GM_AFTER:.4e}", "TMAX": "20p",
         }
         vectors = {"vs": "v(vs)", "vmid": "v(vmid)", "ckn": "v(xsampling.ckn)", "pulse": "v(pulse)",
                    "prop": "i(vprop)", "early": "v(early)", "late": "v(late)"}
         time, waves = self.simulate("gm", name, "model_gm.sp", values, vectors)
-        return gm_point(time, waves, self.vdd, GM_EDGE, GM_EDGE + GM_AFTER,
-                        qualified=sample is not None)
+        return gm_point(time, waves, self.vdd, GM_EDGE, GM_EDGE + GM_AFTER)
 
     def gm(self, parameters, trims=range(16)):
         """gm's table at trim 8, and the gain of the given trims against trim 8's."""
         code = int(round(self.lock_code))
         middle = self.vdd / 2
 
-        # A steady pilot gives the sampling instant. The held error then
-        # follows the delay of a tap edge through it, with the sampler's lag
-        # and pedestals, so an edge at that instant and one GM_PROBE later give
-        # the offset and the held slope, from which each target error gets
-        # its edge delay. Each point keeps the error that was actually held.
-        self.gm_sample = self.gm_case("pilot", code, TRIM, middle)["sample_s"]
-        pilot, probe = self.gm_cases([("centre", code, TRIM, 0.0, self.gm_sample),
-                                      ("probe", code, TRIM, GM_PROBE, self.gm_sample)])
-        self.gm_offset = pilot["error_v"]
-        self.gm_held_slope = (pilot["error_v"] - probe["error_v"]) / GM_PROBE
-        if not self.gm_held_slope > 0:
-            raise MeasureError("the held error does not fall as the tap edge comes later")
+        # The held error differs from the tracked one by the pedestals, so a
+        # pilot edge at mid-rail centres the sweep. Each point keeps the
+        # error that was actually held.
+        pilot = self.gm_case("pilot", code, TRIM, middle)
+        self.gm_offset = offset = pilot["error_v"]
         points = self.gm_cases([(f"trim{TRIM:02d}_{error * 1e3:+04.0f}mv", code, TRIM,
-                                 self.gm_delay(error), self.gm_sample)
-                                for error in GM_ERRORS])
+                                 middle + error - offset) for error in GM_ERRORS])
         errors = [point["error_v"] for point in points]
         charges = [point["charge_c"] for point in points]
         order = np.argsort(errors)
@@ -764,18 +750,15 @@ class ModelBench:
             parameters.gm_trim_gain = trim_gains(pairs, TRIM)
 
     def gm_cases(self, cases):
-        """gm_case at each (name, code, trim, delay or level, sample), side by side."""
+        """gm_case at each (name, code, trim, taps), side by side."""
         return self.each([functools.partial(self.gm_case, *case) for case in cases])
-
-    def gm_delay(self, error):
-        """Tap edge delay after the sampling instant for a held error."""
-        return (self.gm_offset - error) / self.gm_held_slope
 
     def pair_cases(self, trim):
         """Two held errors either side of zero at one trim."""
         code = int(round(self.lock_code))
+        middle = self.vdd / 2
         return [(f"trim{trim:02d}_{sign * TRIM_ERROR * 1e3:+04.0f}mv", code, trim,
-                 self.gm_delay(sign * TRIM_ERROR), self.gm_sample) for sign in (-1, 1)]
+                 middle + sign * TRIM_ERROR - self.gm_offset) for sign in (-1, 1)]
 
     def gm_pair(self, trim):
         if trim == TRIM:

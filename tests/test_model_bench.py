@@ -547,12 +547,3 @@ def test_each_raises_the_first_failure_and_cancels_the_rest():
     assert 3 not in started
     assert set(ended) == set(started) - {1}
     model.pool.shutdown()
-
-
-def test_tap_edge_passes_mid_rail_after_the_delay():
-    text = bench.tap_edge(3.5e-9, 20e-12, VDD)
-    values = [float(item) for item in text[len("pwl("):-1].split()]
-    times, volts = values[0::2], values[1::2]
-    assert times == sorted(times)
-    assert volts[0] == 0.0 and volts[-1] == VDD
-    assert np.interp(3.52e-9, times, volts) == pytest.approx(VDD / 2, abs=1e-4)
