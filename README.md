@@ -19,7 +19,7 @@ The closed loop is signed off at tt, ss and ff by the specification's two runs, 
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads, and from the same benches run with `signoff sim` on 21 December. A row on the pending list is open, and its reason stands in `signoff/pending`. The datasheet gives each bench's runs (settle and loop benches, Section 6; loop model, Section 7; logic bench, Section 8; model against transistors, Section 9). The flow, the jitter budget and the drawn sampling path are not built yet, so their rows are open.
+The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads, and from the same benches run with `signoff sim` on 21 and 22 December (the loop, model, settle, phase and logic benches after the slip rule, the logic's retiming and the sub-sampling window of 22 December). A row on the pending list is open, and its reason stands in `signoff/pending`. The datasheet gives each bench's runs (settle and loop benches, Section 6; loop model, Section 7; logic bench, Section 8; model against transistors, Section 9). The flow, the jitter budget and the drawn sampling path are not built yet, so their rows are open.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
@@ -34,18 +34,18 @@ The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make c
 | min_pulse_gate | at least 40 % | 44.1 to 46.3 % | all five | clockgate bench, transistors |
 | lock_typical, settled edge error in sub-sampling | at most 20 ps | 1.39 ps | tt | settle bench, settling run (fitted oscillator and divider, other blocks transistors) |
 | lock_corners | at most 20 ps | 1.39 (tt), 0.69 (ss), 3.65 ps (ff) | tt, ss, ff | settle bench, settling run |
-| lock_count, lock_correction | 0, 0 | 0, 0 (tt); open at ss and ff, where the fit-error gate holds every loop figure back | tt, ss, ff | loop bench, transistors from the model's lock |
-| switch_to_sampling, switch_to_subsampling | at most 50 ps | 5.3 and 5.4 ps (tt); open at ss and ff (fit-error gate) | tt, ss, ff | loop bench, switch deck |
-| min_pulse_loop | at least 40 % | 48.1 % (tt); open at ss and ff (fit-error gate) | tt, ss, ff | loop bench, both decks |
+| lock_count, lock_correction | 0, 0 | 0, 0 (tt, ss); open at ff, where the fit-error gate holds every loop figure back after the restart | tt, ss, ff | loop bench, transistors from the model's lock |
+| switch_to_sampling, switch_to_subsampling | at most 50 ps | 6.1 and 5.7 ps (tt), 14.1 and 4.2 ps (ss); open at ff (fit-error gate) | tt, ss, ff | loop bench, switch deck |
+| min_pulse_loop | at least 40 % | 48.1 (tt), 49.3 % (ss); open at ff (fit-error gate) | tt, ss, ff | loop bench, both decks |
 | min_pulse_settle, as the logic opens the gate | at least 40 % | 48.2 (tt), 49.5 (ss), 45.5 % (ff) | tt, ss, ff | settle bench, settling run |
-| power, every supply with 0.5 mW estimated for the logic | at most 14 mW | 8.60 mW (sampling mode), 8.36 mW (sub-sampling) | tt | loop bench, switch deck |
-| lock_time | at most 20 us | 13.8 (tt), 17.7 (ss), 15.1 us (ff) | tt, ss, ff | model bench, sampled model on measured blocks |
-| relock_time, after a 5 us dropout | at most 8 us | 3.2 (tt), 4.4 (ss), 4.6 us (ff) | tt, ss, ff | model bench |
-| bandwidth, after trim | 1 to 3 MHz | 1.92 (ss), 2.89 MHz (ff); open at tt, 3.05 MHz | tt, ss, ff | model bench |
-| peaking, after trim | at most 2 dB | 1.89 dB (tt); open at ss and ff, 3.15 and 2.59 dB | tt, ss, ff | model bench |
+| power, every supply with 0.5 mW estimated for the logic | at most 14 mW | 8.71 mW (sampling mode), 8.47 mW (sub-sampling) | tt | loop bench, switch deck |
+| lock_time | at most 20 us | 15.9 (tt), 18.9 us (ss); open at ff, 22.9 us | tt, ss, ff | model bench, sampled model on measured blocks |
+| relock_time, after a 5 us dropout | at most 8 us | 3.4 (tt), 4.9 (ss), 6.5 us (ff) | tt, ss, ff | model bench |
+| bandwidth, after trim | 1 to 3 MHz | 2.93 (tt), 1.83 (ss), 2.88 MHz (ff) | tt, ss, ff | model bench |
+| peaking, after trim | at most 2 dB | 0.99 (tt), 1.98 (ss), 1.14 dB (ff) | tt, ss, ff | model bench |
 | jitter | at most 12 ps | open: noise budget not built | ss | model bench |
-| model_agreement | at most 20 % | open: 25.8 % (tt); ss and ff held back by the fit-error gate | tt, ss, ff | loop bench, step deck |
-| logic_bench, failed cases | 0 | 0 of 34 | none (Icarus) | logic bench, RTL against the model |
+| model_agreement | at most 20 % | open: 27.7 % (tt), 31.3 % (ss); ff held back by the fit-error gate | tt, ss, ff | loop bench, step deck |
+| logic_bench, failed cases | 0 | open: 2 of 46, the 3 % steps do not relock within 5,000 edges | none (Icarus) | logic bench, RTL against the model |
 | miscount_recovery | 0 | 0 | none (Icarus) | logic bench |
 | logic_reset, unknown outputs after reset | 0 | 0 | none (Icarus) | reset bench, RTL |
 | flow slacks and routing | | open | | OpenROAD flow, not built |

@@ -114,25 +114,20 @@ Two decks run at once from that state, each one ngspice thread in its own folder
 | ring_error_ppm | both | the ring's frequency over the first ten cycles against 800 MHz (ring_error_first_ppm for the first start) |
 | model_error_pct | step | largest difference between model and transistors in edge error over the 30 cycles after the step, as a share of the step |
 
-The results below come from `signoff sim` of the loop bench on 21 December, with the ring's 86 fF bank unit. At ss and ff the fit error is beyond 100 ppm, so both decks stop after their first ten cycles, and the bench prints its fit error and CPU times and fails (design note "Loop bench at ss: the fit error holds every figure back"). With the 81 fF bank the tt fit error was +6.3 ppm and model_error_pct 13.9 %.
+The results below come from `signoff sim` of the loop bench on 22 December, after the slip rule, the logic's retiming and the sub-sampling window. At tt the first start met the fit limit. At ss the first start read +258.8 ppm with the ring 182 ppm slow, and the restart from code 64.587 read -8.2 ppm against the model carrying that error. At ff the first start read -645.9 ppm with the ring 387 ppm fast, and the restart from code 46.839 read +391.1 ppm, so both decks stopped and the bench failed there (design note "Loop bench at ss: the fit error holds every figure back").
 
-| Figure | tt |
-|---|---|
-| band, trim, lock code | 3, 9, 52.21 |
-| fit_error_ppm | -50.6 ppm |
-| count_error, correction_errors | 0, 0 |
-| to_sampling_ps, to_subsampling_ps | 5.33 ps, 5.42 ps |
-| min_pulse_pct | 48.1 % |
-| power in sub-sampling and sampling mode, with the logic | 8.36, 8.60 mW |
-| model_error_pct | 25.8 % |
-| CPU: blocks, switch deck, step deck, whole bench | 6.2, 11.4, 14.7, 32.8 min |
-
-The next table gives the fit error of the first ten cycles at ss and ff, in the runs of 21 December that still started again once from a moved code, which shows that the restart left it outside the limit.
-
-| Corner | band, lock code | first start | restart code | after the restart |
-|---|---|---|---|---|
-| ss | 1, 64.44 | +256.0 ppm | 64.33 | +279.9 ppm |
-| ff | 6, 47.47 | -218.9 ppm | 47.53 | -276.8 ppm |
+| Figure | tt | ss |
+|---|---|---|
+| band, trim, lock code | 3, 10, 52.20 | 1, 15, 64.51 (restart 64.587) |
+| fit_error_ppm (first start) | -26.5 ppm | -8.2 ppm (+258.8 ppm) |
+| ring_error_ppm | +7.4 ppm | -158.8 ppm |
+| count_error, correction_errors | 0, 0 | 0, 0 |
+| to_sampling_ps, to_subsampling_ps | 6.09 ps, 5.74 ps | 14.14 ps, 4.20 ps |
+| min_pulse_pct | 48.1 % | 49.3 % |
+| power in sub-sampling and sampling mode, with the logic | 8.47, 8.71 mW | 6.70, 6.93 mW |
+| held error before the step | +14.2 mV | +48.0 mV |
+| model_error_pct | 27.7 % | 31.3 % |
+| CPU: blocks, switch deck, step deck, whole bench | 4.3, 9.3, 11.5, 25.5 min | 4.0, 8.4, 10.4, 29.2 min, with 2.9 and 2.9 for the stopped first start |
 
 `make agreement CORNER=C` runs the loop bench alone at corner C.
 
@@ -140,7 +135,7 @@ The next table gives the fit error of the first ten cycles at ss and ff, in the 
 
 The sampled loop model (model/loop_model.py) steps the analog blocks and a reference-cycle copy of the logic once a reference cycle, in both modes, with the frequency check every 64 cycles, the loss latch and start-up. The edge error moves each cycle by N/f - T_ref at the ring's mean frequency, less the advance of the proportional kick. The kick is the transconductor's measured charge against the held error (the sampled slope, clipped at the sampler's rails), scaled by the trim, and the ring advances by the measured edge advance per charge. The DAC code reaches the ring through the bypass in acquisition and through the mirror pole in lock, and the frequency against code is the measured curve of the preset band. The logic's constants (counts, lock detection, steps, trim law and nominal gain) are those of the RTL.
 
-The model bench (benches/model_bench.py, bench model) measures every block through the sign-off netlist at the corner, writes the parameter table and runs the model. Lock time is the worst from enable into sub-sampling mode over N = 12, 16 and 20, 31 start phases across a reference period and the calibration's worst preset error in the band that each phase calibrates to. Relock time is timed from the first returning edge after a 5 us dropout. Bandwidth and peaking come from the linear loop after the logic's own trim, worst over N, with the comparator and accumulator linearised as a bang-bang detector behind 8.7 ps rms of edge jitter (the total of the jitter budget). The block parameters of the next table come from `make model-cases` on 21 December, after the ring's bank unit was raised to 86 fF, which runs the model bench at tt, ss and ff and writes tests/cases/model_parameters_tt.json, _ss.json and _ff.json (schematics with estimated wire loads).
+The model bench (benches/model_bench.py, bench model) measures every block through the sign-off netlist at the corner, writes the parameter table and runs the model. Lock time is the worst from enable into sub-sampling mode over N = 12, 16 and 20, 31 start phases across a reference period and the calibration's worst preset error in the band that each phase calibrates to. Relock time is timed from the first returning edge after a 5 us dropout. Bandwidth and peaking come from the linear loop after the logic's own trim, worst over N, with the comparator and accumulator linearised as a bang-bang detector behind 8.7 ps rms of edge jitter (the total of the jitter budget). The block parameters of the next table come from `make model-cases` on 22 December, after the sub-sampling window was added and with gm measured in sampling mode with the divider's window set inside, which runs the model bench at tt, ss and ff and writes tests/cases/model_parameters_tt.json, _ss.json and _ff.json (schematics with estimated wire loads).
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
@@ -150,14 +145,14 @@ The model bench (benches/model_bench.py, bench model) measures every block throu
 | 63-to-64 step | 0.75 LSB | 1.35 LSB | -0.09 LSB |
 | V_ctl at 800 MHz | 1.012 V | 1.051 V | 1.001 V |
 | mirror pole and bypass, time constants | 172 ns, 4.22 ns | 217 ns, 4.85 ns | 133 ns, 3.11 ns |
-| V_ctl decay of a kick | 3.47 ns | 4.77 ns | 2.52 ns |
-| edge advance per charge | 2.06 ps/fC | 1.72 ps/fC | 2.00 ps/fC |
-| held slope at 0.8 GHz | 5.10 mV/ps | 4.20 mV/ps | 7.19 mV/ps |
-| gm pulse start and width | 0.77, 1.01 ns | 1.10, 1.41 ns | 0.59, 0.77 ns |
-| gm small-signal charge within 20 mV, trim 8 | 31.3 fC/V | 32.5 fC/V | 27.4 fC/V |
-| gm charge at zero error, trim 8 | -0.74 fC | -0.33 fC | -1.16 fC |
-| gm at trims 0 and 15 against trim 8 | 0.84, 1.14 | 0.94, 1.02 | 0.78, 1.20 |
-| window edges A and B from the target edge | 327, 495 ps | 286, 537 ps | 345, 476 ps |
+| V_ctl decay of a kick | 3.47 ns | 4.77 ns | 2.56 ns |
+| edge advance per charge | 2.06 ps/fC | 1.72 ps/fC | 2.03 ps/fC |
+| held slope at 0.8 GHz | 4.89 mV/ps | 4.02 mV/ps | 6.92 mV/ps |
+| gm pulse start and width | 0.76, 1.01 ns | 1.09, 1.41 ns | 0.59, 0.77 ns |
+| gm small-signal charge within 20 mV, trim 8 | 31.3 fC/V | 32.5 fC/V | 27.6 fC/V |
+| gm charge at zero error, trim 8 | -0.72 fC | -0.33 fC | -1.15 fC |
+| gm at trims 0 and 15 against trim 8 | 0.84, 1.14 | 0.94, 1.02 | 0.79, 1.19 |
+| window edges A and B from the target edge | 331, 491 ps | 291, 531 ps | 350, 471 ps |
 | loss delay | 35.7 ns | 47.2 ns | 26.9 ns |
 | enable to first ring edge | 31.8 ns | 31.0 ns | 26.4 ns |
 
@@ -165,17 +160,17 @@ The same runs give the model's figures in the next table, worst over N.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lock_time_us | 13.78 | 17.70 | 15.10 | at most 20 |
-| relock_time_us | 3.20 | 4.40 | 4.64 | at most 8 |
-| bandwidth_mhz | 3.05 | 1.92 | 2.89 | 1 to 3 |
-| peaking_db | 1.89 | 3.15 | 2.59 | at most 2 |
-| beta_trimmed at N = 16, trim | 0.311, 9 | 0.220, 15 | 0.289, 0 | |
+| lock_time_us | 15.94 | 18.88 | 22.90 | at most 20 |
+| relock_time_us | 3.42 | 4.88 | 6.54 | at most 8 |
+| bandwidth_mhz | 2.93 | 1.83 | 2.88 | 1 to 3 |
+| peaking_db | 0.99 | 1.98 | 1.14 | at most 2 |
+| beta_trimmed at N = 16, trim | 0.304, 10 | 0.211, 15 | 0.302, 1 | |
 
-Lock and relock are met at every corner. Bandwidth misses at tt and peaking at ss and ff, with the trim at the end of its range at both, because gm's small-signal gain is about 1.7 times what the plan needs and its trim spans far less than the corners move (design note "Model: proportional gain above the plan, trim too narrow to correct it"). The model bench takes 7.3 to 9.3 CPU minutes a corner, and runs three of its ngspice runs at once, so at tt it took 3.2 minutes of wall time. The trim law in rtl/pll_trim_law.sv and the nominal gain in rtl/pll_cal.sv are typed from the tt table of an earlier ring and were not retyped.
+Bandwidth and peaking are met at every corner, now that the lock step is 8 units of 1/8192 LSB and the model counts both extra cycles of the integral path. Peaking at ss keeps only 0.02 dB, with the trim at the end of its range, because gm's small-signal gain is still about 1.7 times what the plan needs (design note "Model: proportional gain above the plan, trim too narrow to correct it"). Lock time misses at ff (N = 16), because the two extra cycles made the acquisition step of 16 limit-cycle and the step of 8 acquires more slowly (design note "Model: acquisition step of 16 limit-cycles with the retimed integral path"). The model bench takes 7.3 to 9.3 CPU minutes a corner, and runs three of its ngspice runs at once, so at tt it took 3.2 minutes of wall time. The trim law in rtl/pll_trim_law.sv and the nominal gain in rtl/pll_cal.sv are typed from the tt table of an earlier ring and were not retyped.
 
 ## 8 Logic bench
 
-The logic bench (benches/logic.py, bench logic) runs the RTL in Icarus under cocotb against the model's analog blocks at tt (tests/cases/model_parameters_tt.json). The bench drives the reference itself, so it can stop it and return with a runt edge, and makes divout from the model's ring. Every case checks its own outcome, and the bench counts the divout edges of every frequency-check window itself and prints failures and miscount_escapes (a count other than 16 not followed by sampling mode in the next cycle, or a sample outside the sub-sampling window not followed by sampling mode and lock low two edges later). It checks in every case that band, DAC and bias change only after the gate's acknowledge. Its 46 cases are cold start at N = 12, 16 and 20 with targets at band edges; targets above every band, below every band and in a gap (cal_fail, gate closed); a 5 us dropout in the band search, in each gain count and in lock, each with a runt returning edge; N - 1 and N + 1 at every N in sub-sampling; the ratio changed in a count with skewed bits; enable toggled in a count; a register write in the miscount cycle; the ring drifting to each end code and relocks from codes within 16 of each end; enable falling at every phase of the gate request; lock held for 20,000 cycles with 7 ps rms on every edge; calibration at one temperature extreme and running at the other, with the drift of tests/cases/ring_drift.json (written by benches/ring_drift.py from ring runs at ss_cold and ss); and the trim at each end of the gain spread; ring steps and reference steps of +-0.5, +-1, +-2 and +-3 % in sub-sampling lock and a 1 % ring ramp, each of which must leave sub-sampling with lock low before the edge has slipped two ring periods and then relock within 5,000 edges; and one missing reference edge in the end-code count and in an FLL window. @LOGICRESULT@
+The logic bench (benches/logic.py, bench logic) runs the RTL in Icarus under cocotb against the model's analog blocks at tt (tests/cases/model_parameters_tt.json). The bench drives the reference itself, so it can stop it and return with a runt edge, and makes divout from the model's ring. Every case checks its own outcome, and the bench counts the divout edges of every frequency-check window itself and prints failures and miscount_escapes (a count other than 16 not followed by sampling mode in the next cycle, or a sample outside the sub-sampling window not followed by sampling mode and lock low two edges later). It checks in every case that band, DAC and bias change only after the gate's acknowledge. Its 46 cases are cold start at N = 12, 16 and 20 with targets at band edges; targets above every band, below every band and in a gap (cal_fail, gate closed); a 5 us dropout in the band search, in each gain count and in lock, each with a runt returning edge; N - 1 and N + 1 at every N in sub-sampling; the ratio changed in a count with skewed bits; enable toggled in a count; a register write in the miscount cycle; the ring drifting to each end code and relocks from codes within 16 of each end; enable falling at every phase of the gate request; lock held for 20,000 cycles with 7 ps rms on every edge; calibration at one temperature extreme and running at the other, with the drift of tests/cases/ring_drift.json (written by benches/ring_drift.py from ring runs at ss_cold and ss); and the trim at each end of the gain spread; ring steps and reference steps of +-0.5, +-1, +-2 and +-3 % in sub-sampling lock and a 1 % ring ramp, each of which must leave sub-sampling with lock low before the edge has slipped two ring periods and then relock within 5,000 edges; and one missing reference edge in the end-code count and in an FLL window. `signoff sim signoff/pll.toml logic` on 22 December, on the tables of `make model-cases` of the same day, gave failures = 2 and miscount_escapes = 0. The two failed cases, ring_step_three_percent and reference_step_three_percent, leave sub-sampling in time but do not relock within 5,000 edges of sampling mode, because the acquisition step is now 8 (row logic_bench, pending).
 
 ## 9 Model against transistors
 
