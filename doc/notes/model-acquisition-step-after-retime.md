@@ -43,3 +43,18 @@ on freshly measured tables before the margin is relied on. The same runs
 give a peaking of 0.92 (tt), 1.80 (ss) and 1.14 dB (ff) after trim with the
 lock step of 8 units, against 1.89, 3.15 and 2.60 dB with the earlier lock
 step of 1/512 LSB and one cycle to the DAC.
+
+The freshly measured tables of 22 December (`make model-cases`, after the
+sub-sampling window and with gm measured in sampling mode) did not keep that
+margin. At step 8 the model bench gives a lock time of 15.9 (tt), 18.9 (ss)
+and 22.9 us (ff, N = 16), so row lock_time misses at ff. On the same tables
+steps of 6, 7, 8 and 9 give 24.4, 19.9, 22.9 and 19.9 us at ff, and 10 no
+lock at N = 12, so the lock time there follows the acquisition's limit
+cycles rather than the step, and no step was chosen to pass. Step 8 stays
+the reset value. An acquisition gain that starts large and steps down once
+the band and preset are close is the next design step, not built. The same
+slower acquisition leaves the logic bench's 3 % ring and reference steps
+without a relock within its 5,000 edges.
+
+Runs: `python3 -m model.loop_model tests/cases/model_parameters_{tt,ss,ff}.json
+--step-acquire 6|7|8|9`, 22 December.
