@@ -26,14 +26,14 @@ The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make c
 | range_low, lowest frequency | at most 0.6 GHz | 0.29 to 0.55 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
 | range_high, highest frequency | at least 1.0 GHz | 1.09 to 2.14 GHz | all five | ring bench, transistors |
 | band_overlap | at least 5 % | 14.3 to 33.1 % | all five | ring bench, transistors |
-| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -38.9 to 0.3 (tt), -34.2 to 14.2 (ss), -37.0 to -4.1 (ff) | tt, ss, ff | phase bench, transistors |
+| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -38.9 to 0.3 (tt, before the sub-sampling window), -32.5 to 13.6 (ss), -36.2 to -6.8 (ff) | tt, ss, ff | phase bench, transistors |
 | static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open at 0.6 GHz: -53.4 (tt), -52.5 (ss), -46.9 ps (ff); 1.0 GHz within -32.4 to 26.0 ps at all three | tt, ss, ff | phase bench, transistors |
 | loss_flag_delay | at most 60 ns | 26.8 to 46.9 ns | all five | refloss bench, transistors |
 | loss_no_false_flag | 0 | 0 | all five | refloss bench, transistors |
 | prop_without_ref | at most 1 % | at most 0.19 % | all five | refloss bench, transistors |
 | min_pulse_gate | at least 40 % | 44.1 to 46.3 % | all five | clockgate bench, transistors |
-| lock_typical, settled edge error in sub-sampling | at most 20 ps | 1.39 ps | tt | settle bench, settling run (fitted oscillator and divider, other blocks transistors) |
-| lock_corners | at most 20 ps | 1.39 (tt), 0.69 (ss), 3.65 ps (ff) | tt, ss, ff | settle bench, settling run |
+| lock_typical, settled edge error in sub-sampling | at most 20 ps | 2.56 ps | tt | settle bench, settling run (fitted oscillator and divider, other blocks transistors) |
+| lock_corners | at most 20 ps | 2.56 (tt), 7.26 (ss), 3.28 ps (ff) | tt, ss, ff | settle bench, settling run |
 | lock_count, lock_correction | 0, 0 | 0, 0 (tt, ss); open at ff, where the fit-error gate holds every loop figure back after the restart | tt, ss, ff | loop bench, transistors from the model's lock |
 | switch_to_sampling, switch_to_subsampling | at most 50 ps | 6.1 and 5.7 ps (tt), 14.1 and 4.2 ps (ss); open at ff (fit-error gate) | tt, ss, ff | loop bench, switch deck |
 | min_pulse_loop | at least 40 % | 48.1 (tt), 49.3 % (ss); open at ff (fit-error gate) | tt, ss, ff | loop bench, both decks |

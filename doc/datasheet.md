@@ -82,18 +82,18 @@ The settling run replaces the ring, the tap buffers and the divider by these sta
 | min_pulse_pct | shortest clk_out pulse over the run as a share of the local ring period, printed only when the run shows gate_en rising, clk_out starting within a reference period and the switch to sub-sampling after it |
 | fit_error_ppm | the ring's frequency from its own edges over the last ten cycles against the stand-in's at the mean V_ctl there |
 
-The results below come from `signoff sim` of the settle bench at each corner on 21 December, with the ring's 86 fF bank unit and the resistors on the logic's bridge nodes. CPU times were taken on 8 shared cores with other runs beside them. At ss the preset code lies on the DAC's 63-to-64 segment boundary, and lock came 1.3 us later than at tt and ff.
+The results below come from `signoff sim` of the settle bench at each corner on 22 December, after the slip rule, the logic's retiming and the sub-sampling window. CPU times were taken on 8 shared cores with other runs beside them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, preset code | 3, 52.15 | 1, 64.14 | 7, 70.48 |
-| start error at the first sample | 187.6 ps | 137.1 ps | 177.7 ps |
-| lock declared, gate opened | 1.349 us | 2.649 us | 1.348 us |
-| switch to sub-sampling, end of run | 1.689, 1.922 us | 2.989, 3.222 us | 1.688, 1.921 us |
-| lock_error_ps | 1.39 ps | 0.69 ps | 3.65 ps |
-| min_pulse_pct | 48.22 % | 49.49 % | 45.54 % |
-| fit_error_ppm | -1.14 ppm | +0.78 ppm | -2.57 ppm |
-| CPU: fit, settling run | 3.9, 14.2 min | 3.8, 22.5 min | 4.5, 20.2 min |
+| start error at the first sample | 167.8 ps | 126.3 ps | 203.2 ps |
+| lock declared | 2.069 us | 2.769 us | 1.668 us |
+| switch to sub-sampling, end of run | 2.409, 2.642 us | 3.109, 3.342 us | 2.009, 2.242 us |
+| lock_error_ps | 2.56 ps | 7.26 ps | 3.28 ps |
+| min_pulse_pct | 48.22 % | 49.51 % | 45.54 % |
+| fit_error_ppm | -0.37 ppm | +1.74 ppm | -0.58 ppm |
+| CPU: fit, settling run | 3.5, 13.5 min | 3.4, 15.8 min | 4.0, 17.8 min |
 
 `make lock` runs the settle bench at typical and writes doc/plots/lock_transient.png from its settling run. `make lock-full` runs the same logic and core with every block on transistors, the whole loop at typical from the preset error, for 170 reference cycles (`benches/settle.py --stage full`). It printed lock at 2.45 us, sub-sampling at 2.79 us, a start error of 213 ps and lock_error_ps of 2.58 ps in 71.8 CPU minutes on 20 December, before the ring's plate hold and the qualifier mask, and it has not been rerun since.
 
