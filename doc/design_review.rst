@@ -400,7 +400,7 @@ covers it. A fix that is not built yet names the part on the pending list.
      - Two benches that run side by side: settle (fit and settling run)
        and loop (block measurements, the model's lock, and a switch deck
        and a step deck at once from that state).
-     - Benches settle and loop in signoff/pll.toml; ``make check`` prints the start and CPU time of each bench's runs after sign-off (.ci/bench_times.py, design note "Sign-off run: the loop bench waited behind the phase samples"). ``.ci/run`` on a fresh clone took 51.6 minutes on 21 December, with the loop bench at ff, which then started again after missing the fit limit, ending last; without that restart and with half again as many sign-off workers as cores it took 32.3 minutes (loop_cpu_time).
+     - Benches settle and loop in signoff/pll.toml; ``make check`` prints the start and CPU time of each bench's runs after sign-off (.ci/bench_times.py, design note "Sign-off run: the loop bench waited behind the phase samples"). ``.ci/run`` on a fresh clone took 51.6 minutes on 21 December, with the loop bench at ff, which then started again after missing the fit limit, ending last; without that restart and with half again as many sign-off workers as cores it took 32.3 minutes (loop_cpu_time). On 22 December, with the sub-sampling window and the loop bench's restart, it took 46.9 minutes, past the 45 it is held to (loop_cpu_time).
    * - Lesser
      - Benches fed by ideal DAC and vmid sources, the ring benches loaded
        by a two-inverter stand-in, a 6 ns enable dip that no clock sees,

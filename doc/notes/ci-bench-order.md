@@ -71,3 +71,14 @@ started at 7.7 and 9.0, and the settle bench at ss and ff ended last, at
 28.3. The figures were the same as in the run before. The CPU time of each
 run fell with the lighter load: the settling run at ss took 12.1 CPU
 minutes against 19.4, and the loop bench at tt 21.8 against 34.8.
+
+`.ci/run` on a fresh clone on 22 December, after the sub-sampling window,
+the logic's retiming and the loop bench's restart, took 46.9 minutes, past
+the 45 that CI is held to: 41.8 minutes of sign-off rows and 4.4 of planted
+faults. The phase samples, slower with the sampling path's 73 added
+devices, were taken by 11.2 minutes, the loop and settle benches started
+at 10.6 and 11.9, the loop bench at ss and ff, which now starts again once,
+ended at 36.1, and the settle bench at ff ended last, at 41.8, after 20.5
+CPU minutes of settling run against 16.2 on 21 December. The repair is not
+built. The phase bench's cost a sample and the settling run at ff are the
+two places to take it from.
