@@ -81,16 +81,12 @@ module pll_cal #(
   // ==========================================================================
 
   // Each 64-cycle gain count is taken as two 32-cycle counts at the same
-  // code. A missing reference edge that does not trip the loss detector
-  // stretches one half by about N ring cycles, so halves that differ by
-  // more than N/2 are counted again.
-  logic [10:0] half_difference;
+  // code, and halves that disagree are counted again.
   logic        halves_agree;
   logic [11:0] count_total;
 
-  assign half_difference = (count > first_half) ? count - first_half : first_half - count;
-  assign halves_agree    = half_difference <= 11'(ratio >> 1);
-  assign count_total     = {1'b0, first_half} + {1'b0, count};
+  pll_halves u_halves (.first_half(first_half), .count(count), .ratio(ratio),
+                       .agree(halves_agree), .total(count_total));
 
   // ==========================================================================
   // Preset segment

@@ -43,13 +43,11 @@ module pll_check (
   logic        second_half;
   logic [10:0] first_half;
   logic [1:0]  retries;
-  logic [10:0] half_difference;
   logic        halves_agree;
   logic [11:0] count_total;
 
-  assign half_difference = (count > first_half) ? count - first_half : first_half - count;
-  assign halves_agree    = half_difference <= 11'(ratio >> 1);
-  assign count_total     = {1'b0, first_half} + {1'b0, count};
+  pll_halves u_halves (.first_half(first_half), .count(count), .ratio(ratio),
+                       .agree(halves_agree), .total(count_total));
 
   always_ff @(posedge clk) begin
     if (!active) begin

@@ -13,6 +13,7 @@ The module hierarchy is given in the next table.
 | pll_cal | rtl/pll_cal.sv | band search, gain counts, preset division, trim search |
 | pll_trim_law | rtl/pll_trim_law.sv | measured Gm against trim, relative to trim 8 |
 | pll_check | rtl/pll_check.sv | band check at a held end code, in two halves |
+| pll_halves | rtl/pll_halves.sv | agreement and total of two half counts, for pll_cal and pll_check |
 | pll_integrator | rtl/pll_integrator.sv | 20-bit saturating accumulator, end-code flag |
 | pll_dsm | rtl/pll_dsm.sv | second-order error-feedback modulator, registered DAC cells |
 | pll_thermo | rtl/pll_thermo.sv | code to thermometer and binary cells |
