@@ -10,10 +10,10 @@ VVP      := $(BUILD)/rtl/pll_logic.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETTLERUN := $(BUILD)/lock/spec/settle/tt
 
-# Half again as many sign-off runs as cores, so that the settle bench, which
-# the locked row order queues behind the clock gate bench, starts as soon
-# as the phase samples are taken and not when five clock gate runs end
-JOBS      ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# One sign-off run a core. More runs than cores raised each run's CPU time
+# by about 1.5 times on this host, and the benches' own ngspice runs share
+# one pool of core slots (model/spice.py)
+JOBS      ?= $(shell nproc)
 
 export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
 

@@ -160,14 +160,23 @@ class Deck:
         self.process = None
         self.cpu_s = 0.0
         self.status = None
+        self.slot = spice.Slot()
 
     def start(self):
         for stale in ("first.dat", "first.tmp", "loop.dat"):
             (self.folder / stale).unlink(missing_ok=True)
-        with open(self.log, "w") as stream:
-            self.process = subprocess.Popen(["ngspice", "-b", str(self.path)], cwd=self.folder,
-                                            stdout=stream, stderr=subprocess.STDOUT,
-                                            env=spice.environment(self.folder))
+        # The run holds its core slot until it ends, so a finished deck frees
+        # its core even while the bench waits for a slot for the next one.
+        self.slot.acquire()
+        try:
+            with open(self.log, "w") as stream:
+                self.process = subprocess.Popen(["ngspice", "-b", str(self.path)],
+                                                cwd=self.folder, stdout=stream,
+                                                stderr=subprocess.STDOUT,
+                                                env=spice.environment(self.folder),
+                                                pass_fds=(self.slot.fileno(),))
+        finally:
+            self.slot.hand_over()
 
     def poll(self, block=False):
         """True once the run has ended; its CPU time is then known."""
@@ -182,7 +191,7 @@ class Deck:
         return True
 
     def stop(self):
-        if self.status is None:
+        if self.status is None and self.process is not None:
             self.process.kill()
             self.poll(block=True)
 

@@ -2,10 +2,13 @@
 # spice.py   ngspice runs for the fits and the loop bench
 # ----------------------------------------------------------------------------
 
+import fcntl
 import os
 import pathlib
 import re
 import subprocess
+import tempfile
+import time
 
 import numpy as np
 
@@ -24,8 +27,86 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    re.IGNORECASE | re.MULTILINE)
 
 
+# cores kept free of the slot pool for the settle bench, one a corner, whose
+# runs set NO_SLOT in their environment
+SETTLING_CORES = 3
+SLOT_WAIT_S    = 0.5
+NO_SLOT        = "LAOSTEP_NO_SLOT"
+
+
 class SpiceError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Core slots
+# ----------------------------------------------------------------------------
+
+class Slot:
+    """One of the machine's cores, held by an ngspice run for its whole life.
+
+    Every run that the project's benches start takes a slot from one pool
+    shared by all of them through lock files, so that their runs side by
+    side never outnumber the cores. More runs than cores raised each run's
+    CPU time by about 1.5 times on this host, where eight at once cost
+    nothing extra. The settle bench, whose settling runs are the longest of
+    the sign-off, bypasses the pool and keeps SETTLING_CORES cores of its
+    own.
+    """
+
+    def __init__(self):
+        self.handle = None
+
+    @staticmethod
+    def folder():
+        name = os.environ.get("LAOSTEP_SLOT_DIR") or \
+            os.path.join(tempfile.gettempdir(), f"laostep-pll-slots-{os.getuid()}")
+        path = pathlib.Path(name)
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    @staticmethod
+    def count():
+        value = os.environ.get("LAOSTEP_SLOTS")
+        if value:
+            return max(1, int(value))
+        return max(1, (os.cpu_count() or 1) - SETTLING_CORES)
+
+    def acquire(self):
+        folder, count = self.folder(), self.count()
+        while True:
+            for index in range(count):
+                handle = open(folder / f"slot{index:02d}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            time.sleep(SLOT_WAIT_S)
+
+    def release(self):
+        if self.handle is not None:
+            fcntl.flock(self.handle, fcntl.LOCK_UN)
+            self.handle.close()
+            self.handle = None
+
+    def hand_over(self):
+        """Closes this process's copy of the held slot. A child started with
+        pass_fds=(fileno(),) keeps the lock until it ends."""
+        if self.handle is not None:
+            self.handle.close()
+            self.handle = None
+
+    def fileno(self):
+        return self.handle.fileno()
+
+    def __enter__(self):
+        return self.acquire()
+
+    def __exit__(self, *_):
+        self.release()
 
 
 def environment(folder):
@@ -39,25 +120,32 @@ def environment(folder):
     return env
 
 
-def call(command, **options):
-    """Run a program to its end; returns its exit status and the CPU seconds
-    of that process alone (with any children it waited for).
+def call(command, slot=True, **options):
+    """Run a program to its end in a core slot, or without one when slot is
+    False; returns its exit status and the CPU seconds of that process alone
+    (with any children it waited for).
 
     The process is reaped with wait4, so the figure stays its own while other
     runs start and end beside it, which a RUSAGE_CHILDREN delta would not.
     """
-    process = subprocess.Popen(command, **options)
+    slot = slot and not os.environ.get(NO_SLOT)
+    held = Slot().acquire() if slot else None
     try:
-        _, status, usage = os.wait4(process.pid, 0)
-    except BaseException:
-        process.kill()
-        process.wait()
-        raise
+        process = subprocess.Popen(command, **options)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    finally:
+        if held is not None:
+            held.release()
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run(deck, folder, log=None):
+def run(deck, folder, log=None, slot=True):
     """Run one deck in batch mode; any error line or a non-zero exit raises.
 
     Returns the CPU seconds that this run took, even while others run beside it.
@@ -66,7 +154,7 @@ def run(deck, folder, log=None):
     deck = pathlib.Path(deck)
     log = pathlib.Path(log or deck.with_suffix(".log"))
     with open(log, "w") as stream:
-        status, cpu = call(["ngspice", "-b", str(deck)], cwd=folder,
+        status, cpu = call(["ngspice", "-b", str(deck)], slot=slot, cwd=folder,
                            stdout=stream, stderr=subprocess.STDOUT,
                            env=environment(folder))
     text = log.read_text(errors="replace")

@@ -66,7 +66,7 @@ These commands do all the set-up on a fresh machine:
 | `make agreement CORNER=tt` | runs the loop bench alone at one corner: the model against the whole transistor core on a 50 ps phase step, and the forced switches (datasheet, Sections 6.2 and 9) |
 | `make sta` | maps the logic with Yosys to sky130_fd_sc_hd and times it with OpenSTA at the slow and fast Liberty, with no wires (`flow/run_sta.sh`, design note "Logic: integral path timing at the slow corner"); it exits 1 while a setup slack is negative |
 | `make model-cases` | runs the model bench at tt, ss and ff and writes the measured tables in `tests/cases/` that the logic bench and the tests read |
-| `make check` | installs the Python packages, builds the logic, runs the tests (pytest and cocotb) and then `signoff run` on every configuration in `signoff/` with half again as many workers as cores, prints when each bench run started and ended with the CPU minutes the heavy benches give (`.ci/bench_times.py`), and prints `signoff/pending` |
+| `make check` | installs the Python packages, builds the logic, runs the tests (pytest and cocotb) and then `signoff run` on every configuration in `signoff/` with one worker a core, prints when each bench run started and ended with the CPU minutes the heavy benches give (`.ci/bench_times.py`), and prints `signoff/pending` |
 
 `make check` is the test command that `.ci/run` calls. `make design DESIGN_BENCHES="oscgain window gm ctrl divider"` runs the blocks' design benches outside sign-off.
 
