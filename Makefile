@@ -17,7 +17,7 @@ JOBS      ?= $(shell nproc)
 
 export MPLCONFIGDIR ?= $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: setup tools rtl sta test signoff check lock lock-full agreement model-cases design clean
+.PHONY: setup tools rtl sta test signoff check lock lock-full agreement model-cases acquisition-steps design clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -81,6 +81,17 @@ lock-full: setup rtl
 # the forced switches beside it: the loop bench alone at one corner
 agreement: setup rtl
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out $(BUILD)/agreement/$(CORNER)
+
+# Lock and relock time of the model on the stored tables at each
+# acquisition step that the logic's register can take near its default
+ACQUISITION_STEPS ?= 6 7 8 9 10
+
+acquisition-steps:
+	@for corner in tt ss ff; do for step in $(ACQUISITION_STEPS); do \
+	  echo "== $$corner, STEP_ACQ $$step"; \
+	  $(PYTHON) -m model.loop_model tests/cases/model_parameters_$$corner.json \
+	    --step-acquire $$step | grep -E '^(lock_time_us|relock_time_us)' || exit 1; \
+	done; done
 
 # Measured model tables of tt, ss and ff for the logic bench and the tests
 model-cases: setup

@@ -65,6 +65,7 @@ These commands do all the set-up on a fresh machine:
 | `make lock-full` | runs the whole loop on transistors at typical from the preset error, about 100 CPU minutes (datasheet, Section 6) |
 | `make agreement CORNER=tt` | runs the loop bench alone at one corner: the model against the whole transistor core on a 50 ps phase step, and the forced switches (datasheet, Sections 6.2 and 9) |
 | `make sta` | maps the logic with Yosys to sky130_fd_sc_hd and times it with OpenSTA at the slow and fast Liberty, with no wires (`flow/run_sta.sh`, design note "Logic: integral path timing at the slow corner"); it exits 1 while a setup slack is negative |
+| `make acquisition-steps` | runs the model on the stored tables of tt, ss and ff at acquisition steps of 6 to 10 and prints lock and relock time (design note "Model: acquisition step of 16 limit-cycles with the retimed integral path") |
 | `make model-cases` | runs the model bench at tt, ss and ff and writes the measured tables in `tests/cases/` that the logic bench and the tests read |
 | `make check` | installs the Python packages, builds the logic, runs the tests (pytest and cocotb) and then `signoff run` on every configuration in `signoff/` with one worker a core, prints when each bench run started and ended with the CPU minutes the heavy benches give (`.ci/bench_times.py`), and prints `signoff/pending` |
 

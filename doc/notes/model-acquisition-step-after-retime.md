@@ -56,5 +56,5 @@ the band and preset are close is the next design step, not built. The same
 slower acquisition leaves the logic bench's 3 % ring and reference steps
 without a relock within its 5,000 edges.
 
-Runs: `python3 -m model.loop_model tests/cases/model_parameters_{tt,ss,ff}.json
---step-acquire 6|7|8|9`, 22 December.
+Runs: `make acquisition-steps`, which runs the model on the stored tables of
+tt, ss and ff at steps of 6 to 10, 22 December.
