@@ -82,3 +82,16 @@ ended at 36.1, and the settle bench at ff ended last, at 41.8, after 20.5
 CPU minutes of settling run against 16.2 on 21 December. The repair is not
 built. The phase bench's cost a sample and the settling run at ff are the
 two places to take it from.
+
+The CPU time of a run depends on how many runs share the cores. Copies of
+one phase sample's deck (ff, 0.6 GHz) took 18.5 CPU s alone, 18.3 s each
+with eight at once and 28.5 s each with sixteen at once, which took 61 s of
+wall time against 23 s for eight. With twelve sign-off workers and the
+loop, model and settle benches each running two or three ngspice runs of
+their own, CI ran well above eight at once for most of its length. The
+sign-off now runs one worker a core, and every ngspice run that the
+project's benches start takes one of a pool of core slots (model/spice.py),
+five on 8 cores, with three cores left to the settle bench, which never
+waits for a slot because its settling runs end the sign-off.
+
+Runs: 8 and 16 copies of the deck at once, 22 December.
