@@ -3,7 +3,7 @@ phase bench: static phase error against the transistor ring at fout
 * phase.sp   Static phase error against the ring's own tap edge
 * ----------------------------------------------------------------------------
 
-.option method=trap
+.option method=trap klu
 .param fout=0.8e9
 
 * ----------------------------------------------------------------------------
