@@ -379,11 +379,11 @@ covers it. A fix that is not built yet names the part on the pending list.
        the reference path does.
      - serious
      - A reference-path delay of about 2.5 % of the period less 20 ps.
-     - The delay is not built. n2/p4 tap heads follow the ring's edge more closely, and with the sampling clock re-centred, rows static_phase_error and static_phase_error_range hold at tt, ss and ff (phase bench, 30 samples a cell; design note "Phase: static error with the ring and sampler in steady state").
+     - Not built; row static_phase_error_range stays open.
    * - Steady
      - Phase error spread reported wider in steady running than the phase bench's.
      - minor
-     - Not reproduced; n2/p4 tap heads and refbuf copy, sd2 re-centred.
+     - Not reproduced. Larger tap heads, which set most of the spread, cut the loop gain at ss.
      - Row static_phase_error_steady (phase_steady bench, 50 samples at tt).
    * - R41
      - The phase bench spends most of its points on a 5 ps step cap.

@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 
 * first stage is a copy of the ring tap load, so its trip point is replicated
-xrx1n  rx1  ref  vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xrx1p  rx1  ref  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xrx1n  rx1  ref  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrx1p  rx1  ref  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * same as the tap second stage
 xrx2n  refs rx1  vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xrx2p  refs rx1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16

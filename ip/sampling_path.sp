@@ -35,11 +35,9 @@ xwa    vdd vss wq   wa   sampling_path_inv
 * wide first stage for a small trip point spread
 xsd1n  sd1  rs   vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xsd1p  sd1  rs   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* middle stage, its size centres the static phase error over corners and
-* frequencies: n2/p4 puts the 3-sigma bounds near -30 ps at tt, 0.6 GHz and
-* +29 ps at ss, 1.0 GHz, with the n2/p4 tap heads
-xsd2n  sd2  sd1  vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xsd2p  sd2  sd1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* weak middle stage, its size centres the static phase error over corners
+xsd2n  sd2  sd1  vss  vss  sky130_fd_pr__nfet_01v8  w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.76 ps=3.76
+xsd2p  sd2  sd1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.6 l=0.15 ad=0.75 as=0.75 pd=6.36 ps=6.36
 xsd3n  ckn  sd2  vss  vss  sky130_fd_pr__nfet_01v8  w=6.0 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16
 xsd3p  ckn  sd2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12.0 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
 * estimate: 20 um to the switches

@@ -8,16 +8,13 @@
 * Tap loads, identical on all three taps
 * ----------------------------------------------------------------------------
 
-* receiver replica head: exactly the contract tap load, n2/p4. Its trip
-* point on the slow ring edge set most of the static phase error's spread
-* (4.4 of 5.5 ps at tt with n1/p2), and a stronger head follows the ring's
-* edge more closely, so the error moves less with the period
-xh0n   a0   tap0 vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xh0p   a0   tap0 vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xh1n   a1   tap1 vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xh1p   a1   tap1 vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xh2n   a2   tap2 vss  vss  sky130_fd_pr__nfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xh2p   a2   tap2 vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.0 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* receiver replica head: exactly the contract tap load
+xh0n   a0   tap0 vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xh0p   a0   tap0 vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xh1n   a1   tap1 vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xh1p   a1   tap1 vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xh2n   a2   tap2 vss  vss  sky130_fd_pr__nfet_01v8  w=1.0 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xh2p   a2   tap2 vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * estimate: 50 um from each ring tap
 ctap0  tap0 vss  5f
 ctap1  tap1 vss  5f

@@ -4,7 +4,7 @@
 
 The reference pin drives two receivers in parallel. The sampling receiver has
 no hysteresis. Its first stage is an exact copy of the load that tapbuf puts on
-each ring tap (nfet 2.0 um, pfet 4.0 um, both 0.15 um), so the reference edge
+each ring tap (nfet 1.0 um, pfet 2.0 um, both 0.15 um), so the reference edge
 and the sampled ring edge are detected at the same trip point. Its second
 stage (n2/p4) is the same as the tap second stage in tapbuf, which carries a
 copy of the refs load. refs is in phase with ref and feeds the sampling path

@@ -2,12 +2,9 @@
 
 ## 1 Design
 
-Every ring tap drives exactly one inverter of nfet 2.0 um and pfet 4.0 um
+Every ring tap drives exactly one inverter of nfet 1.0 um and pfet 2.0 um
 (L = 0.15 um) through an estimated 5 fF of route, followed by a second stage
-of n2/p4 that carries a copy of the refs load. The head's trip point on the
-slow ring edge sets most of the static phase error's spread, so it is twice
-the minimum inverter (design note "Phase: static error with the ring and
-sampler in steady state"). The first two stages on each
+of n2/p4 that carries a copy of the refs load. The first two stages on each
 tap are the same as the two stages of the sampling receiver in refbuf, so the
 ring edge and the reference edge meet the same trip point and the same delay.
 

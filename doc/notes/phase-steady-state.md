@@ -90,20 +90,19 @@ heads alone gave 4.44 ps, and in the rest of tapbuf alone 2.22 ps. The head,
 an n1/p2 inverter whose trip point meets the ring's slow edge, set most of
 the spread.
 
-## Repair
+## A repair tried and left out
 
 The heads on all three taps, and their copy at the head of refbuf's sampling
-receiver, are now n2/p4. With the larger head alone the error rose by about
-23 ps at tt and 0.8 GHz, because the stronger head follows the slow ring
-edge more closely than the reference's fast one, and by more at ss than at
-tt. The middle stage of the sampling clock chain (sd2) went from n1.3/p2.6
-to n2/p4, which moved the nominal error by -11.8 ps at tt and -13.0 ps at ss
-(nominal runs of sd2 at 1.3, 1.6 and 2.0 um, 23 December), to centre the
-3-sigma bounds over corners and frequencies.
+receiver, were made n2/p4. With the larger head alone the error rose by
+about 23 ps at tt and 0.8 GHz, because the stronger head follows the slow
+ring edge more closely than the reference's fast one. The middle stage of
+the sampling clock chain (sd2) went from n1.3/p2.6 to n2/p4 to centre the
+error again, which moved it by -11.8 ps at tt and -13.0 ps at ss (nominal
+runs with sd2 at 1.3, 1.6 and 2.0 um, 23 December).
 
 The phase bench's 30 samples in each cell then gave the next table
-(`signoff sim signoff/pll.toml phase`, schematic, 23 December, before the
-deck took KLU), mean and sigma with the 3-sigma bounds, in ps.
+(`signoff sim signoff/pll.toml phase` on that netlist, schematic, 23
+December), mean and sigma with the 3-sigma bounds, in ps.
 
 | fout | tt | ss | ff |
 |---|---|---|---|
@@ -111,13 +110,19 @@ deck took KLU), mean and sigma with the 3-sigma bounds, in ps.
 | 0.8 GHz | -8.0, 4.70: -22.1 to 6.1 | 2.9, 5.91: -14.8 to 20.6 | -13.5, 3.62: -24.3 to -2.6 |
 | 1.0 GHz | -5.3, 4.62: -19.1 to 8.6 | 11.7, 5.84: -5.9 to 29.2 | -11.7, 3.54: -22.3 to -1.1 |
 
-Every cell lies within -30 to +30 ps, so rows static_phase_error and
-static_phase_error_range hold, the latter for the first time. At tt and
-0.8 GHz the sigma over the same 30 seeds fell from 6.15 ps with the n1/p2
-heads (a run of the deck before the repair, 23 December) to 4.70 ps. The
-mean now moves by 9.5 ps from 0.6 to 1.0 GHz at tt, against 16.9 ps in the
-sampling path datasheet's runs of 21 December, without the period-tracking
-delay of review finding R40. The steady bench's 50 samples gave a mean of -10.19 ps
-and a sigma of 4.23 ps, -22.86 to +2.49 ps at 3 sigma. The ring's range rows
-hold at all five corners (ring bench: range_high 1.077 GHz at ss, against
-1.088, band_overlap 14.6 % at ss).
+Every cell lay within -30 to +30 ps, so static_phase_error_range would have
+been met. At tt and 0.8 GHz the sigma over the same 30 seeds fell from 6.15
+to 4.70 ps, and the mean moved by 9.5 ps from 0.6 to 1.0 GHz at tt, against
+16.9 ps in the sampling path datasheet's runs of 21 December. The steady
+bench's 50 samples gave -22.86 to +2.49 ps, and the ring's range rows held
+at all five corners (range_high 1.077 GHz at ss, band_overlap 14.6 %).
+
+The model bench (`make model-cases` on that netlist) then gave a peaking of
+2.29 dB at ss against the specification's 2 dB, where the circuit as it
+stands gives 1.98 dB. The heavier tap load cut the ring's phase per unit of
+kick charge by 4.6 % and the sampled slope by 3.7 % at ss, the logic's trim
+rose to its top code of 15 there, and the bandwidth fell from 1.83 to 1.53
+MHz. lock_time at ff fell from 22.9 to 19.7 us. A repair may not lose a row
+that holds, so the heads and sd2 are back as they were, and the larger heads
+wait for a trim with more range at ss (review findings R35 and R46, not
+built).
