@@ -16,9 +16,9 @@ vdd    vdd   0  {vdd}
 * drive the pin. The script places every edge against the ring's own tap0
 * edge by moving the times tr and tf of the next rise and fall. The edges
 * are raised cosines of 314 ps, as steep at mid-rail as a 200 ps ramp, and
-* have no corner, because a corner of a source moved during the run is not
-* a breakpoint and a coarse step across it moved the buffer's delay by up
-* to 1.3 ps from edge to edge.
+* have no corner, because a source moved during the run gets no breakpoints
+* at its new corners: with a pulse source so moved, the buffer's delay read
+* up to 1.3 ps apart from edge to edge.
 .func rc(x) {x < 0 ? 0 : (x > 1 ? 1 : 0.5 - 0.5*cos(pi*x))}
 vtr    tr    0  1
 vtf    tf    0  1
@@ -31,11 +31,14 @@ xrdrv  rin   0  0  vdd  vdd  ref  sky130_fd_sc_hd__clkbuf_4
 * ----------------------------------------------------------------------------
 
 * The sink stands for the dac's mean current, as in the phase bench, so
-* the ring can be set to fout within 0.5 % at once: a dac code change moves
-* the dac's bias gate, which settles over tens of ns, so a search by code
-* took six steps without settling in half of 24 samples. Static pins come
-* from kit buffers: acquisition bypass on, so that vctl follows the sink
-* within a few ns, and band 3.
+* the ring can be set within 0.3 % of fout by a continuous current. A search
+* over dac codes, 8 ns a step, left half of 24 samples outside 0.5 % after
+* six steps, because the ring's frequency settles over tens of ns after a
+* step and the dac steps unevenly at its 16-code boundaries. A copy with
+* bias and dac at code 52 and a trim sink gave the same spread (design note
+* "Phase: static error with the ring and sampler in steady state"). Static
+* pins come from kit buffers: acquisition bypass on, so that vctl follows
+* the sink, and band 3.
 vhi    hi    0  {vdd}
 vlo    lo    0  0
 xacq   hi    0  0  vdd  vdd  acq      sky130_fd_sc_hd__buf_2
@@ -142,6 +145,16 @@ set num_threads=1
 * edge and after each decision, and resumes once the script has read the
 * last edge and placed the next. Vectors made before the run stay in the
 * constant plot.
+*
+* Until the ring has run for 100 ns, and for 40 ns after the sink last
+* moved, every edge lies 3 ps late of the median of the last three balance
+* estimates, so the comparator decides low while the ring, the held nodes
+* and vmid's divider settle. Then a staircase steps 1 ps an edge from 1.5 ps
+* late of that median, begun after a low decision, and the first high
+* decision closes the bracket with the low one before it: the balance after
+* a low decision, as the datasheet defines it. A first step already high,
+* or a high later than the last low, begins the staircase again after a low
+* edge, at least 3 ps later. Eighteen edges end the run without a figure.
 let supply  = supply_v
 let fo      = fout_hz
 let mid     = supply/2
@@ -182,8 +195,6 @@ let lead_off = 0
 let first_estimate = 0
 let decision = 0
 let read_n = 0
-let ttap_last = 0
-let ttap_before = 0
 let have_prev = 0
 let offset_prev = 0
 let held_prev = 0
@@ -339,8 +350,6 @@ while done = 0
   if edges > 1
     let placement = placement + offset - target
   end
-  let ttap_before = ttap_last
-  let ttap_last = ttap
   let read_n = read_n + 1
 
   * A warm-up edge whose fine-step window missed an edge only times the

@@ -19,15 +19,16 @@ The closed loop is signed off at tt, ss and ff by the specification's two runs, 
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads, and from the same benches run with `signoff sim` on 21 and 22 December (the loop, model, settle, phase and logic benches after the slip rule, the logic's retiming and the sub-sampling window of 22 December). A row on the pending list is open, and its reason stands in `signoff/pending`. The datasheet gives each bench's runs (settle and loop benches, Section 6; loop model, Section 7; logic bench, Section 8; model against transistors, Section 9). The flow, the jitter budget and the drawn sampling path are not built yet, so their rows are open.
+The figures below come from `signoff run signoff/pll.toml` in `.ci/run` (`make check`), on the schematics with estimated wire loads, and from the same benches run with `signoff sim` on 21 and 22 December (the loop, model, settle, phase and logic benches after the slip rule, the logic's retiming and the sub-sampling window of 22 December). The phase rows and static_phase_error_steady are from `.ci/run` on 23 December. A row on the pending list is open, and its reason stands in `signoff/pending`. The datasheet gives each bench's runs (settle and loop benches, Section 6; loop model, Section 7; logic bench, Section 8; model against transistors, Section 9). The flow, the jitter budget and the drawn sampling path are not built yet, so their rows are open.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
 | range_low, lowest frequency | at most 0.6 GHz | 0.29 to 0.55 GHz | tt, ss, ff, ss_cold, ff_hot | ring bench, transistors |
 | range_high, highest frequency | at least 1.0 GHz | 1.09 to 2.14 GHz | all five | ring bench, transistors |
 | band_overlap | at least 5 % | 14.3 to 33.1 % | all five | ring bench, transistors |
-| static_phase_error, mean -+ 3 sigma of 30 samples, transistor ring at 0.8 GHz | -40 to 40 ps | -38.9 to 0.3 (tt, before the sub-sampling window), -32.5 to 13.6 (ss), -36.2 to -6.8 (ff) | tt, ss, ff | phase bench, transistors |
-| static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open at 0.6 GHz: -53.4 (tt), -52.5 (ss), -46.9 ps (ff); 1.0 GHz within -32.4 to 26.0 ps at all three | tt, ss, ff | phase bench, transistors |
+| static_phase_error, mean -+ 3 sigma, transistor ring at 0.8 GHz | -40 to 40 ps | -37.1 to -5.3 (tt, the steady case of row static_phase_error_steady, 50 samples; the phase bench's fresh start from the ring's kick gives -37.9 to -1.0 over 30), -32.5 to 13.6 (ss), -36.4 to -5.8 (ff), 30 samples each | tt, ss, ff | steady phase bench at tt, phase bench, transistors |
+| static_phase_error_steady, the same after 100 ns of running and edges 20 ns apart | -40 to 40 ps | -37.1 to -5.3 ps (50 samples), met with 2.9 ps to spare | tt | steady phase bench, transistors |
+| static_phase_error_range, at 0.6 and 1.0 GHz | -40 to 40 ps | open at 0.6 GHz: -52.6 (tt), -50.6 (ss), -46.2 ps (ff); 1.0 GHz within -31.5 to 25.3 ps at all three | tt, ss, ff | phase bench, transistors |
 | loss_flag_delay | at most 60 ns | 26.8 to 46.9 ns | all five | refloss bench, transistors |
 | loss_no_false_flag | 0 | 0 | all five | refloss bench, transistors |
 | prop_without_ref | at most 1 % | at most 0.19 % | all five | refloss bench, transistors |

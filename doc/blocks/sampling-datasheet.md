@@ -255,6 +255,59 @@ sampler gates four times wider each moved it by less than 0.5 ps. Doubling the
 first chain stage on both paths took it from 8.0 to 7.2 ps, so the rest is
 spread over the small stages of both paths.
 
+Runs of the steady phase bench with mismatch left in one block at a time (16
+samples at tt, 23 December) gave a sigma of 4.67 ps with tapbuf alone, 4.44
+ps with its three contract heads alone, 3.66 ps with this block alone, 1.98
+ps with refbuf alone and under 0.7 ps with the ring or with gm and ctrl,
+against 5.53 ps with all. The contract head's trip point on the slow ring
+edge sets most of the spread. n2/p4 heads were tried and cost the peaking
+row at ss (design note "Phase: static error with the ring and sampler in
+steady state").
+
+The phase bench's deck uses KLU since 23 December; two nominal samples at
+0.6 GHz (tt and ff) moved by 0 and 0.28 ps, within the 0.5 ps bracket, and
+took 16 to 20 % less CPU.
+
+### 4.1 Steady running
+
+The steady phase bench (benches/phase_steady.sp, row
+static_phase_error_steady) measures the same balance with the ring and this
+block in steady state. Bias, dac stand-in sink, ctrl, ring, tapbuf, refbuf,
+this block and gm are connected as in pll_core, with pll_core's route
+capacitors, the next stages' inputs and kit buffers on the static pins, in
+sub-sampling mode. One transient holds the whole sample: the script stops
+4 ns before each reference edge, moves the sink if the ring is more than
+0.3 % from fout, and places the edge against the ring's own next tap0
+edge. The reference comes every 20 ns through 100 ohm and a kit
+sky130_fd_sc_hd__clkbuf_4, with raised-cosine edges as steep at mid-rail as
+200 ps ramps. Until the ring has run for 100 ns, and for 40 ns after the
+sink last moved, each edge lies 3 ps late of the median of the last three
+balance estimates that the phase bench's held-voltage reading gives. A staircase of 1 ps steps from
+the late side then ends at the first high decision, and offset_ps is the
+middle of it and the low decision before it. The time step is held near
+4.5 ps from 150 ps before each reference edge to 50 ps after the comparator
+clock. An unclosed bracket after 18 edges, a failed measure, a missed
+window on a staircase edge or a ring outside 0.5 % of fout ends the run
+without a figure.
+
+| Figure | Meaning |
+|---|---|
+| offset_ps | middle of the final bracket |
+| resolution_ps | width of the final bracket, at most about 3 ps |
+| first_estimate_ps | balance estimate from the first edge, at 20 ns |
+| fring_mhz, idac_ua | ring frequency over the last 12 ns, and the sink |
+| staircase_ns | time of the staircase's first edge |
+| settled_ns | time from the sink's last move to the staircase |
+| edges, probes, staircases, inverted | edges in the run, staircase edges, staircases begun, and those begun again after a high later than a low |
+| cpu_s | CPU time of the sample's ngspice process, read from /proc |
+
+The row's 50 samples at tt (`signoff sim signoff/pll.toml phase_steady
+--corner tt`, schematic, 23 December) give a mean of -21.18 ps and a sigma
+of 5.30 ps, -37.08 to -5.27 ps at 3 sigma, every bracket within 2.3 ps, at
+62 CPU s a sample on average. The spread is the phase bench's. Without
+mismatch the bench gives -22.55 ps.
+
+
 ## 5 Size and power
 
 The sampling path holds 223 transistors. Its supply power at 800 MHz in

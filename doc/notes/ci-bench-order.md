@@ -95,3 +95,29 @@ five on 8 cores, with three cores left to the settle bench, which never
 waits for a slot because its settling runs end the sign-off.
 
 Runs: 8 and 16 copies of the deck at once, 22 December.
+
+`.ci/run` on a fresh clone on 23 December, after the steady phase bench
+was added and the phase bench's deck took KLU, took 50.6 minutes: 43.6
+minutes of sign-off rows, 6.1 of planted faults and about a minute of
+set-up and pytest (`make check`'s table of bench times, below).
+
+| Bench | Runs | First start | Last end | CPU minutes a run |
+|---|---|---|---|---|
+| ring | 5 | 0.0 | 2.0 | |
+| phase | 270 | 0.0 | 9.4 | 0.17 to 0.27 a sample on average a case |
+| loop | 3 | 9.2 | 38.0 | 35.6 (tt), 42.1 (ff), of which 27.6 on stopped decks at ff |
+| settle | 3 | 12.4 | 38.5 | 19.5 (tt), 22.9 (ss), 25.3 (ff) |
+| model | 3 | 12.6 | 36.1 | |
+| logic | 1 | 31.7 | 34.7 | |
+| phase_steady | 50 | 31.7 | 43.6 | 1.14 a sample on average |
+
+The phase samples now clear the pool by 9.4 minutes. From 12.6 minutes the
+settle bench's three cores and the five core slots were all taken, so the
+order of the runs no longer sets the end: the total CPU time does, about
+350 CPU minutes on 8 cores. The steady phase bench's row comes after the
+locked rows, so its 50 samples, about 57 CPU minutes, started only when the
+first heavy benches ended and finished 5 minutes after the settle bench at
+ff. The loop bench at ff spent 27.6 CPU minutes on decks that its fit-error
+gate stopped, in both of its starts. Taking the restart's check on one deck
+before starting the other, or a cheaper start at ff, is where the next
+minutes lie; neither is built.

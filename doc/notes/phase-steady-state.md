@@ -6,7 +6,7 @@ with the dac set by code, the ring running for 100 ns before the first
 reference edge and a staircase of reference edges 20 ns apart, 2.2 ps a
 step from far late, was reported to give mean - 3 sigma of -42.8 ps at tt
 and 0.8 GHz over 50 samples (sigma 7.9 ps), where the phase bench's own 30
-samples gave -39.3 ps (sigma 6.5 ps). That case's runs are not in this
+samples gave -39.3 ps (sigma 6.5 ps) on 21 December. That case's runs are not in this
 project, so the steady-state bench below was built to repeat it.
 
 ## The bench
@@ -16,10 +16,11 @@ before each reference edge and after each decision, so its script can read
 the last edge and place the next one against the ring's own tap0 edge
 (ngspice `stop when`, `alter` and `resume`). The ring starts from its kick
 at time zero, a sink in place of the dac's mean current moves only when the
-ring is more than 0.3 % from fout (once, near 16 ns, in every sample so
-far), and the edges come every 20 ns from 20 ns on. Until 100 ns, and 40 ns
-after the last move of the sink, every edge lies 3 ps late of the balance
-estimate, so the comparator decides low. Then a staircase steps 1 ps an
+ring is more than 0.3 % from fout (in the row's 50 samples once at 16 ns in
+45, twice in 4 and never in 1), and the edges come every 20 ns from 20 ns
+on. Until 100 ns, and 40 ns after the last move of the sink, every edge
+lies 3 ps late of the median of the last three balance estimates, so the
+comparator decides low. Then a staircase steps 1 ps an
 edge from the late side, and the first high decision closes the bracket
 with the low one before it, which is the balance after a low decision, as
 the datasheet defines it. Row static_phase_error_steady holds its 50
@@ -56,7 +57,7 @@ Three traps of the simulator cost the first versions their figures:
 
 Runs: `signoff sim signoff/pll.toml phase_steady --corner tt` (the row's 50
 samples) and copies of the deck with the changes named, 23 December, all in
-ps. Without mismatch the bench gives -22.4 ps, against -20.66 ps from the
+ps. Without mismatch the bench gives -22.55 ps, against -20.66 ps from the
 phase bench.
 
 The long staircase moved each sample by -0.19 ps on average, with a
