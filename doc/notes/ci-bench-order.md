@@ -121,3 +121,8 @@ ff. The loop bench at ff spent 27.6 CPU minutes on decks that its fit-error
 gate stopped, in both of its starts. Taking the restart's check on one deck
 before starting the other, or a cheaper start at ff, is where the next
 minutes lie; neither is built.
+
+A second `.ci/run` on a fresh clone of the next commit, with the same
+figures, took 47.5 minutes: 39.3 minutes of sign-off rows, with the steady
+phase bench's samples from 24.6 to 39.3 minutes, and 7.3 of planted
+faults. Two runs on one host thus differ by 3 minutes.
