@@ -272,8 +272,9 @@ took 16 to 20 % less CPU.
 
 The steady phase bench (benches/phase_steady.sp, row
 static_phase_error_steady) measures the same balance with the ring and this
-block in steady state. Bias, dac stand-in sink, ctrl, ring, tapbuf, refbuf,
-this block and gm are connected as in pll_core, with pll_core's route
+block in steady state. ctrl, with a sink for the dac's mean current, ring,
+tapbuf, refbuf, this block and gm are connected as in pll_core, with
+pll_core's route
 capacitors, the next stages' inputs and kit buffers on the static pins, in
 sub-sampling mode. One transient holds the whole sample: the script stops
 4 ns before each reference edge, moves the sink if the ring is more than
@@ -282,9 +283,10 @@ edge. The reference comes every 20 ns through 100 ohm and a kit
 sky130_fd_sc_hd__clkbuf_4, with raised-cosine edges as steep at mid-rail as
 200 ps ramps. Until the ring has run for 100 ns, and for 40 ns after the
 sink last moved, each edge lies 3 ps late of the median of the last three
-balance estimates that the phase bench's held-voltage reading gives. A staircase of 1 ps steps from
-the late side then ends at the first high decision, and offset_ps is the
-middle of it and the low decision before it. The time step is held near
+balance estimates that the phase bench's held-voltage reading gives. A
+staircase of 1 ps steps from the late side then ends at the first high
+decision, and offset_ps is the middle of it and the low decision before
+it. The time step is held near
 4.5 ps from 150 ps before each reference edge to 50 ps after the comparator
 clock. An unclosed bracket after 18 edges, a failed measure, a missed
 window on a staircase edge or a ring outside 0.5 % of fout ends the run
@@ -293,7 +295,7 @@ without a figure.
 | Figure | Meaning |
 |---|---|
 | offset_ps | middle of the final bracket |
-| resolution_ps | width of the final bracket, at most about 3 ps |
+| resolution_ps | width of the final bracket, a step with its placement error, 0.2 to 2.3 ps in the row's samples |
 | first_estimate_ps | balance estimate from the first edge, at 20 ns |
 | fring_mhz, idac_ua | ring frequency over the last 12 ns, and the sink |
 | staircase_ns | time of the staircase's first edge |
@@ -306,7 +308,6 @@ The row's 50 samples at tt (`signoff sim signoff/pll.toml phase_steady
 of 5.30 ps, -37.08 to -5.27 ps at 3 sigma, every bracket within 2.3 ps, at
 62 CPU s a sample on average. The spread is the phase bench's. Without
 mismatch the bench gives -22.55 ps.
-
 
 ## 5 Size and power
 
